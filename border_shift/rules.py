@@ -1,0 +1,159 @@
+"""Rule tables of the two configurations and the row template.
+
+Every number a generator uses comes from here.  DRC values are in um and
+named after the SkyWater periphery rule names (`poly.1a`, `difftap.3`,
+`hvdifftap.17`, `nwell.2a` ...).  Template values (row height, site, tracks,
+rails, VDDL strap) are shared by both configurations; the drawn template
+(well and implant bands) is per configuration, in `template`.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class RowTemplate:
+    """The 4.07 um row shared by both configurations (um)."""
+
+    height: float = 4.07          # row height
+    site: float = 0.48            # placement site width
+    met1_pitch: float = 0.37      # horizontal met1 tracks: 11 per row
+    met1_offset: float = 0.185    # first met1 track centre above the row origin
+    li1_pitch: float = 0.48       # vertical li1/met2 tracks sit on site centres
+    li1_offset: float = 0.24
+    rail_width: float = 0.48      # met1 VGND (y=0) and VPWR (y=height) rails, centred on the row edges
+    vddl_strap_x: float = 1.68    # VDDL met2 strap centre from the cell origin (== 0.24 mod 0.48)
+    vddl_strap_width: float = 0.48
+    tap_pitch_max: float = 14.0   # tap cells at most this far apart (LU.2/LU.3 allow 15 um)
+
+    @property
+    def met1_tracks(self) -> list[float]:
+        """Centres (um) of the 11 met1 tracks in a row."""
+        n = round(self.height / self.met1_pitch)
+        return [round(self.met1_offset + i * self.met1_pitch, 3) for i in range(n)]
+
+
+TEMPLATE = RowTemplate()
+
+# Rules shared by both configurations (interconnect is the same in both).
+_COMMON = {
+    "li.1": 0.17,      # li1 width
+    "li.3": 0.17,      # li1 spacing
+    "li.5": 0.08,      # li1 enclosure of licon on two opposite sides
+    "li.6": 0.0561,    # li1 minimum area, um2
+    "ct.1": 0.17,      # mcon size
+    "ct.2": 0.19,      # mcon spacing
+    "m1.1": 0.14,      # met1 width
+    "m1.2": 0.14,      # met1 spacing
+    "m1.4": 0.03,      # met1 enclosure of mcon
+    "m1.5": 0.06,      # met1 enclosure of mcon on two opposite sides
+    "m1.6": 0.083,     # met1 minimum area, um2
+    "via.1a": 0.15,    # via size
+    "via.2": 0.17,     # via spacing
+    "via.4a": 0.055,   # met1 enclosure of via
+    "via.5a": 0.085,   # met1 enclosure of via on two opposite sides
+    "m2.1": 0.14,      # met2 width
+    "m2.2": 0.14,      # met2 spacing
+    "m2.4": 0.055,     # met2 enclosure of via
+    "m2.5": 0.085,     # met2 enclosure of via on two opposite sides
+    "licon.1": 0.17,   # licon size
+    "licon.2": 0.17,   # licon spacing
+    "licon.5a": 0.04,  # diff enclosure of licon
+    "licon.5c": 0.06,  # diff enclosure of licon on two opposite sides
+    "licon.7": 0.12,   # tap enclosure of licon on two opposite sides
+    "licon.8": 0.05,   # poly enclosure of licon
+    "licon.8a": 0.08,  # poly enclosure of licon on two opposite sides
+    "licon.11": 0.055,  # licon on diff to gate (0.05 inside areaid.standardc)
+    "licon.14": 0.19,  # poly licon to diff
+    "licon.15": 0.1,   # npc enclosure of poly licon
+    "poly.1a": 0.15,   # poly width (LV gate length)
+    "poly.2": 0.21,    # poly spacing
+    "poly.4": 0.075,   # poly (off-gate) to diff
+    "poly.7": 0.25,    # diff extension beyond gate
+    "poly.8": 0.13,    # poly endcap beyond diff
+    "difftap.1": 0.15,  # diff/tap width
+    "difftap.2": 0.42,  # transistor width minimum
+    "difftap.3": 0.27,  # diff to diff spacing
+    "difftap.8": 0.18,  # nwell enclosure of p diff
+    "difftap.9": 0.34,  # n diff to nwell spacing
+    "difftap.10": 0.18,  # nwell enclosure of n tap
+    "difftap.11": 0.13,  # p tap to nwell spacing
+    "nwell.1": 0.84,   # nwell width
+    "nwell.2a": 1.27,  # nwell spacing
+    "nsd.1": 0.38, "nsd.2": 0.38, "nsd.5a": 0.125,  # nsdm width, spacing, enclosure of diff
+    "psd.1": 0.38, "psd.2": 0.38, "psd.5a": 0.125,  # psdm width, spacing, enclosure of diff
+    "npc.1": 0.27, "npc.2": 0.27,  # npc width, spacing
+    "LU.2": 15.0, "LU.3": 15.0,  # n/p diff to p/n tap, um
+}
+
+# Rules of the 5 V (g5v0d10v5) devices used by io-boundary.
+_HV = {
+    "hvdifftap.14": 0.29,   # mv diff width
+    "hvdifftap.15a": 0.30,  # mv diff spacing
+    "hvdifftap.17": 0.33,   # nwell enclosure of mv p diff
+    "hvdifftap.18": 0.43,   # mv n diff to nwell
+    "hvdifftap.19": 0.33,   # nwell enclosure of mv n tap
+    "hvdifftap.20": 0.43,   # mv p tap to nwell
+    "hvdifftap.22": 0.18,   # hvi enclosure of mv diff
+    "hvpoly.13": 0.50,      # g5v0d10v5 gate length minimum
+    "hvi.1": 0.60, "hvi.2a": 0.70,    # hvi width, spacing
+    "hvnwell.8": 2.0,       # hv nwell to nwell on another net
+    "hvntm.1": 0.70, "hvntm.2": 0.70,  # hvntm width, spacing
+    "hvntm.3": 0.185,       # hvntm enclosure of mv n diff
+}
+
+
+@dataclass(frozen=True)
+class RuleSet:
+    """Devices, supplies and DRC values of one configuration."""
+
+    name: str
+    nfet: str
+    pfet: str
+    gate_length: float      # um
+    vddh: float             # V
+    vddl: float             # V, input swing of level-converting cells
+    drc: dict = field(repr=False)
+    template: RowTemplate = TEMPLATE
+
+    def __getitem__(self, rule: str) -> float:
+        """A DRC value by its kit rule name, um."""
+        try:
+            return self.drc[rule]
+        except KeyError:
+            raise KeyError(f"rule {rule!r} is not in the {self.name} rule table") from None
+
+    @property
+    def high_voltage(self) -> bool:
+        return self.nfet.endswith("g5v0d10v5")
+
+
+core = RuleSet(
+    name="core-boundary",
+    nfet="sky130_fd_pr__nfet_01v8",
+    pfet="sky130_fd_pr__pfet_01v8",
+    gate_length=0.15,
+    vddh=1.8,
+    vddl=1.25,
+    drc=dict(_COMMON),
+)
+
+io = RuleSet(
+    name="io-boundary",
+    nfet="sky130_fd_pr__nfet_g5v0d10v5",
+    pfet="sky130_fd_pr__pfet_g5v0d10v5",
+    gate_length=0.5,
+    vddh=3.3,
+    vddl=1.8,
+    drc={**_COMMON, **_HV},
+)
+
+CONFIGS = {core.name: core, io.name: io}
+
+
+def config(name: str) -> RuleSet:
+    """The RuleSet of a configuration name; unknown names raise a clear error."""
+    try:
+        return CONFIGS[name]
+    except KeyError:
+        raise ValueError(f"unknown config {name!r}; choose one of: {', '.join(CONFIGS)}") from None
