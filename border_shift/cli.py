@@ -1,0 +1,85 @@
+"""The `border-shift` command: build cells, write LEF."""
+from __future__ import annotations
+
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from . import rules
+
+DEFAULT_CONFIG = rules.core.name
+
+
+def _cells_module():
+    from . import cells
+    return cells
+
+
+def _selected(names: list[str], all_flag: bool) -> list[str]:
+    registry = _cells_module().CELLS
+    if all_flag:
+        return sorted(registry)
+    if not names:
+        raise SystemExit("border-shift: name at least one cell, or use --all")
+    unknown = [n for n in names if n not in registry]
+    if unknown:
+        raise SystemExit(f"border-shift: unknown cell {', '.join(unknown)}; known: {', '.join(sorted(registry))}")
+    return names
+
+
+def cmd_build(args) -> int:
+    """Write build/<config>/<cell>.gds and .mag for each selected cell."""
+    ruleset = rules.config(args.config)
+    names = _selected(args.cells, args.all)
+    out = Path(args.out) / ruleset.name
+    for i, name in enumerate(names, 1):
+        t0 = time.monotonic()
+        cell = _cells_module().build(name, ruleset)
+        gds = cell.write_gds(out / f"{name}.gds")
+        cell.write_mag(out / f"{name}.mag")
+        print(f"[{i}/{len(names)}] {ruleset.name} {name}: {gds} ({time.monotonic() - t0:.2f} s)", file=sys.stderr)
+    return 0
+
+
+def cmd_lef(args) -> int:
+    """Print the LEF of the selected cells (library LEF with the SITE for --all)."""
+    from . import lef
+    ruleset = rules.config(args.config)
+    names = _selected(args.cells, args.all)
+    built = [_cells_module().build(n, ruleset) for n in names]
+    if args.all:
+        sys.stdout.write(lef.library_lef(built, ruleset))
+    else:
+        for cell in built:
+            sys.stdout.write(lef.lef_text(cell, ruleset))
+    return 0
+
+
+def parser() -> argparse.ArgumentParser:
+    p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
+    sub = p.add_subparsers(dest="command", required=True)
+    for name, func, help_text in (("build", cmd_build, "write GDS and Magic .mag into build/<config>/"),
+                                  ("lef", cmd_lef, "print the LEF of cells")):
+        sp = sub.add_parser(name, help=help_text)
+        sp.add_argument("cells", nargs="*", help="cell names, e.g. bs_inv_1")
+        sp.add_argument("--all", action="store_true", help="every cell of the library")
+        sp.add_argument("--config", default=DEFAULT_CONFIG, choices=sorted(rules.CONFIGS),
+                        help=f"cell configuration (default {DEFAULT_CONFIG})")
+        sp.set_defaults(func=func)
+        if name == "build":
+            sp.add_argument("--out", default="build", help="output folder (default build/)")
+    return p
+
+
+def main(argv=None) -> int:
+    args = parser().parse_args(argv)
+    try:
+        return args.func(args)
+    except (ValueError, KeyError, OSError) as exc:
+        print(f"border-shift: error: {exc}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
