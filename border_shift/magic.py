@@ -136,11 +136,22 @@ def mag_text(cell: Cell, timestamp: int = 0) -> str:
         lines.append("<< labels >>")
         for port, lab in enumerate(cell.labels, start=1):
             mtype = _label_type(lab.layer)
-            lines.append(f"flabel {mtype} s {lab.x // u} {lab.y // u} {lab.x // u} {lab.y // u} 0 "
+            x0, y0, x1, y1 = _pin_box(cell, lab)
+            lines.append(f"flabel {mtype} s {x0 // u} {y0 // u} {x1 // u} {y1 // u} 0 "
                          f"FreeSans 0 0 0 0 {lab.text}")
             lines.append(f"port {port} nsew")
     lines.append("<< end >>")
     return "\n".join(lines) + "\n"
+
+
+def _pin_box(cell: Cell, lab) -> tuple[int, int, int, int]:
+    """The `.pin` rectangle a label sits in (Magic then writes the pin shape too), else the point."""
+    pin_layer = lab.layer.replace(".label", ".pin")
+    for r in cell.rects:
+        if r.layer == pin_layer and r.x0 <= lab.x <= r.x1 and r.y0 <= lab.y <= r.y1 \
+                and (r.x0 + r.x1) // 2 - lab.x in range(GRID_NM) and (r.y0 + r.y1) // 2 - lab.y in range(GRID_NM):
+            return r.x0, r.y0, r.x1, r.y1
+    return lab.x, lab.y, lab.x, lab.y
 
 
 def _label_type(label_layer: str) -> str:
