@@ -114,9 +114,14 @@ def job_dir(workdir, prefix: str) -> Path:
 
 def publish(src: Path, dst: Path) -> Path:
     """Move a finished output to its final name atomically (same filesystem)."""
-    tmp = dst.with_name(f".{dst.name}.{os.getpid()}.tmp")
-    shutil.copyfile(src, tmp)
-    os.replace(tmp, dst)
+    fd, tmp = tempfile.mkstemp(prefix=f".{dst.name}.", suffix=".tmp", dir=dst.parent)
+    os.close(fd)
+    try:
+        shutil.copyfile(src, tmp)
+        os.replace(tmp, dst)
+    finally:
+        if os.path.exists(tmp):
+            os.unlink(tmp)
     return dst
 
 

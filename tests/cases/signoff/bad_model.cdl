@@ -1,0 +1,4 @@
+.subckt inv A Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB nfet_01v8 w=0.65 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends

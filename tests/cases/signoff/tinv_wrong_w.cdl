@@ -1,0 +1,6 @@
+* Same as tinv.cdl but the nfet W is wrong (0.75 instead of 0.65): LVS must fail.
+* Port convention: signal pins, then VGND VNB VPB VPWR.
+.subckt tinv A Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.75 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends tinv
