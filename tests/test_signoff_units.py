@@ -136,19 +136,19 @@ def test_magic_log_guards():
 # ---- KLayout lyrdb --------------------------------------------------------
 
 def test_parse_lyrdb_by_category():
-    res = klayout_drc.parse_lyrdb(CASES / "drc_two_rules.lyrdb", top="tinv")
+    res = klayout_drc.parse_lyrdb(CASES / "drc_two_rules.lyrdb.xml", top="tinv")
     assert res.total == 3 and res.by_rule == {"m1.2": 2, "li.1": 1}
 
 
 def test_parse_lyrdb_clean_and_text():
-    path = CASES / "drc_clean.lyrdb"
+    path = CASES / "drc_clean.lyrdb.xml"
     assert klayout_drc.parse_lyrdb(path).clean
     assert klayout_drc.parse_lyrdb(path.read_text(), top="tinv").total == 0
 
 
 def test_parse_lyrdb_rejects_wrong_top_and_garbage():
     with pytest.raises(SignoffError, match="top cell"):
-        klayout_drc.parse_lyrdb(CASES / "drc_two_rules.lyrdb", top="other")
+        klayout_drc.parse_lyrdb(CASES / "drc_two_rules.lyrdb.xml", top="other")
     with pytest.raises(SignoffError):
         klayout_drc.parse_lyrdb("<html></html>")
     with pytest.raises(SignoffError):
