@@ -65,6 +65,8 @@ _COMMON = {
     "licon.8a": 0.08,  # poly enclosure of licon on two opposite sides
     "licon.11": 0.055,  # licon on diff to gate (0.05 inside areaid.standardc)
     "licon.14": 0.19,  # poly licon to diff
+    "licon.9": 0.11,   # poly licon to psdm (with psd.5a: poly licon to p diff 0.235)
+    "ct.4": 0.0,       # li1 enclosure of mcon
     "licon.15": 0.1,   # npc enclosure of poly licon
     "poly.1a": 0.15,   # poly width (LV gate length)
     "poly.2": 0.21,    # poly spacing
@@ -90,6 +92,7 @@ _COMMON = {
 _HV = {
     "hvdifftap.14": 0.29,   # mv diff width
     "hvdifftap.15a": 0.30,  # mv diff spacing
+    "hvdifftap.15b": 0.37,  # mv n diff to mv p tap
     "hvdifftap.17": 0.33,   # nwell enclosure of mv p diff
     "hvdifftap.18": 0.43,   # mv n diff to nwell
     "hvdifftap.19": 0.33,   # nwell enclosure of mv n tap
@@ -157,3 +160,48 @@ def config(name: str) -> RuleSet:
         return CONFIGS[name]
     except KeyError:
         raise ValueError(f"unknown config {name!r}; choose one of: {', '.join(CONFIGS)}") from None
+
+
+# -- per-configuration cell tables (used by template.py and cells/) -------------
+
+#: Drawn row bands that are a design choice rather than a rule (um): the height of
+#: the nmos device band (every nfet diff lies in [n_lo, n_lo + nmos_band]).
+ROW_BANDS = {
+    "core-boundary": {"nmos_band": 0.80},
+    "io-boundary": {"nmos_band": 0.75},
+}
+
+#: Device sizes per cell (um). Logic cells: one entry per stage, input stage first:
+#: (fingers, wn per finger, wp per finger); gate length is RuleSet.gate_length.
+#: conb/decap: wn, wp (and l for the decap gates).
+DEVICE_SIZES = {
+    "core-boundary": {
+        "bs_inv_1": {"stages": [(1, 0.65, 1.0)]},
+        "bs_inv_4": {"stages": [(4, 0.65, 1.0)]},
+        "bs_buf_2": {"stages": [(1, 0.42, 0.65), (2, 0.65, 1.0)]},
+        "bs_buf_8": {"stages": [(2, 0.65, 1.0), (8, 0.65, 1.0)]},
+        "bs_conb_1": {"wn": 0.42, "wp": 0.42},
+        "bs_decap_4": {"wn": 0.55, "wp": 1.5, "l": 1.0},
+    },
+    "io-boundary": {
+        "bs_inv_1": {"stages": [(1, 0.75, 1.5)]},
+        "bs_inv_4": {"stages": [(4, 0.75, 1.5)]},
+        "bs_buf_2": {"stages": [(1, 0.75, 1.5), (2, 0.75, 1.5)]},
+        "bs_buf_8": {"stages": [(2, 0.75, 1.5), (8, 0.75, 1.5)]},
+        "bs_conb_1": {"wn": 0.42, "wp": 0.42},
+        "bs_decap_4": {"wn": 0.5, "wp": 1.45, "l": 1.0},
+    },
+}
+
+
+def row_band(ruleset: RuleSet, key: str) -> float:
+    """A drawn row-band value of the configuration (um)."""
+    return ROW_BANDS[ruleset.name][key]
+
+
+def device_sizes(ruleset: RuleSet, cell: str) -> dict:
+    """Device sizes of `cell` in the configuration; a missing entry raises a clear error."""
+    try:
+        return DEVICE_SIZES[ruleset.name][cell]
+    except KeyError:
+        raise KeyError(f"no device sizes for {cell!r} in {ruleset.name} (rules.DEVICE_SIZES)") from None

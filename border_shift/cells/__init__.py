@@ -1,0 +1,25 @@
+"""Cell registry: `CELLS = {name: generator(rules) -> Cell}`, `build(name, rules)`, `all_cells(rules)`."""
+from __future__ import annotations
+
+from ..geometry import Cell
+from ..rules import RuleSet
+from .basic import bs_buf_2, bs_buf_8, bs_inv_1, bs_inv_4
+from .physical import bs_decap_4, bs_fill_1, bs_fill_2, bs_tap_1
+from .ties import bs_conb_1
+
+CELLS = {f.__name__: f for f in (bs_inv_1, bs_inv_4, bs_buf_2, bs_buf_8, bs_conb_1,
+                                  bs_tap_1, bs_fill_1, bs_fill_2, bs_decap_4)}
+
+
+def build(name: str, rules: RuleSet) -> Cell:
+    """Build cell `name` for the configuration `rules`."""
+    try:
+        gen = CELLS[name]
+    except KeyError:
+        raise KeyError(f"unknown cell {name!r}; known: {', '.join(sorted(CELLS))}") from None
+    return gen(rules)
+
+
+def all_cells(rules: RuleSet) -> dict[str, Cell]:
+    """Every cell of the library built for `rules`, by name."""
+    return {name: build(name, rules) for name in sorted(CELLS)}

@@ -1,0 +1,20 @@
+// bs_buf_8: buffer (8-finger output), X = A. Hand-written behavioural model, shared by both configurations.
+`timescale 1ns / 1ps
+`default_nettype none
+module bs_buf_8 (
+    input  wire A,
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR,
+`endif
+    output wire X
+);
+    assign X = A;
+    specify
+        // placeholder rise/fall delays (ns) until the characterised SDF replaces them
+        (A => X) = (0.1, 0.08);
+    endspecify
+endmodule
+`default_nettype wire

@@ -1,0 +1,17 @@
+// bs_conb_1: tie cell, HI = 1, LO = 0. Hand-written behavioural model, shared by both configurations.
+`timescale 1ns / 1ps
+`default_nettype none
+module bs_conb_1 (
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR,
+`endif
+    output wire HI,
+    output wire LO
+);
+    assign HI = 1'b1;
+    assign LO = 1'b0;
+endmodule
+`default_nettype wire

@@ -1,0 +1,5 @@
+* bs_decap_4 (io-boundary): nfet gate on VPWR over VGND, pfet gate on VGND over VPWR
+.subckt bs_decap_4 VGND VNB VPB VPWR
+XMN1 VGND VPWR VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=1
+XMP1 VPWR VGND VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.45 l=1
+.ends

@@ -1,0 +1,3 @@
+* bs_fill_2 (io-boundary): filler, no devices; VGND, VNB, VPB and VPWR are four separate nets
+.subckt bs_fill_2 VGND VNB VPB VPWR
+.ends

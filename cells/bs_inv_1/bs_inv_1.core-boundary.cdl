@@ -1,0 +1,5 @@
+* bs_inv_1 (core-boundary): Y = !A, 1.8 V devices, W/L in um
+.subckt bs_inv_1 A Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends

@@ -1,0 +1,5 @@
+* bs_inv_1 (io-boundary): Y = !A, 5 V (g5v0d10v5) devices, W/L in um
+.subckt bs_inv_1 A Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ends

@@ -1,0 +1,20 @@
+// bs_inv_4: inverter (4 fingers), Y = !A. Hand-written behavioural model, shared by both configurations.
+`timescale 1ns / 1ps
+`default_nettype none
+module bs_inv_4 (
+    input  wire A,
+`ifdef USE_POWER_PINS
+    inout  wire VGND,
+    inout  wire VNB,
+    inout  wire VPB,
+    inout  wire VPWR,
+`endif
+    output wire Y
+);
+    assign Y = ~A;
+    specify
+        // placeholder rise/fall delays (ns) until the characterised SDF replaces them
+        (A => Y) = (0.06, 0.04);
+    endspecify
+endmodule
+`default_nettype wire
