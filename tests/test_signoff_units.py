@@ -83,7 +83,6 @@ def test_malformed_cdl_names_file_and_line(case, where, what):
     (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"
      "XM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "duplicate device"),
     (".subckt c A\n.ends\n.subckt d A\n.ends\n", "only one"),
-    (".subckt c A\n.ends\n", "no devices"),
     ("* nothing\n", "no .subckt"),
 ])
 def test_malformed_cdl_strings(text, what):

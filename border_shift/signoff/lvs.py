@@ -96,6 +96,8 @@ def run_netgen_lvs(layout_spice: Path, layout_cell: str, cdl_path_or_subckt, wor
     if not layout_spice.is_file():
         raise SignoffError(f"layout netlist not found: {layout_spice}")
     sub = cdl_path_or_subckt if isinstance(cdl_path_or_subckt, Subckt) else load_cdl(cdl_path_or_subckt)
+    if not sub.devices:
+        return compare_passive(layout_spice.read_text(), layout_cell, sub)
     workdir = Path(workdir)
     run = tools.job_dir(workdir, f"{layout_cell}.lvs")
     sch = run / f"{sub.name}.netgen.spice"
@@ -117,3 +119,34 @@ def run_netgen_lvs(layout_spice: Path, layout_cell: str, cdl_path_or_subckt, wor
     if not ok_j and not ok_r and why_r not in why_j:
         reason = f"{why_j}; report: {why_r}"
     return LvsResult(False, reason, report, jdst)
+
+
+BODY_RAIL = {"VPB": "VPWR", "VNB": "VGND"}
+"""A body pin that a tap shorts to its rail: Magic names the merged net after either pin."""
+
+
+def compare_passive(layout_text: str, layout_cell: str, sub: Subckt) -> LvsResult:
+    """LVS for cells without devices (fill, tap), which netgen cannot compare.
+
+    Pass = the extracted subckt has no devices and exactly one port net per CDL pin, each named
+    after that pin (a merged body/rail net may carry the body name, e.g. VPB for VPWR).
+    """
+    if sub.devices:
+        raise SignoffError(f"{sub.name}: compare_passive is for device-free CDL only")
+    ports, devices, inside = None, [], False
+    for line in layout_text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", layout_cell]:
+            ports, inside = words[2:], True
+        elif inside and words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0][0] in "XxMm":
+            devices.append(words[0])
+    if ports is None:
+        raise SignoffError(f"extracted netlist has no .subckt {layout_cell}")
+    if devices:
+        return LvsResult(False, f"layout has devices {devices}, CDL has none")
+    named = sorted(p if p in sub.pins else BODY_RAIL.get(p, p) for p in ports)
+    if named != sorted(sub.pins):
+        return LvsResult(False, f"port nets {sorted(ports)} do not match CDL pins {sorted(sub.pins)}")
+    return LvsResult(True, "match (no devices; port nets equal)")

@@ -142,8 +142,6 @@ def parse_cdl(text: str, source: str = "<cdl>") -> Subckt:
         raise CdlError(f"{source}: no .subckt found")
     if not ended:
         raise CdlError(f"{source}:{last}: .subckt {sub.name} has no .ends")
-    if not sub.devices:
-        raise CdlError(f"{source}: .subckt {sub.name} has no devices")
     return sub
 
 

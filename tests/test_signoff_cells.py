@@ -1,0 +1,131 @@
+"""The per-cell sign-off: DRC (Magic, KLayout) between taps and in abutment arrays, LVS against the
+hand-written CDL, extracted (R+C) simulation at tt and ss against the Verilog model, no kit cell."""
+from pathlib import Path
+
+import pytest
+
+from border_shift import rules
+from border_shift.arrays import TAP_CELL, abutment_array, tapped
+from border_shift.cells import CELLS, all_cells, build
+from border_shift.signoff import sim
+from border_shift.signoff.extract import extract_lvs, extract_rc
+from border_shift.signoff.kitxor import kit_match
+from border_shift.signoff.klayout_drc import run_klayout_drc
+from border_shift.signoff.lvs import run_netgen_lvs
+from border_shift.signoff.magic_drc import run_magic_drc
+from border_shift.signoff.verilog_model import truth_table
+from border_shift.signoff.views import views
+
+pytestmark = pytest.mark.tools
+CASES = [(name, cfg) for cfg in rules.CONFIGS for name in sorted(CELLS)]
+CORNERS = ("tt", "ss")
+
+GATE_CAP_FF_PER_UM2 = {"core-boundary": 8.5, "io-boundary": 3.0}
+"""Thin-oxide gate capacitance per area (fF/um2): tox 4.1 nm (01v8), 11.5 nm (g5v0d10v5)."""
+DECAP_TOLERANCE = (0.5, 1.5)
+"""Accepted decap capacitance as a fraction of the CDL gate area times GATE_CAP_FF_PER_UM2."""
+
+
+def tapped_gds(name, config, workdir: Path) -> tuple[Path, str]:
+    ruleset = rules.config(config)
+    tap = build(TAP_CELL, ruleset)
+    top = tapped(tap if name == TAP_CELL else build(name, ruleset), tap)
+    return top.write_gds(workdir / f"{top.name}.gds"), top.name
+
+
+@pytest.mark.parametrize("name,config", CASES)
+def test_magic_drc_between_taps(name, config, tmp_path, record):
+    gds, top = tapped_gds(name, config, tmp_path)
+    result = run_magic_drc(gds, top, tmp_path)
+    record(name, config, "magic_drc", result.clean, result.summary())
+    assert result.clean, result.summary()
+
+
+@pytest.mark.parametrize("name,config", CASES)
+def test_klayout_drc_between_taps(name, config, tmp_path, record):
+    gds, top = tapped_gds(name, config, tmp_path)
+    result = run_klayout_drc(gds, top, tmp_path)
+    record(name, config, "klayout_drc", result.clean, result.summary())
+    assert result.clean, result.summary()
+
+
+@pytest.mark.parametrize("name,config", CASES)
+def test_lvs_against_cdl(name, config, tmp_path, record):
+    cell = build(name, rules.config(config))
+    netlist = extract_lvs(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path)
+    result = run_netgen_lvs(netlist, name, views(name, config).cdl_path, tmp_path)
+    record(name, config, "lvs", result.match, result.reason)
+    assert result.match, result.reason
+
+
+@pytest.mark.parametrize("name,config", CASES)
+def test_not_a_kit_cell(name, config, tmp_path):
+    cell = build(name, rules.config(config))
+    assert kit_match(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path) == []
+
+
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
+def test_abutment_array_drc(config, tmp_path):
+    ruleset = rules.config(config)
+    top = abutment_array(all_cells(ruleset), ruleset)
+    gds = top.write_gds(tmp_path / f"{top.name}.gds")
+    magic, klayout = run_magic_drc(gds, top.name, tmp_path), run_klayout_drc(gds, top.name, tmp_path)
+    assert (magic.clean, klayout.clean) == (True, True), (magic.summary(), klayout.summary())
+
+
+def extracted_jobs(config, workdir: Path, names=None):
+    """Extract every cell (R+C) and pair it with its views: [(views, CellJob)]."""
+    ruleset = rules.config(config)
+    out = []
+    for name in names or sorted(CELLS):
+        v = views(name, config)
+        netlist = extract_rc(build(name, ruleset).write_gds(workdir / f"{name}.gds"), name, workdir)
+        pins = sim.subckt_pins(netlist.read_text(), name)
+        table = {}
+        if v.kind == "logic":
+            table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog")
+        out.append((v, sim.CellJob(netlist, name, pins, table, list(v.inputs) if v.inputs else None)))
+    return out
+
+
+def simulate_library(config, corner, workdir: Path) -> dict[str, list[str]]:
+    """Failures per cell after simulating every extracted cell of `config` at `corner`."""
+    ruleset = rules.config(config)
+    jobs = extracted_jobs(config, workdir)
+    failures = {v.name: [] for v, _ in jobs}
+    logic = [j for v, j in jobs if v.kind == "logic"]
+    out = sim.run_deck(sim.make_truth_table_deck_multi(logic, corner, ruleset.vddh), workdir, f"tt_{corner}")
+    levels = sim.parse_levels(out)
+    for job in logic:
+        failures[job.cell] += sim.check_truth_table(levels.get(job.cell, {}), job.table, ruleset.vddh)
+    static = [j for v, j in jobs if v.kind in ("tie", "passive")]
+    dc = sim.parse_dc(sim.run_deck(sim.make_dc_deck_multi(static, corner, ruleset.vddh), workdir, f"dc_{corner}"))
+    for v, job in jobs:
+        if v.kind == "tie":
+            levels = dc.get(job.cell, {}).get("levels", {})
+            expected = truth_table(v.verilog_path, v.name, [], list(v.outputs), workdir / "iverilog")
+            failures[v.name] += sim.check_truth_table({(): levels}, expected, ruleset.vddh)
+        if v.kind in ("tie", "passive"):
+            failures[v.name] += sim.check_leakage(dc.get(job.cell, {}).get("ileak", {}))
+    decaps = [(v, j) for v, j in jobs if v.kind == "decap"]
+    if decaps:
+        out = sim.run_deck(sim.make_decap_deck_multi([j for _, j in decaps], corner, ruleset.vddh),
+                           workdir, f"decap_{corner}")
+        caps, leak = sim.parse_decap(out), sim.parse_leakage(out)
+        for v, job in decaps:
+            gate_area = sum(d.total_w * d.l for d in v.subckt.devices)
+            nominal = gate_area * GATE_CAP_FF_PER_UM2[config]
+            failures[v.name] += sim.check_decap(caps.get(job.cell), nominal * DECAP_TOLERANCE[0],
+                                                nominal * DECAP_TOLERANCE[1])
+            failures[v.name] += sim.check_leakage(leak.get(job.cell, {}))
+    return failures
+
+
+@pytest.mark.parametrize("corner", CORNERS)
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
+def test_extracted_simulation(config, corner, tmp_path, record):
+    failures = simulate_library(config, corner, tmp_path)
+    for name, fails in failures.items():
+        record(name, config, corner, not fails, "; ".join(fails))
+    bad = {n: f for n, f in failures.items() if f}
+    assert not bad, bad
