@@ -22,8 +22,9 @@ CORNERS = ("tt", "ss")
 
 GATE_CAP_FF_PER_UM2 = {"core-boundary": 8.5, "io-boundary": 3.0}
 """Thin-oxide gate capacitance per area (fF/um2): tox 4.1 nm (01v8), 11.5 nm (g5v0d10v5)."""
-DECAP_TOLERANCE = (0.5, 1.5)
-"""Accepted decap capacitance as a fraction of the CDL gate area times GATE_CAP_FF_PER_UM2."""
+DECAP_TOLERANCE = (0.5, 2.0)
+"""Accepted decap capacitance as a multiple of (CDL gate area x GATE_CAP_FF_PER_UM2); the upper
+bound leaves room for gate overlap, fringe and junction capacitance, which the area term omits."""
 
 
 def tapped_gds(name, config, workdir: Path) -> tuple[Path, str]:
@@ -79,7 +80,9 @@ def extracted_jobs(config, workdir: Path, names=None):
     out = []
     for name in names or sorted(CELLS):
         v = views(name, config)
-        netlist = extract_rc(build(name, ruleset).write_gds(workdir / f"{name}.gds"), name, workdir)
+        gds = build(name, ruleset).write_gds(workdir / f"{name}.gds")
+        # Magic's extresist crashes on a cell without devices; those have no parasitics to add.
+        netlist = (extract_rc if v.subckt.devices else extract_lvs)(gds, name, workdir)
         pins = sim.subckt_pins(netlist.read_text(), name)
         table = {}
         if v.kind == "logic":

@@ -16,7 +16,8 @@ from .netlist import Subckt, load_cdl
 
 CELLS_DIR = Path(__file__).resolve().parents[2] / "cells"
 SUPPLY_PINS = ("VGND", "VNB", "VPB", "VPWR", "VDDL")
-_PORT_DECL = re.compile(r"\b(input|output|inout)\s+(?:wire\s+|reg\s+)?([A-Za-z_]\w*(?:\s*,\s*[A-Za-z_]\w*)*)")
+_NAME = r"(?!(?:input|output|inout|wire|reg)\b)[A-Za-z_]\w*"
+_PORT_DECL = re.compile(rf"\b(input|output|inout)\s+(?:wire\s+|reg\s+)?({_NAME}(?:\s*,\s*{_NAME})*)")
 
 
 @dataclass(frozen=True)
