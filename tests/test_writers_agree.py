@@ -3,6 +3,7 @@ import pytest
 
 from border_shift import rules
 from border_shift.cells import CELLS, build
+from border_shift.signoff.extract import extract_lvs
 from border_shift.signoff.roundtrip import XOR_LAYERS, labels, mag_to_gds, xor_areas
 
 pytestmark = pytest.mark.tools
@@ -22,6 +23,11 @@ def test_mag_and_gds_agree(name, config, tmp_path):
     ours, theirs = roundtrip(cell, tmp_path)
     assert xor_areas(ours, theirs, name) == {layer: 0 for layer in XOR_LAYERS}
     assert labels(ours, name) == labels(theirs, name) != set()
+    # implants, npc, hvi: Magic derives them, so compare what they decide (device types and sizes)
+    nets = [sorted(line for line in extract_lvs(gds, name, tmp_path / tag).read_text().splitlines()
+                   if not line.startswith("*"))
+            for gds, tag in ((ours, "ours"), (theirs, "magic"))]
+    assert nets[0] == nets[1]
 
 
 def test_roundtrip_catches_a_moved_shape(tmp_path):

@@ -1,0 +1,94 @@
+"""Every check is shown able to fail: damaged copies of real cells must be caught by the same code
+that passes the real cells."""
+import pytest
+
+from border_shift import rules
+from border_shift.arrays import TAP_CELL, tapped
+from border_shift.cells import build
+from border_shift.geometry import Rect, to_nm
+from border_shift.signoff import sim
+from border_shift.signoff.extract import extract_lvs, extract_rc
+from border_shift.signoff.klayout_drc import run_klayout_drc
+from border_shift.signoff.lvs import run_netgen_lvs
+from border_shift.signoff.magic_drc import run_magic_drc
+from border_shift.signoff.verilog_model import truth_table
+from border_shift.signoff.views import views
+
+pytestmark = pytest.mark.tools
+CONFIGS = list(rules.CONFIGS)
+
+
+def _overlaps(a: Rect, b: Rect) -> bool:
+    return a.x0 < b.x1 and b.x0 < a.x1 and a.y0 < b.y1 and b.y0 < a.y1
+
+
+def _inside(point, r: Rect) -> bool:
+    return r.x0 <= point[0] <= r.x1 and r.y0 <= point[1] <= r.y1
+
+
+def poly_contacts(cell):
+    """licon1 cuts that land on poly (gate contacts)."""
+    polys = [r for r in cell.flat_rects() if r.layer == "poly"]
+    return [r for r in cell.rects if r.layer == "licon1" and any(_overlaps(r, p) for p in polys)
+            and not any(_overlaps(r, d) for d in cell.rects if d.layer == "diff")]
+
+
+def pin_rect(cell, name):
+    pins = {lab.text: lab for lab in cell.labels}
+    lab = pins[name]
+    return next(r for r in cell.rects if r.layer == lab.layer.replace(".label", ".pin") and _inside((lab.x, lab.y), r))
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_spacing_below_rule_is_caught_by_both_drc(config, tmp_path):
+    ruleset = rules.config(config)
+    cell = build("bs_inv_1", ruleset)
+    rail_top = to_nm(ruleset.template.rail_width / 2)
+    gap, width = to_nm(ruleset["m1.2"]) - 40, to_nm(ruleset["m1.1"])
+    length = round(ruleset["m1.6"] / ruleset["m1.1"] * 1000) + 100  # above the met1 minimum area, nm
+    y0 = rail_top + gap
+    y0 -= y0 % 5
+    cell.rects.append(Rect("met1", 100, y0, 100 + length - length % 5, y0 + width))
+    top = tapped(cell, build(TAP_CELL, ruleset))
+    gds = top.write_gds(tmp_path / "damaged.gds")
+    magic = run_magic_drc(gds, top.name, tmp_path)
+    klayout = run_klayout_drc(gds, top.name, tmp_path)
+    assert "met1.2" in magic.by_rule, magic.summary()
+    assert "m1.2" in klayout.by_rule, klayout.summary()
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_input_contact_removed_fails_lvs(config, tmp_path):
+    cell = build("bs_inv_1", rules.config(config))
+    cuts = poly_contacts(cell)  # an inverter's gate contacts are node A's only contact
+    assert cuts, "bs_inv_1 has no gate contact to remove"
+    for r in cuts:
+        cell.rects.remove(r)
+    netlist = extract_lvs(cell.write_gds(tmp_path / "bs_inv_1.gds"), "bs_inv_1", tmp_path)
+    assert not run_netgen_lvs(netlist, "bs_inv_1", views("bs_inv_1", config).cdl_path, tmp_path).match
+
+
+def cut_inner_node(cell):
+    """Remove the gate contacts that do not sit under the A pin: the buffer's inner node then
+    no longer reaches the output stage's gates."""
+    a_pin = pin_rect(cell, "A")
+    inner = [r for r in poly_contacts(cell) if not _overlaps(r, a_pin)]
+    assert inner, f"{cell.name}: no inner gate contact found"
+    for r in inner:
+        cell.rects.remove(r)
+    return cell
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_buffer_inner_node_cut_fails_lvs_and_simulation(config, tmp_path):
+    ruleset = rules.config(config)
+    cell = cut_inner_node(build("bs_buf_2", ruleset))
+    gds = cell.write_gds(tmp_path / "bs_buf_2.gds")
+    v = views("bs_buf_2", config)
+    lvs = run_netgen_lvs(extract_lvs(gds, "bs_buf_2", tmp_path), "bs_buf_2", v.cdl_path, tmp_path)
+    assert not lvs.match
+    netlist = extract_rc(gds, "bs_buf_2", tmp_path)
+    table = truth_table(v.verilog_path, "bs_buf_2", list(v.inputs), list(v.outputs), tmp_path)
+    job = sim.CellJob(netlist, "bs_buf_2", sim.subckt_pins(netlist.read_text(), "bs_buf_2"), table)
+    out = sim.run_deck(sim.make_truth_table_deck_multi([job], "tt", ruleset.vddh), tmp_path, "cut")
+    assert sim.check_truth_table(sim.parse_levels(out).get("bs_buf_2", {}), table, ruleset.vddh)
