@@ -15,7 +15,8 @@ Conventions read from the cell (all coordinates um, 3 decimals):
   DIRECTION: supplies INOUT; Y, X, HI, LO, Q, QN, Q_N, Z -> OUTPUT; else INPUT.
   `cell.pin_directions` / `cell.pin_uses` ({name: value}) override.
 - SIZE: `cell.width` (um) if set, else the prBoundary rect, else the VGND rail.
-- OBS: li1/met1/met2 drawing not covered by the cell's pin shapes.
+- OBS: met1/met2 drawing not covered by pin shapes; li1 drawing not connected
+  to a li1 pin shape (same-net li1 beside a pin is not an obstacle to its access).
 """
 from __future__ import annotations
 
@@ -31,6 +32,9 @@ OUTPUT_NAMES = frozenset({"Y", "X", "HI", "LO", "Q", "QN", "Q_N", "Z"})
 POWER_NAMES = frozenset({"VPWR", "VPB", "VDDL"})
 GROUND_NAMES = frozenset({"VGND", "VNB"})
 RAIL_NAMES = frozenset({"VPWR", "VGND"})
+PIN_NET_LAYERS = ("li1",)
+"""Layers where drawing connected to a pin shape is left out of OBS: the flow does not route
+li1 (MIN_ROUTING_LAYER met1), and an OBS abutting a pin would void its access points."""
 _CLASS_BY_PREFIX = (("tap_", "CORE WELLTAP"), ("fill_", "CORE SPACER"), ("decap_", "CORE SPACER"))
 
 LEF_DIR = Path(__file__).resolve().parent.parent / "lef"
@@ -59,7 +63,15 @@ def _subtract(rects: list[tuple[int, int, int, int]], holes: list[tuple[int, int
             bands[-1] = (bands[-1][0], y1, segs)
         else:
             bands.append((y0, y1, segs))
-    return [(x0, b0, x1, b1) for b0, b1, segs in bands for x0, x1 in segs]
+    columns: dict[tuple[int, int], list[list[int]]] = {}
+    for b0, b1, segs in bands:  # merge vertically adjacent pieces of equal x span
+        for x0, x1 in segs:
+            runs = columns.setdefault((x0, x1), [])
+            if runs and runs[-1][1] == b0:
+                runs[-1][1] = b1
+            else:
+                runs.append([b0, b1])
+    return [(x0, y0, x1, y1) for (x0, x1), runs in columns.items() for y0, y1 in runs]
 
 
 def _intervals(spans):
@@ -85,6 +97,23 @@ def _minus(cover, cut):
         if pos < b:
             out.append((pos, b))
     return out
+
+
+def _not_connected(drawn, pins):
+    """Drawn rects not touching (transitively through drawn rects) any pin rect (nm)."""
+    def touch(a, b):
+        return a[0] <= b[2] and b[0] <= a[2] and a[1] <= b[3] and b[1] <= a[3]
+    net = [r for r in drawn if any(touch(r, p) for p in pins)]
+    rest = [r for r in drawn if r not in net]
+    grown = True
+    while grown:
+        grown = False
+        for r in list(rest):
+            if any(touch(r, n) for n in net):
+                net.append(r)
+                rest.remove(r)
+                grown = True
+    return rest
 
 
 # -- pin and macro extraction -------------------------------------------------
@@ -210,9 +239,11 @@ def macro_text(cell: Cell, rules) -> str:
     flat = cell.flat_rects()
     obs = []
     for lay in ROUTING_LAYERS:
-        drawn = [(r.x0, r.y0, r.x1, r.y1) for r in flat if r.layer == lay]
         holes = [(r.x0, r.y0, r.x1, r.y1) for ports in pins.values() for port in ports
                  for r in port if r.layer == lay + ".pin"]
+        drawn = [(r.x0, r.y0, r.x1, r.y1) for r in flat if r.layer == lay]
+        if lay in PIN_NET_LAYERS:
+            drawn = _not_connected(drawn, holes)
         left = sorted(_subtract(drawn, holes), key=lambda r: (r[1], r[0], r[3], r[2]))
         if left:
             obs.append(f"      LAYER {lay} ;")

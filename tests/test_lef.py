@@ -117,9 +117,25 @@ def _covered(box, rects) -> bool:
     return True
 
 
-def access_points(pin: dict, width: int, height: int) -> list[tuple[str, int, int]]:
+R = rules.core
+LI_SPACE = round(R["li.3"] * NM)
+M1_SPACE = round(R["m1.2"] * NM)
+M1_ENC, M1_ENC2 = round(R["m1.4"] * NM), round(R["m1.5"] * NM)
+
+
+def _overlaps(box, rects) -> bool:
+    return any(box[0] < r[2] and r[0] < box[2] and box[1] < r[3] and r[1] < box[3] for r in rects)
+
+
+def _grow(box, dx, dy):
+    return (box[0] - dx, box[1] - dy, box[2] + dx, box[3] + dy)
+
+
+def access_points(pin: dict, width: int, height: int, others=()) -> list[tuple[str, int, int]]:
     """(layer, x, y) crossings of li1 vertical and met1 horizontal tracks where a centred
-    0.17 um mcon square lies inside the pin's li1 (or met1) shapes."""
+    0.17 um mcon square lies inside the pin's li1 (or met1) shapes, clear of `others`
+    ((layer, x0, y0, x1, y1): OBS and other pins) by li.3 on li1 and by m1.2 around the
+    mcon's met1 landing (m1.5 along the track, m1.4 across)."""
     xs = [round((T.li1_offset + k * T.li1_pitch) * NM) for k in range(round(width / (T.li1_pitch * NM)))]
     ys = [round((T.met1_offset + k * T.met1_pitch) * NM) for k in range(round(height / (T.met1_pitch * NM)))]
     found = []
@@ -128,8 +144,17 @@ def access_points(pin: dict, width: int, height: int) -> list[tuple[str, int, in
         for x in xs:
             for y in ys:
                 h = MCON // 2
-                if rects and _covered((x - h, y - h, x + h + MCON % 2, y + h + MCON % 2), rects):
-                    found.append((layer, x, y))
+                sq = (x - h, y - h, x + h + MCON % 2, y + h + MCON % 2)
+                if not (rects and _covered(sq, rects)):
+                    continue
+                li_block = [o[1:] for o in others if o[0] == "li1"]
+                m1_block = [o[1:] for o in others if o[0] == "met1"]
+                if layer == "li1" and _overlaps(_grow(sq, LI_SPACE, LI_SPACE), li_block):
+                    continue
+                pad = _grow(sq, M1_ENC2, M1_ENC)
+                if _overlaps(_grow(pad, M1_SPACE, M1_SPACE), m1_block):
+                    continue
+                found.append((layer, x, y))
     return found
 
 
@@ -141,7 +166,9 @@ def pin_access_problems(parsed: dict) -> list[str]:
         for pname, pin in m["pins"].items():
             if pin.get("use", "SIGNAL") != "SIGNAL":
                 continue
-            pts = {(x, y) for _, x, y in access_points(pin, w, h)}
+            others = list(m["obs"]) + [r for qn, q in m["pins"].items() if qn != pname
+                                       for port in q["ports"] for r in port]
+            pts = {(x, y) for _, x, y in access_points(pin, w, h, others)}
             if len(pts) < 2:
                 problems.append(f"{mname}/{pname}: {len(pts)} on-grid access point(s)")
     return problems
@@ -208,10 +235,11 @@ def fake_inv() -> Cell:
     _rails(c, 1.44)
     c.pin("li1", "A", 0.155, 1.0, 0.325, 2.2)
     c.pin("li1", "Y", 0.635, 0.5, 0.805, 3.5)
+    c.rect("li1", 0.615, 0.6, 0.805, 3.4)  # same-net li1 beside the pin: not an OBS
     c.rect("li1", 0.805, 3.3, 1.285, 3.5)
     c.rect("li1.pin", 0.805, 3.3, 1.285, 3.5)
     c.rect("li1", 1.115, 0.4, 1.285, 3.0)
-    c.rect("met1", 0.4, 1.5, 1.0, 1.8)
+    c.rect("met1", 0.9, 1.5, 1.3, 1.8)
     c.rect("nwell", -0.19, 2.0, 1.63, 4.26)
     c.label("nwell.label", "VPB", 0.72, 3.0)
     c.rect("pwell.pin", 0.1, 0.1, 1.34, 1.0)
@@ -269,9 +297,10 @@ def test_macro_header_and_pins():
     # OBS: li1 rails and the internal strip; met1 wire; nothing of the pins' own shapes
     assert ("li1", 1115, 400, 1285, 3000) in m["obs"]
     assert ("li1", 0, -85, 1440, 85) in m["obs"]
-    assert ("met1", 400, 1500, 1000, 1800) in m["obs"]
+    assert ("met1", 900, 1500, 1300, 1800) in m["obs"]
     assert not any(o[0] == "met1" and o[2] < 300 for o in m["obs"]), "rail metal is a pin, not OBS"
-    assert not any(o[0] == "li1" and 600 < o[1] < 900 for o in m["obs"]), "Y's own li1 is not OBS"
+    assert not any(o[0] == "li1" and 600 <= o[0 + 1] <= 820 for o in m["obs"]), "Y's own li1 is not OBS"
+    assert len([o for o in m["obs"] if o[0] == "li1"]) == 3
 
 
 def test_classes_directions_and_overrides():
@@ -324,6 +353,8 @@ def test_pin_access_of_our_small_cells():
     ("off_track.lef", "bs_damaged_1/A"),      # li1 strip 0.10 um right of its track
     ("one_track.lef", "bs_damaged_1/B"),      # spans a single met1 track
     ("narrow.lef", "bs_damaged_1/C"),         # 0.14 um wide: the 0.17 mcon does not fit
+    ("obs_abuts.lef", "bs_damaged_1/D"),      # li1 OBS touching the pin along its length
+    ("met1_blocked.lef", "bs_damaged_1/E"),   # met1 OBS over the crossings
 ])
 def test_pin_access_rejects_damaged_lef(case, culprit):
     problems = pin_access_problems(parse_lef((CASES / case).read_text()))
@@ -339,7 +370,7 @@ def test_lef_pins_equal_gds_pin_shapes(tmp_path):
 
 
 def test_damaged_lef_copy_is_caught(tmp_path):
-    """tests/cases/lef/fakeinv_pin_moved.lef: bs_fakeinv_1 with A moved one site right (off its shape)."""
+    """tests/cases/lef/fakeinv_pin_moved.lef: bs_fakeinv_1 with A moved 0.37 um up (off its shape)."""
     cell = fake_inv()
     gds = cell.write_gds(tmp_path / "inv.gds")
     damaged = parse_lef((CASES / "fakeinv_pin_moved.lef").read_text())["macros"]["bs_fakeinv_1"]
@@ -350,7 +381,7 @@ def test_damaged_lef_copy_is_caught(tmp_path):
     # and the committed-vs-regenerated diff catches it too
     diff = lef.diff_text((CASES / "fakeinv_pin_moved.lef").read_text(), lef.lef_text(cell, rules.core),
                          "core-boundary/bs_fakeinv_1.lef")
-    assert diff is not None and "-        RECT 0.635 1.000 0.805 2.200 ;" in diff
+    assert diff is not None and "-        RECT 0.155 1.370 0.325 2.570 ;" in diff
 
 
 def test_diff_text():

@@ -1,5 +1,5 @@
 # Hand-damaged copy of the LEF of the test cell bs_fakeinv_1 (tests/test_lef.py):
-# pin A moved one site right, from x 0.155..0.325 to 0.635..0.805 (off its li1.pin shape, onto Y).
+# pin A moved 0.37 um up, from y 1.000..2.200 to 1.370..2.570 (still on its track, but off its li1.pin shape).
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;
@@ -22,7 +22,7 @@ MACRO bs_fakeinv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.635 1.000 0.805 2.200 ;
+        RECT 0.155 1.370 0.325 2.570 ;
     END
   END A
   PIN VGND
@@ -74,9 +74,8 @@ MACRO bs_fakeinv_1
         RECT 1.115 0.400 1.285 3.000 ;
         RECT 0.000 3.985 1.440 4.155 ;
       LAYER met1 ;
-        RECT 0.400 1.500 1.000 1.800 ;
+        RECT 0.900 1.500 1.300 1.800 ;
   END
 END bs_fakeinv_1
 
 END LIBRARY
-

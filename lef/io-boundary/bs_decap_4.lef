@@ -1,0 +1,65 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE bs_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 4.070 ;
+END bs_site
+
+MACRO bs_decap_4
+  CLASS CORE SPACER ;
+  FOREIGN bs_decap_4 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE bs_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.155 3.985 0.325 4.155 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 1.920 4.310 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
+        RECT 0.235 0.085 0.405 0.990 ;
+        RECT 1.175 0.085 1.345 1.765 ;
+        RECT 1.515 0.085 1.685 0.990 ;
+        RECT 0.575 1.435 0.745 3.985 ;
+        RECT 0.235 2.195 0.405 3.985 ;
+        RECT 1.515 2.195 1.685 3.985 ;
+        RECT 0.000 3.985 1.920 4.155 ;
+  END
+END bs_decap_4
+
+END LIBRARY

@@ -1,0 +1,77 @@
+VERSION 5.8 ;
+BUSBITCHARS "[]" ;
+DIVIDERCHAR "/" ;
+
+SITE bs_site
+  CLASS CORE ;
+  SYMMETRY Y ;
+  SIZE 0.480 BY 4.070 ;
+END bs_site
+
+MACRO bs_inv_1
+  CLASS CORE ;
+  FOREIGN bs_inv_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 1.920 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE bs_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 0.155 0.255 0.325 3.815 ;
+    END
+  END A
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 1.920 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.155 -0.085 0.325 0.085 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.155 3.985 0.325 4.155 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    SHAPE ABUTMENT ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 1.920 4.310 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    PORT
+      LAYER li1 ;
+        RECT 1.595 0.615 1.765 3.515 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 -0.085 1.920 0.085 ;
+        RECT 0.780 0.085 0.950 1.285 ;
+        RECT 0.780 2.170 0.950 3.985 ;
+        RECT 0.000 3.985 1.920 4.155 ;
+  END
+END bs_inv_1
+
+END LIBRARY
