@@ -63,8 +63,8 @@ def pick_cell(name: str | None, rules) -> tuple[Cell, bool]:
             raise
         return demo_cell(rules), False
     if not name:
-        shifters = [n for n in registry if "ls" in n.split("_")[1:2][0]] if registry else []
-        name = (shifters or registry)[0]
+        shifters = [n for n in registry if n.startswith("bs_ls") or "lsbuf" in n]
+        name = (shifters or [n for n in registry if n == "bs_buf_2"] or registry)[0]
     return cells.build(name, rules), True
 
 
@@ -138,7 +138,8 @@ def render(cell: Cell, rules, out: Path, title: str, width_px: int = 1800) -> Pa
         k += 1
     # dimensions
     left = lay.Annotation.AlignLeft
-    ann((w + 0.35, 0), (w + 0.35, h), f"row height {h:.2f} = 11 x {t.met1_pitch:.2f}", halign=left)
+    ann((w + 2.6, 0), (w + 2.6, h), f"row height {h:.2f} = 11 x {t.met1_pitch:.2f}",
+        halign=lay.Annotation.AlignRight)
     ann((w + 0.35, -t.rail_width / 2), (w + 0.35, t.rail_width / 2),
         f"VGND met1 rail {t.rail_width:.2f}, y=0", halign=left)
     ann((w + 0.35, h - t.rail_width / 2), (w + 0.35, h + t.rail_width / 2),
@@ -147,14 +148,29 @@ def render(cell: Cell, rules, out: Path, title: str, width_px: int = 1800) -> Pa
     ann((0, -1.15), (t.li1_offset, -1.15), f"li1/met2 track x={t.li1_offset:.2f}+{t.li1_pitch:.2f}k")
     ann((0, -1.55), (t.vddl_strap_x, -1.55), f"VDDL met2 strap centre {t.vddl_strap_x:.2f}")
     ann((0, t.met1_offset), (0.0, 0.0), "")  # anchor
+    if not any(r.layer == "met2" for r in cell.flat_rects()):
+        s0, s1 = t.vddl_strap_x - t.vddl_strap_width / 2, t.vddl_strap_x + t.vddl_strap_width / 2
+        for x in (s0, s1):
+            ann((x, -0.4), (x, h + 0.5), "", line)
+        ann((s0, h + 0.5), (s1, h + 0.5), "", line)
+        ann((s0, h + 0.5), (s0, h + 0.5), "VDDL met2 strap (level shifters; none here)", line,
+            halign=lay.Annotation.AlignLeft)
+    try:
+        from .template import row as _row
+        band = _row(rules)
+        ann((-0.6, band.nwell_lo), (w + 0.2, band.nwell_lo), "", line)
+        ann((w + 0.25, band.nwell_lo + 0.08), (w + 0.25, band.nwell_lo + 0.08), f"nwell from y={band.nwell_lo:.3f}",
+            line, halign=lay.Annotation.AlignLeft)
+    except ImportError:
+        pass
     ann((-0.3, t.met1_tracks[1]), (-0.3, t.met1_tracks[2]), f"met1 pitch {t.met1_pitch:.2f}")
     ann((0, h + 0.75), (w, h + 0.75), f"{cell.name}: {w:.2f} um = {round(w / t.site)} sites")
     ann((-1.55, h + 1.25), (-1.55, h + 1.25), title, line, halign=lay.Annotation.AlignLeft)
-    ann((w + 0.35, h + 1.25), (w + 0.35, h + 1.25),
+    ann((-1.55, h + 1.0), (-1.55, h + 1.0),
         "met1 blue, met2 yellow, li1 purple, poly red, diff green, tap blue, nwell pale green",
-        line, halign=lay.Annotation.AlignRight)
+        line, halign=lay.Annotation.AlignLeft)
 
-    box = db.DBox(-1.9, -1.9, w + 2.9, h + 1.45)
+    box = db.DBox(-1.9, -1.9, w + 2.9, h + 1.5)
     aspect = box.height() / box.width()
     view.zoom_box(box)
     out.parent.mkdir(parents=True, exist_ok=True)

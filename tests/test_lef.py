@@ -425,3 +425,15 @@ def test_real_cell_lef(config, name, tmp_path):
 def test_committed_lef_equals_regenerated(config, name):
     diff = lef.check_committed(name, config)
     assert diff is None, f"stale LEF; run `.venv/bin/python -m border_shift.lef`\n{diff}"
+
+
+# -- docs/template.md band table ----------------------------------------------------
+def test_template_doc_numbers():
+    """Every `| \\`field\\` | ... | core | io |` row of docs/template.md equals template.row()."""
+    from border_shift import template
+    doc = (Path(__file__).parent.parent / "docs" / "template.md").read_text()
+    rows = re.findall(r"^\| `(\w+)` \| [^|]+\| ([\d.]+) \| ([\d.]+) \|$", doc, re.M)
+    assert len(rows) >= 10, rows
+    for field, core, io in rows:
+        for rs, value in ((rules.core, core), (rules.io, io)):
+            assert getattr(template.row(rs), field) == pytest.approx(float(value)), (field, rs.name)

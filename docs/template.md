@@ -8,7 +8,9 @@ The LEF view is written by `border_shift/lef.py`.
 ![template](template.png)
 
 The figure is a real built cell with the template's tracks and dimensions drawn on it
-(before `border_shift/cells` existed, a template-only demo cell stood in, and the figure's title said so).
+(by default `bs_buf_2`, or the first level shifter once one exists; without a cell registry a
+template-only demo cell is drawn and the title says so). The two vertical lines under the "VDDL met2 strap" label mark where the VDDL
+met2 strap of a level shifter lies.
 To make it again:
 
 ```sh
@@ -64,12 +66,29 @@ pdn.tcl and the post-placement snap script. A strap costs one met2 track in 28.
 
 ## Wells, implants, taps
 
-| band | y (um, from the row origin) | source |
-|---|---|---|
-| nwell (core-boundary) | **TODO** (from `border_shift/template.py`, not written yet) | `template.py` |
-| nwell (io-boundary, 5 V devices; hvi over it) | **TODO** | `template.py`, `hvdifftap.*` in `rules.py` |
-| psdm / nsdm bands | **TODO** | `template.py`, `psd.*`, `nsd.*` |
-| pwell / p-tap region | **TODO** | `template.py` |
+All cells of a configuration draw the same full-width bands at the same y
+(`border_shift/template.py`, `row(rules)`, derived from the rule values; the nmos band height
+`rules.ROW_BANDS` is a design choice). y in um from the row origin (VGND rail centre);
+`tests/test_lef.py::test_template_doc_numbers` checks this table against `template.row()`.
+
+| field | meaning | core-boundary | io-boundary |
+|---|---|---|---|
+| `tap_half` | p tap / n tap half-height about its rail (tap cell) | 0.205 | 0.205 |
+| `imp_lo` | psdm (p tap) / nsdm boundary; psdm from -imp_lo | 0.34 | 0.39 |
+| `n_lo` | nmos diffusion band bottom | 0.475 | 0.575 |
+| `n_hi` | nmos diffusion band top | 1.275 | 1.325 |
+| `pc_y` | poly-contact licon row bottom (npc over it) | 1.465 | 1.515 |
+| `nwell_lo` | nwell bottom, and nsdm / psdm boundary | 1.615 | 1.755 |
+| `p_lo` | pmos diffusion band bottom | 1.87 | 2.085 |
+| `p_hi` | pmos diffusion band top | 3.595 | 3.595 |
+| `imp_hi` | psdm (pmos) / nsdm (n tap) boundary | 3.73 | 3.73 |
+| `nwell_top_ext` | nwell top above the VPWR rail centre (4.07 + this) | 0.385 | 0.535 |
+| `x_ext` | nwell (and hvi, hvntm) beyond the cell's left/right edges | 0.18 | 0.33 |
+
+io-boundary also draws hvi over the whole cell (y -0.535 .. 4.605) and hvntm over the nmos band
+(`n_lo - hvntm.3` .. `n_hi + hvntm.3`). Flipping a row about its VPWR rail puts the two nwell
+bands back to back, so they merge into one well across the shared rail; across a shared VGND
+rail the two nwells are 2 x `nwell_lo` apart (3.23 / 3.51 um >= `nwell.2a` 1.27).
 
 Rules the bands must meet (values in `rules.py`): `nwell.1` 0.84 width, `nwell.2a` 1.27 spacing,
 `difftap.8` 0.18 nwell enclosure of p diff, `difftap.9` 0.34 n diff to nwell,
@@ -95,6 +114,9 @@ from any diffusion to the nearest tap, which leaves 1 um of margin.
 - The hs tech LEF defines no nwell/pwell layers, so OpenROAD warns `ODB-0176 undefined layer
   (nwell)` when reading our VPB/VNB ports; this is harmless (the pins exist, connected by
   `add_global_connection`).
+- Seen to work: the core-boundary library LEF read with the hs tech LEF, four cells
+  (inv_1, buf_2, inv_4, buf_8) placed on `bs_site` rows, `pin_access` for all 24 pins without a
+  DRT-0073 warning, and `detailed_route` converged to 0 violations (OpenROAD 26Q2).
 - Committed copies: `lef/<config>/<cell>.lef`, rewritten by
   `.venv/bin/python -m border_shift.lef [--config C] [cells...]`. `tests/test_lef.py` fails when a
   committed file differs from the regenerated text (`lef.check_committed`) and when a LEF pin
