@@ -31,6 +31,8 @@ NO_DEVICE_NETS = {
     "bs_fill_2": [{"VGND"}, {"VNB"}, {"VPB"}, {"VPWR"}],
     "bs_tap_1": [{"VGND", "VNB"}, {"VPB", "VPWR"}],
 }
+#: Cells whose body labels (VNB, VPB) are tied to the rails inside the cell and are not ports.
+TIED_BODY = {"bs_tap_1": {"VNB", "VPB"}}
 
 
 def cdl_path(name: str, config: str) -> Path:
@@ -73,14 +75,17 @@ def test_views_agree(name, config):
     """CDL ports follow the convention, the Verilog module has the same ports."""
     sub, pins, _ = cdl_header(cdl_path(name, config))
     assert sub == name
-    assert pins[-4:] == ["VGND", "VNB", "VPB", "VPWR"] and not set(pins[:-4]) & {"VGND", "VNB", "VPB", "VPWR"}
+    if name in TIED_BODY:   # the tap: bodies tied to the rails, so only the rails are ports
+        assert pins == ["VGND", "VPWR"]
+    else:
+        assert pins[-4:] == ["VGND", "VNB", "VPB", "VPWR"] and not set(pins[:-4]) & {"VGND", "VNB", "VPB", "VPWR"}
     vtext = (ROOT / "cells" / name / f"{name}.v").read_text()
     header = re.search(r"module\s+" + name + r"\s*\((.*?)\);", vtext, re.S).group(1)
     vports = re.findall(r"(?:input|output|inout)\s+wire\s+(\w+)", header)
     assert sorted(vports) == sorted(pins)
     assert "`ifdef USE_POWER_PINS" in header
     labels = {lab.text for lab in build(name, rules.config(config)).labels}
-    assert labels == set(pins)
+    assert labels == set(pins) | TIED_BODY.get(name, set())
 
 
 # -- tool checks -------------------------------------------------------------
@@ -125,7 +130,8 @@ def test_cell_lvs(name, config, tmp_path, record):
         groups = NO_DEVICE_NETS[name]
         ok = (not devs and len(ports) == len(groups)
               and all(sum(p in g for p in ports) == 1 for g in groups)
-              and set().union(*groups) == set(pins))
+              and set(pins) <= set().union(*groups)
+              and all(sum(p in g for p in pins) <= 1 for g in groups))
         record(name, config, "lvs", ok, f"ports {ports}, devices {len(devs)}")
         assert ok, f"{name}: extracted ports {ports} / {len(devs)} devices, expected nets {groups}"
         return

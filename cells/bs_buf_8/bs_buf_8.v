@@ -4,10 +4,10 @@
 module bs_buf_8 (
     input  wire A,
 `ifdef USE_POWER_PINS
-    inout  wire VGND,
-    inout  wire VNB,
-    inout  wire VPB,
-    inout  wire VPWR,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
 `endif
     output wire X
 );

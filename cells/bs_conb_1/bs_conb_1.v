@@ -3,10 +3,10 @@
 `default_nettype none
 module bs_conb_1 (
 `ifdef USE_POWER_PINS
-    inout  wire VGND,
-    inout  wire VNB,
-    inout  wire VPB,
-    inout  wire VPWR,
+    input  wire VGND,
+    input  wire VNB,
+    input  wire VPB,
+    input  wire VPWR,
 `endif
     output wire HI,
     output wire LO

@@ -1,12 +1,11 @@
-// bs_tap_1: well tap (no logic). Hand-written model, shared by both configurations.
+// bs_tap_1: well tap (no logic); the taps tie VNB to VGND and VPB to VPWR, so only the rails are ports
+// (as in the CDL). Hand-written model, shared by both configurations.
 `timescale 1ns / 1ps
 `default_nettype none
 module bs_tap_1 (
 `ifdef USE_POWER_PINS
-    inout  wire VGND,
-    inout  wire VNB,
-    inout  wire VPB,
-    inout  wire VPWR
+    input  wire VGND,
+    input  wire VPWR
 `endif
 );
 endmodule
