@@ -1,7 +1,8 @@
 """Inverters and buffers: a chain of CMOS stages with shared n/p gates (sizes in rules.DEVICE_SIZES).
 
-Layout, left to right: the input pin column on the first li1 track (its poly contact
-sits under the pin strip, a poly bar in the gap row joins the stage's gates), then
+Layout, left to right: the input pin strip on an li1 track (its poly contact sits
+under the strip, a poly bar in the gap row joins the stage's gates) - over the first
+gate when the gate is long enough (io-boundary), else in its own column - then
 each stage as one diff of `nf` fingers with contact columns S D S D ... (S to the
 rails, D joined across the gap; several D columns are joined by an li1 bar in the
 gap row).  A later stage takes its input through a poly contact in the diff break,
@@ -28,17 +29,33 @@ class _Stage:
     pc_x: float = 0.0        # licon left x of this stage's poly contact
 
 
-def _plan(rules: RuleSet, stages: list[_Stage], shift: float) -> tuple[list[_Stage], float]:
-    """Place the stages (device block shifted right by `shift`); return them and the right diff edge."""
+def pin_on_gate(rules: RuleSet) -> bool:
+    """True if an li1 pin strip centred on a gate clears the contact strips beside it (long gates)."""
+    return rules.gate_length / 2 + rules["licon.11"] - rules["li.1"] / 2 >= rules["li.3"] - 1e-9
+
+
+def _plan(rules: RuleSet, stages: list[_Stage], shift: float) -> tuple[list[_Stage], float, float]:
+    """Place the stages (device block shifted right by `shift`).
+
+    Returns the stages, the right diff edge and the input pin track x.  With
+    `pin_on_gate` the input strip runs over the first gate (shift whole tracks),
+    else it has its own column on the first track, left of the devices.
+    """
     t = rules.template
     lic, li, lis = rules["licon.1"], rules["li.1"], rules["li.3"]
     L = rules.gate_length
     pitch = contact_pitch(rules, L)
     reach = col_reach(rules)
     w = row(rules)
-    x_in = t.li1_offset
-    # first stage: left of the input pin strip, li spacing to the first contact strip
-    c0 = max(x_in + li / 2 + lis + li / 2, w.diff_inset + reach) + shift
+    if pin_on_gate(rules):
+        to_gate = lic / 2 + rules["licon.11"] + L / 2      # first contact centre to first gate centre
+        k = math.ceil(round((w.diff_inset + reach + to_gate - t.li1_offset) / t.li1_pitch, 6))
+        x_in = round(t.li1_offset + (k + round(shift / t.site)) * t.li1_pitch, 3)
+        c0 = round(x_in - to_gate, 3)
+    else:
+        x_in = t.li1_offset
+        # left of the first stage: the input pin strip, li spacing to the first contact strip
+        c0 = max(x_in + li / 2 + lis + li / 2, w.diff_inset + reach) + shift
     right = 0.0
     for k, st in enumerate(stages):
         if k == 0:
@@ -51,7 +68,7 @@ def _plan(rules: RuleSet, stages: list[_Stage], shift: float) -> tuple[list[_Sta
         st.c0 = snap(c0)
         right = round(st.c0 + st.nf * pitch + reach, 3)
         c0 = right  # placeholder, next stage recomputes from `right`
-    return stages, right
+    return stages, right, x_in
 
 
 def _out_columns(st: _Stage, pitch: float) -> list[float]:
@@ -68,9 +85,10 @@ def logic_cell(name: str, rules: RuleSet, inp: str = "A", out: str = "Y") -> Cel
     lic, li, lis = rules["licon.1"], rules["li.1"], rules["li.3"]
     max_dev = round(pitch - li - lis, 3)   # how far the output pin track may sit off its column
     best = None
-    for step in range(round(t.site / 0.005)):
-        shift = round(step * 0.005, 3)
-        stages, right = _plan(rules, [_Stage(*s) for s in sizes], shift)
+    shifts = [round(k * t.site, 3) for k in range(3)] if pin_on_gate(rules) else \
+        [round(k * 0.005, 3) for k in range(round(t.site / 0.005))]
+    for shift in shifts:
+        stages, right, x_in = _plan(rules, [_Stage(*s) for s in sizes], shift)
         width = round(math.ceil(round((right + w.diff_inset) / t.site, 6)) * t.site, 3)
         cols = _out_columns(stages[-1], pitch)
         tracks = w.tracks_x(width)
@@ -79,10 +97,10 @@ def logic_cell(name: str, rules: RuleSet, inp: str = "A", out: str = "Y") -> Cel
             continue
         key = (width, dev)
         if best is None or key < best[0]:
-            best = (key, stages, width, col, trk)
+            best = (key, stages, width, col, trk, x_in)
     if best is None:
         raise ValueError(f"{name}: no placement puts an output column near an li1 track")
-    _, stages, width, out_col, out_track = best
+    _, stages, width, out_col, out_track, x_in = best
 
     cell = Cell(name, rules)
     draw_row(cell, rules, width)
@@ -128,10 +146,12 @@ def logic_cell(name: str, rules: RuleSet, inp: str = "A", out: str = "Y") -> Cel
             cell.rect("li1", snap(drains[0][0] - li / 2), li_bar[0], snap(drains[-1][0] + li / 2), li_bar[1])
         if k == len(stages) - 1:
             _, y0, y1 = next(d for d in drains if d[0] == out_col)
+            cell.rect("li1", snap(min(out_col, out_track) - li / 2), y0,
+                      snap(max(out_col, out_track) + li / 2), y1)   # column to pin track
             signal_pin(cell, rules, out, out_track, y0, y1)
     # input pin strip over the first poly contact
     y_lo = round(w.li_rail_half + lis, 3)
-    signal_pin(cell, rules, inp, t.li1_offset, y_lo, round(H - y_lo, 3))
+    signal_pin(cell, rules, inp, x_in, y_lo, round(H - y_lo, 3))
     return cell
 
 

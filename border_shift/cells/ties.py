@@ -77,8 +77,8 @@ def bs_conb_1(rules: RuleSet) -> Cell:
     li_strip(cell, rules, c1, round(p1[0] - e5, 3), H)
     lo = (round(n1[0] - e5, 3), round(l2 + lic + e5, 3))
     hi = (round(l1 - e5, 3), round(p0[1] + e5, 3))
-    li_strip(cell, rules, c1, *lo)
-    li_strip(cell, rules, c0, *hi)
+    cell.rect("li1", snap(min(c1, t1) - li / 2), lo[0], snap(max(c1, t1) + li / 2), lo[1])
+    cell.rect("li1", snap(min(c0, t0) - li / 2), hi[0], snap(max(c0, t0) + li / 2), hi[1])
     signal_pin(cell, rules, "HI", t0, *hi)
     signal_pin(cell, rules, "LO", t1, *lo)
     return cell

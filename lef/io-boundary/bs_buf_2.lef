@@ -20,7 +20,7 @@ MACRO bs_buf_2
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.255 0.325 3.815 ;
+        RECT 0.635 0.255 0.805 3.815 ;
     END
   END A
   PIN VGND
@@ -68,15 +68,15 @@ MACRO bs_buf_2
   OBS
       LAYER li1 ;
         RECT 0.000 -0.085 3.840 0.085 ;
-        RECT 0.495 0.085 0.665 1.285 ;
-        RECT 1.825 0.085 1.995 1.285 ;
-        RECT 3.385 0.085 3.555 1.285 ;
-        RECT 1.275 0.615 1.445 1.515 ;
-        RECT 1.275 1.515 1.730 1.685 ;
-        RECT 1.275 1.685 1.445 3.520 ;
-        RECT 0.495 2.170 0.665 3.985 ;
-        RECT 1.825 2.170 1.995 3.985 ;
-        RECT 3.385 2.170 3.555 3.985 ;
+        RECT 0.245 0.085 0.415 1.285 ;
+        RECT 1.575 0.085 1.745 1.285 ;
+        RECT 3.135 0.085 3.305 1.285 ;
+        RECT 1.025 0.615 1.195 1.515 ;
+        RECT 1.025 1.515 1.480 1.685 ;
+        RECT 1.025 1.685 1.195 3.520 ;
+        RECT 0.245 2.170 0.415 3.985 ;
+        RECT 1.575 2.170 1.745 3.985 ;
+        RECT 3.135 2.170 3.305 3.985 ;
         RECT 0.000 3.985 3.840 4.155 ;
   END
 END bs_buf_2

@@ -12,7 +12,7 @@ MACRO bs_buf_8
   CLASS CORE ;
   FOREIGN bs_buf_8 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 9.600 BY 4.070 ;
+  SIZE 9.120 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO bs_buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.255 0.325 3.815 ;
+        RECT 0.635 0.255 0.805 3.815 ;
     END
   END A
   PIN VGND
@@ -29,7 +29,7 @@ MACRO bs_buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 9.600 0.240 ;
+        RECT 0.000 -0.240 9.120 0.240 ;
     END
   END VGND
   PIN VNB
@@ -54,7 +54,7 @@ MACRO bs_buf_8
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 9.600 4.310 ;
+        RECT 0.000 3.830 9.120 4.310 ;
     END
   END VPWR
   PIN X
@@ -62,30 +62,30 @@ MACRO bs_buf_8
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.955 0.615 5.125 3.515 ;
+        RECT 7.835 0.615 8.005 3.515 ;
     END
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 9.600 0.085 ;
-        RECT 0.505 0.085 0.675 1.285 ;
-        RECT 2.065 0.085 2.235 1.285 ;
-        RECT 2.615 0.085 2.785 1.285 ;
-        RECT 4.175 0.085 4.345 1.285 ;
-        RECT 5.735 0.085 5.905 1.285 ;
-        RECT 7.295 0.085 7.465 1.285 ;
-        RECT 8.855 0.085 9.025 1.285 ;
-        RECT 1.285 0.615 1.455 1.515 ;
-        RECT 1.285 1.515 2.520 1.685 ;
-        RECT 1.285 1.685 1.455 3.520 ;
-        RECT 0.505 2.170 0.675 3.985 ;
-        RECT 2.065 2.170 2.235 3.985 ;
-        RECT 2.615 2.170 2.785 3.985 ;
-        RECT 4.175 2.170 4.345 3.985 ;
-        RECT 5.735 2.170 5.905 3.985 ;
-        RECT 7.295 2.170 7.465 3.985 ;
-        RECT 8.855 2.170 9.025 3.985 ;
-        RECT 0.000 3.985 9.600 4.155 ;
+        RECT 0.000 -0.085 9.120 0.085 ;
+        RECT 0.245 0.085 0.415 1.285 ;
+        RECT 1.805 0.085 1.975 1.285 ;
+        RECT 2.355 0.085 2.525 1.285 ;
+        RECT 3.915 0.085 4.085 1.285 ;
+        RECT 5.475 0.085 5.645 1.285 ;
+        RECT 7.035 0.085 7.205 1.285 ;
+        RECT 8.595 0.085 8.765 1.285 ;
+        RECT 1.025 0.615 1.195 1.515 ;
+        RECT 1.025 1.515 2.260 1.685 ;
+        RECT 1.025 1.685 1.195 3.520 ;
+        RECT 0.245 2.170 0.415 3.985 ;
+        RECT 1.805 2.170 1.975 3.985 ;
+        RECT 2.355 2.170 2.525 3.985 ;
+        RECT 3.915 2.170 4.085 3.985 ;
+        RECT 5.475 2.170 5.645 3.985 ;
+        RECT 7.035 2.170 7.205 3.985 ;
+        RECT 8.595 2.170 8.765 3.985 ;
+        RECT 0.000 3.985 9.120 4.155 ;
   END
 END bs_buf_8
 

@@ -12,7 +12,7 @@ MACRO bs_inv_1
   CLASS CORE ;
   FOREIGN bs_inv_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 1.920 BY 4.070 ;
+  SIZE 1.440 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO bs_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.255 0.325 3.815 ;
+        RECT 0.635 0.255 0.805 3.815 ;
     END
   END A
   PIN VGND
@@ -29,7 +29,7 @@ MACRO bs_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 1.920 0.240 ;
+        RECT 0.000 -0.240 1.440 0.240 ;
     END
   END VGND
   PIN VNB
@@ -54,7 +54,7 @@ MACRO bs_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 1.920 4.310 ;
+        RECT 0.000 3.830 1.440 4.310 ;
     END
   END VPWR
   PIN Y
@@ -62,15 +62,15 @@ MACRO bs_inv_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.595 0.615 1.765 3.515 ;
+        RECT 1.115 0.615 1.285 3.515 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 1.920 0.085 ;
-        RECT 0.780 0.085 0.950 1.285 ;
-        RECT 0.780 2.170 0.950 3.985 ;
-        RECT 0.000 3.985 1.920 4.155 ;
+        RECT 0.000 -0.085 1.440 0.085 ;
+        RECT 0.245 0.085 0.415 1.285 ;
+        RECT 0.245 2.170 0.415 3.985 ;
+        RECT 0.000 3.985 1.440 4.155 ;
   END
 END bs_inv_1
 

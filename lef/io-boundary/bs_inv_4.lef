@@ -12,7 +12,7 @@ MACRO bs_inv_4
   CLASS CORE ;
   FOREIGN bs_inv_4 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.320 BY 4.070 ;
+  SIZE 3.840 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO bs_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.155 0.255 0.325 3.815 ;
+        RECT 0.635 0.255 0.805 3.815 ;
     END
   END A
   PIN VGND
@@ -29,7 +29,7 @@ MACRO bs_inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.320 0.240 ;
+        RECT 0.000 -0.240 3.840 0.240 ;
     END
   END VGND
   PIN VNB
@@ -54,7 +54,7 @@ MACRO bs_inv_4
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 4.320 4.310 ;
+        RECT 0.000 3.830 3.840 4.310 ;
     END
   END VPWR
   PIN Y
@@ -62,19 +62,19 @@ MACRO bs_inv_4
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.035 0.615 3.205 3.515 ;
+        RECT 2.555 0.615 2.725 3.515 ;
     END
   END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.320 0.085 ;
-        RECT 0.695 0.085 0.865 1.285 ;
-        RECT 2.255 0.085 2.425 1.285 ;
-        RECT 3.815 0.085 3.985 1.285 ;
-        RECT 0.695 2.170 0.865 3.985 ;
-        RECT 2.255 2.170 2.425 3.985 ;
-        RECT 3.815 2.170 3.985 3.985 ;
-        RECT 0.000 3.985 4.320 4.155 ;
+        RECT 0.000 -0.085 3.840 0.085 ;
+        RECT 0.245 0.085 0.415 1.285 ;
+        RECT 1.805 0.085 1.975 1.285 ;
+        RECT 3.365 0.085 3.535 1.285 ;
+        RECT 0.245 2.170 0.415 3.985 ;
+        RECT 1.805 2.170 1.975 3.985 ;
+        RECT 3.365 2.170 3.535 3.985 ;
+        RECT 0.000 3.985 3.840 4.155 ;
   END
 END bs_inv_4
 
