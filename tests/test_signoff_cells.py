@@ -1,12 +1,12 @@
-"""The per-cell sign-off: DRC (Magic, KLayout) between taps and in abutment arrays, LVS against the
+"""The per-cell sign-off: DRC (Magic, KLayout) between taps, LVS against the
 hand-written CDL, extracted (R+C) simulation at tt and ss against the Verilog model, no kit cell."""
 from pathlib import Path
 
 import pytest
 
 from border_shift import rules
-from border_shift.arrays import TAP_CELL, abutment_array, tapped
-from border_shift.cells import CELLS, all_cells, build
+from border_shift.arrays import TAP_CELL, tapped
+from border_shift.cells import CELLS, build
 from border_shift.signoff import sim
 from border_shift.signoff.extract import extract_lvs, extract_rc
 from border_shift.signoff.kitxor import kit_match
@@ -63,15 +63,6 @@ def test_lvs_against_cdl(name, config, tmp_path, record):
 def test_not_a_kit_cell(name, config, tmp_path):
     cell = build(name, rules.config(config))
     assert kit_match(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path) == []
-
-
-@pytest.mark.parametrize("config", list(rules.CONFIGS))
-def test_abutment_array_drc(config, tmp_path):
-    ruleset = rules.config(config)
-    top = abutment_array(all_cells(ruleset), ruleset)
-    gds = top.write_gds(tmp_path / f"{top.name}.gds")
-    magic, klayout = run_magic_drc(gds, top.name, tmp_path), run_klayout_drc(gds, top.name, tmp_path)
-    assert (magic.clean, klayout.clean) == (True, True), (magic.summary(), klayout.summary())
 
 
 def extracted_jobs(config, workdir: Path, names=None):

@@ -1,17 +1,9 @@
-"""Sign-off of the generated cells, every cell x configuration:
-
-- Magic drc(full) and the KLayout mr deck on `tap | cell | tap` (zero violations each);
-- netgen LVS of the Magic extraction of the lone cell against cells/<cell>/<cell>.<config>.cdl;
-  device-less cells (fill, tap) are checked on their extracted ports instead (netgen skips
-  empty circuits), so a tap that does not tie its wells fails;
-- both decks on the abutment array (arrays.abutment_array: R0 row + MX row sharing VPWR)
-  and on a row of alternating R0/MY cells.
-Run in parallel: `pytest -n auto tests/test_cells_drc.py`.
-"""
+"""Generated cells, every cell x configuration: whole sites, no met2, HV shapes inside hvi/hvntm,
+views (CDL, Verilog, layout labels) agree; both DRC decks on the abutment array (R0 row + MX row
+sharing VPWR, every pair abutting) and on a row of alternating R0/MY cells."""
 from __future__ import annotations
 
 import re
-import shutil
 from pathlib import Path
 
 import pytest
@@ -19,18 +11,13 @@ import pytest
 from border_shift import arrays, rules
 from border_shift.cells import CELLS, build
 from border_shift.geometry import Cell
+from border_shift.signoff.klayout_drc import run_klayout_drc
+from border_shift.signoff.magic_drc import run_magic_drc
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = sorted(rules.CONFIGS)
 CASES = [(name, cfg) for cfg in CONFIGS for name in sorted(CELLS)]
-HAVE_TOOLS = all(shutil.which(t) for t in ("magic", "klayout", "netgen"))
 
-#: Expected extracted nets of device-less cells: each group of pins is one net.
-NO_DEVICE_NETS = {
-    "bs_fill_1": [{"VGND"}, {"VNB"}, {"VPB"}, {"VPWR"}],
-    "bs_fill_2": [{"VGND"}, {"VNB"}, {"VPB"}, {"VPWR"}],
-    "bs_tap_1": [{"VGND", "VNB"}, {"VPB", "VPWR"}],
-}
 #: Cells whose body labels (VNB, VPB) are tied to the rails inside the cell and are not ports.
 TIED_BODY = {"bs_tap_1": {"VNB", "VPB"}}
 
@@ -88,58 +75,7 @@ def test_views_agree(name, config):
     assert labels == set(pins) | TIED_BODY.get(name, set())
 
 
-# -- tool checks -------------------------------------------------------------
-def _drc_both(gds: Path, top: str, work: Path, record=None, name=None, config=None):
-    from border_shift.signoff import klayout_drc, magic_drc
-    m = magic_drc.run_magic_drc(gds, top, work)
-    k = klayout_drc.run_klayout_drc(gds, top, work)
-    if record:
-        record(name, config, "magic_drc", m.clean, m.summary())
-        record(name, config, "klayout_drc", k.clean, k.summary())
-    assert m.clean, f"Magic {m.summary()} ({m.report})"
-    assert k.clean, f"KLayout {k.summary()} ({k.report})"
-
-
-@pytest.mark.parametrize("name,config", CASES)
-@pytest.mark.tools
-@pytest.mark.skipif(not HAVE_TOOLS, reason="magic/klayout/netgen missing")
-def test_cell_drc_tapped(name, config, tmp_path, record):
-    rs = rules.config(config)
-    tap = build(arrays.TAP_CELL, rs)
-    cell = tap if name == arrays.TAP_CELL else build(name, rs)
-    top = arrays.tapped(cell, tap)
-    gds = top.write_gds(tmp_path / f"{top.name}.gds")
-    _drc_both(gds, top.name, tmp_path, record, name, config)
-
-
-@pytest.mark.parametrize("name,config", CASES)
-@pytest.mark.tools
-@pytest.mark.skipif(not HAVE_TOOLS, reason="magic/klayout/netgen missing")
-def test_cell_lvs(name, config, tmp_path, record):
-    from border_shift.signoff import extract, lvs
-    rs = rules.config(config)
-    cell = build(name, rs)
-    gds = cell.write_gds(tmp_path / f"{name}.gds")
-    spice = extract.extract_lvs(gds, name, tmp_path)
-    path = cdl_path(name, config)
-    _, pins, ndev = cdl_header(path)
-    if ndev == 0:
-        text = Path(spice).read_text()
-        ports = re.search(r"^\.subckt\s+" + name + r"\s+(.*)$", text, re.M).group(1).split()
-        devs = [ln for ln in text.splitlines() if ln[:1] in ("X", "M")]
-        groups = NO_DEVICE_NETS[name]
-        ok = (not devs and len(ports) == len(groups)
-              and all(sum(p in g for p in ports) == 1 for g in groups)
-              and set(pins) <= set().union(*groups)
-              and all(sum(p in g for p in pins) <= 1 for g in groups))
-        record(name, config, "lvs", ok, f"ports {ports}, devices {len(devs)}")
-        assert ok, f"{name}: extracted ports {ports} / {len(devs)} devices, expected nets {groups}"
-        return
-    result = lvs.run_netgen_lvs(spice, name, path, tmp_path)
-    record(name, config, "lvs", result.match, result.reason)
-    assert result.match, f"{name} {config}: {result.reason} ({result.report})"
-
-
+# -- tool checks (per-cell DRC and LVS live in test_signoff_cells.py) ------------
 def _mirror_row(cells: dict[str, Cell], rs) -> Cell:
     """One row walking every adjacency, cells alternately R0 and MY (mirrored about their own centre)."""
     tap = cells[arrays.TAP_CELL]
@@ -160,7 +96,6 @@ def _mirror_row(cells: dict[str, Cell], rs) -> Cell:
 @pytest.mark.parametrize("config", CONFIGS)
 @pytest.mark.parametrize("kind", ["abutment", "mirror"])
 @pytest.mark.tools
-@pytest.mark.skipif(not HAVE_TOOLS, reason="magic/klayout/netgen missing")
 def test_arrays_drc(kind, config, tmp_path):
     rs = rules.config(config)
     cells = {n: build(n, rs) for n in sorted(CELLS)}
@@ -172,4 +107,5 @@ def test_arrays_drc(kind, config, tmp_path):
     want = {frozenset((a, b)) for a in cells for b in cells}
     assert want <= pairs, f"pairs never abutted: {sorted(map(sorted, want - pairs))}"
     gds = top.write_gds(tmp_path / f"{top.name}.gds")
-    _drc_both(gds, top.name, tmp_path)
+    magic, klayout = run_magic_drc(gds, top.name, tmp_path), run_klayout_drc(gds, top.name, tmp_path)
+    assert (magic.clean, klayout.clean) == (True, True), (magic.summary(), klayout.summary())
