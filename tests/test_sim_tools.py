@@ -4,12 +4,13 @@ from pathlib import Path
 
 import pytest
 
+from border_shift import rules
 from border_shift.signoff import sim, verilog_model as vm
 
 pytestmark = pytest.mark.tools
 CASES = Path(__file__).parent / "cases" / "sim"
-VDD_CORE = sim.CONFIGS["core-boundary"].vddh
-VDD_IO = sim.CONFIGS["io-boundary"].vddh
+VDD_CORE = rules.core.vddh
+VDD_IO = rules.io.vddh
 
 
 def _table(tmp_path, cell, inputs, outputs):

@@ -45,19 +45,6 @@ LOAD_FF = 5.0
 CORNERS = ("tt", "ss")
 
 
-@dataclass(frozen=True)
-class SimConfig:
-    """Devices and supply of one library config (VDDH in V)."""
-    nfet: str
-    pfet: str
-    vddh: float
-
-
-CONFIGS = {
-    "core-boundary": SimConfig("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8", 1.8),
-    "io-boundary": SimConfig("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5", 3.3),
-}
-
 #: supply pins -> which rail they are tied to; VPB follows VPWR and VNB follows VGND
 SUPPLY_RAIL = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "VDDL": "vddl"}
 
