@@ -1,4 +1,6 @@
 """The `border-shift` command: build writes GDS and .mag, bad input gives a clear error."""
+from pathlib import Path
+
 import pytest
 
 from border_shift.cli import main
@@ -26,4 +28,4 @@ def test_unknown_config_is_refused(capsys):
 
 def test_lef_prints_committed_lef(capsys):
     assert main(["lef", "bs_buf_2", "--config", "core-boundary"]) == 0
-    assert capsys.readouterr().out == open("lef/core-boundary/bs_buf_2.lef").read()
+    assert capsys.readouterr().out == (Path(__file__).parents[1] / "lef/core-boundary/bs_buf_2.lef").read_text()
