@@ -188,3 +188,15 @@ def signal_pin(cell: Cell, rules: RuleSet, name: str, x: float, y0: float, y1: f
         raise ValueError(f"pin {name} of {cell.name} spans {len(free)} free met1 tracks, needs 2")
     hw = rules["li.1"] / 2
     cell.pin("li1", name, snap(x - hw), y0, snap(x + hw), y1)
+
+
+def vddl_strap(cell: Cell, rules: RuleSet) -> tuple[float, float]:
+    """The VDDL pin: a full-height met2 bar on the template's strap position (x0, x1 returned, um).
+
+    In a block the pdngen VDDL strap lies exactly over it. Only cells with a VDDL supply draw it;
+    a via (via.1a) down to met1 inside the bar takes VDDL to the devices.
+    """
+    t = rules.template
+    x0, x1 = snap(t.vddl_strap_x - t.vddl_strap_width / 2), snap(t.vddl_strap_x + t.vddl_strap_width / 2)
+    cell.pin("met2", "VDDL", x0, 0, x1, t.height)
+    return x0, x1

@@ -88,12 +88,20 @@ def simulate_library(config, corner, workdir: Path) -> dict[str, list[str]]:
     jobs = extracted_jobs(config, workdir)
     failures = {v.name: [] for v, _ in jobs}
     logic = [j for v, j in jobs if v.kind == "logic"]
-    out = sim.run_deck(sim.make_truth_table_deck_multi(logic, corner, ruleset.vddh), workdir, f"tt_{corner}")
+    # level-converting cells (a VDDL pin) get their inputs at VDDL swing
+    shifting = [j for j in logic if "VDDL" in j.pins_order]
+    plain = [j for j in logic if "VDDL" not in j.pins_order]
+    out = sim.run_deck(sim.make_truth_table_deck_multi(plain, corner, ruleset.vddh), workdir, f"tt_{corner}")
+    if shifting:
+        out += sim.run_deck(sim.make_truth_table_deck_multi(shifting, corner, ruleset.vddh, vddl=ruleset.vddl,
+                                                            input_swing=ruleset.vddl),
+                            workdir, f"tt_vddl_{corner}")
     levels = sim.parse_levels(out)
     for job in logic:
         failures[job.cell] += sim.check_truth_table(levels.get(job.cell, {}), job.table, ruleset.vddh)
     static = [j for v, j in jobs if v.kind in ("tie", "passive")]
-    dc = sim.parse_dc(sim.run_deck(sim.make_dc_deck_multi(static, corner, ruleset.vddh), workdir, f"dc_{corner}"))
+    dc = sim.parse_dc(sim.run_deck(sim.make_dc_deck_multi(static, corner, ruleset.vddh, vddl=ruleset.vddl),
+                                   workdir, f"dc_{corner}"))
     for v, job in jobs:
         if v.kind == "tie":
             levels = dc.get(job.cell, {}).get("levels", {})

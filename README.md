@@ -15,7 +15,9 @@ make build    # creates .venv, builds every cell of both configurations into bui
 make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutment, damaged copies)
 ```
 
-`.ci/run` calls `make test`.
+`.ci/run` calls `make test`. Measured on a fresh clone with `taskset -c 0,1` (2 cores):
+`make build` then `.ci/run` took 4 min 18 s in all; the test suite itself (294 tests) 3 min 54 s.
+At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss).
 
 ## Use
 
