@@ -18,10 +18,11 @@ from __future__ import annotations
 import math
 from dataclasses import dataclass
 
-from .geometry import Cell
+from .geometry import GRID_NM, Cell
 from .rules import RuleSet, row_band
 
-GRID = 0.005
+GRID = GRID_NM / 1000
+"""Manufacturing grid, um."""
 
 
 def snap_up(v: float) -> float:

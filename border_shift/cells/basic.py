@@ -16,7 +16,7 @@ from dataclasses import dataclass
 
 from ..geometry import Cell
 from ..rules import RuleSet, device_sizes
-from ..template import draw_row, npc_band, row, signal_pin, snap, snap_up
+from ..template import GRID, draw_row, npc_band, row, signal_pin, snap, snap_up
 from .mos import col_reach, contact_pitch, endcaps, li_strip, licon_stack, poly_contact
 
 
@@ -86,7 +86,7 @@ def logic_cell(name: str, rules: RuleSet, inp: str = "A", out: str = "Y") -> Cel
     max_dev = round(pitch - li - lis, 3)   # how far the output pin track may sit off its column
     best = None
     shifts = [round(k * t.site, 3) for k in range(3)] if pin_on_gate(rules) else \
-        [round(k * 0.005, 3) for k in range(round(t.site / 0.005))]
+        [round(k * GRID, 3) for k in range(round(t.site / GRID))]
     for shift in shifts:
         stages, right, x_in = _plan(rules, [_Stage(*s) for s in sizes], shift)
         width = round(math.ceil(round((right + w.diff_inset) / t.site, 6)) * t.site, 3)

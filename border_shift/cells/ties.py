@@ -11,7 +11,7 @@ import math
 
 from ..geometry import Cell
 from ..rules import RuleSet, device_sizes
-from ..template import draw_row, npc_band, row, signal_pin, snap, snap_up
+from ..template import GRID, draw_row, npc_band, row, signal_pin, snap, snap_up
 from .mos import col_reach, contact_pitch, li_strip, licon_stack, poly_contact
 
 
@@ -26,8 +26,8 @@ def bs_conb_1(rules: RuleSet) -> Cell:
     reach = col_reach(rules)
     base = w.diff_inset + reach
     best = None
-    for step in range(round(t.site / 0.005)):
-        c0 = round(base + step * 0.005, 3)
+    for step in range(round(t.site / GRID)):
+        c0 = round(base + step * GRID, 3)
         c1 = round(c0 + pitch, 3)
         width = round(math.ceil(round((c1 + reach + w.diff_inset) / t.site, 6)) * t.site, 3)
         tracks = w.tracks_x(width)
