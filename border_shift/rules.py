@@ -193,6 +193,30 @@ DEVICE_SIZES = {
     },
 }
 
+#: Flip-flops (cells/flops.py): (w, l) um per device, keyed by the CDL device name without X.
+_LCFF_CORE = {
+    "P1": (0.42, 0.5), "P2": (1.5, 0.15),
+    "N1": (0.8, 0.15), "N3": (0.8, 0.15), "N7": (0.8, 0.15), "N5": (0.8, 0.15),
+    "N2": (0.8, 0.15), "N4": (0.8, 0.15), "N6": (0.8, 0.15),
+    "I1_MNA": (0.8, 0.15), "I1_MNB": (0.8, 0.15), "I1_MPA": (0.42, 0.15), "I1_MPB": (0.42, 0.15),
+    "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.15), "CK1_MPB": (0.42, 0.15),
+    "CK2_MN": (0.42, 2.0), "CK2_MP": (0.42, 0.15),
+    "I2_MN": (0.42, 0.15), "I2_MP": (0.42, 0.15), "I3_MN": (0.42, 1.5), "I3_MP": (0.42, 1.5),
+    "I4_MN": (0.42, 0.15), "I4_MP": (0.42, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
+}
+_LCFF_IO = {
+    "P1": (0.42, 4.0), "P2": (1.5, 0.5),
+    "N1": (0.75, 0.5), "N3": (0.75, 0.5), "N7": (0.75, 0.5), "N5": (0.75, 0.5),
+    "N2": (0.75, 0.5), "N4": (0.75, 0.5), "N6": (0.75, 0.5),
+    "I1_MNA": (0.75, 0.5), "I1_MNB": (0.75, 0.5), "I1_MPA": (0.42, 0.5), "I1_MPB": (0.42, 0.5),
+    "CK1_MNA": (0.75, 0.5), "CK1_MNB": (0.75, 0.5), "CK1_MPA": (0.42, 0.5), "CK1_MPB": (0.42, 0.5),
+    "CK2_MN": (0.42, 4.0), "CK2_MP": (0.42, 0.5),
+    "I2_MN": (0.42, 0.5), "I2_MP": (1.0, 0.5), "I3_MN": (0.42, 3.0), "I3_MP": (0.42, 3.0),
+    "I4_MN": (0.42, 0.5), "I4_MP": (1.0, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
+}
+DEVICE_SIZES["core-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_CORE}, "bs_lcff_cpn_2": {"devices": _LCFF_CORE}})
+DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_lcff_cpn_2": {"devices": _LCFF_IO}})
+
 
 def row_band(ruleset: RuleSet, key: str) -> float:
     """A drawn row-band value of the configuration (um)."""

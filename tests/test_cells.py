@@ -20,6 +20,8 @@ CASES = [(name, cfg) for cfg in CONFIGS for name in sorted(CELLS)]
 
 #: Cells whose body labels (VNB, VPB) are tied to the rails inside the cell and are not ports.
 TIED_BODY = {"bs_tap_1": {"VNB", "VPB"}}
+#: Cells wider than the tap pitch that carry their own well taps: bodies are the rails, no VNB / VPB.
+SELF_TAPPED = {"bs_lcff_cpn_1", "bs_lcff_cpn_2"}
 
 
 def cdl_path(name: str, config: str) -> Path:
@@ -64,6 +66,9 @@ def test_views_agree(name, config):
     assert sub == name
     if name in TIED_BODY:   # the tap: bodies tied to the rails, so only the rails are ports
         assert pins == ["VGND", "VPWR"]
+    elif name in SELF_TAPPED:
+        std = pins[:-1] if pins[-1:] == ["VDDL"] else pins
+        assert std[-2:] == ["VGND", "VPWR"] and not set(std[:-2]) & {"VGND", "VNB", "VPB", "VPWR", "VDDL"}
     else:
         assert pins[-4:] == ["VGND", "VNB", "VPB", "VPWR"] and not set(pins[:-4]) & {"VGND", "VNB", "VPB", "VPWR"}
     vtext = (ROOT / "cells" / name / f"{name}.v").read_text()

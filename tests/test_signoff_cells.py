@@ -7,7 +7,7 @@ import pytest
 from border_shift import rules
 from border_shift.arrays import TAP_CELL, tapped
 from border_shift.cells import CELLS, build
-from border_shift.signoff import sim
+from border_shift.signoff import seqsim, sim
 from border_shift.signoff.extract import extract_lvs, extract_rc
 from border_shift.signoff.kitxor import kit_match
 from border_shift.signoff.klayout_drc import run_klayout_drc
@@ -76,9 +76,33 @@ def extracted_jobs(config, workdir: Path, names=None):
         netlist = (extract_rc if v.subckt.devices else extract_lvs)(gds, name, workdir)
         pins = sim.subckt_pins(netlist.read_text(), name)
         table = {}
-        if v.kind == "logic":
+        if v.kind == "logic" and not _sequential(v):
             table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog")
         out.append((v, sim.CellJob(netlist, name, pins, table, list(v.inputs) if v.inputs else None)))
+    return out
+
+
+def _sequential(v) -> bool:
+    return seqsim.is_sequential(v.verilog_path.read_text())
+
+
+def sequence_failures(jobs, config, corner, workdir: Path) -> dict[str, list[str]]:
+    """Clocked-sequence check of the sequential cells (seqsim): Icarus gives Q per cycle, the extracted
+    cell is sampled before each next edge; VDDL cells get CLK and data at VDDL swing."""
+    ruleset = rules.config(config)
+    out = {}
+    for swing_vddl in (False, True):
+        group = [(v, j) for v, j in jobs if ("VDDL" in j.pins_order) == swing_vddl]
+        if not group:
+            continue
+        seq_jobs = [seqsim.seq_job_for(j.netlist, v.name, j.pins_order, list(v.inputs), list(v.outputs),
+                                       v.verilog_path, workdir / "seq_iverilog") for v, j in group]
+        vddl = ruleset.vddl if swing_vddl else None
+        text = seqsim.run_sequence(seq_jobs, corner, ruleset.vddh, workdir, vddl=vddl,
+                                   input_swing=vddl, name=f"seq_vddl{int(swing_vddl)}")
+        levels = seqsim.parse_seq_levels(text)
+        for sj in seq_jobs:
+            out[sj.cell] = seqsim.check_sequence(levels.get(sj.cell, {}), sj.expected, ruleset.vddh)
     return out
 
 
@@ -87,7 +111,8 @@ def simulate_library(config, corner, workdir: Path) -> dict[str, list[str]]:
     ruleset = rules.config(config)
     jobs = extracted_jobs(config, workdir)
     failures = {v.name: [] for v, _ in jobs}
-    logic = [j for v, j in jobs if v.kind == "logic"]
+    logic = [j for v, j in jobs if v.kind == "logic" and not _sequential(v)]
+    failures.update(sequence_failures([(v, j) for v, j in jobs if _sequential(v)], config, corner, workdir))
     # level-converting cells (a VDDL pin) get their inputs at VDDL swing
     shifting = [j for j in logic if "VDDL" in j.pins_order]
     plain = [j for j in logic if "VDDL" not in j.pins_order]

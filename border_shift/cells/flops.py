@@ -1,0 +1,65 @@
+"""Flip-flops: bs_dfrtp_1 (plain master-slave DFF, active-low reset) and the clocked-pseudo-NMOS
+level-converting flip-flops bs_lcff_cpn_1/_2 (Zhao et al., TVLSI 2009, Fig. 6(b)).
+
+Each cell is a list of diff strips per band drawn and routed by `columns.draw`; device sizes
+(w, l in um) come from rules.DEVICE_SIZES[config][cell]["devices"], keyed by the device names of
+the hand-written CDL (without the leading X).
+
+CPN-LCFF as built here (both configurations): D and CLK arrive at VDDL swing and reach only NMOS
+gates and NMOS sources; every inverter runs on VDDH, so the cell has no VDDL nwell.
+- X: weak always-on P1 (gate VGND) against the stack N1 (D) - N3 (CLK) - N7 (CKBD) - N5 (QFB,
+  bottom, conditional discharge).
+- QI (the paper's Q node): P2 (gate X) pulls up; N4 (CLK) - N6 (CKBD) - N2 (DBH) pulls down.
+- I1: D -> DBH at VDDH as an NMOS-input DCVSL pair (I1_MNA gate D; I1_MNB gate VDDL, source D).
+- Implicit pulse: CK1 restores CLK to VDDH the same way (CKH), CK2 (slow nfet) gives CKBD = !CKH.
+- I2/I3 keep QI (I3 weak), I4 gives QFB = !QI, I5 drives Q from QN (2 fingers in _2).
+"""
+from __future__ import annotations
+
+from ..geometry import Cell
+from ..rules import RuleSet, device_sizes
+from .columns import C, G, draw
+
+
+def _sizes(rules: RuleSet, name: str) -> dict:
+    return device_sizes(rules, name)["devices"]
+
+
+def lcff_cpn(name: str, rules: RuleSet, n5_gate: str = "QFB") -> Cell:
+    """Clocked-pseudo-NMOS LCFF; `n5_gate` lets a test plant a copy with N5's gate on another net."""
+    sz = _sizes(rules, name)
+    fingers = 2 if name.endswith("_2") else 1
+    i5n = [C("VGND"), G("QN", "I5_MN"), C("Q")] + ([G("QN", "I5_MN"), C("VGND")] if fingers == 2 else [])
+    i5p = [C("VPWR"), G("QN", "I5_MP"), C("Q")] + ([G("QN", "I5_MP"), C("VPWR")] if fingers == 2 else [])
+    n = [
+        [C("CKH"), G("VDDL", "CK1_MNB"), C("CLK")],
+        [C("CKBH"), G("CLK", "CK1_MNA"), C("VGND"), G("D", "I1_MNA"), C("DBH")],
+        [C("D"), G("VDDL", "I1_MNB"), C("DH")],
+        [C("X"), G("D", "N1"), G("CLK", "N3"), G("CKBD", "N7"), G(n5_gate, "N5"), C("VGND"),
+         G("DBH", "N2"), G("CKBD", "N6"), G("CLK", "N4"), C("QI")],
+        [C("CKBD"), G("CKH", "CK2_MN"), C("VGND")],
+        [C("QN"), G("QI", "I2_MN"), C("VGND"), G("QI", "I4_MN"), C("QFB")],
+        [C("QI"), G("QN", "I3_MN"), C("VGND")],
+        i5n,
+    ]
+    p = [
+        [C("CKH"), G("CKBH", "CK1_MPB"), C("VPWR"), G("CKH", "CK1_MPA"), C("CKBH")],
+        [C("DBH"), G("DH", "I1_MPA"), C("VPWR"), G("DBH", "I1_MPB"), C("DH")],
+        [C("X"), G("VGND", "P1"), C("VPWR")],
+        [C("VPWR"), G("X", "P2"), C("QI")],
+        [C("CKBD"), G("CKH", "CK2_MP"), C("VPWR")],
+        [C("QN"), G("QI", "I2_MP"), C("VPWR"), G("QI", "I4_MP"), C("QFB")],
+        [C("QI"), G("QN", "I3_MP"), C("VPWR")],
+        i5p,
+    ]
+    return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["Q"], vddl=True)
+
+
+def bs_lcff_cpn_1(rules: RuleSet) -> Cell:
+    """Clocked-pseudo-NMOS level-converting flip-flop, D/CLK at VDDL swing, Q at VDDH, 1x output."""
+    return lcff_cpn("bs_lcff_cpn_1", rules)
+
+
+def bs_lcff_cpn_2(rules: RuleSet) -> Cell:
+    """Clocked-pseudo-NMOS level-converting flip-flop, 2-finger output driver."""
+    return lcff_cpn("bs_lcff_cpn_2", rules)

@@ -1,0 +1,119 @@
+"""Unit tests of the sequence check's builders and parsers (no tools)."""
+from pathlib import Path
+
+import pytest
+
+from border_shift.signoff import seqsim
+
+
+def test_is_sequential():
+    assert seqsim.is_sequential("always @(posedge CLK) q <= D;")
+    assert seqsim.is_sequential("always @ ( negedge CLK or negedge RESET_B ) q <= 0;")
+    assert seqsim.is_sequential("specify (posedge CLK => (Q +: D)) = (1, 1); endspecify")
+    assert not seqsim.is_sequential("assign Y = ~A; specify (A => Y) = (0.1, 0.1); endspecify")
+    assert not seqsim.is_sequential("// always @(posedge CLK)\nassign Y = A;")
+
+
+def test_idle_levels():
+    assert seqsim.idle_level("RESET_B") == 1 and seqsim.idle_level("SET_N") == 1
+    assert seqsim.idle_level("RESET") == 0
+
+
+def _transitions(values):
+    return {(a, b) for a, b in zip(values, values[1:])}
+
+
+def test_stimulus_covers_every_data_transition():
+    stim = seqsim.make_stimulus(["CLK", "D"])
+    assert _transitions([c["D"] for c in stim]) == {(0, 1), (1, 0), (0, 0), (1, 1)}
+    assert all(set(c) == {"D"} for c in stim)
+
+
+def test_stimulus_asserts_and_releases_reset_against_both_data_values():
+    stim = seqsim.make_stimulus(["CLK", "D", "RESET_B"])
+    rb = [c["RESET_B"] for c in stim]
+    assert _transitions(rb) >= {(1, 0), (0, 0), (0, 1)}
+    asserted_d = {c["D"] for c in stim if c["RESET_B"] == 0}
+    released_d = {stim[k]["D"] for k in range(1, len(stim)) if rb[k - 1] == 0 and rb[k] == 1}
+    assert asserted_d == {0, 1} and released_d == {0, 1}
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.make_stimulus(["D"])
+
+
+def test_testbench_timing_and_ports():
+    stim = [{"D": 0}, {"D": 1}]
+    tb = seqsim.make_seq_testbench("ff", ["CLK", "D", "VGND", "VPWR", "Q"], ["CLK", "D"], ["Q"], stim,
+                                   period_ps=1000)
+    assert ".VGND(1'b0)" in tb and ".VPWR(1'b1)" in tb and ".Q(out_Q)" in tb
+    # per cycle: half period to the rising edge, a quarter high, sample 20 ps before the end
+    assert tb.count("#500 in_CLK = 1'b1;") == 2 and tb.count("#250 in_CLK = 1'b0;") == 2
+    assert tb.count("#230;") == 2 and tb.count('$display("SEQ %0d %b", 1, out_Q);') == 1
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.make_seq_testbench("ff", ["CLK", "D", "FOO", "Q"], ["CLK", "D"], ["Q"], stim)
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.make_seq_testbench("ff", ["CLK", "D", "Q"], ["CLK", "D"], ["Q"], [{}])
+
+
+def test_parse_tb_output():
+    text = "VCD info\nSEQ 0 x\nSEQ 1 1\nSEQ 2 0\n"
+    assert seqsim.parse_seq_tb_output(text, ["Q"], 3) == [{"Q": "x"}, {"Q": 1}, {"Q": 0}]
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.parse_seq_tb_output("SEQ 0 1\n", ["Q"], 2)
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.parse_seq_tb_output("SEQ 0 1 1\n", ["Q"], 1)
+
+
+def _job(stim, expected=()):
+    return seqsim.SeqJob(Path("/x/ff.spice"), "ff", ["VGND", "VPWR", "D", "CLK", "Q", "VDDL"], ["CLK", "D"], ["Q"],
+                         stim, list(expected))
+
+
+def test_deck_sources_samples_and_clock_to_q():
+    stim = [{"D": 0}, {"D": 1}, {"D": 1}]
+    deck = seqsim.make_seq_deck([_job(stim, [{"Q": 0}, {"Q": 1}, {"Q": 1}])], "tt", 1.8, vddl=1.25,
+                                input_swing=1.25, period_ps=1000, pdk_root="/pdk", tcq=True)
+    assert "Xc0 c0_vgnd c0_vpwr c0_d c0_clk c0_q c0_vddl ff" in deck
+    assert "Vc0_vddl c0_vddl 0 DC 1.25" in deck
+    assert "PULSE(0 1.25 500p 50p 50p 200p 1000p)" in deck
+    assert "PWL(0 0 1000p 0 1050p 1.25)" in deck
+    for k, t in enumerate((980, 1980, 2980)):
+        assert f"find v(c0_q) at={t}p" in deck and f"echo SEQ ff {k} Q $&s0_{k}_0" in deck
+    # one clock-to-Q measurement, on the only cycle whose expected Q changes
+    assert deck.count("meas tran t0_") == 1
+    assert "trig v(c0_clk) val=0.625 rise=1 td=1000p targ v(c0_q) val=0.9 rise=1 td=1000p" in deck
+    assert "tran 10p 3000p" in deck
+    assert "meas tran t0_" not in seqsim.make_seq_deck([_job(stim, [{"Q": 0}, {"Q": 1}, {"Q": 1}])], "tt", 1.8,
+                                                       vddl=1.25, pdk_root="/pdk")
+    with pytest.raises(seqsim.SeqSimError):
+        bad = _job(stim)
+        bad.outputs = ["QN"]
+        seqsim.make_seq_deck([bad], "tt", 1.8, vddl=1.25, pdk_root="/pdk")
+
+
+def test_parse_levels_and_tcq():
+    out = "junk\nSEQ ff 0 Q 1.2e-06\nSEQ ff 1 Q 1.79\nTCQ ff 1 Q 4.5e-10\nTCQ ff 3 Q failed\n"
+    assert seqsim.parse_seq_levels(out) == {"ff": {0: {"Q": 1.2e-06}, 1: {"Q": 1.79}}}
+    assert seqsim.parse_tcq(out) == {"ff": {1: {"Q": 4.5e-10}}}
+
+
+def test_check_sequence():
+    exp = [{"Q": "x"}, {"Q": 0}, {"Q": 1}]
+    good = {0: {"Q": 0.9}, 1: {"Q": 0.01}, 2: {"Q": 1.79}}
+    assert seqsim.check_sequence(good, exp, 1.8) == []
+    bad = {0: {"Q": 0.9}, 1: {"Q": 0.01}, 2: {"Q": 0.9}}
+    assert seqsim.check_sequence(bad, exp, 1.8) == ["cycle 2 Q: expected 1, got 0.900 V"]
+    assert seqsim.check_sequence({0: {"Q": 0}}, exp, 1.8) == ["cycle 1: not simulated", "cycle 2: not simulated"]
+    low_first = {0: {"Q": 0.01}, 1: {"Q": 0.01}, 2: {"Q": 1.79}}
+    assert seqsim.check_sequence(low_first, [{"Q": 0}, {"Q": "x"}, {"Q": 1}], 1.8) == ["cycle 1 Q: model gives 'x'"]
+    assert seqsim.check_sequence({0: {"Q": 0}}, [{"Q": "x"}], 1.8) == ["the model never gives a defined output"]
+
+
+def test_wrdata_and_transitions():
+    text = " 0.0 1.8 0.0 0.0\n 1e-9 0.2 1e-9 1.8\n"
+    assert seqsim.parse_wrdata(text, 2) == [[0.0, 1.8, 0.0], [1e-9, 0.2, 1.8]]
+    with pytest.raises(seqsim.SeqSimError):
+        seqsim.parse_wrdata(" 0 1 0\n", 2)
+    # a dip that never reaches the low threshold is not a transition
+    assert seqsim.count_transitions([1.8, 1.2, 1.8, 0.1, 0.1, 1.7, 1.8], 0.36, 1.44) == 2
+    assert seqsim.count_transitions([0.9, 0.9], 0.36, 1.44) == 0
+    assert seqsim.count_edges([1.8, 0.1, 1.8, 0.1, 0.2], 0.36, 1.44) == (1, 2)
