@@ -174,6 +174,9 @@ ROW_BANDS = {
 #: Device sizes per cell (um). Logic cells: one entry per stage, input stage first:
 #: (fingers, wn per finger, wp per finger); gate length is RuleSet.gate_length.
 #: conb/decap: wn, wp (and l for the decap gates).
+#: DCVSL gates: tree = NMOS tree width (one finger, L = gate_length), cross = (w, l) of the
+#: cross-coupled PMOS loads (long: the VDDL-driven tree must overpower them), inv = (wn, wp) of the
+#: output inverters.
 DEVICE_SIZES = {
     "core-boundary": {
         "bs_inv_1": {"stages": [(1, 0.65, 1.0)]},
@@ -182,6 +185,10 @@ DEVICE_SIZES = {
         "bs_buf_8": {"stages": [(2, 0.65, 1.0), (8, 0.65, 1.0)]},
         "bs_conb_1": {"wn": 0.42, "wp": 0.42},
         "bs_decap_4": {"wn": 0.55, "wp": 1.5, "l": 1.0},
+        "bs_dcvsl_nand2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
+        "bs_dcvsl_xor2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
+        "bs_dcvsl_mux2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
+        "bs_dcvsl_maj3_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
     },
     "io-boundary": {
         "bs_inv_1": {"stages": [(1, 0.75, 1.5)]},
@@ -190,6 +197,10 @@ DEVICE_SIZES = {
         "bs_buf_8": {"stages": [(2, 0.75, 1.5), (8, 0.75, 1.5)]},
         "bs_conb_1": {"wn": 0.42, "wp": 0.42},
         "bs_decap_4": {"wn": 0.5, "wp": 1.45, "l": 1.0},
+        "bs_dcvsl_nand2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
     },
 }
 

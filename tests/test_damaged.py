@@ -92,3 +92,36 @@ def test_buffer_inner_node_cut_fails_lvs_and_simulation(config, tmp_path):
     job = sim.CellJob(netlist, "bs_buf_2", sim.subckt_pins(netlist.read_text(), "bs_buf_2"), table)
     out = sim.run_deck(sim.make_truth_table_deck_multi([job], "tt", ruleset.vddh), tmp_path, "cut")
     assert sim.check_truth_table(sim.parse_levels(out).get("bs_buf_2", {}), table, ruleset.vddh)
+
+
+def swap_labels(cell, a, b):
+    """Swap the texts of the pin labels a and b (the pins keep their shapes)."""
+    from border_shift.geometry import Label
+    cell.labels = [Label(lab.layer, {a: b, b: a}.get(lab.text, lab.text), lab.x, lab.y) for lab in cell.labels]
+    return cell
+
+
+def test_dcvsl_swapped_inputs_fail_lvs_and_simulation(tmp_path):
+    """Differential sign-off still catches swapped inputs although it applies complementary vectors only:
+    mux2 with its A0 and A1 pin labels swapped fails LVS and the extracted simulation; xor2 with A and B
+    swapped (the same function) fails LVS."""
+    from border_shift.cells.dcvsl import build_dcvsl
+    config = "core-boundary"
+    ruleset = rules.config(config)
+    name = "bs_dcvsl_mux2_1"
+    cell = swap_labels(build_dcvsl(name, ruleset), "A0", "A1")
+    gds = cell.write_gds(tmp_path / f"{name}.gds")
+    v = views(name, config)
+    assert not run_netgen_lvs(extract_lvs(gds, name, tmp_path), name, v.cdl_path, tmp_path).match
+    netlist = extract_rc(gds, name, tmp_path)
+    table = sim.complementary_vectors(truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), tmp_path),
+                                      list(v.inputs))
+    job = sim.CellJob(netlist, name, sim.subckt_pins(netlist.read_text(), name), table, list(v.inputs))
+    out = sim.run_deck(sim.make_truth_table_deck_multi([job], "tt", ruleset.vddh, vddl=ruleset.vddl,
+                                                       input_swing=ruleset.vddl), tmp_path, "swap")
+    assert sim.check_truth_table(sim.parse_levels(out).get(name, {}), table, ruleset.vddh)
+    xor = "bs_dcvsl_xor2_1"
+    wd = tmp_path / "xor"
+    wd.mkdir()
+    gds = swap_labels(build_dcvsl(xor, ruleset), "A", "B").write_gds(wd / f"{xor}.gds")
+    assert not run_netgen_lvs(extract_lvs(gds, xor, wd), xor, views(xor, config).cdl_path, wd).match

@@ -78,6 +78,8 @@ def extracted_jobs(config, workdir: Path, names=None):
         table = {}
         if v.kind == "logic" and not _sequential(v):
             table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog")
+            # differential cells (pins P / P_N) are defined only for complementary pairs
+            table = sim.complementary_vectors(table, list(v.inputs))
         out.append((v, sim.CellJob(netlist, name, pins, table, list(v.inputs) if v.inputs else None)))
     return out
 
@@ -113,9 +115,9 @@ def simulate_library(config, corner, workdir: Path) -> dict[str, list[str]]:
     failures = {v.name: [] for v, _ in jobs}
     logic = [j for v, j in jobs if v.kind == "logic" and not _sequential(v)]
     failures.update(sequence_failures([(v, j) for v, j in jobs if _sequential(v)], config, corner, workdir))
-    # level-converting cells (a VDDL pin) get their inputs at VDDL swing
-    shifting = [j for j in logic if "VDDL" in j.pins_order]
-    plain = [j for j in logic if "VDDL" not in j.pins_order]
+    # level-converting cells (a VDDL pin) and differential (DCVSL, P / P_N inputs) cells get VDDL-swing inputs
+    shifting = [j for j in logic if "VDDL" in j.pins_order or sim.differential_pairs(j.input_pins())]
+    plain = [j for j in logic if j not in shifting]
     out = sim.run_deck(sim.make_truth_table_deck_multi(plain, corner, ruleset.vddh), workdir, f"tt_{corner}")
     if shifting:
         out += sim.run_deck(sim.make_truth_table_deck_multi(shifting, corner, ruleset.vddh, vddl=ruleset.vddl,

@@ -265,6 +265,25 @@ def logic_value(volts: float, vddh: float):
     return None
 
 
+def differential_pairs(inputs: Sequence[str]) -> List[Tuple[str, str]]:
+    """True/complement input pairs (P, P_N) among `inputs`, recognised by name (DCVSL-style cells)."""
+    names = set(inputs)
+    return [(p, f"{p}_N") for p in inputs if not p.endswith("_N") and f"{p}_N" in names]
+
+
+def complementary_vectors(table, inputs: Sequence[str]):
+    """The rows of a truth table whose differential pairs are complementary (P != P_N).
+
+    A differential cell is only defined for such vectors (its model gives x otherwise), so only these
+    are applied and compared. Without pairs the table is returned unchanged.
+    """
+    pairs = differential_pairs(inputs)
+    if not pairs:
+        return dict(table)
+    idx = [(list(inputs).index(p), list(inputs).index(n)) for p, n in pairs]
+    return {vec: out for vec, out in table.items() if all(vec[i] != vec[j] for i, j in idx)}
+
+
 def check_truth_table(levels: Dict[Tuple[int, ...], Dict[str, float]], table, vddh: float) -> List[str]:
     """Failures (empty = pass) of one cell's simulated levels against its expected table.
 
