@@ -229,6 +229,24 @@ DEVICE_SIZES["core-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_CORE}, 
 DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_lcff_cpn_2": {"devices": _LCFF_IO}})
 
 
+def _dfrtp(wn: float, wp: float, l: float, out: tuple) -> dict:
+    """bs_dfrtp_1 device sizes: every latch device wn / wp, the output inverter `out` = (wn, wp)."""
+    devs = {}
+    for stage in ("CKN", "CKP", "MFW", "SFW"):
+        devs[f"{stage}_MN"], devs[f"{stage}_MP"] = (wn, l), (wp, l)
+    for stage in ("MIN", "SIN"):
+        for k in (1, 2):
+            devs[f"{stage}_MN{k}"], devs[f"{stage}_MP{k}"] = (wn, l), (wp, l)
+    for stage, data in (("MFB", "Y"), ("SFB", "B")):
+        for k in ("C", data, "R"):
+            devs[f"{stage}_MN{k}"], devs[f"{stage}_MP{k}"] = (wn, l), (wp, l)
+    devs["OUT_MN"], devs["OUT_MP"] = (out[0], l), (out[1], l)
+    return devs
+
+
+DEVICE_SIZES["core-boundary"]["bs_dfrtp_1"] = {"devices": _dfrtp(0.42, 0.65, 0.15, (0.65, 1.0))}
+DEVICE_SIZES["io-boundary"]["bs_dfrtp_1"] = {"devices": _dfrtp(0.42, 0.75, 0.5, (0.75, 1.5))}
+
 def row_band(ruleset: RuleSet, key: str) -> float:
     """A drawn row-band value of the configuration (um)."""
     return ROW_BANDS[ruleset.name][key]

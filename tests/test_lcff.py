@@ -95,3 +95,17 @@ def test_n5_gate_on_vpwr_is_caught(config, tmp_path):
     problems = check_conditional_discharge(first, later, fails)
     assert any("more times with D held high" in p for p in problems), problems
     assert later == HIGH_CYCLES - 1
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
+@pytest.mark.parametrize("name,total,clocked", [("bs_lcff_cpn_1", 27, 10), ("bs_lcff_cpn_2", 29, 10),
+                                                 ("bs_dfrtp_1", 30, 12)])
+def test_transistor_counts_of_the_extracted_cells(name, total, clocked, config, tmp_path):
+    """Counted on the extracted netlist: the CPN-LCFF keeps the paper's 10 clocked transistors."""
+    from border_shift.cells import build
+    from border_shift.signoff.extract import extract_lvs
+    cell = build(name, rules.config(config))
+    text = extract_lvs(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path).read_text()
+    assert len(seqsim.mos_devices(text)) == total
+    assert len(seqsim.clocked_devices(text, inputs=["D", "RESET_B"])) == clocked

@@ -90,6 +90,17 @@ def test_deck_sources_samples_and_clock_to_q():
         seqsim.make_seq_deck([bad], "tt", 1.8, vddl=1.25, pdk_root="/pdk")
 
 
+def test_no_clock_to_q_across_an_asynchronous_reset():
+    stim = [{"D": 1, "RESET_B": 1}, {"D": 1, "RESET_B": 1}, {"D": 1, "RESET_B": 0}, {"D": 1, "RESET_B": 1},
+            {"D": 0, "RESET_B": 1}]
+    job = seqsim.SeqJob(Path("/x/ff.spice"), "ff", ["VGND", "VPWR", "D", "CLK", "RESET_B", "Q"],
+                        ["CLK", "D", "RESET_B"], ["Q"], stim, [{"Q": 1}, {"Q": 1}, {"Q": 0}, {"Q": 1}, {"Q": 0}])
+    deck = seqsim.make_seq_deck([job], "tt", 1.8, period_ps=1000, pdk_root="/pdk", tcq=True)
+    assert "PWL(0 1.8 2000p 1.8 2050p 0 3000p 0 3050p 1.8)" in deck
+    # cycles 2 and 3 touch the reset; only cycle 4 (a clocked fall) is measured
+    assert [ln.split()[2] for ln in deck.splitlines() if ln.startswith("meas tran t0_")] == ["t0_4_0"]
+
+
 def test_parse_levels_and_tcq():
     out = "junk\nSEQ ff 0 Q 1.2e-06\nSEQ ff 1 Q 1.79\nTCQ ff 1 Q 4.5e-10\nTCQ ff 3 Q failed\n"
     assert seqsim.parse_seq_levels(out) == {"ff": {0: {"Q": 1.2e-06}, 1: {"Q": 1.79}}}
@@ -117,3 +128,21 @@ def test_wrdata_and_transitions():
     assert seqsim.count_transitions([1.8, 1.2, 1.8, 0.1, 0.1, 1.7, 1.8], 0.36, 1.44) == 2
     assert seqsim.count_transitions([0.9, 0.9], 0.36, 1.44) == 0
     assert seqsim.count_edges([1.8, 0.1, 1.8, 0.1, 0.2], 0.36, 1.44) == (1, 2)
+
+
+def test_clocked_devices():
+    text = "\n".join([
+        # clock inverter, DCVSL-style pass device from CLK, a clocked stack under a data gate
+        "X0 CKB CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15",
+        "X1 CKB CLK VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X2 CKH.t1 VDDL.t0 CLK.t2 VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15",
+        "X3 CKH CKB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X4 X D n1 VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15",
+        "X5 n1 CKB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15",
+        "X6 X VGND VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X7 Q X VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        "C1 X VGND 1f",
+    ])
+    assert len(seqsim.mos_devices(text)) == 8
+    names = [d[0] for d in seqsim.clocked_devices(text, inputs=["D"])]
+    assert names == ["X0", "X1", "X2", "X3", "X5"]

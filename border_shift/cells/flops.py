@@ -63,3 +63,33 @@ def bs_lcff_cpn_1(rules: RuleSet) -> Cell:
 def bs_lcff_cpn_2(rules: RuleSet) -> Cell:
     """Clocked-pseudo-NMOS level-converting flip-flop, 2-finger output driver."""
     return lcff_cpn("bs_lcff_cpn_2", rules)
+
+
+def bs_dfrtp_1(rules: RuleSet) -> Cell:
+    """Master-slave D flip-flop, rising edge, active-low asynchronous reset (VDDH only, the reference).
+
+    Clocked-CMOS (C2MOS) latches, no ratioed fights: CKN = !CLK, CKP = !CKN; master input MIN
+    (MX = !D while CLK = 0), MFW (MY = !MX), master feedback MFB (MX = NAND(MY, RESET_B) while
+    CLK = 1); slave input SIN (SA = !MY while CLK = 1), SFW (SB = !SA), slave feedback SFB
+    (SA = NAND(SB, RESET_B) while CLK = 0); OUT drives Q = !SA.  RESET_B = 0 forces SA = 1 in
+    either clock phase (SFB while CLK = 0, MFB -> MY = 0 -> SIN while CLK = 1), so Q = 0.
+    """
+    name = "bs_dfrtp_1"
+    sz = _sizes(rules, name)
+    n = [
+        [C("CKN"), G("CLK", "CKN_MN"), C("VGND"), G("CKN", "CKP_MN"), C("CKP")],
+        [C("MX"), G("CKN", "MIN_MN2"), G("D", "MIN_MN1"), C("VGND"), G("MX", "MFW_MN"), C("MY")],
+        [C("MX"), G("CKP", "MFB_MNC"), G("MY", "MFB_MNY"), G("RESET_B", "MFB_MNR"), C("VGND")],
+        [C("SA"), G("CKP", "SIN_MN2"), G("MY", "SIN_MN1"), C("VGND"), G("SA", "SFW_MN"), C("SB")],
+        [C("SA"), G("CKN", "SFB_MNC"), G("SB", "SFB_MNB"), G("RESET_B", "SFB_MNR"), C("VGND")],
+        [C("VGND"), G("SA", "OUT_MN"), C("Q")],
+    ]
+    p = [
+        [C("CKN"), G("CLK", "CKN_MP"), C("VPWR"), G("CKN", "CKP_MP"), C("CKP")],
+        [C("MX"), G("CKP", "MIN_MP2"), G("D", "MIN_MP1"), C("VPWR"), G("MX", "MFW_MP"), C("MY")],
+        [C("MX"), G("CKN", "MFB_MPC"), C("MK"), G("MY", "MFB_MPY"), C("VPWR"), G("RESET_B", "MFB_MPR"), C("MK")],
+        [C("SA"), G("CKN", "SIN_MP2"), G("MY", "SIN_MP1"), C("VPWR"), G("SA", "SFW_MP"), C("SB")],
+        [C("SA"), G("CKP", "SFB_MPC"), C("SK"), G("SB", "SFB_MPB"), C("VPWR"), G("RESET_B", "SFB_MPR"), C("SK")],
+        [C("VPWR"), G("SA", "OUT_MP"), C("Q")],
+    ]
+    return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["RESET_B", "Q"])

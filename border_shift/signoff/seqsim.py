@@ -191,7 +191,7 @@ def make_seq_deck(jobs: Sequence[SeqJob], corner: str, vddh: float, vddl: Option
 
     Prints `SEQ <cell> <cycle> <pin> <V>` per cycle and output, and `TCQ <cell> <cycle> <s>` (CLK at
     input_swing/2 to the output at VDDH/2) for every cycle whose expected output differs from the
-    previous one (with `tcq`; a failed measurement makes ngspice print an error).  `probes` are extra node names written with `wrdata` to probes.dat.
+    previous one while every control input (reset, set) stays idle (with `tcq`; a failed measurement makes ngspice print an error).  `probes` are extra node names written with `wrdata` to probes.dat.
     """
     swing = vddh if input_swing is None else input_swing
     T = period_ps
@@ -224,7 +224,10 @@ def make_seq_deck(jobs: Sequence[SeqJob], corner: str, vddh: float, vddl: Option
                 name = f"s{ci}_{k}_{oi}"
                 control.append(f"meas tran {name} find v({sim._node(prefix, pin)}) at={t}p")
                 control.append(f"echo SEQ {job.cell} {k} {pin} $&{name}")
+        controls = [q for q in job.inputs if q != job.clock and q not in DATA_NAMES]
         for k in range(1, len(job.expected) if tcq else 0):
+            if any(job.stimulus[c][q] != idle_level(q) for c in (k - 1, k) for q in controls):
+                continue   # an asynchronous control moved Q, not the clock
             for oi, pin in enumerate(job.outputs):
                 e0, e1 = job.expected[k - 1].get(pin), job.expected[k].get(pin)
                 if e0 in (0, 1) and e1 in (0, 1) and e0 != e1:
@@ -356,3 +359,52 @@ def run_sequence(jobs: Sequence[SeqJob], corner: str, vddh: float, workdir: Path
     """Build and run one sequence deck (one ngspice job); returns its output."""
     deck = make_seq_deck(jobs, corner, vddh, vddl, input_swing, tcq=tcq, probes=probes)
     return sim.run_deck(deck, workdir, f"{name}_{corner}")
+
+
+# ---- netlist facts -----------------------------------------------------------------------------
+RAIL_NETS = ("VGND", "VPWR", "VNB", "VPB", "VDDL")
+
+
+def mos_devices(netlist_text: str) -> List[tuple]:
+    """(name, d, g, s, model) of every MOSFET X-line in a SPICE text (node suffixes `.tN` of R+C
+    extraction stripped)."""
+    out = []
+    for line in netlist_text.splitlines():
+        w = line.split()
+        if not w or w[0][0] not in "Xx":
+            continue
+        plain = [t for t in w[1:] if "=" not in t]
+        if len(plain) >= 5 and plain[4].startswith("sky130_fd_pr__") and "fet" in plain[4]:
+            d, g, s = (p.split(".")[0] for p in plain[:3])
+            out.append((w[0], d, g, s, plain[4]))
+    return out
+
+
+def clocked_devices(netlist_text: str, clock: str = "CLK", inputs: Sequence[str] = ()) -> List[tuple]:
+    """Transistors that switch with the clock: a gate on the clock or on a clock-derived net, or a
+    pass device (gate on a supply) with a channel terminal on one.  A net is clock-derived when every
+    transistor with a channel terminal on it is gated by the clock or a clock-derived net (or is such
+    a pass device) and has its other terminal on a rail or a clock-derived net (greatest fixed point:
+    inverter and DCVSL chains from CLK; stack nodes and data latches drop out).  `inputs` are the
+    other input pins, never clock-derived."""
+    devs = mos_devices(netlist_text)
+    nets = {n for _, d, _, s, _ in devs for n in (d, s)} - set(RAIL_NETS)
+    derived = (nets - set(inputs)) | {clock}
+    changed = True
+    while changed:
+        changed = False
+        for net in sorted(derived - {clock}):
+            ok = True
+            for _, d, g, s, _ in devs:
+                if net not in (d, s):
+                    continue
+                other = s if d == net else d
+                gated = g in derived or g in RAIL_NETS
+                if not (gated and (other in RAIL_NETS or other in derived)) or (g in RAIL_NETS and other not in derived):
+                    ok = False
+                    break
+            if not ok:
+                derived.discard(net)
+                changed = True
+    return [dv for dv in devs if dv[2] in derived or
+            (dv[2] in RAIL_NETS and (dv[1] in derived or dv[3] in derived))]
