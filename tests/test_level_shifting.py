@@ -46,7 +46,10 @@ _PREPARED = {}
 def prepared(config, workdir):
     """(driver, registry DUTs, case DUTs, includes) for `config`, extracted once per process."""
     if config not in _PREPARED:
-        driver, duts = S.registry_duts(config, workdir / config)
+        skipped = []
+        driver, duts = S.registry_duts(config, workdir / config, skipped=skipped)
+        if skipped:
+            print(f"{config}: state-holding cells left to their clocked sign-off: {skipped}")
         cases = case_duts(config)
         includes = [driver.netlist] + [d.netlist for d in duts + cases]
         _PREPARED[config] = (driver, duts, cases, includes)
@@ -118,7 +121,7 @@ def test_minimum_vddl(config, corner, tmp_path_factory):
         pytest.skip(f"no level-converting cell in the registry for {config}")
     work = tmp_path_factory.mktemp(f"sweep_{config}_{corner}")
     out = S.run_bench(S.sweep_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "sweep")
-    mins = S.sweep_min_vddl(duts, out, r.vddh, r.vddl)
+    mins = S.sweep_min_vddl(duts, out, r.vddh, r.vddl, S.SWEEP_FLOOR_V[config])
     _dump(f"min_vddl_{config}_{corner}.json", mins)
     for label, v in sorted(mins.items()):
         print(f"{config} {corner} {label}: minimum VDDL {v} V (nominal {r.vddl} V)")

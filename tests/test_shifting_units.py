@@ -67,9 +67,11 @@ def test_transition_block_drives_ammeters_loads_and_delays():
     # DUT supplies behind ammeters with + on the shared rail (positive = into the cell)
     assert "Vp_am_vpwr vpwr p_vpwr 0" in text and "Vp_am_vddl vddl p_vddl 0" in text
     assert "Xp p_a p_x 0 0 p_vpwr p_vpwr p_vddl cellb" in text
-    # the driver is the inverter on VDDL; its input pattern is the inverse of A (0 1 0 -> 1 0 1)
-    assert "Xp_drv_a 0 vddl vddl 0 p_a p_din_a bs_inv_1" in text
-    assert "Bp_din_a p_din_a 0 V = V(vddl) * V(p_pat_a)" in text
+    # the driver is the inverter on VDDL (behind its own ammeter p_dl); its input pattern is the
+    # inverse of A (0 1 0 -> 1 0 1)
+    assert "Vp_am_dl vddl p_dl 0" in text
+    assert "Xp_drv_a 0 p_dl p_dl 0 p_a p_din_a bs_inv_1" in text
+    assert "Bp_din_a p_din_a 0 V = V(p_dl) * V(p_pat_a)" in text
     assert "PWL(0 1 2000p 1 2050p 0 4000p 0 4050p 1)" in text
     assert "Cp_ld_x p_x 0 21f" in text
     assert b.tstop_ps == 3 * 2000
@@ -80,17 +82,18 @@ def test_transition_block_drives_ammeters_loads_and_delays():
     assert len(b.delay_vars) == 2 and len(b.ok_terms) == 3
 
 
-def test_fanout_load_is_one_multiplied_inverter_on_vddh():
+def test_fanout_load_is_14_inverters_on_vddh():
     b = S.transition_block("p", buf(), DRV, ("inv", 14), 2000, 1.8)
     loads = [l for l in b.lines if l.startswith("Xp_ld_")]
-    assert loads == ["Xp_ld_x 0 vpwr vpwr 0 p_lo_x p_x bs_inv_1 m=14"]
+    assert len(loads) == 14 and "m=" not in "".join(loads)
+    assert loads[13] == "Xp_ld_x_13 0 vpwr vpwr 0 p_lo_x_13 p_x bs_inv_1"
     assert S.load_name(("inv", 14)) == "14inv" and S.load_name(21.0) == "c21f"
 
 
 def test_differential_inputs_get_complement_drivers_and_sleep_is_vddh():
     text = "\n".join(S.transition_block("p", nand_diff(), DRV, 21.0, 1000, 1.8).lines)
     for pin in ("a", "a_n", "b", "b_n"):
-        assert f"Xp_drv_{pin} 0 vddl vddl 0 p_{pin} p_din_{pin} bs_inv_1" in text
+        assert f"Xp_drv_{pin} 0 p_dl p_dl 0 p_{pin} p_din_{pin} bs_inv_1" in text
     pa = [l for l in text.splitlines() if l.startswith("Vp_pat_a ")][0]
     pan = [l for l in text.splitlines() if l.startswith("Vp_pat_a_n ")][0]
     assert pa.split("PWL")[1] != pan.split("PWL")[1]
@@ -237,3 +240,54 @@ def test_parse_sweep_splits_points():
     sw = S.parse_sweep(out)
     assert sorted(sw) == [1.2, 1.25]
     assert sw[1.2]["b"].delays[(1, "X")][1] == 4e-10
+
+
+# ---- kit netlist helpers ------------------------------------------------------------------
+KIT = """* kit-like text
+.subckt k_iso A LOW VGND VNB VPB VPWR X
+X0 a_1_1# g X VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X1 X g VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1e+06u l=150000u
+X2 g A VGND VNB sky130_fd_pr__nfet_01v8 w=650000u l=150000u
+X3 a_1_1# A a_11# VNB sky130_fd_pr__nfet_01v8 w=420000u l=150000u
+.ends
+
+.subckt other A Y
+.ends
+"""
+
+
+def test_kit_subckt_nets_and_tie():
+    blk = S.kit_subckt(KIT, "k_iso")
+    assert blk.startswith(".subckt k_iso") and blk.endswith(".ends") and "other" not in blk
+    assert S.subckt_nets(blk)["a_1_1#"] == ["X0", "X3"]
+    assert S.internal_only_nets(blk) == ["a_11#", "a_1_1#", "g"]
+    tied = S.tie_net(blk, "a_1_1#", "VGND", "k_iso_tied")
+    assert tied.splitlines()[0] == ".subckt k_iso_tied A LOW VGND VNB VPB VPWR X"
+    assert "X0 VGND g X VNB" in tied and "X3 VGND A a_11# VNB" in tied  # a_11# untouched
+    with pytest.raises(S.BenchError):
+        S.tie_net(blk, "a_9#", "VGND", "t")
+    with pytest.raises(S.BenchError):
+        S.tie_net(blk, "a_1_1#", "NOPE", "t")
+    with pytest.raises(S.BenchError):
+        S.kit_subckt(KIT, "k_is")
+
+
+def test_lef_size_and_energy():
+    lef = "MACRO a\n  SIZE 6.440 BY 5.440 ;\nEND a\nMACRO b\n  SIZE 1 BY 2 ;\nEND b\n"
+    assert S.lef_size(lef, "a") == (6.44, 5.44) and S.lef_size(lef, "b") == (1.0, 2.0)
+    with pytest.raises(S.BenchError):
+        S.lef_size(lef, "c")
+    r = S.BenchResult(charge={1: {"VPWR": 2e-14}, 2: {"VPWR": 1e-14}})
+    e = S.transition_energy(r, "VPWR", 1.8)
+    assert e["rise"] == pytest.approx(3.6e-14) and e["mean"] == pytest.approx(2.7e-14)
+
+
+def test_sweep_min_vddl_rejects_an_early_stop():
+    d = buf()
+    pt = "LEVEL b 0 X 0\nLEVEL b 1 X 1.8\nDELAY b 1 X rise 3e-10\nDELAY b 2 X fall 3e-10\n"
+    out = "VDDL 1.25\n" + pt + "VDDL 1.2\n" + pt
+    with pytest.raises(S.BenchError):
+        S.sweep_min_vddl([d], out, 1.8, 1.25, floor=0.4)
+    assert S.sweep_min_vddl([d], out, 1.8, 1.25, floor=1.2) == {"b": 1.2}
+    dead = "VDDL 1.15\nLEVEL b 0 X 0\nLEVEL b 1 X 0.5\nDELAY b 1 X rise -1\nDELAY b 2 X fall 3e-10\n"
+    assert S.sweep_min_vddl([d], out + dead, 1.8, 1.25, floor=0.4) == {"b": 1.2}

@@ -244,16 +244,16 @@ def _drive(prefix: str, driver: Driver, pin: str, bits: Sequence[int], supply: s
 def _load(prefix: str, out: str, load, driver: Driver) -> List[str]:
     """load: a float (fF) -> capacitor; ('inv', n) -> n driver-cell instances on VDDH.
 
-    The n inverters are one instance with the subckt multiplier m=n: all n have the same input
-    and their (unloaded) outputs move together, so tying them is exact and n times cheaper."""
+    n separate instances: ngspice ignores a multiplier `m=` on a subckt instance line (a single
+    instance with m=14 loaded the output like one inverter), so none is used."""
     node = _node(prefix, out)
     if isinstance(load, (int, float)):
         return [f"C{prefix}_ld_{out.lower()} {node} 0 {_v(load)}f"]
     kind, n = load
     if kind != "inv":
         raise BenchError(f"unknown load {load!r}")
-    return [driver.instance(f"{prefix}_ld_{out.lower()}", node, f"{prefix}_lo_{out.lower()}", "vpwr")
-            + f" m={n}"]
+    return [driver.instance(f"{prefix}_ld_{out.lower()}_{i}", node, f"{prefix}_lo_{out.lower()}_{i}", "vpwr")
+            for i in range(n)]
 
 
 def load_name(load) -> str:
@@ -275,8 +275,11 @@ def transition_block(prefix: str, dut: Dut, driver: Driver, load, hold_ps: int,
     inst, rails = _dut_instance(prefix, dut, vddl_rail)
     blk.lines += inst
     comp = dut.complements
+    # the VDDL-domain input inverters hang on their own ammeter: energy drawn through the inputs
+    drv_rail = f"{prefix}_dl"
+    blk.lines.append(f"V{prefix}_am_dl {vddl_rail} {drv_rail} 0")
     for i, pin in enumerate(dut.independent):
-        supply = "vpwr" if pin in VDDH_INPUTS else vddl_rail
+        supply = "vpwr" if pin in VDDH_INPUTS else drv_rail
         bits = [v[i] for v in vectors]
         blk.lines += _drive(prefix, driver, pin, bits, supply, hold_ps, edge_ps)
         for c, t in comp.items():
@@ -301,6 +304,8 @@ def transition_block(prefix: str, dut: Dut, driver: Driver, load, hold_ps: int,
             q = f"{prefix}_q{k}_{rail}"
             m += [f"meas tran {q} integ i({am}) from={k * hold_ps}p to={t_end}p",
                   f"echo CHARGE {dut.label} {k} {MEASURED[rail]} $&{q}"]
+        m += [f"meas tran {prefix}_q{k}_dl integ i(v{prefix}_am_dl) from={k * hold_ps}p to={t_end}p",
+              f"echo CHARGE {dut.label} {k} VDDL_DRV $&{prefix}_q{k}_dl"]
         if k == 0:
             continue
         prev = vectors[k - 1]
@@ -459,7 +464,8 @@ def _early_stop(blocks: Sequence[Block]) -> List[str]:
         lines.append(f"let ok_{bi} = 1")
         lines += [f"let ok_{bi} = ok_{bi} * {t}" for t in terms]
         alive.append(f"ok_{bi}")
-    lines += [f"let alive = {' + '.join(alive)}", "echo ALIVE $&alive", "if alive eq 0", "break", "end"]
+    lines += [f"let alive = {' + '.join(alive)}", "echo ALIVE $&alive " + " ".join(f"$&{a}" for a in alive),
+              "if alive eq 0", "break", "end"]
     return lines
 
 
@@ -670,8 +676,9 @@ def check_sequencing(r: BenchResult, output: str, value: int, vddh: float, limit
 # ---- the proof decks of one config and corner (pure) ------------------------------------------
 #: ngspice options of the operating-point deck (more gmin steps and DC iterations, see static_deck)
 STATIC_OPTIONS = (".option gminsteps=100 itl1=300",)
-#: the sweep holds each vector this fraction of HOLD_PS (only delays up to 2x nominal matter there)
-SWEEP_HOLD_FRAC = 0.5
+#: the sweep holds each vector this fraction of HOLD_PS (levels are sampled at the end of the step,
+#: so the step must leave room for 2x the nominal delay plus the tail to 95 %)
+SWEEP_HOLD_FRAC = 1.0
 #: loads of the full-swing proof: 21 fF and 14 bs_inv_1 inputs
 SWING_LOADS = (LOAD_FF, ("inv", FANOUT_INVS))
 #: power-sequencing timing (ps): ramp time of VDDL and time spent with VDDL off
@@ -787,10 +794,19 @@ def judge(duts: Sequence[Dut], swing_out: str, static_out: str, config: str, vdd
     return out
 
 
-def sweep_min_vddl(duts: Sequence[Dut], sweep_out: str, vddh: float, vddl: float) -> Dict[str, Optional[float]]:
-    """{label: minimum VDDL (V) or None} from a sweep deck's output."""
+def sweep_min_vddl(duts: Sequence[Dut], sweep_out: str, vddh: float, vddl: float,
+                   floor: float) -> Dict[str, Optional[float]]:
+    """{label: minimum VDDL (V) or None} from a sweep deck's output.
+
+    The deck stops early once no cell converts; a cell still converting at the last point would
+    only have an upper bound, which is an error unless that point is the sweep floor (V)."""
     sw = parse_sweep(sweep_out)
-    return {d.label: min_vddl(sw, d.label, d.table, vddh, vddl) for d in duts}
+    out = {d.label: min_vddl(sw, d.label, d.table, vddh, vddl) for d in duts}
+    lowest = min(sw) if sw else None
+    cut = [k for k, v in out.items() if v is not None and v == lowest and lowest > floor + SWEEP_STEP_V / 2]
+    if cut:
+        raise BenchError(f"sweep stopped at {lowest} V while {cut} still converted")
+    return out
 
 
 # ---- preparing the jobs (extraction of our cells; needs Magic and Icarus) --------------------
@@ -799,9 +815,12 @@ def driver_from_netlist(netlist: Path, cell: str = "bs_inv_1") -> Driver:
     return Driver(cell, sim.subckt_pins(Path(netlist).read_text(), cell), Path(netlist))
 
 
-def registry_duts(config: str, workdir: Path, names: Optional[Sequence[str]] = None) -> Tuple[Driver, List[Dut]]:
-    """Extract (R+C) bs_inv_1 and every level-converting cell of the registry for `config`;
-    the truth tables come from the cells' Verilog models (Icarus)."""
+def registry_duts(config: str, workdir: Path, names: Optional[Sequence[str]] = None,
+                  skipped: Optional[List[str]] = None) -> Tuple[Driver, List[Dut]]:
+    """Extract (R+C) bs_inv_1 and every combinational level-converting cell of the registry for
+    `config`; the truth tables come from the cells' Verilog models (Icarus). A cell whose model
+    leaves an output undefined for some input vector holds state (a flip-flop: its own clocked
+    sign-off covers it); it is left out and its name appended to `skipped`."""
     from .. import rules
     from ..cells import CELLS, build
     from .extract import extract_rc
@@ -819,6 +838,10 @@ def registry_duts(config: str, workdir: Path, names: Optional[Sequence[str]] = N
         net = extract_rc(gds, name, workdir)
         pins = sim.subckt_pins(net.read_text(), name)
         table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog")
+        if any(x not in (0, 1) for outs in table.values() for x in outs.values()):
+            if skipped is not None:
+                skipped.append(name)
+            continue
         indep = [p for p in v.inputs if not (p.endswith("_N") and p[:-2] in v.inputs)]
         duts.append(Dut(name, pins, list(v.inputs), list(v.outputs),
                         table_over_independent(table, list(v.inputs), indep), name, net))
@@ -839,3 +862,65 @@ def level_converting_cells(config: str) -> List[str]:
         if is_level_converting(v.subckt.pins, v.inputs):
             out.append(name)
     return out
+
+
+# ---- the kit's level shifters (comparison bench) -------------------------------------------
+KIT_LIB = "sky130_fd_sc_hd"
+
+
+def kit_subckt(text: str, name: str) -> str:
+    """The `.subckt name ... .ends` block of a SPICE text (kit netlists have no `+` lines)."""
+    m = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b.*?$", text, re.S | re.M | re.I)
+    if not m:
+        raise BenchError(f".subckt {name} not found")
+    return m.group(0)
+
+
+def subckt_nets(block: str) -> Dict[str, List[str]]:
+    """{net: [device names]} of the device lines (X...) of one subckt block."""
+    nets: Dict[str, List[str]] = {}
+    for line in block.splitlines():
+        w = line.split()
+        if w and w[0][0] in "Xx":
+            plain = [x for x in w[1:] if "=" not in x][:-1]  # terminals, model name dropped
+            for n in plain:
+                nets.setdefault(n, []).append(w[0])
+    return nets
+
+
+def internal_only_nets(block: str) -> List[str]:
+    """Nets of a subckt that are no pin."""
+    pins = set(block.splitlines()[0].split()[2:])
+    return sorted(n for n in subckt_nets(block) if n not in pins)
+
+
+def tie_net(block: str, net: str, to: str, new_name: str) -> str:
+    """A copy of the subckt text named `new_name`, net `net` renamed to the pin `to` (whole words)."""
+    header = block.splitlines()[0].split()
+    if to not in header[2:]:
+        raise BenchError(f"{to} is not a pin of {header[1]}")
+    word = rf"(?<!\S){re.escape(net)}(?!\S)"
+    if not re.search(word, block):
+        raise BenchError(f"net {net} not in {header[1]}")
+    body = re.sub(word, to, block)
+    return re.sub(rf"^(\.subckt\s+){re.escape(header[1])}(?!\S)", rf"\g<1>{new_name}", body, count=1,
+                  flags=re.M | re.I)
+
+
+def lef_size(lef_text: str, macro: str) -> Tuple[float, float]:
+    """(width, height) in um from `SIZE w BY h` of MACRO `macro`."""
+    m = re.search(rf"^MACRO\s+{re.escape(macro)}\s*$(.*?)^END\s+{re.escape(macro)}\s*$", lef_text, re.S | re.M)
+    if not m:
+        raise BenchError(f"MACRO {macro} not in LEF")
+    size = re.search(r"\bSIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", m.group(1))
+    if not size:
+        raise BenchError(f"MACRO {macro} has no SIZE")
+    return float(size.group(1)), float(size.group(2))
+
+
+def transition_energy(r: BenchResult, supply: str, volts: float) -> Dict[str, float]:
+    """Energy (J) drawn from `supply` during the rising (step 1) and falling (step 2) output
+    transition of a buffer bench (vectors 0, 1, 0), and their mean (half a full cycle)."""
+    rise = r.charge.get(1, {}).get(supply, float("nan")) * volts
+    fall = r.charge.get(2, {}).get(supply, float("nan")) * volts
+    return {"rise": rise, "fall": fall, "mean": (rise + fall) / 2}
