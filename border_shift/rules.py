@@ -23,7 +23,8 @@ class RowTemplate:
     li1_offset: float = 0.24
     rail_width: float = 0.48      # met1 VGND (y=0) and VPWR (y=height) rails, centred on the row edges
     vddl_strap_x: float = 1.68    # VDDL met2 strap centre from the cell origin (== 0.24 mod 0.48)
-    vddl_strap_width: float = 0.48
+    vddl_strap_width: float = 0.34   # met2 track pitch 0.48 minus m2.2 0.14: straps of cells in adjacent rows
+                                     # offset by one track keep m2.2 instead of touching corner to corner
     tap_pitch_max: float = 14.0   # tap cells at most this far apart (LU.2/LU.3 allow 15 um)
 
     @property

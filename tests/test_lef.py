@@ -307,7 +307,9 @@ def test_classes_directions_and_overrides():
     ls, tap = fake_ls(), fake_tap()
     m = parse_lef(lef.lef_text(ls, rules.core))["macros"]["bs_fakels_1"]
     assert m["pins"]["VDDL"]["use"] == "POWER" and m["pins"]["VDDL"]["direction"] == "INOUT"
-    assert m["pins"]["VDDL"]["ports"] == [[("met2", 1440, 0, 1920, 4070)]]
+    half = T.vddl_strap_width / 2
+    strap = ("met2", round((T.vddl_strap_x - half) * 1000), 0, round((T.vddl_strap_x + half) * 1000), 4070)
+    assert m["pins"]["VDDL"]["ports"] == [[strap]]
     assert m["pins"]["X"]["direction"] == "OUTPUT"
     ls.pin_directions = {"X": "INOUT"}
     assert parse_lef(lef.lef_text(ls, rules.core))["macros"]["bs_fakels_1"]["pins"]["X"]["direction"] == "INOUT"

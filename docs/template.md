@@ -54,9 +54,12 @@ that meet at a VPWR rail merge.
 
 ## met2 and the VDDL strap
 
-**No met2 inside cells**, except the VDDL pin of level shifters. That pin is a **met2 bar 0.48 wide,
+**No met2 inside cells**, except the VDDL pin of level shifters. That pin is a **met2 bar 0.34 wide,
 centred at x = 1.68 from the cell origin, full cell height** (`vddl_strap_x`, `vddl_strap_width`).
-1.68 = 0.24 + 3 x 0.48, so the bar sits on a met2 track.
+1.68 = 0.24 + 3 x 0.48, so the bar sits on a met2 track. The width is the track pitch 0.48 minus the
+met2 spacing 0.14 (`m2.2`): two level shifters in neighbouring rows whose straps are one track apart
+would otherwise touch corner to corner at the shared rail (a met2 width/spacing error in Magic and
+KLayout, found by the abutment arrays); aligned straps still merge into one line across rows.
 
 In a block, pdngen draws met2 VDDL straps at a pitch of **13.44 um** (28 sites) with the strap
 centre at an offset **== 0.24 mod 0.48** from the core origin (for example `-offset 20.4`). The strap
