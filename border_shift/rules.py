@@ -190,6 +190,11 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_mux2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_maj3_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
+        # level shifters: pulldown wn (MN1, MN2, L = gate_length), load (wp, l) of the
+        # cross-coupled pfets, out (fingers, wn, wp) of the output inverter / NOR (series wp)
+        "bs_lsbuf_dcvsl_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.0)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (4, 0.65, 1.0)},
+        "bs_lsbufiso_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.5)},
     },
     "io-boundary": {
         "bs_inv_1": {"stages": [(1, 0.75, 1.5)]},
@@ -202,6 +207,9 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
         "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
         "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_lsbuf_dcvsl_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (4, 0.75, 1.5)},
+        "bs_lsbufiso_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
     },
 }
 

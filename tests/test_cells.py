@@ -46,7 +46,17 @@ def test_cell_builds_on_sites(name, config):
     assert abs(width / rs.template.site - round(width / rs.template.site)) < 1e-9
     x0, y0, x1, y1 = cell.bbox("areaid.standardc")
     assert (x0, y0, y1) == (0, 0, round(rs.template.height * 1000))
-    assert not [r for r in cell.rects if r.layer.startswith("met2") or r.layer == "via"], "cells use no met2"
+    # no met2 and no via, except in a VDDL cell: exactly the template's VDDL strap, vias inside it
+    t = rs.template
+    strap = (round((t.vddl_strap_x - t.vddl_strap_width / 2) * 1000), 0,
+             round((t.vddl_strap_x + t.vddl_strap_width / 2) * 1000), round(t.height * 1000))
+    met2 = [r for r in cell.rects if r.layer.startswith("met2")]
+    vias = [r for r in cell.rects if r.layer == "via"]
+    if "VDDL" in {lab.text for lab in cell.labels}:
+        assert met2 and all((r.x0, r.y0, r.x1, r.y1) == strap for r in met2), "met2 only as the VDDL strap"
+        assert vias and all(strap[0] <= r.x0 and r.x1 <= strap[2] for r in vias), "vias only under the strap"
+    else:
+        assert not met2 + vias, "cells use no met2"
     if rs.high_voltage:
         # every HV well / diff / poly inside hvi, every n diff inside hvntm
         hvi = [r for r in cell.rects if r.layer == "hvi"]
@@ -70,7 +80,12 @@ def test_views_agree(name, config):
         std = pins[:-1] if pins[-1:] == ["VDDL"] else pins
         assert std[-2:] == ["VGND", "VPWR"] and not set(std[:-2]) & {"VGND", "VNB", "VPB", "VPWR", "VDDL"}
     else:
-        assert pins[-4:] == ["VGND", "VNB", "VPB", "VPWR"] and not set(pins[:-4]) & {"VGND", "VNB", "VPB", "VPWR"}
+        if pins[-1:] == ["VDDL"]:   # level-converting cells: VDDL after the four standard supplies
+            pins_std = pins[:-1]
+        else:
+            pins_std = pins
+        assert pins_std[-4:] == ["VGND", "VNB", "VPB", "VPWR"]
+        assert not set(pins_std[:-4]) & {"VGND", "VNB", "VPB", "VPWR", "VDDL"}
     vtext = (ROOT / "cells" / name / f"{name}.v").read_text()
     header = re.search(r"module\s+" + name + r"\s*\((.*?)\);", vtext, re.S).group(1)
     vports = re.findall(r"(?:input|output|inout)\s+wire\s+(\w+)", header)
