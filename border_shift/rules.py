@@ -175,9 +175,10 @@ ROW_BANDS = {
 #: Device sizes per cell (um). Logic cells: one entry per stage, input stage first:
 #: (fingers, wn per finger, wp per finger); gate length is RuleSet.gate_length.
 #: conb/decap: wn, wp (and l for the decap gates).
-#: DCVSL gates: tree = NMOS tree width (one finger, L = gate_length), cross = (w, l) of the
-#: cross-coupled PMOS loads (long: the VDDL-driven tree must overpower them), inv = (wn, wp) of the
-#: output inverters.
+#: DCVSL gates: tree = NMOS tree finger width (L = gate_length; core-boundary one finger, io-boundary
+#: two or three fingers per transistor, see cells/dcvsl.SPECS), cross = (w, l) of the cross-coupled PMOS loads
+#: (weak: the VDDL-driven tree must overpower them; io-boundary at minimum L, as a longer load slows
+#: the rising node more than it helps the fight), inv = (wn, wp) of the output inverters.
 DEVICE_SIZES = {
     "core-boundary": {
         "bs_inv_1": {"stages": [(1, 0.65, 1.0)]},
@@ -203,10 +204,10 @@ DEVICE_SIZES = {
         "bs_buf_8": {"stages": [(2, 0.75, 1.5), (8, 0.75, 1.5)]},
         "bs_conb_1": {"wn": 0.42, "wp": 0.42},
         "bs_decap_4": {"wn": 0.5, "wp": 1.45, "l": 1.0},
-        "bs_dcvsl_nand2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_dcvsl_nand2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         "bs_lsbuf_dcvsl_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
         "bs_lsbuf_dcvsl_4": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (4, 0.75, 1.5)},
         "bs_lsbufiso_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},

@@ -1,30 +1,21 @@
-"""DCVSL gates (border_shift/cells/dcvsl.py): the differential-pair helpers of the simulation, and the
-per-cell sign-off of the configurations whose DCVSL cells are complete (`SIGNED_OFF`): DRC between taps
-(Magic, KLayout), netgen LVS against the hand-written CDL, pin access of the LEF, extracted R+C
-simulation at tt/ss over every complementary input vector at VDDL swing against the Verilog model.
+"""DCVSL gates (border_shift/cells/dcvsl.py): checks unique to the differential family.
 
-io-boundary is not in SIGNED_OFF yet: it is DRC/LVS clean, but its single-finger g5v0d10v5 trees
-(0.75 um, the n band) at VDDL = 1.8 V do not flip the 3.3 V cross-coupled loads within the 2 ns
-vector time at ss; it needs two-finger trees. Until then the cells stay out of the registry."""
-from pathlib import Path
+DRC between taps, LVS, LEF pin access and the extracted tt/ss simulation (complementary vectors at
+VDDL swing) run for these registered cells in tests/test_signoff_cells.py, test_lef.py and
+test_cells.py. Here: the differential-pair helpers of the simulation, the pair adjacency of the pins,
+no VDDL pin or device, the own well taps, and the finger counts of the io-boundary trees."""
+import re
 
 import pytest
 
-from border_shift import lef, rules
-from border_shift.arrays import TAP_CELL, tapped
-from border_shift.cells import build
-from border_shift.cells.dcvsl import SPECS, build_dcvsl
+from border_shift import rules
+from border_shift.cells import CELLS
+from border_shift.cells.dcvsl import BRK, SPECS, build_dcvsl
 from border_shift.signoff import sim
-from border_shift.signoff.extract import extract_lvs, extract_rc
-from border_shift.signoff.klayout_drc import run_klayout_drc
-from border_shift.signoff.lvs import run_netgen_lvs
-from border_shift.signoff.magic_drc import run_magic_drc
-from border_shift.signoff.verilog_model import truth_table
 from border_shift.signoff.views import views
 
 DCVSL = sorted(SPECS)
-SIGNED_OFF = ["core-boundary"]
-CASES = [(n, c) for c in SIGNED_OFF for n in DCVSL]
+CASES = [(n, c) for c in rules.CONFIGS for n in DCVSL]
 
 
 # -- pure helpers ---------------------------------------------------------------------------------
@@ -44,73 +35,76 @@ def test_complementary_vectors_keep_only_valid_inputs():
     assert sim.complementary_vectors(plain, ["A"]) == plain
 
 
-@pytest.mark.parametrize("name", DCVSL)
-def test_views_no_vddl_and_pairs_on_neighbouring_tracks(name):
-    """No VDDL pin (no device on VDDL, stated in the CDL); each P / P_N pin pair sits 0.48 apart."""
-    for config in rules.CONFIGS:
-        v = views(name, config)
-        text = v.cdl_path.read_text()
-        assert "VDDL" not in v.subckt.pins and "No VDDL port" in text
-        assert v.subckt.pins[-4:] == ["VGND", "VNB", "VPB", "VPWR"]
-        cell = build_dcvsl(name, rules.config(config))
-        labels = {lab.text: lab for lab in cell.labels if lab.layer == "li1.label"}
-        assert set(labels) == set(v.inputs) | set(v.outputs)
-        site = round(rules.config(config).template.li1_pitch * 1000)
-        for p, n in sim.differential_pairs(list(v.inputs)):
-            assert abs(labels[p].x - labels[n].x) == site, (p, n)
-        assert not [r for r in cell.rects if r.layer.startswith("met2") or r.layer == "via"]
+def test_registered():
+    assert set(DCVSL) <= set(CELLS)
 
 
-# -- sign-off (tools) ----------------------------------------------------------------------------
-@pytest.mark.tools
+# -- views and layout ---------------------------------------------------------------------------------
 @pytest.mark.parametrize("name,config", CASES)
-def test_drc_between_taps(name, config, tmp_path):
-    rs = rules.config(config)
-    top = tapped(build_dcvsl(name, rs), build(TAP_CELL, rs))
-    gds = top.write_gds(tmp_path / f"{top.name}.gds")
-    magic, klayout = run_magic_drc(gds, top.name, tmp_path), run_klayout_drc(gds, top.name, tmp_path)
-    assert (magic.clean, klayout.clean) == (True, True), (magic.summary(), klayout.summary())
-
-
-@pytest.mark.tools
-@pytest.mark.parametrize("name,config", [(n, c) for c in rules.CONFIGS for n in DCVSL])
-def test_lvs_against_cdl(name, config, tmp_path):
-    cell = build_dcvsl(name, rules.config(config))
-    netlist = extract_lvs(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path)
-    result = run_netgen_lvs(netlist, name, views(name, config).cdl_path, tmp_path)
-    assert result.match, result.reason
-
-
-@pytest.mark.parametrize("name,config", CASES)
-def test_lef_pin_access(name, config):
-    import test_lef
-    rs = rules.config(config)
-    parsed = test_lef.parse_lef(lef.lef_text(build_dcvsl(name, rs), rs))
-    assert test_lef.pin_access_problems(parsed) == []
-
-
-def _job(name, config, workdir: Path, cell=None):
-    rs = rules.config(config)
+def test_no_vddl_self_tapped_and_pairs_on_neighbouring_tracks(name, config):
+    """No VDDL pin (no device on VDDL, stated in the CDL); bodies on the rails through the cell's own
+    taps; each P / P_N pin pair sits one li1 track (0.48 um) apart; no met2 / via."""
     v = views(name, config)
-    gds = (cell or build_dcvsl(name, rs)).write_gds(workdir / f"{name}.gds")
-    netlist = extract_rc(gds, name, workdir)
-    table = sim.complementary_vectors(
-        truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog"), list(v.inputs))
-    return sim.CellJob(netlist, name, sim.subckt_pins(netlist.read_text(), name), table, list(v.inputs))
-
-
-def _simulate(jobs, config, corner, workdir):
+    text = v.cdl_path.read_text()
+    assert "VDDL" not in v.subckt.pins and "No VDDL port" in text
+    assert v.subckt.pins[-2:] == ["VGND", "VPWR"] and not {"VNB", "VPB"} & set(v.subckt.pins)
     rs = rules.config(config)
-    deck = sim.make_truth_table_deck_multi(jobs, corner, rs.vddh, vddl=rs.vddl, input_swing=rs.vddl)
-    levels = sim.parse_levels(sim.run_deck(deck, workdir, f"dcvsl_{corner}"))
-    return {j.cell: sim.check_truth_table(levels.get(j.cell, {}), j.table, rs.vddh) for j in jobs}
+    cell = build_dcvsl(name, rs)
+    labels = {lab.text: lab for lab in cell.labels if lab.layer == "li1.label"}
+    assert set(labels) == set(v.inputs) | set(v.outputs)
+    assert not {"VNB", "VPB", "VDDL"} & {lab.text for lab in cell.labels}
+    pitch = round(rs.template.li1_pitch * 1000)
+    pairs = sim.differential_pairs(list(v.inputs))
+    assert pairs and 2 * len(pairs) == len(v.inputs)
+    for p, n in pairs:
+        assert abs(labels[p].x - labels[n].x) == pitch, (p, n)
+    assert not [r for r in cell.rects if r.layer.startswith("met2") or r.layer == "via"]
+    # own taps: every point of every diff within the tap pitch of a tap (LU.2 / LU.3 allow 15 um)
+    taps = [r for r in cell.rects if r.layer == "tap"]
+    assert taps
+    reach = rs.template.tap_pitch_max * 1000
+    for d in (r for r in cell.rects if r.layer == "diff"):
+        for x in (d.x0, d.x1):
+            assert min(max(t.x0 - x, x - t.x1, 0) for t in taps) <= reach
 
 
-@pytest.mark.tools
-@pytest.mark.parametrize("corner", sim.CORNERS)
-@pytest.mark.parametrize("config", SIGNED_OFF)
-def test_extracted_simulation(config, corner, tmp_path):
-    jobs = [_job(n, config, tmp_path) for n in DCVSL]
-    assert all(len(j.table) == 2 ** (len(j.inputs) // 2) for j in jobs)
-    failures = _simulate(jobs, config, corner, tmp_path)
-    assert not any(failures.values()), failures
+def _tree_devices(cdl: str):
+    """(name, drain, gate, source) of the CDL's NMOS tree devices (not the output inverters)."""
+    out = []
+    for line in cdl.splitlines():
+        f = line.split()
+        if f and f[0].startswith("XMN") and not f[0].startswith("XMNX"):
+            out.append(tuple(f[:4]))
+    return out
+
+
+@pytest.mark.parametrize("name", DCVSL)
+def test_io_trees_have_at_least_two_fingers(name):
+    """io-boundary: every tree transistor of the CDL is two or more equal fingers, and the layout chain
+    has the same fingers (one 0.75 um g5v0d10v5 finger at 1.8 V is too slow at ss)."""
+    cdl = views(name, "io-boundary").cdl_path.read_text()
+    fingers = {}
+    for dev, d, g, s in _tree_devices(cdl):
+        fingers.setdefault((re.sub(r"[a-z]$", "", dev), frozenset((d, s)), g), []).append(dev)
+    assert fingers and all(len(v) >= 2 for v in fingers.values()), fingers
+    chain, prev, i, drawn = SPECS[name].chains["io-boundary"], None, 0, {}
+    while i < len(chain):
+        if chain[i] is BRK:
+            prev, i = None, i + 1
+        elif prev is None:
+            prev, i = chain[i], i + 1
+        else:
+            key = (frozenset((prev, chain[i + 1])), chain[i])
+            drawn[key] = drawn.get(key, 0) + 1
+            prev, i = chain[i + 1], i + 2
+    assert drawn == {(k[1], k[2]): len(v) for k, v in fingers.items()}
+
+
+@pytest.mark.parametrize("name,config", CASES)
+def test_pmos_gates_not_driven_by_inputs(name, config):
+    """VDDL-swing inputs drive only NMOS gates: every PMOS gate is an internal node."""
+    v = views(name, config)
+    for line in v.cdl_path.read_text().splitlines():
+        f = line.split()
+        if f and "pfet" in line and f[0].startswith("X"):
+            assert f[2] not in v.inputs, line

@@ -1,6 +1,9 @@
 """DCVSL gates: differential NMOS trees on VDDL-swing true/complement inputs, cross-coupled VDDH PMOS
 loads and two VDDH output inverters (X from node nf, X_N from node nfb).  Sizes: rules.DEVICE_SIZES.
 
+The cells carry their own well taps under the rails (io-boundary cells are wider than the tap
+pitch), so the bodies are VGND / VPWR and there are no VNB / VPB pins.
+
 Node nf is pulled low when the function f is true (X = f), node nfb when it is false.  The inputs
 drive only NMOS gates, so the cells draw no VDDL current and have no VDDL pin.
 
@@ -24,6 +27,7 @@ from dataclasses import dataclass, field
 from ..geometry import Cell
 from ..rules import RuleSet, device_sizes
 from ..template import draw_row, row, signal_pin, snap, snap_up
+from .columns import _well_taps, tap_columns
 from .mos import col_reach, li_strip, licon_stack, poly_contact
 
 BRK = None   # chain break marker
@@ -53,33 +57,50 @@ class Spec:
 
     chains: dict            # config -> list of tokens: contact, gate, contact, ..., BRK, contact, ...
     pins: dict              # config -> {input: track index}
-    scheme: str = "s1"
+    scheme: object = "s1"    # a SCHEMES key, or {config: key}
 
 
+def _io(*tokens):
+    return list(tokens)
+
+
+#: io-boundary trees have two fingers per transistor (W 2 x 0.75 um; maj3's shared C / C_N foot three):
+#: one 0.75 um g5v0d10v5 finger on a 1.8 V gate cannot flip the 3.3 V cross-coupled loads within a
+#: vector at ss.  The fingers of a
+#: transistor sit side by side (x -G- y -G- x) so their poly pads join with an li1 bar.
 SPECS = {
     "bs_dcvsl_nand2_1": Spec(
-        chains={c: ["nfb", "B", "m", "A", "VGND", "A_N", "nf", "B_N", "VGND"] for c in ("core-boundary", "io-boundary")},
+        chains={"core-boundary": ["nfb", "B", "m", "A", "VGND", "A_N", "nf", "B_N", "VGND"],
+                "io-boundary": _io("VGND", "B_N", "nf", "B_N", "VGND", "A", "m", "B", "nfb", "B", "m", "A",
+                                   "VGND", "A_N", "nf", "A_N", "VGND")},
         pins={"core-boundary": {"B_N": -1, "B": 0, "A": 1, "A_N": 2},
-              "io-boundary": {"B": 0, "B_N": 1, "A": 2, "A_N": 3}}),
+              "io-boundary": {"B_N": 2, "B": 3, "A": 10, "A_N": 11}}),
     "bs_dcvsl_xor2_1": Spec(
-        chains={c: ["a1", "B_N", "nf", "B", "a2", "A_N", "VGND", "A", "a1", "B", "nfb", "B_N", "a2"]
-                for c in ("core-boundary", "io-boundary")},
+        chains={"core-boundary": ["a1", "B_N", "nf", "B", "a2", "A_N", "VGND", "A", "a1", "B", "nfb", "B_N", "a2"],
+                "io-boundary": _io("a1", "B", "nfb", "B", "a1", "B_N", "nf", "B_N", "a1", "A", "VGND", "A", "a1",
+                                   BRK, "a2", "A_N", "VGND", "A_N", "a2", "B", "nf", "B", "a2",
+                                   "B_N", "nfb", "B_N", "a2")},
         pins={"core-boundary": {"B_N": 0, "B": 1, "A_N": 2, "A": 3},
-              "io-boundary": {"B_N": 0, "B": 1, "A_N": 4, "A": 5}}),
+              "io-boundary": {"B": 2, "B_N": 3, "A": 10, "A_N": 11}}),
     "bs_dcvsl_mux2_1": Spec(
-        chains={c: ["s1", "A1", "nf", "A0", "s0", "A0_N", "nfb", "A1_N", "s1", "S", "VGND", "S_N", "s0"]
-                for c in ("core-boundary", "io-boundary")},
+        chains={"core-boundary": ["s1", "A1", "nf", "A0", "s0", "A0_N", "nfb", "A1_N", "s1", "S", "VGND", "S_N", "s0"],
+                "io-boundary": _io("s1", "A1", "nf", "A1", "s1", "A1_N", "nfb", "A1_N", "s1", "S", "VGND", "S", "s1",
+                                   BRK, "s0", "S_N", "VGND", "S_N", "s0", "A0_N", "nfb", "A0_N", "s0",
+                                   "A0", "nf", "A0", "s0")},
         pins={"core-boundary": {"A1_N": -1, "A1": 0, "A0": 1, "A0_N": 2, "S": 4, "S_N": 5},
-              "io-boundary": {"A1": 0, "A1_N": 1, "A0": 2, "A0_N": 3, "S": 8, "S_N": 9}}),
+              "io-boundary": {"A1": 2, "A1_N": 3, "S": 10, "S_N": 11, "A0_N": 20, "A0": 21}}),
     "bs_dcvsl_maj3_1": Spec(
         chains={
             "core-boundary": ["pb", "B_N", "nfb", "A_N", "pb", "C_N", "VGND", "C", "p", "B", "nf", "A", "p", BRK,
                               "nf", "B", "q", "A", "VGND", "A_N", "qb", "B_N", "nfb"],
-            "io-boundary": ["pb", "B_N", "nfb", "A_N", "pb", "C_N", "VGND", "C", "p", "B", "nf", "A", "p", BRK,
-                            "nf", "A", "q", "B", "VGND", "B_N", "qb", "A_N", "nfb"]},
+            # C / C_N carry the current of both branches above them: three fingers each
+            "io-boundary": _io("q", "A", "nf", "A", "q", "B", "VGND", "B", "q",
+                               BRK, "p", "B", "nf", "B", "p", "A", "nf", "A", "p", "C", "VGND", "C", "p", "C", "VGND",
+                               "C_N", "pb", "C_N", "VGND", "C_N", "pb", "A_N", "nfb", "A_N", "pb", "B_N", "nfb", "B_N", "pb",
+                               BRK, "qb", "B_N", "VGND", "B_N", "qb", "A_N", "nfb", "A_N", "qb")},
         pins={"core-boundary": {"B": -1, "B_N": 0, "C_N": 2, "C": 3, "A": 9, "A_N": 10},
-              "io-boundary": {"C_N": 4, "C": 5, "B_N": 7, "B": 8, "A_N": 9, "A": 10}},
-        scheme="s2"),
+              "io-boundary": {"C": 22, "C_N": 23, "A": 29, "A_N": 30, "B": 33, "B_N": 34}},
+        scheme={"core-boundary": "s2", "io-boundary": "s1"}),
 }
 
 
@@ -132,7 +153,7 @@ def _track_x(rules: RuleSet, k: int) -> float:
 def build_dcvsl(name: str, rules: RuleSet) -> Cell:
     """Build DCVSL cell `name` for `rules` (see the module docstring)."""
     spec = SPECS[name]
-    sch = SCHEMES[spec.scheme]
+    sch = SCHEMES[spec.scheme if isinstance(spec.scheme, str) else spec.scheme[rules.name]]
     sz = device_sizes(rules, name)
     b = _Builder(name, rules)
     r, t, w = rules, b.t, b.w
@@ -390,7 +411,21 @@ def build_dcvsl(name: str, rules: RuleSet) -> Cell:
     e15 = r["licon.15"]
     cell.rect("npc", round(x_P1g - lic / 2 - e15, 3), round(y_h - e15, 3),
               round(x_P2g + lic / 2 + e15, 3), round(y_h + lic + e15, 3))
+    _self_tap(cell, rules, width)
     return cell
+
+
+def _self_tap(cell: Cell, rules: RuleSet, width: float) -> None:
+    """Own well taps under the rails (bodies are VGND / VPWR, no VNB / VPB pins).
+
+    The io-boundary cells are wider than the tap pitch, so tap cells beside them cannot keep every
+    diff within LU.2 / LU.3 reach; both configurations tap themselves so the ports are the same.
+    """
+    site = rules.template.site
+    cols = tap_columns(round(width / site), site, rules)
+    _well_taps(cell, rules, [_track_x(rules, k) for k in cols])
+    cell.labels = [lab for lab in cell.labels if lab.text not in ("VNB", "VPB")]
+    cell.rects = [q for q in cell.rects if q.layer not in ("nwell.pin", "pwell.pin")]
 
 
 def bs_dcvsl_nand2_1(rules: RuleSet) -> Cell:

@@ -1,23 +1,38 @@
 * bs_dcvsl_maj3_1 (io-boundary): X = A&B | A&C | B&C, X_N = !X. DCVSL: true/complement inputs at VDDL swing (1.8 V) drive only
 * the NMOS trees (nf is pulled low when X = 1, nfb when X = 0); cross-coupled VDDH (3.3 V) PMOS
-* loads MP1/MP2 (long, so the tree wins) and VDDH output inverters X = !nf, X_N = !nfb.
+* loads MP1/MP2 (weak, so the tree wins) and VDDH output inverters X = !nf, X_N = !nfb.
 * No VDDL port: no device connects to VDDL (the inputs only reach NMOS gates), so the cell
 * draws no VDDL current; the inputs' VDDL domain is the driver's.
-.subckt bs_dcvsl_maj3_1 A A_N B B_N C C_N X X_N VGND VNB VPB VPWR
-XMN1 p C VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN2 nf A p VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN3 nf B p VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN4 q B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN5 nf A q VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN6 pb C_N VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN7 nfb A_N pb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN8 nfb B_N pb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN9 qb B_N VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN10 nfb A_N qb VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP1 nf nfb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XMP2 nfb nf VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XMNX X nf VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMPX X nf VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMNXN X_N nfb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMPXN X_N nfb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+* The cell carries its own well taps: the bodies are VGND / VPWR (no VNB / VPB ports).
+* Every tree transistor has two fingers (suffix a/b) of w=0.75, the shared C / C_N foot (MN1, MN6) three: one finger
+* on a 1.8 V gate is too weak at ss.
+.subckt bs_dcvsl_maj3_1 A A_N B B_N C C_N X X_N VGND VPWR
+XMN1a p C VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN1b p C VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN1c p C VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN2a nf A p VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN2b nf A p VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN3a nf B p VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN3b nf B p VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN4a q B VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN4b q B VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN5a nf A q VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN5b nf A q VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN6a pb C_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN6b pb C_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN6c pb C_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN7a nfb A_N pb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN7b nfb A_N pb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN8a nfb B_N pb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN8b nfb B_N pb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN9a qb B_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN9b qb B_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN10a nfb A_N qb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN10b nfb A_N qb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP1 nf nfb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMP2 nfb nf VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMNX X nf VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPX X nf VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMNXN X_N nfb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMPXN X_N nfb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ends

@@ -1,6 +1,7 @@
 // bs_dcvsl_mux2_1: DCVSL MUX2, X = S ? A1 : A0, X_N = !X. Hand-written behavioural model, shared by both configurations.
 // Inputs come as true/complement pairs (P, P_N) at VDDL swing; X and X_N are VDDH outputs.
 // A pair that is not complementary (P == P_N) is not a valid DCVSL input: both outputs are x.
+// The cell carries its own well taps, so the bodies are VGND / VPWR (no VNB / VPB pins).
 // No VDDL pin: the cell has no device on VDDL (its inputs only drive NMOS gates).
 `timescale 1ns / 1ps
 `default_nettype none
@@ -13,8 +14,6 @@ module bs_dcvsl_mux2_1 (
     input  wire S_N,
 `ifdef USE_POWER_PINS
     input  wire VGND,
-    input  wire VNB,
-    input  wire VPB,
     input  wire VPWR,
 `endif
     output wire X,
