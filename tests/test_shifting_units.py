@@ -117,6 +117,7 @@ def test_static_blocks_one_copy_per_state():
 
 def test_sequencing_block_ramps_its_own_vddl_with_sleep_high():
     b = S.sequencing_block("q", iso(), DRV, 1, 1.8, 1.25, 2000, 1000, 4000)
+    assert "from=5000p to=7000p" in "\n".join(b.measures)          # second half of the off phase
     text = "\n".join(b.lines)
     assert "Vq_src q_vddlsrc 0 PWL(0 1.25 2000p 1.25 3000p 0 7000p 0 8000p 1.25 10000p 1.25)" in text
     assert "Vq_am_vddl q_vddlsrc q_vddl 0" in text
@@ -125,6 +126,8 @@ def test_sequencing_block_ramps_its_own_vddl_with_sleep_high():
     ctl = "\n".join(b.measures)
     for w in ("on_before", "off", "on_after", "ramps"):
         assert f"ivpwr_max_{w}" in ctl
+    for w in ("on_before", "off", "on_after"):
+        assert f"ivpwr_min_{w}" in ctl
     assert b.tstop_ps == 10000
 
 
@@ -134,7 +137,7 @@ def test_make_deck_plain_and_sweep():
                        "t", pdk_root="/pdk")
     assert deck.count(".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss") == 1
     assert deck.count(".include /x/inv.spice") == 1
-    assert "scale" not in deck and "Vvddl vddl 0 DC 1.25" in deck and "let vhalf_l = 0.625" in deck
+    assert "scale" not in deck and "Vvddl vddl 0 DC 1.25" in deck and ".option method=gear" in deck and "let vhalf_l = 0.625" in deck
     sw = S.make_deck(blocks, "tt", 1.8, 1.25, [], "t", sweep=(1.25, 0.4, 0.05), pdk_root="/pdk")
     assert "alter vvddl dc = $&vl" in sw and "while vl > 0.375" in sw and "break" in sw
     assert 'set nom_p_d1_0 = "$&p_d1_0"' in sw
@@ -206,9 +209,12 @@ def test_check_contention():
 
 def test_check_sequencing():
     good = S.BenchResult(seq={"X_max": 1e-4, "X_min": -1e-4, "ivpwr_max_on_before": 1e-10,
-                              "ivpwr_max_off": 3e-9, "ivpwr_max_on_after": 2e-10, "ivpwr_max_ramps": 1e-6})
+                              "ivpwr_max_off": 3e-9, "ivpwr_max_on_after": 2e-10, "ivpwr_max_ramps": 1e-6,
+                              "ivpwr_min_on_before": 1e-11, "ivpwr_min_off": -1e-10, "ivpwr_min_on_after": 0.0})
     assert S.check_sequencing(good, "X", 0, 1.8, 5e-9) == []
     assert "off" in S.check_sequencing(good, "X", 0, 1.8, 1e-9)[0]
+    reverse = S.BenchResult(seq=dict(good.seq, ivpwr_min_off=-7e-9))   # current out of VPWR counts too
+    assert "off" in S.check_sequencing(reverse, "X", 0, 1.8, 5e-9)[0]
     glitch = S.BenchResult(seq=dict(good.seq, X_max=0.2))
     assert "rose to 0.200 V" in S.check_sequencing(glitch, "X", 0, 1.8, 5e-9)[0]
     partial = S.BenchResult(seq={"X_max": 0.0, "X_min": 0.0})

@@ -66,7 +66,9 @@ ISO_VALUE = 0
 #: pins of a level-converting cell that belong to the VDDH domain (driven from a VDDH inverter)
 VDDH_INPUTS = ("SLEEP",)
 #: how long one input vector is held (ps), per config (the io devices are slower)
-HOLD_PS = {"core-boundary": 2000, "io-boundary": 4000}
+#: (io-boundary: the extracted io bs_lsbuf_dcvsl_* fall in 3-4.4 ns at tt and 11 ns or more at ss, so
+#: a step is 25 ns there; levels are sampled at the end of the step)
+HOLD_PS = {"core-boundary": 2000, "io-boundary": 25000}
 #: input pattern edge (ps)
 EDGE_PS = 50
 SAMPLE_BEFORE_END_PS = 10
@@ -370,7 +372,7 @@ def sequencing_block(prefix: str, dut: Dut, driver: Driver, a_value: int, vddh: 
       0 .. settle: on | ramp down | off for off_ps | ramp up | on for settle_ps
 
     Measures the output max/min over the whole run after the first settle, and the VDDH current
-    max over each settled phase (`SEQ <label> <what> <value>`)."""
+    max and min over the second half of each phase (`SEQ <label> <what> <value>`)."""
     rail = f"{prefix}_vddlsrc"
     t1 = settle_ps
     t2 = t1 + ramp_ps
@@ -393,10 +395,9 @@ def sequencing_block(prefix: str, dut: Dut, driver: Driver, a_value: int, vddh: 
                           for l in _drive(prefix, driver, c, [1 - a_value], rail, 1, EDGE_PS)]
     for out in dut.outputs:
         blk.lines += _load(prefix, out, load_ff, driver)
-    # settled windows: end of first on phase, the off phase after its first settle_ps/2, final on phase
+    # settled windows: second half of the first on phase, of the off phase and of the final on phase
     half = settle_ps // 2
-    windows = {"on_before": (t1 - half, t1), "off": (t2 + min(half, off_ps // 2), t3),
-               "on_after": (t4 + half, t5)}
+    windows = {"on_before": (t1 - half, t1), "off": (t2 + off_ps // 2, t3), "on_after": (t4 + half, t5)}
     m = blk.measures
     for oi, out in enumerate(dut.outputs):
         node = _node(prefix, out)
@@ -408,7 +409,9 @@ def sequencing_block(prefix: str, dut: Dut, driver: Driver, a_value: int, vddh: 
         am = f"v{prefix}_am_vpwr"
         for w, (a, b) in windows.items():
             m += [f"meas tran {prefix}_ih_{w} max i({am}) from={a}p to={b}p",
-                  f"echo SEQ {dut.label} ivpwr_max_{w} $&{prefix}_ih_{w}"]
+                  f"echo SEQ {dut.label} ivpwr_max_{w} $&{prefix}_ih_{w}",
+                  f"meas tran {prefix}_il_{w} min i({am}) from={a}p to={b}p",
+                  f"echo SEQ {dut.label} ivpwr_min_{w} $&{prefix}_il_{w}"]
         m += [f"meas tran {prefix}_ih_ramp max i({am}) from={t1}p to={t4 + half}p",
               f"echo SEQ {dut.label} ivpwr_max_ramps $&{prefix}_ih_ramp"]
     return blk
@@ -431,7 +434,7 @@ def make_deck(blocks: Sequence[Block], corner: str, vddh: float, vddl: float, in
         if path not in seen:
             seen.add(path)
             lines.append(f".include {path}")
-    lines += list(extra_lines)
+    lines += list(DECK_OPTIONS) + list(extra_lines)
     lines += [f"Vvpwr vpwr 0 DC {_v(vddh)}", f"Vvddl vddl 0 DC {_v(vddl)}"]
     for b in blocks:
         lines += b.lines
@@ -664,16 +667,19 @@ def check_sequencing(r: BenchResult, output: str, value: int, vddh: float, limit
         fails.append(f"{output} rose to {hi:.3f} V (> {SWING_LOW_FRAC * vddh:.3f} V) while isolated")
     if value == 1 and lo < SWING_HIGH_FRAC * vddh:
         fails.append(f"{output} fell to {lo:.3f} V (< {SWING_HIGH_FRAC * vddh:.3f} V) while isolated")
-    phases = [k for k in r.seq if k.startswith("ivpwr_max_") and k != "ivpwr_max_ramps"]
-    if len(phases) < 3:
+    phases = [k for k in r.seq if k.startswith(("ivpwr_max_", "ivpwr_min_")) and not k.endswith("_ramps")]
+    if len(phases) < 6:
         fails.append("VDDH current not measured in every phase")
     for k in sorted(phases):
         if abs(r.seq[k]) > limit_a:
-            fails.append(f"{k[len('ivpwr_max_'):]}: VDDH current {r.seq[k]:.3e} A > limit {limit_a:.1e} A")
+            fails.append(f"{k[len('ivpwr_max_'):]}: VDDH current {r.seq[k]:.3e} A, |I| > limit {limit_a:.1e} A")
     return fails
 
 
 # ---- the proof decks of one config and corner (pure) ------------------------------------------
+#: options of every deck: Gear integration. With the default trapezoidal rule the io-boundary decks
+#: (25 ns steps) aborted with "Timestep too small" or ran > 15 min; with Gear they take ~1 min.
+DECK_OPTIONS = (".option method=gear",)
 #: ngspice options of the operating-point deck (more gmin steps and DC iterations, see static_deck)
 STATIC_OPTIONS = (".option gminsteps=100 itl1=300",)
 #: the sweep holds each vector this fraction of HOLD_PS (levels are sampled at the end of the step,
@@ -683,7 +689,7 @@ SWEEP_HOLD_FRAC = 1.0
 SWING_LOADS = (LOAD_FF, ("inv", FANOUT_INVS))
 #: power-sequencing timing (ps): ramp time of VDDL and time spent with VDDL off
 SEQ_RAMP_PS = 1000
-SEQ_OFF_PS = 4000
+SEQ_OFF_PS = {"core-boundary": 10000, "io-boundary": 20000}
 
 
 def has_isolation(dut: Dut) -> bool:
@@ -712,7 +718,7 @@ def swing_deck(duts: Sequence[Dut], driver: Driver, includes: Sequence[Path], co
             for a in (0, 1):
                 dd = Dut(d.cell, d.pins, d.inputs, d.outputs, d.table, f"{d.label}/seq{a}")
                 blocks.append(sequencing_block(f"q{i}_{a}", dd, driver, a, vddh, vddl, HOLD_PS[config],
-                                               SEQ_RAMP_PS, SEQ_OFF_PS))
+                                               SEQ_RAMP_PS, SEQ_OFF_PS[config]))
     return make_deck(blocks, corner, vddh, vddl, includes, f"full swing + sequencing, {config} {corner}",
                      extra_lines, pdk_root=pdk_root)
 
@@ -787,7 +793,8 @@ def judge(duts: Sequence[Dut], swing_out: str, static_out: str, config: str, vdd
                     v.fails["sequencing"] += [f"A={a}: {f}" for f in check_sequencing(r, o, val, vddh, limit)]
                     v.numbers[f"seq{a}_{o}_max_V"] = r.seq.get(f"{o}_max", float("nan"))
                     v.numbers[f"seq{a}_ivpwr_max_A"] = max(
-                        (abs(x) for k, x in r.seq.items() if k.startswith("ivpwr_max_") and k != "ivpwr_max_ramps"),
+                        (abs(x) for k, x in r.seq.items()
+                         if k.startswith(("ivpwr_max_", "ivpwr_min_")) and not k.endswith("_ramps")),
                         default=float("nan"))
                     v.numbers[f"seq{a}_ivpwr_ramp_peak_A"] = r.seq.get("ivpwr_max_ramps", float("nan"))
         out[d.label] = v
