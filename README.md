@@ -33,4 +33,6 @@ from border_shift import Cell, rules
 c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds(); c.write_mag()
 ```
 
+Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
+
 Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout).
