@@ -22,7 +22,7 @@ from typing import Dict, List, Optional, Sequence
 
 from . import sim
 from .tools import SignoffError, require_tool
-from .verilog_model import SUPPLY_LEVELS, VerilogModelError, module_ports
+from .verilog_model import SUPPLY_LEVELS, VerilogModelError, dut_connections, module_ports
 
 #: clock period of the sequence check (ps); long enough that every corner settles
 PERIOD_PS = 4000
@@ -82,16 +82,7 @@ def make_seq_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
                        stimulus: Sequence[Cycle], clock: str = "CLK", period_ps: int = PERIOD_PS) -> str:
     """Testbench text: the stimulus with the deck's timing (1 ps resolution), one line per cycle:
     `SEQ <cycle> <out0> <out1> ...` sampled SAMPLE_BEFORE_END_PS before the end of the cycle."""
-    conns = []
-    for p in ports:
-        if p in inputs:
-            conns.append(f".{p}(in_{p})")
-        elif p in outputs:
-            conns.append(f".{p}(out_{p})")
-        elif p in SUPPLY_LEVELS:
-            conns.append(f".{p}(1'b{SUPPLY_LEVELS[p]})")
-        else:
-            raise SeqSimError(f"port {p} of {module} is neither input, output nor supply")
+    conns = dut_connections(module, ports, inputs, outputs)
     data = [p for p in inputs if p != clock]
     T = period_ps
     lines = ["`timescale 1ps / 1ps", "module tb;"]

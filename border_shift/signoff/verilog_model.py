@@ -45,9 +45,9 @@ def module_ports(preprocessed: str, module: str) -> list:
     return ports
 
 
-def make_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
-                   outputs: Sequence[str]) -> str:
-    """Testbench text: every input combination (first input = MSB), one `TT <in> <out>...` line each."""
+def dut_connections(module: str, ports: Sequence[str], inputs: Sequence[str],
+                    outputs: Sequence[str]) -> list:
+    """Named port connections of the model in a testbench: in_<p>, out_<p>, supplies tied 1/0."""
     conns = []
     for p in ports:
         if p in inputs:
@@ -58,6 +58,13 @@ def make_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
             conns.append(f".{p}(1'b{SUPPLY_LEVELS[p]})")
         else:
             raise VerilogModelError(f"port {p} of {module} is neither input, output nor supply")
+    return conns
+
+
+def make_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
+                   outputs: Sequence[str]) -> str:
+    """Testbench text: every input combination (first input = MSB), one `TT <in> <out>...` line each."""
+    conns = dut_connections(module, ports, inputs, outputs)
     missing = [p for p in list(inputs) + list(outputs) if p not in ports]
     if missing:
         raise VerilogModelError(f"{module} has no port(s) {missing}")
