@@ -15,8 +15,10 @@ make build    # creates .venv, builds every cell of both configurations into bui
 make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutment, damaged copies)
 ```
 
-`.ci/run` calls `make test`. Measured on a fresh clone with `taskset -c 0,1` (2 cores):
-`make build` then `.ci/run` took 4 min 18 s in all; the test suite itself (294 tests) 3 min 54 s.
+`.ci/run` calls `make test`. Measured on fresh clones: with the 9 foundation cells (294 tests),
+`make build` then `.ci/run` took 4 min 18 s on 2 cores (`taskset -c 0,1`); with all 19 cells
+(560 tests, level-shifting proofs included) `.ci/run` took 8 min 52 s on 8 cores shared with other
+jobs (about 24 CPU-minutes; a 2-core run of this size is still to be measured).
 At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss).
 
 ## Use
