@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from border_shift.signoff import seqsim
+from border_shift.signoff.verilog_model import VerilogModelError
 
 
 def test_is_sequential():
@@ -48,7 +49,7 @@ def test_testbench_timing_and_ports():
     # per cycle: half period to the rising edge, a quarter high, sample 20 ps before the end
     assert tb.count("#500 in_CLK = 1'b1;") == 2 and tb.count("#250 in_CLK = 1'b0;") == 2
     assert tb.count("#230;") == 2 and tb.count('$display("SEQ %0d %b", 1, out_Q);') == 1
-    with pytest.raises(seqsim.VerilogModelError):
+    with pytest.raises(VerilogModelError):
         seqsim.make_seq_testbench("ff", ["CLK", "D", "FOO", "Q"], ["CLK", "D"], ["Q"], stim)
     with pytest.raises(seqsim.SeqSimError):
         seqsim.make_seq_testbench("ff", ["CLK", "D", "Q"], ["CLK", "D"], ["Q"], [{}])

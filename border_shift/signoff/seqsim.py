@@ -15,14 +15,13 @@ after edge k and before the next edge.  Layers: builders (text) / runners (one t
 from __future__ import annotations
 
 import re
-import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 from typing import Dict, List, Optional, Sequence
 
 from . import sim
-from .tools import SignoffError, require_tool
-from .verilog_model import SUPPLY_LEVELS, VerilogModelError, dut_connections, module_ports
+from .tools import SignoffError
+from .verilog_model import dut_connections, run_testbench
 
 #: clock period of the sequence check (ps); long enough that every corner settles
 PERIOD_PS = 4000
@@ -127,26 +126,10 @@ def expected_sequence(verilog_path: Path, module: str, inputs: Sequence[str], ou
                       stimulus: Sequence[Cycle], workdir: Path, clock: str = "CLK",
                       period_ps: int = PERIOD_PS) -> List[Dict[str, object]]:
     """Run the model in Icarus (-gspecify) on the stimulus; Q per cycle as the model gives it."""
-    verilog_path, workdir = Path(verilog_path).resolve(), Path(workdir).resolve()
-    workdir.mkdir(parents=True, exist_ok=True)
-    iverilog, vvp = require_tool("iverilog"), require_tool("vvp")
-    pre = subprocess.run([iverilog, "-g2012", "-DUSE_POWER_PINS", "-E", "-o", "-", str(verilog_path)],
-                         capture_output=True, text=True)
-    if pre.returncode:
-        raise VerilogModelError(f"iverilog -E failed on {verilog_path}:\n{pre.stderr}")
-    ports = module_ports(pre.stdout, module)
-    tb = workdir / f"seqtb_{module}.v"
-    tb.write_text(make_seq_testbench(module, ports, inputs, outputs, stimulus, clock, period_ps))
-    exe = workdir / f"seqtb_{module}.vvp"
-    comp = subprocess.run([iverilog, "-g2012", "-gspecify", "-DUSE_POWER_PINS", "-o", str(exe), "-s", "tb",
-                           str(verilog_path), str(tb)], capture_output=True, text=True)
-    if comp.returncode:
-        raise VerilogModelError(f"iverilog failed on {verilog_path}:\n{comp.stderr}")
-    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
-    (workdir / f"seqtb_{module}.log").write_text(run.stdout + run.stderr)
-    if run.returncode:
-        raise VerilogModelError(f"vvp failed for {module}:\n{run.stderr}")
-    return parse_seq_tb_output(run.stdout, outputs, len(stimulus))
+    out = run_testbench(verilog_path, module,
+                        lambda ports: make_seq_testbench(module, ports, inputs, outputs, stimulus, clock, period_ps),
+                        workdir, "seqtb")
+    return parse_seq_tb_output(out, outputs, len(stimulus))
 
 
 # ---- ngspice side ------------------------------------------------------------------------------

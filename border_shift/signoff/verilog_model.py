@@ -26,10 +26,6 @@ class VerilogModelError(SignoffError):
     """The Verilog model could not be compiled / run / parsed."""
 
 
-def _tool(name: str) -> str:
-    return require_tool(name)
-
-
 def module_ports(preprocessed: str, module: str) -> list:
     """Port names in the header of `module` in preprocessed Verilog text (ANSI or non-ANSI)."""
     m = re.search(r"\bmodule\s+" + re.escape(module) + r"\b\s*(#\s*\(.*?\)\s*)?\((.*?)\)\s*;",
@@ -104,24 +100,23 @@ def parse_tt_output(text: str, inputs: Sequence[str], outputs: Sequence[str]) ->
     return table
 
 
-def truth_table(verilog_path: Path, module: str, inputs: Sequence[str], outputs: Sequence[str],
-                workdir: Path, specify: bool = True) -> TruthTable:
-    """Run `module` of `verilog_path` in Icarus (-g2012, -gspecify by default) over all inputs.
+def run_testbench(verilog_path: Path, module: str, make_tb, workdir: Path, tag: str = "tb",
+                  specify: bool = True) -> str:
+    """Compile the model with the testbench text `make_tb(ports)` in Icarus, run it, return stdout.
 
-    Returns {input tuple (order of `inputs`): {output: 0/1/'x'/'z'}}.
+    Files go to workdir/<tag>_<module>.{v,vvp,log}.
     """
     verilog_path = Path(verilog_path).resolve()
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    iverilog, vvp = _tool("iverilog"), _tool("vvp")
+    iverilog, vvp = require_tool("iverilog"), require_tool("vvp")
     pre = subprocess.run([iverilog, "-g2012", "-DUSE_POWER_PINS", "-E", "-o", "-", str(verilog_path)],
                          capture_output=True, text=True)
     if pre.returncode:
         raise VerilogModelError(f"iverilog -E failed on {verilog_path}:\n{pre.stderr}")
-    ports = module_ports(pre.stdout, module)
-    tb = workdir / f"tb_{module}.v"
-    tb.write_text(make_testbench(module, ports, inputs, outputs))
-    exe = workdir / f"tb_{module}.vvp"
+    tb = workdir / f"{tag}_{module}.v"
+    tb.write_text(make_tb(module_ports(pre.stdout, module)))
+    exe = workdir / f"{tag}_{module}.vvp"
     cmd = [iverilog, "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), "-s", "tb"]
     if specify:
         cmd.append("-gspecify")
@@ -129,7 +124,18 @@ def truth_table(verilog_path: Path, module: str, inputs: Sequence[str], outputs:
     if comp.returncode:
         raise VerilogModelError(f"iverilog failed on {verilog_path}:\n{comp.stderr}")
     run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
-    (workdir / f"tb_{module}.log").write_text(run.stdout + run.stderr)
+    (workdir / f"{tag}_{module}.log").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise VerilogModelError(f"vvp failed for {module}:\n{run.stderr}")
-    return parse_tt_output(run.stdout, inputs, outputs)
+    return run.stdout
+
+
+def truth_table(verilog_path: Path, module: str, inputs: Sequence[str], outputs: Sequence[str],
+                workdir: Path, specify: bool = True) -> TruthTable:
+    """Run `module` of `verilog_path` in Icarus (-g2012, -gspecify by default) over all inputs.
+
+    Returns {input tuple (order of `inputs`): {output: 0/1/'x'/'z'}}.
+    """
+    out = run_testbench(verilog_path, module, lambda ports: make_testbench(module, ports, inputs, outputs),
+                        workdir, "tb", specify)
+    return parse_tt_output(out, inputs, outputs)
