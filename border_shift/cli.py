@@ -56,6 +56,12 @@ def cmd_lef(args) -> int:
     return 0
 
 
+def cmd_dq(args) -> int:
+    """The paper's D-to-Q / power / PDP table of flip-flops on their extracted netlists."""
+    from . import dq
+    return dq.main(args.cells, args.config, args.corner, Path(args.out), args.jobs)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -69,6 +75,14 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
+    from .dq import CORNERS
+    sp = sub.add_parser("dq", help="D-to-Q, power and PDP of flip-flops after extraction (table + PNG)")
+    sp.add_argument("cells", nargs="+", help="flip-flops, e.g. bs_lcff_cpn_1 bs_dfrtp_1")
+    sp.add_argument("--config", default=DEFAULT_CONFIG, choices=sorted(rules.CONFIGS))
+    sp.add_argument("--corner", default="tt", choices=CORNERS)
+    sp.add_argument("--out", default="build/dq", help="work folder; the PNG goes to <out>/dq_<config>_<corner>.png")
+    sp.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: free cores)")
+    sp.set_defaults(func=cmd_dq)
     return p
 
 
