@@ -357,8 +357,10 @@ def run_job_deck(job: Job, workdir: Path, timeout: float = 900) -> str:
     return out
 
 
-def run_jobs(jobs: Sequence[Job], workdir: Path, workers: int, log=sys.stderr) -> Dict[str, str]:
-    """Run the jobs on `workers` parallel ngspice processes, printing progress; {label: output}."""
+def run_jobs(jobs: Sequence[Job], workdir: Path, workers: int, log=None) -> Dict[str, str]:
+    """Run the jobs on `workers` parallel ngspice processes, printing progress (to stderr by
+    default); {label: output}."""
+    log = log or sys.stderr
     out: Dict[str, str] = {}
     t0 = time.monotonic()
     print(f"dq: {len(jobs)} ngspice jobs on {workers} workers", file=log, flush=True)
@@ -764,18 +766,25 @@ def plot_png(results: Sequence[CellResult], out: Path, title: str, width_px: int
     return out
 
 
-def main(names: Sequence[str], config: str, corner: str, out: Path, workers: Optional[int] = None) -> int:
-    """`border-shift dq`: print the table, write the PNG; 1 if a cell's Q disagrees with its model."""
+def command(names: Sequence[str], config: str, corner: str, out: Path,
+            workers: Optional[int] = None) -> Tuple[int, List[CellResult]]:
+    """Measure, print the table, write the PNG; (exit code, results): 1 if a cell's Q disagrees with
+    its Verilog model, 2 on an error (printed)."""
     t0 = time.monotonic()
     try:
         results = run(names, config, corner, out, workers)
     except SignoffError as exc:
         print(f"border-shift dq: error: {exc}", file=sys.stderr)
-        return 2
+        return 2, []
     png = plot_png(results, Path(out) / f"dq_{config}_{corner}.png", f"D-to-Q sweep, {config}, {corner}")
     sys.stdout.write(table_text(results, config, corner))
     print(f"dq: plot {png}; {time.monotonic() - t0:.0f} s", file=sys.stderr)
     bad = [r for r in results if r.q_fails]
     for r in bad:
         print(f"dq: {r.cell}: Q does not follow the Verilog model: {'; '.join(r.q_fails[:5])}", file=sys.stderr)
-    return 1 if bad else 0
+    return (1 if bad else 0), results
+
+
+def main(names: Sequence[str], config: str, corner: str, out: Path, workers: Optional[int] = None) -> int:
+    """`border-shift dq`."""
+    return command(names, config, corner, out, workers)[0]

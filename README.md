@@ -27,6 +27,7 @@ At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC,
 border-shift build bs_inv_1 --config io-boundary          # build/io-boundary/bs_inv_1.gds and .mag
 border-shift build --all --config core-boundary
 border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.lef
+border-shift dq bs_lcff_cpn_1 bs_dfrtp_1 --config core-boundary   # paper's D-to-Q/power/PDP table + build/dq/*.png (reports/dq.md)
 ```
 (the command lives in `.venv/bin/`; `source .venv/bin/activate` or call it by path.)
 
