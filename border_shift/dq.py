@@ -49,6 +49,10 @@ EDGE_PS = 50
 #: transient maximum step (ps); edges are resolved by the step control (10 ps gave the same delays
 #: within 1 ps, 1.4x slower; 250 ps at io-boundary moved delays by up to 400 ps and the capture edge)
 TRAN_STEP_PS = 50
+#: Gear integration (as the shifting proofs) and 1 TOhm from every node to ground: without it the
+#: extracted io bs_lcff_cpn_2 needed 19 Newton iterations per time point (12x slower; off-stack
+#: nodes), with it 2.6; 3.3 V / 1 TOhm = 3.3 pA per node does not show in uW
+DECK_OPTIONS = shifting.DECK_OPTIONS + (".option rshunt=1e12",)
 #: Q is sampled this long before the end of a cycle (ps)
 SAMPLE_BEFORE_END_PS = 20
 #: bs_inv_1 inputs on Q
@@ -294,7 +298,7 @@ def make_deck(cell: DqCell, driver: shifting.Driver, plan: Plan, corner: str, vd
     includes = dict.fromkeys(str(Path(p).resolve()) for p in (driver.netlist, cell.netlist))
     lines = [f"* dq bench {label}: {cell.name}, corner {corner}, VDDH {vddh} V, VDDL {vddl} V",
              sim.lib_line(corner, pdk_root)] + [f".include {p}" for p in includes]
-    lines += list(shifting.DECK_OPTIONS) + bench_lines(cell, driver, plan, vddh, vddl)
+    lines += list(DECK_OPTIONS) + bench_lines(cell, driver, plan, vddh, vddl)
     lines += [".control", f"tran {TRAN_STEP_PS}p {tstop}p"] + measure_lines(cell, plan, vddh, vddl, label)
     return "\n".join(lines + ["echo DQ_DONE", "quit", ".endc", ".end", ""])
 
@@ -624,7 +628,7 @@ def run(names: Sequence[str], config: str, corner: str = "tt", workdir: Path = P
     if not names:
         raise DqError("name at least one cell")
     first, last, coarse, fine = sweep_steps(config)
-    workdir = Path(workdir) / config
+    workdir = Path(workdir).resolve() / config      # Magic runs in its own folder: paths absolute
     workers = workers or free_cores()
     driver, cells, texts = prepare(names, config, workdir / "extract")
     data = pseudorandom_data()

@@ -129,6 +129,7 @@ def test_deck_frame():
     lines = deck.splitlines()
     assert lines[1] == ".lib /pdk/sky130A/libs.tech/combined/sky130.lib.spice ss"
     assert lines[2:4] == [".include /x/inv.spice", ".include /x/ff.spice"]
+    assert ".option rshunt=1e12" in lines and ".option method=gear" in lines
     assert f"tran {dq.TRAN_STEP_PS}p 16000p" in lines                     # 4 cycles of 4 ns
     assert lines[-4:] == ["echo DQ_DONE", "quit", ".endc", ".end"]
     with pytest.raises(dq.DqError):
