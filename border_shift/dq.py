@@ -550,8 +550,11 @@ def ratio_lines(results: Sequence[CellResult]) -> List[str]:
     if not (cpn and phl):
         return []
     got = gains(cpn, phl)
-    return [f"{cpn.cell} vs {phl.cell}: " + ", ".join(
-        f"{k} {_fmt(got[k], '+.1f')} % lower (paper {PAPER_GAINS[k]} %)" for k in PAPER_GAINS)]
+
+    def word(g):
+        return "not measured" if g is None else f"{abs(g):.1f} % {'lower' if g >= 0 else 'higher'}"
+    return [f"{cpn.cell} against {phl.cell}: " + ", ".join(
+        f"{k} {word(got[k])} (paper: {PAPER_GAINS[k]} % lower)" for k in PAPER_GAINS)]
 
 
 # ---- preparing the cells (needs Magic and Icarus) ---------------------------------------------

@@ -238,7 +238,9 @@ def test_table_cells_side_by_side_with_the_paper():
     assert "| clocked transistors | 10 | 10 | 14 | 10 |" in text
     assert "| D-to-Q, mean of rise/fall (ps) | 643 | 541 | 643 | 541 |" in text
     assert "250 MHz" in text and "18.75 %" in text
-    assert "power +8.2 % lower (paper 8.2 %)" in text
+    assert "power 8.2 % lower (paper: 8.2 % lower)" in text
+    worse = dq.table_text([result("bs_lcff_cpn_1", 10, 700), phl], "core-boundary", "tt")
+    assert f"delay {100 * (700 / 643 - 1):.1f} % higher (paper: 15.6 % lower)" in worse
     alone = dq.table_text([cpn], "io-boundary", "tt")
     assert "vs" not in alone and "50 MHz" in alone
 
