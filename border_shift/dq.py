@@ -258,7 +258,8 @@ def bench_lines(cell: DqCell, driver: shifting.Driver, plan: Plan, vddh: float, 
 
 def measure_lines(cell: DqCell, plan: Plan, vddh: float, vddl: float, label: str) -> List[str]:
     """Control lines printing the result lines of one deck:
-      DQPT <label> <offset ps> <rise|fall> <t_D s> <t_CLK s> <t_Q s> <Q at cycle end V>  (-1 = no edge)
+      DQPT <label> <offset ps> <rise|fall> <t_D s> <t_CLK s> <t_Q s> <Q at the clock edge V>
+           <Q at the cycle end V>    (t = -1: no crossing; t_Q is the first crossing after the edge)
       CHARGE <label> <VPWR|VDDL|DRIVERS> <C>   over the power window
       QCYC <label> <cycle> <V>                 Q at the end of every power-window cycle (and warm-up)
     """
@@ -268,12 +269,14 @@ def measure_lines(cell: DqCell, plan: Plan, vddh: float, vddl: float, label: str
     for i, (s, k0) in enumerate(plan.points):
         for j, direction in enumerate(("rise", "fall")):
             k = k0 + j
-            names = [f"p{i}{direction[0]}{x}" for x in ("d", "c", "q", "e")]
-            nd, nc, nq, ne = names
+            edge = clock_edge_ps(k, T)
+            names = [f"p{i}{direction[0]}{x}" for x in ("d", "c", "q", "s", "e")]
+            nd, nc, nq, ns, ne = names
             m += [f"let {n} = -1" for n in names]
             m += [f"meas tran {nd} when v(d)={vin_half} {direction}=1 td={k * T}p",
                   f"meas tran {nc} when v(clk)={vin_half} rise=1 td={k * T}p",
-                  f"meas tran {nq} when v(q)={vq_half} {direction}=1 td={k * T}p",
+                  f"meas tran {nq} when v(q)={vq_half} {direction}=1 td={edge}p",
+                  f"meas tran {ns} find v(q) at={edge}p",
                   f"meas tran {ne} find v(q) at={(k + 1) * T - SAMPLE_BEFORE_END_PS}p",
                   f"echo DQPT {label} {s} {direction} " + " ".join(f"$&{n}" for n in names)]
     if plan.power:
@@ -387,6 +390,7 @@ class Point:
     t_d: float
     t_clk: float
     t_q: float
+    q_start: float
     q_end: float
 
 
@@ -404,7 +408,7 @@ def parse_output(output: str) -> Tuple[List[Point], Dict[str, float], Dict[int, 
         w = line.split()
         if not w or w[0] not in ("DQPT", "CHARGE", "QCYC"):
             continue
-        if w[0] == "DQPT" and len(w) == 8 and w[3] in ("rise", "fall"):
+        if w[0] == "DQPT" and len(w) == 9 and w[3] in ("rise", "fall"):
             points.append(Point(int(w[2]), w[3], *(_num(x, line) for x in w[4:])))
         elif w[0] == "CHARGE" and len(w) == 4:
             charge[w[2]] = _num(w[3], line)
@@ -417,10 +421,13 @@ def parse_output(output: str) -> Tuple[List[Point], Dict[str, float], Dict[int, 
 
 def point_delay(p: Point, vddh: float) -> Optional[Tuple[float, float]]:
     """(data-to-clock offset ps, D-to-Q ps) measured at the pins, or None if this edge was not
-    captured: a crossing missing, Q before D, or Q not at its new level at the end of the cycle."""
+    captured by its own clock edge: a crossing missing, Q before D, Q not at its old level at the
+    clock edge or not at its new level at the end of the cycle (then the crossing found may belong
+    to a later cycle)."""
     if min(p.t_d, p.t_clk, p.t_q) < 0 or p.t_q <= p.t_d:
         return None
-    if sim.logic_value(p.q_end, vddh) != (1 if p.direction == "rise" else 0):
+    new = 1 if p.direction == "rise" else 0
+    if sim.logic_value(p.q_start, vddh) != 1 - new or sim.logic_value(p.q_end, vddh) != new:
         return None
     return (p.t_clk - p.t_d) * 1e12, (p.t_q - p.t_d) * 1e12
 

@@ -112,9 +112,10 @@ def test_measurements_of_one_point_and_the_power_window():
     m = dq.measure_lines(FF, plan, 1.8, 1.25, "ff.c0")
     # the point sits at cycle 5 (after warm-up + 4 data cycles): its rising D from 20 ns
     assert "meas tran p0rd when v(d)=0.625 rise=1 td=20000p" in m
-    assert "meas tran p0rq when v(q)=0.9 rise=1 td=20000p" in m
+    assert "meas tran p0rq when v(q)=0.9 rise=1 td=22000p" in m        # Q: after the clock edge
+    assert "meas tran p0rs find v(q) at=22000p" in m
     assert "meas tran p0re find v(q) at=23980p" in m
-    assert "meas tran p0fq when v(q)=0.9 fall=1 td=24000p" in m
+    assert "meas tran p0fq when v(q)=0.9 fall=1 td=26000p" in m
     assert "meas tran q_vam_vpwr integ i(vam_vpwr) from=4000p to=20000p" in m
     assert "meas tran q_vam_drv integ i(vam_drv) from=4000p to=20000p" in m
     assert "echo QCYC ff.c0 4 $&qc4" in m and not any("qc5 " in l for l in m)
@@ -176,8 +177,11 @@ def test_point_delay_accepts_only_captured_edges():
     got = [dq.point_delay(p, 1.8) for p in points]
     assert got[0] == pytest.approx((300, 800)) and got[1] == pytest.approx((300, 900))
     assert got[2] is None and got[3] is None
-    q_before_d = dq.Point(0, "rise", 2e-9, 2e-9, 1e-9, 1.8)
+    q_before_d = dq.Point(0, "rise", 2e-9, 2e-9, 1e-9, 0.0, 1.8)
     assert dq.point_delay(q_before_d, 1.8) is None
+    not_settled = dq.Point(0, "rise", 1e-9, 2e-9, 3e-9, 0.0, 1.2)      # Q crossed 0.9 V, ended below 90 %
+    assert dq.point_delay(not_settled, 1.8) is None
+    assert dq.point_delay(dq.Point(0, "rise", 1e-9, 2e-9, 3e-9, 0.0, 1.7), 1.8) == pytest.approx((1000, 2000))
 
 
 def test_power_from_charge():
