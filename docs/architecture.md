@@ -16,7 +16,8 @@ border_shift/
     tools.py     locating PDK_ROOT and the EDA tools, running a job with clear errors
     netlist.py   CDL (hand-written, one source) -> netgen (X-prefix) and KLayout (M-prefix, units) forms
     magic_drc.py klayout_drc.py extract.py lvs.py sim.py kitxor.py
-  cli.py         `border-shift` command (build, lef, ...)
+  dq.py          `border-shift dq`: the paper's D-to-Q / power / PDP bench of flip-flops (decks, parsers, table, PNG)
+  cli.py         `border-shift` command (build, lef, dq, ...)
 cells/<cell>/    hand-written views: <cell>.cdl (with .param-free subckts per config, see below), <cell>.v
 flow/            Magic Tcl / KLayout scripts used by signoff/
 lef/<config>/    committed LEF (generated, checked equal in tests)
