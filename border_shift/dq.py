@@ -344,16 +344,10 @@ def make_jobs(cell: DqCell, driver: shifting.Driver, offsets: Sequence[int], par
     return jobs
 
 
-#: one thread per ngspice process: the jobs themselves fill the cores.  ngspice (OpenMP build) runs
-#: `num_threads` threads whatever OMP_NUM_THREADS says; two processes of 2 threads on 2 cores spun
-#: 8x the CPU time (150 s instead of 15 s per deck).
-SPICEINIT = sim.SPICEINIT + "set num_threads=1\n"
-
-
 def run_job_deck(job: Job, workdir: Path, timeout: float = 900) -> str:
     """Run one job's deck in its own folder below workdir; return ngspice's output."""
     run = job_dir(workdir, job.label)
-    (run / ".spiceinit").write_text(SPICEINIT)
+    (run / ".spiceinit").write_text(sim.SPICEINIT)
     (run / "dq.spice").write_text(job.deck)
     out = run_job([require_tool("ngspice"), "-b", "dq.spice"], run, run / "dq.log", timeout=timeout)
     bad = shifting.fatal_lines(out)

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 from border_shift import cli, dq
-from border_shift.signoff import shifting
+from border_shift.signoff import shifting, sim
 
 CASES = Path(__file__).parent / "cases" / "dq"
 INV = shifting.Driver("bs_inv_1", ["VGND", "VPWR", "VPB", "VNB", "Y", "A"], Path("/x/inv.spice"))
@@ -138,7 +138,7 @@ def test_deck_frame():
 
 
 def test_spiceinit_pins_ngspice_to_one_thread():
-    assert "set num_threads=1" in dq.SPICEINIT.splitlines()
+    assert "set num_threads=1" in sim.SPICEINIT.splitlines()
 
 
 # ---- jobs ----------------------------------------------------------------------------------------

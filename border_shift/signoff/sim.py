@@ -48,7 +48,10 @@ CORNERS = ("tt", "ss")
 #: supply pins -> which rail they are tied to; VPB follows VPWR and VNB follows VGND
 SUPPLY_RAIL = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "vgnd", "VNB": "vgnd", "VDDL": "vddl"}
 
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\noption klu\n"
+#: one thread per ngspice process (the jobs themselves fill the cores): this OpenMP build runs
+#: `num_threads` threads whatever OMP_NUM_THREADS says; two processes of 2 threads on 2 cores spun
+#: 8x the CPU time (150 s instead of 15 s per deck).
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\noption klu\nset num_threads=1\n"
 
 
 class SimError(SignoffError):
