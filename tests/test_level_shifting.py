@@ -5,8 +5,9 @@ minimum VDDL. Every level-converting cell of the registry is proved (a VDDL pin 
 
 The hand-written cells in tests/cases/shifting/ go through the same benches (tt): the good ones must
 pass, and the bad ones must fail the proof they were made to fail (so no check here is toothless).
-One operating-point deck and one transient deck per config and corner, run in parallel; one sweep
-deck per config and corner (it stops at the first VDDL where no cell converts). Numbers are printed (pytest -rP) and written to build/shifting/.
+Per config and corner: one operating-point deck for all cells, and one transient deck and one
+sweep deck per cell (the sweep stops at the first VDDL where the cell no longer converts), run in
+parallel. Numbers are printed (pytest -rP) and written to build/shifting/.
 """
 import json
 from pathlib import Path
@@ -64,10 +65,13 @@ def _dump(name, data):
 def _verdicts(config, corner, duts, work, tmp_path_factory):
     r = rules.config(config)
     driver, _, _, includes = prepared(config, tmp_path_factory.getbasetemp() / "shift_prep")
-    jobs = [(S.swing_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "swing"),
-            (S.static_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "static")]
-    swing_out, static_out = S.run_benches(jobs)
-    verdicts = S.judge(duts, swing_out, static_out, config, r.vddh)
+    # one transient deck per cell: a deck's time steps follow the edges of every block in it, so
+    # one deck for all cells costs ~ cells^2; per-cell decks cost a model load (~5 s) each
+    jobs = [(S.static_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "static")]
+    jobs += [(S.swing_deck([d], driver, includes, config, corner, r.vddh, r.vddl), work, f"swing_{d.label}")
+             for d in duts]
+    outs = S.run_benches(jobs)
+    verdicts = S.judge(duts, "\n".join(outs[1:]), outs[0], config, r.vddh)
     for label, v in sorted(verdicts.items()):
         print(f"{config} {corner} {label}: " + ", ".join(f"{k}={x:.4g}" for k, x in sorted(v.numbers.items())))
     return verdicts
@@ -126,8 +130,11 @@ def test_minimum_vddl(config, corner, tmp_path_factory):
     if not duts:
         pytest.skip(f"no level-converting cell in the registry for {config}")
     work = tmp_path_factory.mktemp(f"sweep_{config}_{corner}")
-    out = S.run_bench(S.sweep_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "sweep")
-    mins = S.sweep_min_vddl(duts, out, r.vddh, r.vddl, S.SWEEP_FLOOR_V[config])
+    outs = S.run_benches([(S.sweep_deck([d], driver, includes, config, corner, r.vddh, r.vddl), work,
+                           f"sweep_{d.label}", 1800, True) for d in duts])
+    mins = {}
+    for d, out in zip(duts, outs):
+        mins.update(S.sweep_min_vddl([d], out, r.vddh, r.vddl, S.SWEEP_FLOOR_V[config]))
     _dump(f"min_vddl_{config}_{corner}.json", mins)
     for label, v in sorted(mins.items()):
         print(f"{config} {corner} {label}: minimum VDDL {v} V (nominal {r.vddl} V)")

@@ -1,4 +1,5 @@
 """No-tool unit tests of the level-shifting proof benches: deck builders, parsers and checks."""
+import math
 from pathlib import Path
 
 import pytest
@@ -177,8 +178,9 @@ def test_parse_bench():
     assert S.delays(r) == {"rise": 3e-10, "fall": 2e-10}
     assert S.worst_static(r) == 3e-10
     assert S.parse_bench(OUT)["i"].seq == {"X_max": 1e-4}
+    assert math.isnan(S.parse_bench("LEVEL b 0 X").get("b").levels[(0,)]["X"])  # value never computed
     with pytest.raises(S.BenchError):
-        S.parse_bench("LEVEL b 0 X")
+        S.parse_bench("LEVEL b 0")
     with pytest.raises(S.BenchError):
         S.parse_bench("ISTATIC b 0 VPWR $&x_failed")
 
@@ -297,3 +299,17 @@ def test_sweep_min_vddl_rejects_an_early_stop():
     assert S.sweep_min_vddl([d], out, 1.8, 1.25, floor=1.2) == {"b": 1.2}
     dead = "VDDL 1.15\nLEVEL b 0 X 0\nLEVEL b 1 X 0.5\nDELAY b 1 X rise -1\nDELAY b 2 X fall 3e-10\n"
     assert S.sweep_min_vddl([d], out + dead, 1.8, 1.25, floor=0.4) == {"b": 1.2}
+
+
+def test_aborted_transient_is_an_error_except_in_sweeps():
+    out = ("doAnalyses: TRAN:  Timestep too small; time = 5.3e-08, timestep = 2.5e-23: cause unrecorded.\n"
+           "tran simulation(s) aborted\nError: &w0_l4_0: no such variable.\nLEVEL b 0 X\nDELAY b 2 X fall\n")
+    assert S.fatal_lines(out)
+    assert S.fatal_lines(out, allow_aborted=True) == []
+    r = S.parse_bench(out)["b"]
+    assert S.check_swing(r, {(0,): {"X": 0}}, 1.8) == ["vector (0,) X: not measured"]
+    nom = _point(3e-10, 2e-10)
+    r.levels[(1,)] = {"X": 1.8}
+    r.levels[(0,)] = {"X": 0.0}
+    r.delays[(1, "X")] = ("rise", 3e-10)
+    assert not S.converts(r, nom, BUF, 1.8)                      # the fall delay is nan

@@ -32,6 +32,7 @@ Result lines, one value each (names are `<label>` of the DUT block, no spaces):
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -68,7 +69,9 @@ VDDH_INPUTS = ("SLEEP",)
 #: how long one input vector is held (ps), per config (the io devices are slower)
 #: (io-boundary: the extracted io bs_lsbuf_dcvsl_* fall in 3-4.4 ns at tt and 11 ns or more at ss, so
 #: a step is 25 ns there; levels are sampled at the end of the step)
-HOLD_PS = {"core-boundary": 2000, "io-boundary": 25000}
+#: core-boundary: 4 ns (bs_dcvsl_maj3_1 at ss with 14 inverters falls in 1.5 ns and was still at
+#: 0.25 V after a 2 ns step)
+HOLD_PS = {"core-boundary": 4000, "io-boundary": 25000}
 #: input pattern edge (ps)
 EDGE_PS = 50
 SAMPLE_BEFORE_END_PS = 10
@@ -477,16 +480,26 @@ _FATAL = re.compile(r"(?i)\berror\b|could not find|unknown subckt|no such|singul
 _MEAS_FAIL = re.compile(r"(?i)^\s*(error: measure\s|meas\s.*failed!)")
 
 
-def fatal_lines(output: str) -> List[str]:
+def fatal_lines(output: str, allow_aborted: bool = False) -> List[str]:
     """Error lines of an ngspice run, except failed measurements (an edge that never came is a
-    result: its DELAY stays -1)."""
+    result: its DELAY stays -1); with allow_aborted also the lines of an aborted transient and
+    of the measurements and expressions that then have no vector."""
     prefixes = ("LEVEL", "ISTATIC", "CHARGE", "DELAY", "SEQ", "VDDL", "ALIVE")
-    return [l for l in output.splitlines()
-            if _FATAL.search(l) and not _MEAS_FAIL.search(l) and not l.startswith(prefixes)]
+    out = [l for l in output.splitlines()
+           if _FATAL.search(l) and not _MEAS_FAIL.search(l) and not l.startswith(prefixes)]
+    aborted = [l for l in output.splitlines() if re.search(r"(?i)simulation\(s\) aborted|timestep too small", l)]
+    if allow_aborted:
+        out = [l for l in out if not re.search(r"(?i)timestep too small|no such variable|RHS .* invalid", l)]
+    else:
+        out += [l for l in aborted if l not in out]
+    return out
 
 
-def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1200) -> str:
-    """Write `<name>.spice` (+ .spiceinit) into workdir, run `ngspice -b`, return its output."""
+def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1800, allow_aborted: bool = False) -> str:
+    """Write `<name>.spice` (+ .spiceinit) into workdir, run `ngspice -b`, return its output.
+
+    An aborted transient ("Timestep too small") is an error unless allow_aborted (a sweep point
+    where the cell no longer switches cleanly can do that; its values then read as not measured)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(sim.SPICEINIT)
@@ -494,7 +507,7 @@ def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1200) -> str
     path.write_text(deck)
     log = workdir / f"{name}.log"
     out = run_job([require_tool("ngspice"), "-b", path.name], workdir, log, timeout=timeout)
-    bad = fatal_lines(out)
+    bad = fatal_lines(out, allow_aborted)
     if bad:
         raise BenchError(f"ngspice reported errors on {path}; log {log}:\n" + "\n".join(bad[:20]))
     if "VDDL" not in out:
@@ -515,6 +528,9 @@ def _num(text: str, line: str) -> float:
         return float(text)
     except ValueError:
         raise BenchError(f"no value in result line {line!r}")
+
+
+_FIELDS = {"LEVEL": 5, "ISTATIC": 5, "CHARGE": 5, "DELAY": 6, "SEQ": 4}
 
 
 @dataclass
@@ -538,6 +554,8 @@ def parse_bench(output: str) -> Dict[str, BenchResult]:
         w = line.split()
         if not w or w[0] not in ("LEVEL", "ISTATIC", "CHARGE", "DELAY", "SEQ"):
             continue
+        if len(w) == _FIELDS[w[0]] - 1:
+            w.append("nan")  # echo of a value whose measurement had no vector (aborted transient)
         r = res.setdefault(w[1], BenchResult())
         if w[0] == "LEVEL" and len(w) == 5:
             r.levels.setdefault(_bits(w[2]), {})[w[3]] = _num(w[4], line)
@@ -583,7 +601,7 @@ def check_swing(r: BenchResult, table, vddh: float, high_frac: float = SWING_HIG
             continue
         for pin, e in table[vec].items():
             v = got.get(pin)
-            if v is None:
+            if v is None or math.isnan(v):
                 fails.append(f"vector {vec} {pin}: not measured")
             elif e == 1 and v < high_frac * vddh:
                 fails.append(f"vector {vec} {pin}: high {v:.3f} V < {high_frac * vddh:.3f} V")
@@ -633,7 +651,7 @@ def converts(r: BenchResult, nominal: BenchResult, table, vddh: float,
         return False
     for key, (_, d_nom) in nominal.delays.items():
         got = r.delays.get(key)
-        if got is None or got[1] < 0 or d_nom <= 0 or got[1] > factor * d_nom:
+        if got is None or not got[1] > 0 or not d_nom > 0 or not got[1] <= factor * d_nom:
             return False
     return True
 
@@ -845,13 +863,14 @@ def registry_duts(config: str, workdir: Path, names: Optional[Sequence[str]] = N
         net = extract_rc(gds, name, workdir)
         pins = sim.subckt_pins(net.read_text(), name)
         table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), workdir / "iverilog")
+        indep = [p for p in v.inputs if not (p.endswith("_N") and p[:-2] in v.inputs)]
+        # differential cells: only vectors with A_N = !A are legal (the model may give x elsewhere)
+        table = table_over_independent(table, list(v.inputs), indep)
         if any(x not in (0, 1) for outs in table.values() for x in outs.values()):
             if skipped is not None:
                 skipped.append(name)
             continue
-        indep = [p for p in v.inputs if not (p.endswith("_N") and p[:-2] in v.inputs)]
-        duts.append(Dut(name, pins, list(v.inputs), list(v.outputs),
-                        table_over_independent(table, list(v.inputs), indep), name, net))
+        duts.append(Dut(name, pins, list(v.inputs), list(v.outputs), table, name, net))
     return driver, duts
 
 
