@@ -142,11 +142,22 @@ def test_make_deck_plain_and_sweep():
     sw = S.make_deck(blocks, "tt", 1.8, 1.25, [], "t", sweep=(1.25, 0.4, 0.05), pdk_root="/pdk")
     assert "alter vvddl dc = $&vl" in sw and "while vl > 0.375" in sw and "break" in sw
     assert 'set nom_p_d1_0 = "$&p_d1_0"' in sw
+    for d in (deck, sw):                                    # bounded time step (see TRAN_MAX_STEP_PS)
+        assert f"tran {S.TRAN_STEP_PS}p 3000p 0 {S.TRAN_MAX_STEP_PS}p" in d
     with pytest.raises(S.BenchError):
         S.make_deck([S.static_block("s", buf(), DRV, (0,))], "tt", 1.8, 1.25, [], "t", sweep=(1, 0.5, 0.1),
                     pdk_root="/pdk")
     with pytest.raises(S.BenchError):
         S.make_deck([], "tt", 1.8, 1.25, [], "t", pdk_root="/pdk")
+
+
+def test_benches_run_without_klu(tmp_path, monkeypatch):
+    """The shifting benches keep the sign-off start-up settings except KLU (io DCVSL decks crawled)."""
+    assert "klu" not in S.SPICEINIT and "set ngbehavior=hsa" in S.SPICEINIT
+    monkeypatch.setattr(S, "require_tool", lambda name: "ngspice")
+    monkeypatch.setattr(S, "run_job", lambda *a, **k: "VDDL 1.25\n")
+    S.run_bench("* deck\n", tmp_path, "b")
+    assert (tmp_path / ".spiceinit").read_text() == S.SPICEINIT
 
 
 def test_static_deck_has_convergence_options():

@@ -76,6 +76,10 @@ HOLD_PS = {"core-boundary": 4000, "io-boundary": 25000}
 EDGE_PS = 50
 SAMPLE_BEFORE_END_PS = 10
 TRAN_STEP_PS = 20
+#: largest transient time step (ps). Without a bound Gear strides ns-long over the settled end of a
+#: vector, and in a one-cell io deck its last step onto tstop collapsed ("Timestep too small; time =
+#: tstop ... trouble with node <driver B source>", the t_lsbuf case); any bound of 50-1000 ps cured it
+TRAN_MAX_STEP_PS = 500
 
 #: supply pins of a cell -> rail; kit cells call their VDDL `LOWLVPWR`
 SUPPLY_RAIL = {"VPWR": "vpwr", "VPB": "vpwr", "VGND": "0", "VNB": "0", "VDDL": "vddl", "LOWLVPWR": "vddl"}
@@ -444,7 +448,7 @@ def make_deck(blocks: Sequence[Block], corner: str, vddh: float, vddl: float, in
     tstop = max(b.tstop_ps for b in blocks)
     measures = [m for b in blocks for m in b.measures]
     op = [m for b in blocks for m in b.op_measures]
-    tran = [f"tran {TRAN_STEP_PS}p {tstop}p"] if tstop > 0 else []
+    tran = [f"tran {TRAN_STEP_PS}p {tstop}p 0 {TRAN_MAX_STEP_PS}p"] if tstop > 0 else []
     if sweep is None:
         control = [f"let vhalf_l = {_v(vddl / 2)}", f"echo VDDL {_v(vddl)}"]
         control += (["op"] + op if op else []) + tran + measures
@@ -495,6 +499,13 @@ def fatal_lines(output: str, allow_aborted: bool = False) -> List[str]:
     return out
 
 
+#: ngspice start-up of the shifting benches: the sign-off settings without `option klu`. With KLU the
+#: extracted io-boundary DCVSL transients crawled (bs_dcvsl_xor2_1 tt at 14 ns of 125 ns after 5 min,
+#: > 30 min in all) or aborted with "Timestep too small" (bs_dcvsl_nand2_1 sweep at VDDL 1.7 V, the
+#: t_lsbuf case deck); the default sparse solver runs the same decks to the end (xor2: < 5 min).
+SPICEINIT = "\n".join(l for l in sim.SPICEINIT.splitlines() if l.strip() != "option klu") + "\n"
+
+
 def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1800, allow_aborted: bool = False) -> str:
     """Write `<name>.spice` (+ .spiceinit) into workdir, run `ngspice -b`, return its output.
 
@@ -502,7 +513,7 @@ def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1800, allow_
     where the cell no longer switches cleanly can do that; its values then read as not measured)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(sim.SPICEINIT)
+    (workdir / ".spiceinit").write_text(SPICEINIT)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
     log = workdir / f"{name}.log"
