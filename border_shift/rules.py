@@ -191,11 +191,11 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_mux2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_maj3_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
-        # level shifters: pulldown wn (MN1, MN2, L = gate_length), load (wp, l) of the
-        # cross-coupled pfets, out (fingers, wn, wp) of the output inverter / NOR (series wp)
-        "bs_lsbuf_dcvsl_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.0)},
-        "bs_lsbuf_dcvsl_4": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (4, 0.65, 1.0)},
-        "bs_lsbufiso_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.5)},
+        # level shifters: pulldown (fingers, wn per finger) of MN1 and MN2 (L = gate_length), load
+        # (wp, l) of the cross-coupled pfets, out (fingers, wn, wp) of the output inverter / NOR (series wp)
+        "bs_lsbuf_dcvsl_1": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (1, 0.65, 1.0)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (4, 0.65, 1.0)},
+        "bs_lsbufiso_1": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (1, 0.65, 1.5)},
     },
     "io-boundary": {
         "bs_inv_1": {"stages": [(1, 0.75, 1.5)]},
@@ -208,9 +208,12 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
-        "bs_lsbuf_dcvsl_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
-        "bs_lsbuf_dcvsl_4": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (4, 0.75, 1.5)},
-        "bs_lsbufiso_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
+        # io level shifters: MN2's source is A, so its current also passes the VDDL driver's nfet and
+        # on a 1.8 V gate it cannot simply be made stronger; two fingers each plus loads at L 2.0
+        # (weak) make the fight winnable down to ~1.4 V VDDL (one finger, L 0.6: only at 1.8 V)
+        "bs_lsbuf_dcvsl_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (4, 0.75, 1.5)},
+        "bs_lsbufiso_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},
     },
 }
 

@@ -114,14 +114,8 @@ def test_bench_rejects_bad_cells(config, tmp_path_factory):
     assert not bad, bad
 
 
-IO_NO_VDDL_MARGIN = pytest.mark.xfail(
-    strict=True, reason="known defect, issue 3 open: the io-boundary level shifters convert only down to "
-                        "the nominal 1.8 V VDDL (MN1/MN2 lose the fight with the cross-coupled loads "
-                        "when a VDDL inverter drives A); strict, so a fix turns this back into a pass")
-
-
 @pytest.mark.parametrize("corner", CORNERS)
-@pytest.mark.parametrize("config", [rules.core.name, pytest.param(rules.io.name, marks=IO_NO_VDDL_MARGIN)])
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
 def test_minimum_vddl(config, corner, tmp_path_factory):
     """Lowest VDDL at which each cell still converts within DELAY_FACTOR x its nominal delay
     (reported; asserted only to exist and lie below the nominal VDDL)."""

@@ -32,10 +32,9 @@ class _Plan:
 
     shift: float
     cols: list = field(default_factory=list)   # L-region contact columns
-    m0: float = 0.0      # nb drain column
-    mg: float = 0.0      # VGND column of MN1
-    ma: float = 0.0      # A column (MN2 source)
-    mt: float = 0.0      # nt drain column
+    m0: float = 0.0      # nb drain column (leftmost MN1 column)
+    ma: float = 0.0      # A column (MN2 source, next to mt)
+    mt: float = 0.0      # nt drain column (rightmost MN2 column)
     width: float = 0.0
     a_pin: float = 0.0
     x_col: float = 0.0   # X column the pin joins
@@ -52,7 +51,13 @@ def _clear(rules) -> float:
     return _r(rules["li.1"] / 2 + rules["li.3"] + rules["li.5"])
 
 
-def _plan(rules: RuleSet, kind: str, nf_out: int, shift: float) -> _Plan | None:
+def load_span(rules: RuleSet, lp: float) -> float:
+    """nb to nt column distance the p row needs: two loads of length lp around a VPWR contact (um)."""
+    lic, l11 = rules["licon.1"], rules["licon.11"]
+    return _r(2 * lp + 2 * lic + 4 * l11)
+
+
+def _plan(rules: RuleSet, kind: str, nf_out: int, nf_pd: int, lp: float, shift: float) -> _Plan | None:
     """Place the columns with the whole device block shifted right by `shift` (None if pins miss tracks)."""
     t, w = rules.template, row(rules)
     L = rules.gate_length
@@ -72,13 +77,15 @@ def _plan(rules: RuleSet, kind: str, nf_out: int, shift: float) -> _Plan | None:
     pad_right = last_x + q_nb + rules["licon.1"] + rules["licon.8"]
     p.m0 = _r(max(p.cols[-1] + brk,
                   pad_right + rules["poly.2"] - rules["licon.1"] / 2 - rules["licon.11"]))
-    p.mg = _r(p.m0 + pitch)
-    p.ma = _r(p.mg + brk)
-    p.mt = _r(p.ma + pitch)
+    # n row: MN1 columns from m0 (nb | VGND | nb ...), a break, MN2 columns ending at mt
+    # (... nt | A | nt); the p row (two loads of length lp and a VPWR contact) may need more
+    p.mt = _r(max(p.m0 + 2 * nf_pd * pitch + brk, p.m0 + load_span(rules, lp)))
+    p.ma = _r(p.mt - pitch)
     p.width = _r(math.ceil(round((p.mt + reach + w.diff_inset) / t.site, 6)) * t.site)
     tracks = w.tracks_x(p.width)
-    # A pin: on the A column or jogged within the room between VGND and nt strips
-    lo, hi = _r(p.ma - brk + li + lis), _r(p.ma + pitch - li - lis)
+    # A pin: on the A column or jogged within the room between its neighbour strips
+    left = brk if nf_pd == 1 else pitch
+    lo, hi = _r(p.ma - left + li + lis), _r(p.ma + pitch - li - lis)
     cand = [x for x in tracks if lo - 1e-9 <= x <= hi + 1e-9]
     if not cand:
         return None
@@ -121,10 +128,10 @@ def _nb_pad(rules, kind: str, nf_out: int, cols: list) -> tuple[float, float]:
     return xcols[-1], _clear(rules)
 
 
-def _best_plan(rules: RuleSet, kind: str, nf_out: int) -> _Plan:
+def _best_plan(rules: RuleSet, kind: str, nf_out: int, nf_pd: int, lp: float) -> _Plan:
     best = None
     for k in range(round(rules.template.site / GRID)):
-        p = _plan(rules, kind, nf_out, _r(k * GRID))
+        p = _plan(rules, kind, nf_out, nf_pd, lp, _r(k * GRID))
         if p and (best is None or p.width < best.width - 1e-9):
             best = p
     if best is None:
@@ -147,6 +154,18 @@ def _column(cell, rules, c, y0, y1):
     return licon_stack(cell, rules, c, y0, y1)
 
 
+def _met1_link(cell: Cell, rules, x0: float, x1: float) -> None:
+    """Join two li1 columns at x0 < x1 on the met1 track across the middle of the n band (mcon each end)."""
+    w = row(rules)
+    tracks = rules.template.met1_tracks
+    y = min(tracks, key=lambda v: abs(v - (w.n_lo + w.n_hi) / 2))
+    mc = rules["ct.1"] / 2
+    for x in (x0, x1):
+        cell.rect("mcon", snap(x - mc), _r(y - mc), snap(x + mc), _r(y + mc))
+    cell.rect("met1", _r(x0 - mc - rules["m1.5"]), _r(y - mc - rules["m1.4"]),
+              _r(x1 + mc + rules["m1.5"]), _r(y + mc + rules["m1.4"]))
+
+
 def level_shifter(name: str, rules: RuleSet, kind: str) -> Cell:
     """Build a DCVSL level-shifting buffer; kind 'inv' (X = A) or 'nor' (X = A & !SLEEP)."""
     sz = device_sizes(rules, name)
@@ -159,9 +178,11 @@ def level_shifter(name: str, rules: RuleSet, kind: str) -> Cell:
     reach = col_reach(rules)
     q = _clear(rules)
     nf_out, wn_out, wp_out = sz["out"]
-    wn_pd = sz["pulldown"]
+    nf_pd, wn_pd = sz["pulldown"]
+    if nf_pd not in (1, 2):
+        raise ValueError(f"{name}: {nf_pd} pulldown fingers; the layout has one or two")
     wp_ld, lp = sz["load"]
-    p = _best_plan(rules, kind, nf_out)
+    p = _best_plan(rules, kind, nf_out, nf_pd, lp)
     W = p.width
 
     cell = Cell(name, rules)
@@ -242,9 +263,12 @@ def level_shifter(name: str, rules: RuleSet, kind: str) -> Cell:
         cell.rect("li1", _r(nb_lx - e5), bar[0], snap(p.m0), bar[1])
 
     # ---------------- region M: DCVSL ----------------
-    m0, mg, ma, mt = p.m0, p.mg, p.ma, p.mt
-    nA = ndiff(_r(m0 - reach), _r(mg + reach), wn_pd)
-    nB = ndiff(_r(ma - reach), _r(mt + reach), wn_pd)
+    m0, ma, mt = p.m0, p.ma, p.mt
+    # MN1 fingers nb | A | VGND | A | nb ...; MN2 fingers ... nt | VDDL | A | VDDL | nt
+    mn1 = [_r(m0 + k * pitch) for k in range(nf_pd + 1)]
+    mn2 = [_r(mt - k * pitch) for k in range(nf_pd, -1, -1)]
+    nA = ndiff(_r(mn1[0] - reach), _r(mn1[-1] + reach), wn_pd)
+    nB = ndiff(_r(mn2[0] - reach), _r(mn2[-1] + reach), wn_pd)
     # gap rows above the pc row
     pc8, pc8a = rules["licon.8"], rules["licon.8a"]
     yv = _r(bar[1] + lis)                                      # VDDL gate contact row
@@ -255,8 +279,9 @@ def level_shifter(name: str, rules: RuleSet, kind: str) -> Cell:
         raise ValueError(f"{name}: load pfet width {wp_ld} leaves no room for the gap rows")
     pM = pdiff(_r(m0 - reach), _r(mt + reach), wp_ld)
     con = {}
-    for c, ny in ((m0, nA), (mg, nA), (ma, nB), (mt, nB)):
-        con[("n", c)] = _column(cell, rules, c, *ny)
+    for cols_, ny in ((mn1, nA), (mn2, nB)):
+        for c in cols_:
+            con[("n", c)] = _column(cell, rules, c, *ny)
     gp_nt = _r(m0 + lic / 2 + l11)                             # MP1 gate (nt) left edge
     gp_nb = _r(mt - lic / 2 - l11 - lp)                        # MP2 gate (nb) left edge
     mv = _r((gp_nt + lp + gp_nb) / 2)                          # VPWR contact between them
@@ -265,27 +290,37 @@ def level_shifter(name: str, rules: RuleSet, kind: str) -> Cell:
     mv = snap(mv)
     for c in (m0, mv, mt):
         con[("p", c)] = _column(cell, rules, c, *pM)
-    # li: nb and nt drain columns full height, VGND down, VPWR up, A column = A pin
+    # li: nb and nt drain columns full height, VGND down, VPWR up, A column = A pin; the inner
+    # drain columns of two-finger pulldowns stay in the n band and join m0 / mt on met1
     li_strip(cell, rules, m0, _r(con[("n", m0)][0] - e5), _r(con[("p", m0)][1] + e5))
     li_strip(cell, rules, mt, _r(con[("n", mt)][0] - e5), _r(con[("p", mt)][1] + e5))
-    li_strip(cell, rules, mg, 0, _r(con[("n", mg)][1] + e5))
+    for c in mn1[1::2]:
+        li_strip(cell, rules, c, 0, _r(con[("n", c)][1] + e5))
+    for c in mn1[2::2] + mn2[:-2:2]:
+        li_strip(cell, rules, c, _r(con[("n", c)][0] - e5), _r(con[("n", c)][1] + e5))
+    for ends in ((m0, mn1[-1 - (nf_pd % 2)]), (mn2[nf_pd % 2], mt)):
+        if abs(ends[1] - ends[0]) > 1e-9:
+            _met1_link(cell, rules, *ends)
     li_strip(cell, rules, mv, _r(con[("p", mv)][0] - e5), H)
     a_lo = y_lo
     cell.rect("li1", snap(min(ma, p.a_pin) - li / 2), a_lo, snap(max(ma, p.a_pin) + li / 2), bar[1])
     signal_pin(cell, rules, "A", p.a_pin, a_lo, bar[1])
-    # MN1 gate (A): pc right of the nb strip, A bar along the pc row to the A column
-    ga = _r(m0 + lic / 2 + l11)
-    gate(ga, g_lo, pc_pad[1])
+    # MN1 gates (A): pc right of the nb strip, poly bar along the pc row over every MN1 gate,
+    # A bar (li1) along the pc row to the A column
+    gas = [_r(c + lic / 2 + l11) for c in mn1[:-1]]
+    for g in gas:
+        gate(g, g_lo, pc_pad[1])
     a_lx = _r(m0 + q)
     pad = _pc(cell, rules, a_lx, pc_y)
-    cell.rect("poly", ga, pc_pad[0], pad[2], pc_pad[1])
+    cell.rect("poly", gas[0], pc_pad[0], max(pad[2], _r(gas[-1] + L)), pc_pad[1])
     cell.rect("li1", _r(a_lx - e5), bar[0], snap(ma + li / 2), bar[1])
-    # MN2 gate (VDDL): poly up to a pc left of the nt strip, above the A bar
-    gv = _r(ma + lic / 2 + l11)
+    # MN2 gates (VDDL): poly up to a pc left of the nt strip, above the A bar, joined at that row
+    gvs = [_r(c + lic / 2 + l11) for c in mn2[:-1]]
     v_lx = _r(mt - q - lic)
     vpad = _pc(cell, rules, v_lx, yv, side=True)
-    gate(gv, g_lo, vpad[3])
-    cell.rect("poly", min(vpad[0], gv), vpad[1], max(vpad[2], _r(gv + L)), vpad[3])
+    for g in gvs:
+        gate(g, g_lo, vpad[3])
+    cell.rect("poly", min(vpad[0], gvs[0]), vpad[1], max(vpad[2], _r(gvs[-1] + L)), vpad[3])
     area_x0 = snap(v_lx + lic + e5 - rules["li.6"] / lic - 2 * lic / 2)   # comfortably above li.6
     cell.rect("li1", min(_r(v_lx - e5), area_x0), yv, _r(v_lx + lic + e5), _r(yv + lic))
     # VDDL: strap via down to a met1 bar, mcon onto the pc

@@ -12,7 +12,7 @@ MACRO bs_lsbuf_dcvsl_1
   CLASS CORE ;
   FOREIGN bs_lsbuf_dcvsl_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 4.320 BY 4.070 ;
+  SIZE 6.720 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO bs_lsbuf_dcvsl_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.035 0.255 3.205 1.685 ;
+        RECT 5.435 0.255 5.605 1.685 ;
     END
   END A
   PIN VDDL
@@ -37,7 +37,7 @@ MACRO bs_lsbuf_dcvsl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 4.320 0.240 ;
+        RECT 0.000 -0.240 6.720 0.240 ;
     END
   END VGND
   PIN VNB
@@ -62,7 +62,7 @@ MACRO bs_lsbuf_dcvsl_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 4.320 4.310 ;
+        RECT 0.000 3.830 6.720 4.310 ;
     END
   END VPWR
   PIN X
@@ -75,23 +75,27 @@ MACRO bs_lsbuf_dcvsl_1
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 4.320 0.085 ;
+        RECT 0.000 -0.085 6.720 0.085 ;
         RECT 0.970 0.085 1.140 1.285 ;
         RECT 2.300 0.085 2.470 1.285 ;
         RECT 1.520 0.615 1.690 1.515 ;
-        RECT 3.630 0.615 3.800 2.675 ;
+        RECT 3.080 0.615 3.250 1.285 ;
+        RECT 4.520 0.615 4.690 1.285 ;
+        RECT 6.080 0.615 6.250 2.675 ;
         RECT 0.530 1.515 1.690 1.685 ;
         RECT 1.520 1.685 1.690 2.335 ;
-        RECT 2.960 1.855 3.460 2.025 ;
+        RECT 5.410 1.855 5.910 2.025 ;
         RECT 0.970 2.170 1.140 3.985 ;
-        RECT 1.520 2.335 3.460 2.505 ;
+        RECT 1.520 2.335 5.910 2.505 ;
         RECT 1.520 2.505 1.690 3.550 ;
-        RECT 1.860 2.675 3.800 2.845 ;
-        RECT 3.630 2.845 3.800 3.550 ;
-        RECT 2.575 3.220 2.745 3.985 ;
-        RECT 0.000 3.985 4.320 4.155 ;
+        RECT 1.860 2.675 6.250 2.845 ;
+        RECT 6.080 2.845 6.250 3.550 ;
+        RECT 3.800 3.220 3.970 3.985 ;
+        RECT 0.000 3.985 6.720 4.155 ;
       LAYER met1 ;
-        RECT 1.520 1.810 3.440 2.070 ;
+        RECT 1.460 0.810 3.310 1.040 ;
+        RECT 4.460 0.810 6.310 1.040 ;
+        RECT 1.520 1.810 5.890 2.070 ;
   END
 END bs_lsbuf_dcvsl_1
 

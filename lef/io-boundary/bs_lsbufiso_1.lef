@@ -12,7 +12,7 @@ MACRO bs_lsbufiso_1
   CLASS CORE ;
   FOREIGN bs_lsbufiso_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 5.280 BY 4.070 ;
+  SIZE 7.680 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A
@@ -20,7 +20,7 @@ MACRO bs_lsbufiso_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 3.995 0.255 4.165 1.685 ;
+        RECT 6.395 0.255 6.565 1.685 ;
     END
   END A
   PIN SLEEP
@@ -45,7 +45,7 @@ MACRO bs_lsbufiso_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 5.280 0.240 ;
+        RECT 0.000 -0.240 7.680 0.240 ;
     END
   END VGND
   PIN VNB
@@ -70,7 +70,7 @@ MACRO bs_lsbufiso_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 5.280 4.310 ;
+        RECT 0.000 3.830 7.680 4.310 ;
     END
   END VPWR
   PIN X
@@ -83,24 +83,28 @@ MACRO bs_lsbufiso_1
   END X
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 5.280 0.085 ;
+        RECT 0.000 -0.085 7.680 0.085 ;
         RECT 0.495 0.085 0.665 1.285 ;
         RECT 2.055 0.085 2.225 1.285 ;
         RECT 3.385 0.085 3.555 1.285 ;
         RECT 2.605 0.615 2.775 1.435 ;
-        RECT 4.715 0.615 4.885 2.675 ;
+        RECT 4.165 0.615 4.335 1.285 ;
+        RECT 5.605 0.615 5.775 1.285 ;
+        RECT 7.165 0.615 7.335 2.675 ;
         RECT 2.395 1.435 2.775 1.765 ;
         RECT 2.605 1.765 2.775 2.335 ;
-        RECT 4.045 1.855 4.545 2.025 ;
+        RECT 6.495 1.855 6.995 2.025 ;
         RECT 0.495 2.170 0.665 3.985 ;
-        RECT 2.605 2.335 4.545 2.505 ;
+        RECT 2.605 2.335 6.995 2.505 ;
         RECT 2.605 2.505 2.775 3.550 ;
-        RECT 2.945 2.675 4.885 2.845 ;
-        RECT 4.715 2.845 4.885 3.550 ;
-        RECT 3.660 3.220 3.830 3.985 ;
-        RECT 0.000 3.985 5.280 4.155 ;
+        RECT 2.945 2.675 7.335 2.845 ;
+        RECT 7.165 2.845 7.335 3.550 ;
+        RECT 4.885 3.220 5.055 3.985 ;
+        RECT 0.000 3.985 7.680 4.155 ;
       LAYER met1 ;
-        RECT 1.520 1.810 4.525 2.070 ;
+        RECT 2.545 0.810 4.395 1.040 ;
+        RECT 5.545 0.810 7.395 1.040 ;
+        RECT 1.520 1.810 6.975 2.070 ;
   END
 END bs_lsbufiso_1
 
