@@ -209,8 +209,8 @@ DEVICE_SIZES = {
         "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
         "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
         # io level shifters: MN2's source is A, so its current also passes the VDDL driver's nfet and
-        # on a 1.8 V gate it cannot simply be made stronger; two fingers each plus loads at L 2.0
-        # (weak) make the fight winnable down to ~1.4 V VDDL (one finger, L 0.6: only at 1.8 V)
+        # on a 1.8 V gate it cannot simply be made stronger; two fingers each plus weak loads at L 2.0
+        # convert down to VDDL 1.40 V tt / 1.45 V ss (one finger, L 0.6: only at the nominal 1.8 V)
         "bs_lsbuf_dcvsl_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},
         "bs_lsbuf_dcvsl_4": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (4, 0.75, 1.5)},
         "bs_lsbufiso_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},

@@ -10,7 +10,11 @@ VDDL-swing nets (A, VDDL) reach NMOS only; every PMOS gate is at VDDH swing.
 Layout, left to right: region L (output stage), then region M bounded by the nb drain
 column (left) and the nt drain column (right).  The cross-coupling is planar: both load
 gates and both pull-downs lie between the two drain columns, so no li1 crosses another.
-  N row in M: nb |A| VGND  ||  A |VDDL| nt       P row in M: nb |nt| VPWR |nb| nt
+  N row in M, one finger:  nb |A| VGND  ||  A |VDDL| nt
+              two fingers: nb |A| VGND |A| nb'  ||  nt' |VDDL| A |VDDL| nt
+              (nb', nt': li1 in the n band only, joined to nb / nt on one met1 track)
+  P row in M: nb |nt| VPWR |nb| nt; with long loads the p row sets the nb-nt span and the
+              n row leaves its slack in the break between MN1 and MN2.
 Gap rows in M (bottom up): pc row (A to MN1's gate, output-stage gate), VDDL gate contact,
 nb bar (MP2 gate), nt bar (MP1 gate); the loads are narrow so the p diffs start above them.
 VDDL comes down from the template strap (met2) by a via onto a met1 bar to the VDDL gate contact.
