@@ -177,8 +177,9 @@ ROW_BANDS = {
 #: conb/decap: wn, wp (and l for the decap gates).
 #: DCVSL gates: tree = NMOS tree finger width (L = gate_length; core-boundary one finger, io-boundary
 #: two or three fingers per transistor, see cells/dcvsl.SPECS), cross = (w, l) of the cross-coupled PMOS loads
-#: (weak: the VDDL-driven tree must overpower them; io-boundary at L 1.0: at minimum L 0.5 the cells
-#: converted only down to 1.60-1.70 V VDDL), inv = (wn, wp) of the output inverters.
+#: (weak: the VDDL-driven tree must overpower them; io-boundary at minimum L, as a longer load slows
+#: the rising node: at L 1.0 the minimum VDDL fell from 1.60-1.70 V to 1.55 V, but maj3 and mux2 then
+#: missed the 2 ns vectors of the extracted ss sign-off), inv = (wn, wp) of the output inverters.
 DEVICE_SIZES = {
     "core-boundary": {
         "bs_inv_1": {"stages": [(1, 0.65, 1.0)]},
@@ -204,10 +205,10 @@ DEVICE_SIZES = {
         "bs_buf_8": {"stages": [(2, 0.75, 1.5), (8, 0.75, 1.5)]},
         "bs_conb_1": {"wn": 0.42, "wp": 0.42},
         "bs_decap_4": {"wn": 0.5, "wp": 1.45, "l": 1.0},
-        "bs_dcvsl_nand2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
-        "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 1.0), "inv": (0.75, 1.5)},
+        "bs_dcvsl_nand2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
+        "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         # io level shifters: MN2's source is A, so its current also passes the VDDL driver's nfet and
         # on a 1.8 V gate it cannot simply be made stronger; two fingers each plus weak loads at L 2.0
         # convert down to VDDL 1.40 V tt / 1.45 V ss (one finger, L 0.6: only at the nominal 1.8 V)

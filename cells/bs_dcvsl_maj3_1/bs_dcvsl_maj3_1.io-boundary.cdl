@@ -29,8 +29,8 @@ XMN9a qb B_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN9b qb B_N VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN10a nfb A_N qb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN10b nfb A_N qb VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP1 nf nfb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
-XMP2 nfb nf VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1
+XMP1 nf nfb VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XMP2 nfb nf VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XMNX X nf VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMPX X nf VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMNXN X_N nfb VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5

@@ -12,7 +12,7 @@ MACRO bs_dcvsl_mux2_1
   CLASS CORE ;
   FOREIGN bs_dcvsl_mux2_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 19.680 BY 4.070 ;
+  SIZE 18.720 BY 4.070 ;
   SYMMETRY X Y ;
   SITE bs_site ;
   PIN A0
@@ -20,7 +20,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 14.075 1.920 14.245 3.810 ;
+        RECT 13.595 1.920 13.765 3.810 ;
     END
   END A0
   PIN A0_N
@@ -28,7 +28,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 13.595 1.920 13.765 3.810 ;
+        RECT 13.115 1.920 13.285 3.810 ;
     END
   END A0_N
   PIN A1
@@ -36,7 +36,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 4.955 1.920 5.125 3.810 ;
+        RECT 4.475 1.920 4.645 3.810 ;
     END
   END A1
   PIN A1_N
@@ -44,7 +44,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 5.435 1.920 5.605 3.810 ;
+        RECT 4.955 1.920 5.125 3.810 ;
     END
   END A1_N
   PIN S
@@ -52,7 +52,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 8.795 1.920 8.965 3.810 ;
+        RECT 8.315 1.920 8.485 3.810 ;
     END
   END S
   PIN S_N
@@ -60,7 +60,7 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 9.275 1.920 9.445 3.810 ;
+        RECT 8.795 1.920 8.965 3.810 ;
     END
   END S_N
   PIN VGND
@@ -69,7 +69,7 @@ MACRO bs_dcvsl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 -0.240 19.680 0.240 ;
+        RECT 0.000 -0.240 18.720 0.240 ;
     END
   END VGND
   PIN VPWR
@@ -78,7 +78,7 @@ MACRO bs_dcvsl_mux2_1
     SHAPE ABUTMENT ;
     PORT
       LAYER met1 ;
-        RECT 0.000 3.830 19.680 4.310 ;
+        RECT 0.000 3.830 18.720 4.310 ;
     END
   END VPWR
   PIN X
@@ -94,48 +94,48 @@ MACRO bs_dcvsl_mux2_1
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 19.355 0.615 19.525 3.515 ;
+        RECT 18.395 0.615 18.565 3.515 ;
     END
   END X_N
   OBS
       LAYER li1 ;
-        RECT 0.000 -0.085 19.680 0.085 ;
+        RECT 0.000 -0.085 18.720 0.085 ;
         RECT 0.970 0.085 1.140 1.285 ;
-        RECT 8.315 0.085 8.485 1.285 ;
-        RECT 11.195 0.085 11.365 1.285 ;
-        RECT 18.165 0.085 18.335 1.285 ;
-        RECT 3.515 0.470 3.685 1.285 ;
-        RECT 5.435 0.470 5.605 1.285 ;
-        RECT 7.355 0.470 7.525 1.285 ;
-        RECT 9.275 0.470 9.445 1.285 ;
-        RECT 10.235 0.470 10.405 1.285 ;
-        RECT 12.155 0.470 12.325 1.285 ;
-        RECT 14.075 0.470 14.245 1.285 ;
-        RECT 15.995 0.470 16.165 1.285 ;
-        RECT 4.475 0.615 4.645 1.750 ;
-        RECT 6.395 0.615 6.565 1.380 ;
-        RECT 13.115 0.615 13.285 1.380 ;
-        RECT 15.035 0.615 15.205 1.750 ;
-        RECT 2.160 1.210 2.330 2.250 ;
-        RECT 17.615 1.210 17.785 3.550 ;
+        RECT 7.835 0.085 8.005 1.285 ;
+        RECT 10.715 0.085 10.885 1.285 ;
+        RECT 17.185 0.085 17.355 1.285 ;
+        RECT 3.035 0.470 3.205 1.285 ;
+        RECT 4.955 0.470 5.125 1.285 ;
+        RECT 6.875 0.470 7.045 1.285 ;
+        RECT 8.795 0.470 8.965 1.285 ;
+        RECT 9.755 0.470 9.925 1.285 ;
+        RECT 11.675 0.470 11.845 1.285 ;
+        RECT 13.595 0.470 13.765 1.285 ;
+        RECT 15.515 0.470 15.685 1.285 ;
+        RECT 3.995 0.615 4.165 1.750 ;
+        RECT 5.915 0.615 6.085 1.380 ;
+        RECT 12.635 0.615 12.805 1.380 ;
+        RECT 14.555 0.615 14.725 1.750 ;
+        RECT 1.910 1.210 2.080 2.250 ;
+        RECT 16.635 1.210 16.805 3.550 ;
         RECT 0.890 1.515 1.220 1.685 ;
-        RECT 18.085 1.515 18.415 1.685 ;
-        RECT 2.800 1.580 2.970 3.550 ;
+        RECT 17.105 1.515 17.435 1.685 ;
+        RECT 2.300 1.580 2.470 3.550 ;
         RECT 0.970 1.685 1.140 1.750 ;
-        RECT 18.165 1.685 18.335 1.750 ;
-        RECT 16.975 1.920 17.145 2.250 ;
+        RECT 17.185 1.685 17.355 1.750 ;
+        RECT 16.245 1.920 16.415 2.250 ;
         RECT 0.970 2.170 1.140 3.985 ;
-        RECT 18.165 2.170 18.335 3.985 ;
+        RECT 17.185 2.170 17.355 3.985 ;
         RECT 1.520 3.220 1.690 3.985 ;
-        RECT 16.335 3.220 16.505 3.985 ;
-        RECT 0.000 3.985 19.680 4.155 ;
+        RECT 15.855 3.220 16.025 3.985 ;
+        RECT 0.000 3.985 18.720 4.155 ;
       LAYER met1 ;
-        RECT 3.455 0.440 9.505 0.670 ;
-        RECT 10.175 0.440 16.225 0.670 ;
-        RECT 2.100 1.180 17.845 1.410 ;
-        RECT 0.910 1.550 15.265 1.780 ;
-        RECT 17.555 1.550 18.395 1.780 ;
-        RECT 2.740 1.920 17.205 2.150 ;
+        RECT 2.975 0.440 9.025 0.670 ;
+        RECT 9.695 0.440 15.745 0.670 ;
+        RECT 1.850 1.180 16.865 1.410 ;
+        RECT 0.910 1.550 14.785 1.780 ;
+        RECT 16.575 1.550 17.415 1.780 ;
+        RECT 2.240 1.920 16.475 2.150 ;
   END
 END bs_dcvsl_mux2_1
 
