@@ -178,7 +178,7 @@ ROW_BANDS = {
 #: DCVSL gates: tree = NMOS tree finger width (L = gate_length; core-boundary one finger, io-boundary
 #: two or three fingers per transistor, see cells/dcvsl.SPECS), cross = (w, l) of the cross-coupled PMOS loads
 #: (weak: the VDDL-driven tree must overpower them; io-boundary at minimum L, as a longer load slows
-#: the rising node: at L 1.0 the minimum VDDL fell from 1.60-1.70 V to 1.55 V, but maj3 and mux2 then
+#: the rising node: at L 1.0 the minimum VDDL fell from 1.60-1.65 V to 1.55 V, but maj3 and mux2 then
 #: missed the 2 ns vectors of the extracted ss sign-off), inv = (wn, wp) of the output inverters.
 DEVICE_SIZES = {
     "core-boundary": {

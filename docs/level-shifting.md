@@ -72,10 +72,10 @@ VDDH) by the end of the step; load 21 fF.
 | bs_lsbuf_dcvsl_1 | 1.10 V | 1.15 V | 1.40 V | 1.45 V |
 | bs_lsbuf_dcvsl_4 | 1.10 V | 1.15 V | 1.40 V | 1.45 V |
 | bs_lsbufiso_1 | 1.10 V | 1.15 V | 1.40 V | 1.45 V |
-| bs_dcvsl_nand2_1 | 1.10 V | 1.15 V | 1.55 V | 1.55 V |
-| bs_dcvsl_xor2_1 | 1.10 V | 1.10 V | 1.55 V | 1.55 V |
-| bs_dcvsl_mux2_1 | 1.10 V | 1.15 V | 1.55 V | 1.55 V |
-| bs_dcvsl_maj3_1 | 1.10 V | 1.15 V | 1.55 V | 1.55 V |
+| bs_dcvsl_nand2_1 | 1.10 V | 1.15 V | 1.60 V | 1.65 V |
+| bs_dcvsl_xor2_1 | 1.10 V | 1.10 V | 1.60 V | 1.65 V |
+| bs_dcvsl_mux2_1 | 1.10 V | 1.15 V | 1.60 V | 1.65 V |
+| bs_dcvsl_maj3_1 | 1.10 V | 1.15 V | 1.60 V | 1.65 V |
 
 Nominal VDDL: 1.25 V (core), 1.80 V (io). Run `pytest -k minimum_vddl -rP tests/test_level_shifting.py`
 to print them; they are also written to `build/shifting/min_vddl_<config>_<corner>.json`. The test
@@ -117,14 +117,14 @@ io-boundary (VDDH 3.3 V, VDDL 1.8 V):
 | bs_lsbuf_dcvsl_4 | ss | 680 / 3787 | 832 / 4042 | 28 pA | - |
 | bs_lsbufiso_1 | tt | 437 / 2133 | 1419 / 2592 | 25 pA | 0.6 mV, 2.55 nA |
 | bs_lsbufiso_1 | ss | 484 / 2505 | 1532 / 3021 | 19 pA | 0.6 mV, 2.1 nA |
-| bs_dcvsl_nand2_1 | tt | 762 / 1529 | 1289 / 1891 | 44 pA | - |
-| bs_dcvsl_nand2_1 | ss | 937 / 1818 | 1514 / 2211 | 29 pA | - |
-| bs_dcvsl_xor2_1 | tt | 976 / 1949 | 1494 / 2324 | 51 pA | - |
-| bs_dcvsl_xor2_1 | ss | 1182 / 2288 | 1744 / 2685 | 37 pA | - |
-| bs_dcvsl_mux2_1 | tt | 933 / 1946 | 1497 / 2322 | 51 pA | - |
-| bs_dcvsl_mux2_1 | ss | 1128 / 2280 | 1729 / 2686 | 37 pA | - |
-| bs_dcvsl_maj3_1 | tt | 1101 / 2293 | 1700 / 2702 | 59 pA | - |
-| bs_dcvsl_maj3_1 | ss | 1348 / 2685 | 1992 / 3117 | 49 pA | - |
+| bs_dcvsl_nand2_1 | tt | 922 / 1263 | 1425 / 1569 | 44 pA | - |
+| bs_dcvsl_nand2_1 | ss | 1160 / 1562 | 1692 / 1897 | 30 pA | - |
+| bs_dcvsl_xor2_1 | tt | 1128 / 1597 | 1661 / 1915 | 51 pA | - |
+| bs_dcvsl_xor2_1 | ss | 1404 / 1950 | 1981 / 2298 | 37 pA | - |
+| bs_dcvsl_mux2_1 | tt | 1140 / 1621 | 1687 / 1936 | 51 pA | - |
+| bs_dcvsl_mux2_1 | ss | 1437 / 1982 | 2022 / 2330 | 37 pA | - |
+| bs_dcvsl_maj3_1 | tt | 1407 / 1898 | 1995 / 2232 | 59 pA | - |
+| bs_dcvsl_maj3_1 | ss | 1800 / 2380 | 2442 / 2749 | 49 pA | - |
 
 Full swing, both loads, end of every step: high = VDDH, low below 0.3 mV (core) and 8 uV (io).
 
@@ -135,10 +135,10 @@ Full swing, both loads, end of every step: high = VDDH, low below 0.3 mV (core) 
 | bs_lsbuf_dcvsl_1 | 11.72 (2.88 wide) | 27.35 (6.72 wide) |
 | bs_lsbuf_dcvsl_4 | 17.58 (4.32) | 37.12 (9.12) |
 | bs_lsbufiso_1 | 15.63 (3.84) | 31.26 (7.68) |
-| bs_dcvsl_nand2_1 | 29.30 (7.20) | 60.56 (14.88) |
-| bs_dcvsl_xor2_1 | 31.26 (7.68) | 80.10 (19.68) |
-| bs_dcvsl_mux2_1 | 33.21 (8.16) | 80.10 (19.68) |
-| bs_dcvsl_maj3_1 | 44.93 (11.04) | 123.08 (30.24) |
+| bs_dcvsl_nand2_1 | 29.30 (7.20) | 56.65 (13.92) |
+| bs_dcvsl_xor2_1 | 31.26 (7.68) | 76.19 (18.72) |
+| bs_dcvsl_mux2_1 | 33.21 (8.16) | 76.19 (18.72) |
+| bs_dcvsl_maj3_1 | 44.93 (11.04) | 119.17 (29.28) |
 
 For scale: the kit's `lpflow_lsbuf_lh_isowell_tap_1` is 35.03 um^2 and its 3.3 V `lsbuflv2hv_1`
 85.96 um^2, both double height.
@@ -151,9 +151,13 @@ past 2x (3.08 -> 6.24 ns for `bs_lsbuf_dcvsl_1`). MN2's current also flows throu
 that drives A, so a wider MN2 alone helps little (pre-layout, three fingers instead of two shortened
 the fall at VDDL 1.4 V only from 2.71 to 2.51 ns); the load has to be weak. Now MN1 and MN2 have two fingers each (the inner drains join
 nb/nt on met1 in the n band) and the loads are 0.42/2.0 (the kit's `lsbuflv2hv` uses 0.42/1.0 against
-5 x 1.5/0.5): minimum VDDL 1.40 V (tt) / 1.45 V (ss), for 2.4 um more width. The io DCVSL gates
-converted down to 1.60-1.70 V with their loads at L 0.5 (measured with these benches); at L 1.0 they
-reach 1.55 V at both corners, for 0.96 um more width and a fall about 20 % slower.
+5 x 1.5/0.5): minimum VDDL 1.40 V (tt) / 1.45 V (ss), for 2.4 um more width.
+
+The io DCVSL gates (inputs on NMOS gates with grounded sources, so no driver in the pull-down path)
+convert down to 1.60 V (tt) / 1.65 V (ss) with their loads at the minimum L 0.5, and keep them there:
+with 0.42/1.0 loads they reached 1.55 V at both corners, but the slower rising internal node made
+`bs_dcvsl_maj3_1` and `bs_dcvsl_mux2_1` miss the 2 ns vectors of the extracted ss sign-off
+(`test_extracted_simulation[io-boundary-ss]`).
 
 io, 21 fF, t_rise / t_fall (ps), before -> after: `bs_lsbuf_dcvsl_1` tt 589 / 3079 -> 531 / 2128;
 `bs_lsbuf_dcvsl_4` tt 804 / 4394 -> 563 / 3243; `bs_lsbufiso_1` tt 433 / 3094 -> 437 / 2133; at ss the
