@@ -178,7 +178,8 @@ ROW_BANDS = {
 #: DCVSL gates: tree = NMOS tree finger width (L = gate_length; core-boundary one finger, io-boundary
 #: two or three fingers per transistor, see cells/dcvsl.SPECS), cross = (w, l) of the cross-coupled PMOS loads
 #: (weak: the VDDL-driven tree must overpower them; io-boundary at minimum L, as a longer load slows
-#: the rising node more than it helps the fight), inv = (wn, wp) of the output inverters.
+#: the rising node: at L 1.0 the minimum VDDL fell from 1.60-1.65 V to 1.55 V, but maj3 and mux2 then
+#: missed the 2 ns vectors of the extracted ss sign-off), inv = (wn, wp) of the output inverters.
 DEVICE_SIZES = {
     "core-boundary": {
         "bs_inv_1": {"stages": [(1, 0.65, 1.0)]},
@@ -191,11 +192,11 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_mux2_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
         "bs_dcvsl_maj3_1": {"tree": 0.8, "cross": (0.42, 0.5), "inv": (0.65, 1.0)},
-        # level shifters: pulldown wn (MN1, MN2, L = gate_length), load (wp, l) of the
-        # cross-coupled pfets, out (fingers, wn, wp) of the output inverter / NOR (series wp)
-        "bs_lsbuf_dcvsl_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.0)},
-        "bs_lsbuf_dcvsl_4": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (4, 0.65, 1.0)},
-        "bs_lsbufiso_1": {"pulldown": 0.8, "load": (0.42, 0.4), "out": (1, 0.65, 1.5)},
+        # level shifters: pulldown (fingers, wn per finger) of MN1 and MN2 (L = gate_length), load
+        # (wp, l) of the cross-coupled pfets, out (fingers, wn, wp) of the output inverter / NOR (series wp)
+        "bs_lsbuf_dcvsl_1": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (1, 0.65, 1.0)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (4, 0.65, 1.0)},
+        "bs_lsbufiso_1": {"pulldown": (1, 0.8), "load": (0.42, 0.4), "out": (1, 0.65, 1.5)},
     },
     "io-boundary": {
         "bs_inv_1": {"stages": [(1, 0.75, 1.5)]},
@@ -208,9 +209,12 @@ DEVICE_SIZES = {
         "bs_dcvsl_xor2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         "bs_dcvsl_mux2_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
         "bs_dcvsl_maj3_1": {"tree": 0.75, "cross": (0.42, 0.5), "inv": (0.75, 1.5)},
-        "bs_lsbuf_dcvsl_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
-        "bs_lsbuf_dcvsl_4": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (4, 0.75, 1.5)},
-        "bs_lsbufiso_1": {"pulldown": 0.75, "load": (0.42, 0.6), "out": (1, 0.75, 1.5)},
+        # io level shifters: MN2's source is A, so its current also passes the VDDL driver's nfet and
+        # on a 1.8 V gate it cannot simply be made stronger; two fingers each plus weak loads at L 2.0
+        # convert down to VDDL 1.40 V tt / 1.45 V ss (one finger, L 0.6: only at the nominal 1.8 V)
+        "bs_lsbuf_dcvsl_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},
+        "bs_lsbuf_dcvsl_4": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (4, 0.75, 1.5)},
+        "bs_lsbufiso_1": {"pulldown": (2, 0.75), "load": (0.42, 2.0), "out": (1, 0.75, 1.5)},
     },
 }
 

@@ -1,4 +1,5 @@
 """No-tool unit tests of the level-shifting proof benches: deck builders, parsers and checks."""
+import math
 from pathlib import Path
 
 import pytest
@@ -141,11 +142,22 @@ def test_make_deck_plain_and_sweep():
     sw = S.make_deck(blocks, "tt", 1.8, 1.25, [], "t", sweep=(1.25, 0.4, 0.05), pdk_root="/pdk")
     assert "alter vvddl dc = $&vl" in sw and "while vl > 0.375" in sw and "break" in sw
     assert 'set nom_p_d1_0 = "$&p_d1_0"' in sw
+    for d in (deck, sw):                                    # bounded time step (see TRAN_MAX_STEP_PS)
+        assert f"tran {S.TRAN_STEP_PS}p 3000p 0 {S.TRAN_MAX_STEP_PS}p" in d
     with pytest.raises(S.BenchError):
         S.make_deck([S.static_block("s", buf(), DRV, (0,))], "tt", 1.8, 1.25, [], "t", sweep=(1, 0.5, 0.1),
                     pdk_root="/pdk")
     with pytest.raises(S.BenchError):
         S.make_deck([], "tt", 1.8, 1.25, [], "t", pdk_root="/pdk")
+
+
+def test_benches_run_without_klu(tmp_path, monkeypatch):
+    """The shifting benches keep the sign-off start-up settings except KLU (io DCVSL decks crawled)."""
+    assert "klu" not in S.SPICEINIT and "set ngbehavior=hsa" in S.SPICEINIT
+    monkeypatch.setattr(S, "require_tool", lambda name: "ngspice")
+    monkeypatch.setattr(S, "run_job", lambda *a, **k: "VDDL 1.25\n")
+    S.run_bench("* deck\n", tmp_path, "b")
+    assert (tmp_path / ".spiceinit").read_text() == S.SPICEINIT
 
 
 def test_static_deck_has_convergence_options():
@@ -177,8 +189,9 @@ def test_parse_bench():
     assert S.delays(r) == {"rise": 3e-10, "fall": 2e-10}
     assert S.worst_static(r) == 3e-10
     assert S.parse_bench(OUT)["i"].seq == {"X_max": 1e-4}
+    assert math.isnan(S.parse_bench("LEVEL b 0 X").get("b").levels[(0,)]["X"])  # value never computed
     with pytest.raises(S.BenchError):
-        S.parse_bench("LEVEL b 0 X")
+        S.parse_bench("LEVEL b 0")
     with pytest.raises(S.BenchError):
         S.parse_bench("ISTATIC b 0 VPWR $&x_failed")
 
@@ -297,3 +310,17 @@ def test_sweep_min_vddl_rejects_an_early_stop():
     assert S.sweep_min_vddl([d], out, 1.8, 1.25, floor=1.2) == {"b": 1.2}
     dead = "VDDL 1.15\nLEVEL b 0 X 0\nLEVEL b 1 X 0.5\nDELAY b 1 X rise -1\nDELAY b 2 X fall 3e-10\n"
     assert S.sweep_min_vddl([d], out + dead, 1.8, 1.25, floor=0.4) == {"b": 1.2}
+
+
+def test_aborted_transient_is_an_error_except_in_sweeps():
+    out = ("doAnalyses: TRAN:  Timestep too small; time = 5.3e-08, timestep = 2.5e-23: cause unrecorded.\n"
+           "tran simulation(s) aborted\nError: &w0_l4_0: no such variable.\nLEVEL b 0 X\nDELAY b 2 X fall\n")
+    assert S.fatal_lines(out)
+    assert S.fatal_lines(out, allow_aborted=True) == []
+    r = S.parse_bench(out)["b"]
+    assert S.check_swing(r, {(0,): {"X": 0}}, 1.8) == ["vector (0,) X: not measured"]
+    nom = _point(3e-10, 2e-10)
+    r.levels[(1,)] = {"X": 1.8}
+    r.levels[(0,)] = {"X": 0.0}
+    r.delays[(1, "X")] = ("rise", 3e-10)
+    assert not S.converts(r, nom, BUF, 1.8)                      # the fall delay is nan
