@@ -21,7 +21,7 @@ CASES = [(name, cfg) for cfg in CONFIGS for name in sorted(CELLS)]
 #: Cells whose body labels (VNB, VPB) are tied to the rails inside the cell and are not ports.
 TIED_BODY = {"bs_tap_1": {"VNB", "VPB"}}
 #: Cells wider than the tap pitch that carry their own well taps: bodies are the rails, no VNB / VPB.
-SELF_TAPPED = {"bs_dfrtp_1", "bs_lcff_cpn_1", "bs_lcff_cpn_2",
+SELF_TAPPED = {"bs_dfrtp_1", "bs_lcff_cpn_1", "bs_lcff_cpn_2", "bs_lcff_phl_1", "bs_lcff_slls_1",
                "bs_dcvsl_maj3_1", "bs_dcvsl_mux2_1", "bs_dcvsl_nand2_1", "bs_dcvsl_xor2_1"}
 
 

@@ -1,5 +1,8 @@
-"""Flip-flops: bs_dfrtp_1 (plain master-slave DFF, active-low reset) and the clocked-pseudo-NMOS
-level-converting flip-flops bs_lcff_cpn_1/_2 (Zhao et al., TVLSI 2009, Fig. 6(b)).
+"""Flip-flops: bs_dfrtp_1 (plain master-slave DFF, active-low reset), the clocked-pseudo-NMOS
+level-converting flip-flops bs_lcff_cpn_1/_2 (Zhao et al., TVLSI 2009, Fig. 6(b)) and the two LCFFs
+that paper compares against: the pulsed half-latch bs_lcff_phl_1 (Ishihara, Sheikh, Nikolic 2004;
+Zhao Fig. 3) and the slave-latch level-shifting flip-flop bs_lcff_slls_1 (Hamada et al. 1998; Zhao
+Fig. 1(b)).
 
 Each cell is a list of diff strips per band drawn and routed by `columns.draw`; device sizes
 (w, l in um) come from rules.DEVICE_SIZES[config][cell]["devices"], keyed by the device names of
@@ -15,6 +18,8 @@ gates and NMOS sources; every inverter runs on VDDH, so the cell has no VDDL nwe
 - I2/I3 keep QI (I3 weak), I4 gives QFB = !QI, I5 drives Q from QN (2 fingers in _2).
 """
 from __future__ import annotations
+
+import re
 
 from ..geometry import Cell
 from ..rules import RuleSet, device_sizes
@@ -93,3 +98,101 @@ def bs_dfrtp_1(rules: RuleSet) -> Cell:
         [C("VPWR"), G("SA", "OUT_MP"), C("Q")],
     ]
     return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["RESET_B", "Q"])
+
+
+def _fingers(sz: dict, dev: str) -> list[str]:
+    """Finger names of `dev` in a size table: [dev] itself, or its fingers dev+'a', dev+'b', ..."""
+    if dev in sz:
+        return [dev]
+    found = sorted(k for k in sz if re.fullmatch(re.escape(dev) + "[a-z]", k))
+    if not found:
+        raise KeyError(f"no size for device {dev} or its fingers")
+    return found
+
+
+def _stack(sz: dict, out: str, gates: list, rail: str) -> list:
+    """One strip for a series stack from `out` to `rail`, gates [(net, dev)] listed from `out` down;
+    with fingers the stack is mirrored about a shared `rail` (or `out`) contact."""
+    fingers = [_fingers(sz, dev) for _, dev in gates]
+    nf = len(fingers[0])
+    if any(len(f) != nf for f in fingers):
+        raise ValueError(f"devices of the stack {gates} have different finger counts")
+    strip = [C(out)]
+    for i in range(nf):
+        row = [G(net, f[i]) for (net, _), f in zip(gates, fingers)]
+        strip += (row + [C(rail)]) if i % 2 == 0 else (row[::-1] + [C(out)])
+    return strip
+
+
+def lcff_phl(name: str, rules: RuleSet) -> Cell:
+    """Pulsed half-latch LCFF (Zhao Fig. 3 after Ishihara et al.); see cells/<name>/*.cdl.
+
+    I1 on VDDL drives DB = !D; the pulse P opens the NMOS pass transistor N1 (the level shift:
+    SF reaches VDDL - Vth) and N3, so N3-N2 (gate DB) pull QI low; I3 (SF -> QI) and the weak
+    keeper I2 (QI -> SF) restore SF to VDDH; I4 drives Q = !SF.  Explicit pulse generator: CK1
+    restores CLK to VDDH as an NMOS-input DCVSL pair (CKBH = !CLK), CK2 delays it (CKD, slow
+    rise), CK3 = NOR(CKBH, CKD) is P, high from the rising CLK edge for CK2's delay.
+    """
+    sz = _sizes(rules, name)
+    n = [
+        [C("CKH"), G("VDDL", "CK1_MNB"), C("CLK")],
+        [C("CKBH"), G("CLK", "CK1_MNA"), C("VGND")],
+        [C("CKD"), G("CKBH", "CK2_MN"), C("VGND"), G("CKBH", "CK3_MNB"), C("P"), G("CKD", "CK3_MNA"), C("VGND")],
+        [C("SF"), G("P", "N1"), C("DB"), G("D", "I1_MN"), C("VGND")],
+        _stack(sz, "QI", [("P", "N3"), ("DB", "N2")], "VGND"),
+        [C("SF"), G("QI", "I2_MN"), C("VGND"), G("SF", "I3_MN"), C("QI")],
+        [C("VGND"), G("SF", "I4_MN"), C("Q")],
+    ]
+    p = [
+        [C("CKBH"), G("CKH", "CK1_MPA"), C("VPWR"), G("CKBH", "CK1_MPB"), C("CKH")],
+        [C("VPWR"), G("CKBH", "CK2_MP"), C("CKD")],
+        _stack(sz, "P", [("CKBH", "CK3_MPB"), ("CKD", "CK3_MPA")], "VPWR"),
+        _stack(sz, "DB", [("D", "I1_MP")], "VDDL"),
+        [C("SF"), G("QI", "I2_MP"), C("VPWR"), G("SF", "I3_MP"), C("QI")],
+        [C("VPWR"), G("SF", "I4_MP"), C("Q")],
+    ]
+    return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["Q"], vddl=True)
+
+
+def bs_lcff_phl_1(rules: RuleSet) -> Cell:
+    """Pulsed half-latch level-converting flip-flop, D/CLK at VDDL swing, Q at VDDH."""
+    return lcff_phl("bs_lcff_phl_1", rules)
+
+
+def lcff_slls(name: str, rules: RuleSet) -> Cell:
+    """Slave-latch level-shifting flip-flop (Zhao Fig. 1(b) after Hamada et al.); see the CDL.
+
+    Master on VDDL, transparent while CLK = 0: clocked-CMOS input MIN (MB = !D), MFW (M = !MB) and
+    feedback MFB (MB = !M while CLK = 1), clock inverter I1 (CKN).  Slave on VDDH: the DCVSL pair
+    N1 (gate M, pulls SB) and N2 (gate MB, pulls S) over the clocked foot N3 write the latch
+    P1/N4 (SB -> S), P2/N5 (S -> SB) while CLK = 1; I2 drives Q = !SB.
+    """
+    sz = _sizes(rules, name)
+    n1, n3 = _fingers(sz, "N1"), _fingers(sz, "N3")
+    if len(n1) == 2 and len(n3) == 2:
+        foot = [C("SB"), G("M", n1[0]), C("t"), G("CLK", n3[0]), C("VGND"), G("CLK", n3[1]), C("t"),
+                G("M", n1[1]), C("SB")]
+    else:
+        foot = [C("SB"), G("M", n1[0]), C("t"), G("CLK", n3[0]), C("VGND")]
+    n = [
+        [C("CKN"), G("CLK", "I1_MN"), C("VGND")],
+        _stack(sz, "MB", [("CKN", "MIN_MN2"), ("D", "MIN_MN1")], "VGND") + [G("MB", "MFW_MN"), C("M")],
+        _stack(sz, "MB", [("CLK", "MFB_MN2"), ("M", "MFB_MN1")], "VGND"),
+        foot,
+        _stack(sz, "S", [("MB", "N2")], "t"),
+        [C("S"), G("SB", "N4"), C("VGND"), G("S", "N5"), C("SB")],
+        [C("VGND"), G("SB", "I2_MN"), C("Q")],
+    ]
+    p = [
+        [C("CKN"), G("CLK", "I1_MP"), C("VDDL")],
+        _stack(sz, "MB", [("CLK", "MIN_MP2"), ("D", "MIN_MP1")], "VDDL") + [G("MB", "MFW_MP"), C("M")],
+        _stack(sz, "MB", [("CKN", "MFB_MP2"), ("M", "MFB_MP1")], "VDDL"),
+        [C("S"), G("SB", "P1"), C("VPWR"), G("S", "P2"), C("SB")],
+        [C("VPWR"), G("SB", "I2_MP"), C("Q")],
+    ]
+    return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["Q"], vddl=True)
+
+
+def bs_lcff_slls_1(rules: RuleSet) -> Cell:
+    """Slave-latch level-shifting master-slave flip-flop, D/CLK at VDDL swing, Q at VDDH."""
+    return lcff_slls("bs_lcff_slls_1", rules)
