@@ -240,43 +240,48 @@ DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_
 
 #: Pulsed half-latch (cells/flops.lcff_phl).  A device with fingers is listed once per finger
 #: (suffix a, b): io-boundary gives the VDDL-powered I1_MP (body on VPWR, so |Vth| rises with
-#: VDDH - VDDL) two fingers and the N3-N2 stack two fingers.  Weak devices: I2_MN (long L, loses to
-#: I1_MP through N1), CK1_MP* (lose to CK1_MN* behind the VDDL clock driver), CK2_MP (its delay is
-#: the pulse width).
+#: VDDH - VDDL), the N3-N2 stack and the pulse's first pull-down CK1_MNA two fingers.  Weak devices: I2_MN (long L, loses to
+#: I1_MP through N1), CK1_MP* (lose to the VDDL-gated CK1_MN*, as in the level shifters), CK2_MP (its
+#: delay is the pulse width).
 _PHL_CORE = {
-    "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.3), "CK1_MPB": (0.42, 0.3),
+    "CK0_MN": (0.42, 0.15), "CK0_MP": (0.65, 0.15),
+    "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.4), "CK1_MPB": (0.42, 0.4),
     "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 2.0),
     "CK3_MNA": (0.42, 0.15), "CK3_MNB": (0.42, 0.15), "CK3_MPA": (1.0, 0.15), "CK3_MPB": (1.0, 0.15),
     "I1_MN": (0.8, 0.15), "I1_MP": (1.5, 0.15), "N1": (0.8, 0.15), "N2": (0.8, 0.15), "N3": (0.8, 0.15),
-    "I2_MN": (0.42, 2.0), "I2_MP": (0.42, 0.5), "I3_MN": (0.42, 0.15), "I3_MP": (0.42, 0.3),
-    "I4_MN": (0.65, 0.15), "I4_MP": (1.0, 0.15),
+    "I2_MN": (0.42, 2.0), "I2_MP": (0.42, 0.5), "I3_MN": (0.42, 0.15), "I3_MP": (0.65, 0.15),
+    "I4_MN": (0.65, 0.15), "I4_MP": (1.0, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
 }
 _PHL_IO = {
-    "CK1_MNA": (0.75, 0.5), "CK1_MNB": (0.75, 0.5), "CK1_MPA": (0.42, 2.0), "CK1_MPB": (0.42, 2.0),
-    "CK2_MN": (0.42, 0.5), "CK2_MP": (0.42, 4.0),
+    "CK0_MN": (0.42, 0.5), "CK0_MP": (1.5, 0.5),
+    "CK1_MNAa": (0.75, 0.5), "CK1_MNAb": (0.75, 0.5), "CK1_MNB": (0.75, 0.5), "CK1_MPA": (0.42, 0.6), "CK1_MPB": (0.42, 0.6),
+    "CK2_MN": (0.42, 0.5), "CK2_MP": (0.42, 2.0),
     "CK3_MNA": (0.42, 0.5), "CK3_MNB": (0.42, 0.5), "CK3_MPA": (1.5, 0.5), "CK3_MPB": (1.5, 0.5),
     "I1_MN": (0.75, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5), "N1": (0.75, 0.5),
     "N2a": (0.75, 0.5), "N2b": (0.75, 0.5), "N3a": (0.75, 0.5), "N3b": (0.75, 0.5),
-    "I2_MN": (0.42, 4.0), "I2_MP": (0.42, 1.0), "I3_MN": (0.42, 0.5), "I3_MP": (0.42, 0.5),
-    "I4_MN": (0.75, 0.5), "I4_MP": (1.5, 0.5),
+    "I2_MN": (0.42, 4.0), "I2_MP": (0.42, 1.0), "I3_MN": (0.42, 0.5), "I3_MP": (0.75, 0.5),
+    "I4_MN": (0.75, 0.5), "I4_MP": (0.75, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
 }
-#: Master-slave with DCVSL slave (cells/flops.lcff_slls).  Master devices on VDDL (PMOS bodies on
-#: VPWR); slave pull-downs N1/N2 (data) over the shared clocked foot N3, weak cross-coupled P1/P2.
+#: Master-slave with DCVSL slave (cells/flops.lcff_slls).  Master on VDDL (PMOS bodies on VPWR):
+#: transmission gates TG1 (input, open while CLK = 0) and TG2 (feedback, open while CLK = 1), inverters
+#: MI1 (X -> MB) and MI2 (MB -> M); slave pull-downs N1/N2 (data) over the shared clocked foot N3, weak
+#: cross-coupled P1/P2.  io-boundary: N1-N3 in three fingers (a 1.8 V gate in series against 3.3 V
+#: loads), the VDDL PMOS of I1, MI1 and MI2 in two (body effect of 1.5 V).
 _SLLS_CORE = {
     "I1_MN": (0.42, 0.15), "I1_MP": (0.65, 0.15),
-    "MIN_MN1": (0.42, 0.15), "MIN_MN2": (0.42, 0.15), "MIN_MP1": (0.65, 0.15), "MIN_MP2": (0.65, 0.15),
-    "MFW_MN": (0.42, 0.15), "MFW_MP": (0.65, 0.15),
-    "MFB_MN1": (0.42, 0.15), "MFB_MN2": (0.42, 0.15), "MFB_MP1": (0.42, 0.15), "MFB_MP2": (0.42, 0.15),
+    "TG1_MN": (0.42, 0.15), "TG1_MP": (0.42, 0.15), "TG2_MN": (0.42, 0.15), "TG2_MP": (0.42, 0.15),
+    "MI1_MN": (0.42, 0.15), "MI1_MP": (0.65, 0.15), "MI2_MN": (0.42, 0.15), "MI2_MP": (0.65, 0.15),
     "N1": (0.8, 0.15), "N2": (0.8, 0.15), "N3": (0.8, 0.15), "P1": (0.42, 0.5), "P2": (0.42, 0.5),
     "N4": (0.42, 0.15), "N5": (0.42, 0.15), "I2_MN": (0.65, 0.15), "I2_MP": (1.0, 0.15),
 }
 _SLLS_IO = {
-    "I1_MN": (0.42, 0.5), "I1_MP": (1.5, 0.5),
-    "MIN_MN1": (0.42, 0.5), "MIN_MN2": (0.42, 0.5), "MIN_MP1": (1.5, 0.5), "MIN_MP2": (1.5, 0.5),
-    "MFW_MN": (0.42, 0.5), "MFW_MP": (1.5, 0.5),
-    "MFB_MN1": (0.42, 0.5), "MFB_MN2": (0.42, 0.5), "MFB_MP1": (0.42, 0.5), "MFB_MP2": (0.42, 0.5),
-    "N1a": (0.75, 0.5), "N1b": (0.75, 0.5), "N2a": (0.75, 0.5), "N2b": (0.75, 0.5),
-    "N3a": (0.75, 0.5), "N3b": (0.75, 0.5), "P1": (0.42, 0.7), "P2": (0.42, 0.7),
+    "I1_MN": (0.42, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5),
+    "TG1_MN": (0.75, 0.5), "TG1_MP": (1.5, 0.5), "TG2_MN": (0.75, 0.5), "TG2_MP": (1.5, 0.5),
+    "MI1_MN": (0.75, 0.5), "MI1_MPa": (1.5, 0.5), "MI1_MPb": (1.5, 0.5),
+    "MI2_MN": (0.75, 0.5), "MI2_MPa": (1.5, 0.5), "MI2_MPb": (1.5, 0.5),
+    "N1a": (0.75, 0.5), "N1b": (0.75, 0.5), "N1c": (0.75, 0.5), "N2a": (0.75, 0.5), "N2b": (0.75, 0.5),
+    "N2c": (0.75, 0.5), "N3a": (0.75, 0.5), "N3b": (0.75, 0.5), "N3c": (0.75, 0.5),
+    "P1": (0.42, 0.5), "P2": (0.42, 0.5),
     "N4": (0.42, 0.5), "N5": (0.42, 0.5), "I2_MN": (0.75, 0.5), "I2_MP": (1.5, 0.5),
 }
 DEVICE_SIZES["core-boundary"].update({"bs_lcff_phl_1": {"devices": _PHL_CORE}, "bs_lcff_slls_1": {"devices": _SLLS_CORE}})

@@ -110,16 +110,18 @@ def _fingers(sz: dict, dev: str) -> list[str]:
     return found
 
 
-def _stack(sz: dict, out: str, gates: list, rail: str) -> list:
-    """One strip for a series stack from `out` to `rail`, gates [(net, dev)] listed from `out` down;
-    with fingers the stack is mirrored about a shared `rail` (or `out`) contact."""
-    fingers = [_fingers(sz, dev) for _, dev in gates]
-    nf = len(fingers[0])
-    if any(len(f) != nf for f in fingers):
-        raise ValueError(f"devices of the stack {gates} have different finger counts")
+def _stack(sz: dict, out: str, items: list, rail: str) -> list:
+    """One strip for a series stack from `out` to `rail`, items listed from `out` down: gates
+    (net, dev) and, between them, contacts on intermediate nets (a str).  With fingers the stack is
+    mirrored about a shared `rail` (or `out`) contact."""
+    gates = [it for it in items if not isinstance(it, str)]
+    fingers = {dev: _fingers(sz, dev) for _, dev in gates}
+    nf = len(fingers[gates[0][1]])
+    if any(len(f) != nf for f in fingers.values()):
+        raise ValueError(f"devices of the stack {items} have different finger counts")
     strip = [C(out)]
     for i in range(nf):
-        row = [G(net, f[i]) for (net, _), f in zip(gates, fingers)]
+        row = [C(it) if isinstance(it, str) else G(it[0], fingers[it[1]][i]) for it in items]
         strip += (row + [C(rail)]) if i % 2 == 0 else (row[::-1] + [C(out)])
     return strip
 
@@ -129,27 +131,33 @@ def lcff_phl(name: str, rules: RuleSet) -> Cell:
 
     I1 on VDDL drives DB = !D; the pulse P opens the NMOS pass transistor N1 (the level shift:
     SF reaches VDDL - Vth) and N3, so N3-N2 (gate DB) pull QI low; I3 (SF -> QI) and the weak
-    keeper I2 (QI -> SF) restore SF to VDDH; I4 drives Q = !SF.  Explicit pulse generator: CK1
-    restores CLK to VDDH as an NMOS-input DCVSL pair (CKBH = !CLK), CK2 delays it (CKD, slow
-    rise), CK3 = NOR(CKBH, CKD) is P, high from the rising CLK edge for CK2's delay.
+    keeper I2 (QI -> SF) restore SF to VDDH; I4, I5 buffer QI to Q.  Explicit pulse generator: CK0
+    (VDDL inverter, CKBL = !CLK) and the DCVSL pair CK1 (gates CLK / CKBL) restore the clock to
+    VDDH (CKBH = !CLK), CK2 delays it (CKD, slow rise), CK3 = NOR(CKBH, CKD) is P, high from the
+    rising CLK edge for CK2's delay.
     """
     sz = _sizes(rules, name)
     n = [
-        [C("CKH"), G("VDDL", "CK1_MNB"), C("CLK")],
-        [C("CKBH"), G("CLK", "CK1_MNA"), C("VGND")],
+        [C("CKBL"), G("CLK", "CK0_MN"), C("VGND")],
+        [C("CKH"), G("CKBL", "CK1_MNB"), C("VGND")],
+        _stack(sz, "CKBH", [("CLK", "CK1_MNA")], "VGND"),
         [C("CKD"), G("CKBH", "CK2_MN"), C("VGND"), G("CKBH", "CK3_MNB"), C("P"), G("CKD", "CK3_MNA"), C("VGND")],
         [C("SF"), G("P", "N1"), C("DB"), G("D", "I1_MN"), C("VGND")],
         _stack(sz, "QI", [("P", "N3"), ("DB", "N2")], "VGND"),
         [C("SF"), G("QI", "I2_MN"), C("VGND"), G("SF", "I3_MN"), C("QI")],
-        [C("VGND"), G("SF", "I4_MN"), C("Q")],
+        [C("QN"), G("QI", "I4_MN"), C("VGND")],
+        [C("VGND"), G("QN", "I5_MN"), C("Q")],
     ]
     p = [
-        [C("CKBH"), G("CKH", "CK1_MPA"), C("VPWR"), G("CKBH", "CK1_MPB"), C("CKH")],
+        [C("CKBL"), G("CLK", "CK0_MP"), C("VDDL")],
+        [C("CKH"), G("CKBH", "CK1_MPB"), C("VPWR"), G("CKH", "CK1_MPA"), C("CKBH")],
         [C("VPWR"), G("CKBH", "CK2_MP"), C("CKD")],
         _stack(sz, "P", [("CKBH", "CK3_MPB"), ("CKD", "CK3_MPA")], "VPWR"),
         _stack(sz, "DB", [("D", "I1_MP")], "VDDL"),
-        [C("SF"), G("QI", "I2_MP"), C("VPWR"), G("SF", "I3_MP"), C("QI")],
-        [C("VPWR"), G("SF", "I4_MP"), C("Q")],
+        [C("SF"), G("QI", "I2_MP"), C("VPWR")],
+        [C("VPWR"), G("SF", "I3_MP"), C("QI")],
+        [C("QN"), G("QI", "I4_MP"), C("VPWR")],
+        [C("VPWR"), G("QN", "I5_MP"), C("Q")],
     ]
     return draw(name, rules, n, p, sz, pins_left=["D", "CLK"], pins_right=["Q"], vddl=True)
 
@@ -162,31 +170,26 @@ def bs_lcff_phl_1(rules: RuleSet) -> Cell:
 def lcff_slls(name: str, rules: RuleSet) -> Cell:
     """Slave-latch level-shifting flip-flop (Zhao Fig. 1(b) after Hamada et al.); see the CDL.
 
-    Master on VDDL, transparent while CLK = 0: clocked-CMOS input MIN (MB = !D), MFW (M = !MB) and
-    feedback MFB (MB = !M while CLK = 1), clock inverter I1 (CKN).  Slave on VDDH: the DCVSL pair
-    N1 (gate M, pulls SB) and N2 (gate MB, pulls S) over the clocked foot N3 write the latch
-    P1/N4 (SB -> S), P2/N5 (S -> SB) while CLK = 1; I2 drives Q = !SB.
+    Master on VDDL, transparent while CLK = 0: transmission gate TG1 (D -> X), inverters MI1
+    (MB = !X) and MI2 (M = !MB), feedback transmission gate TG2 (M -> X while CLK = 1), clock inverter
+    I1 (CKN).  Slave on VDDH: the DCVSL pair N1 (gate M, pulls SB) and N2 (gate MB, pulls S) over the
+    clocked foot N3 write the latch P1/N4 (SB -> S), P2/N5 (S -> SB) while CLK = 1; I2 drives Q = !SB.
     """
     sz = _sizes(rules, name)
-    n1, n3 = _fingers(sz, "N1"), _fingers(sz, "N3")
-    if len(n1) == 2 and len(n3) == 2:
-        foot = [C("SB"), G("M", n1[0]), C("t"), G("CLK", n3[0]), C("VGND"), G("CLK", n3[1]), C("t"),
-                G("M", n1[1]), C("SB")]
-    else:
-        foot = [C("SB"), G("M", n1[0]), C("t"), G("CLK", n3[0]), C("VGND")]
     n = [
         [C("CKN"), G("CLK", "I1_MN"), C("VGND")],
-        _stack(sz, "MB", [("CKN", "MIN_MN2"), ("D", "MIN_MN1")], "VGND") + [G("MB", "MFW_MN"), C("M")],
-        _stack(sz, "MB", [("CLK", "MFB_MN2"), ("M", "MFB_MN1")], "VGND"),
-        foot,
+        [C("D"), G("CKN", "TG1_MN"), C("X"), G("CLK", "TG2_MN"), C("M")],
+        [C("MB"), G("X", "MI1_MN"), C("VGND"), G("MB", "MI2_MN"), C("M")],
+        _stack(sz, "SB", [("M", "N1"), "t", ("CLK", "N3")], "VGND"),
         _stack(sz, "S", [("MB", "N2")], "t"),
         [C("S"), G("SB", "N4"), C("VGND"), G("S", "N5"), C("SB")],
         [C("VGND"), G("SB", "I2_MN"), C("Q")],
     ]
     p = [
-        [C("CKN"), G("CLK", "I1_MP"), C("VDDL")],
-        _stack(sz, "MB", [("CLK", "MIN_MP2"), ("D", "MIN_MP1")], "VDDL") + [G("MB", "MFW_MP"), C("M")],
-        _stack(sz, "MB", [("CKN", "MFB_MP2"), ("M", "MFB_MP1")], "VDDL"),
+        _stack(sz, "CKN", [("CLK", "I1_MP")], "VDDL"),
+        [C("D"), G("CLK", "TG1_MP"), C("X"), G("CKN", "TG2_MP"), C("M")],
+        _stack(sz, "MB", [("X", "MI1_MP")], "VDDL"),
+        _stack(sz, "M", [("MB", "MI2_MP")], "VDDL"),
         [C("S"), G("SB", "P1"), C("VPWR"), G("S", "P2"), C("SB")],
         [C("VPWR"), G("SB", "I2_MP"), C("Q")],
     ]

@@ -1,32 +1,37 @@
-* bs_lcff_phl_1 (core-boundary): pulsed half-latch level-converting flip-flop (PHL), Ishihara, Sheikh
-* and Nikolic, TVLSI 2004, as drawn in Zhao et al., TVLSI 2009, Fig. 3 (NMOS pass-transistor level shift).
-* Paper devices kept: I1 (VDDL inverter, D -> DB), N1 (NMOS pass transistor, gate the pulse P: the level
-* shift, node SF reaches VDDL - Vth), I2 (VDDH keeper QI -> SF that lifts SF to VDDH), N3 (gate P) - N2
-* (gate DB), the series pair that pulls QI low so that I2 can lift SF.
-* Devices the figure leaves unnamed, named here: I3 (SF -> QI, the latch's forward inverter), I4 (output
-* inverter SF -> Q, so Q = D and the load sits off the keeper loop) and the pulse generator CK1..CK3.
+* bs_lcff_phl_1 (core-boundary): pulsed half-latch level-converting flip-flop (PHL) of Ishihara, Sheikh
+* and Nikolic, TVLSI 2004, as described in Zhao et al., TVLSI 2009, Sec. II-B and Fig. 3 (NMOS
+* pass-transistor level shift, explicit pulse generator).  The figure is not in our copy of the paper;
+* the circuit follows its text.  Q takes D on the rising CLK edge; D and CLK arrive at VDDL swing, Q is
+* full VDDH swing.
+* Paper devices kept: I1 (VDDL inverter D -> DB), N1 (NMOS pass transistor, gate the pulse P: the level
+* shift: with the pulse at 1.8 V, SF reaches only about VDDH - Vth < VDDL through it), I2 (VDDH keeper
+* QI -> SF that lifts SF to VDDH),
+* N3 (gate P) over N2 (gate DB), the series pair that pulls the paper's output node (QI here) low so
+* that I2 can lift SF; I3 (SF -> QI) the forward inverter that drives that node.
 * Changes against the paper:
-* - The clock arrives at VDDL swing, so the pulse generator cannot start with a VDDH inverter: CK1 restores
-*   CLK to VDDH as an NMOS-input DCVSL pair (CK1_MNA gate CLK pulls CKBH low, CK1_MNB gate VDDL / source
-*   CLK pulls CKH low when CLK = 0, CK1_MPA/CK1_MPB cross-coupled, long L so they lose to the NMOS behind
-*   the VDDL clock driver).  CK2 (slow-rising, long-L PMOS) gives CKD = !CKBH late; CK3 = NOR(CKBH, CKD)
-*   is the pulse P (high from the rising CLK edge until CKD rises).  The paper's generator (inverter
-*   chain, NAND, inverter) is replaced by this NOR form: the pulse starts one NMOS pull-down after CLK
-*   rises instead of waiting for CKH's slow DCVSL rise.
-* - No VDDL nwell: I1_MP (source VDDL) sits in the cell's VDDH nwell, body VPWR.  D and CLK (VDDL swing)
-*   reach only NMOS gates and this VDDL-sourced PMOS, which turns fully off at D = VDDL; no VDDL-swing
-*   signal drives a PMOS on VDDH, and nwell.2a / hvnwell.8 to a VDDL well never arises.  The body effect
-*   (0.55 V reverse bias) weakens I1_MP, hence its width.
+* - Output: the paper takes Q at the N3-N2 node; here that node is the internal QI and I4 (QI -> QN),
+*   I5 (QN -> Q) buffer it, so the output load sits off the keeper loop and the port is Q = D.
+* - Pulse generator (the paper's inverter chain, NAND and inverter on VDDH cannot take a VDDL-swing
+*   clock): CK0 (VDDL inverter, CKBL = !CLK) and the NMOS-input DCVSL pair CK1 (CK1_MNA gate CLK pulls
+*   CKBH low, CK1_MNB gate CKBL pulls CKH low, cross-coupled CK1_MPA/CK1_MPB) restore the clock to VDDH;
+*   CK2 (slow-rising, long-L PMOS) gives CKD = !CKBH late; CK3 = NOR(CKBH, CKD) is the pulse P, high
+*   from the rising CLK edge until CKD rises.
+* - No VDDL nwell: the VDDL-powered PMOS (I1_MP, CK0_MP; sources on VDDL) sit in the cell's VDDH nwell,
+*   body VPWR.  They are driven only by VDDL-swing signals and turn fully off at VDDL; no VDDL-swing
+*   signal drives a PMOS on VDDH, and nwell.2a to a VDDL well never arises.  The body effect (0.55 V
+*   reverse bias) weakens them, hence I1_MP's width.
 * - I2 is asymmetric: I2_MN long (it must lose to I1_MP through N1 when D falls), I2_MP shorter (it
-*   restores SF to VDDH once N3-N2 has pulled QI low).
+*   restores SF to VDDH once N3-N2 has pulled QI low) but still weak (N1 and I1_MN must beat it when
+*   D rises).
 * The cell is wider than the tap pitch and carries its own well taps: bodies are VGND / VPWR.
-* Transistors: 21; clocked: CK1 (4), CK2 (2), CK3 (4), N1, N3 = 12 (paper: 23 / 14 with its
-* inverter-chain generator).
+* Transistors: 25; clocked: CK0 (2), CK1 (4), CK2 (2), CK3 (4), N1, N3 = 14 (paper: 23 / 14).
 .subckt bs_lcff_phl_1 CLK D Q VGND VPWR VDDL
+XCK0_MN CKBL CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCK0_MP CKBL CLK VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XCK1_MNA CKBH CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
-XCK1_MNB CKH VDDL CLK VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
-XCK1_MPA CKBH CKH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-XCK1_MPB CKH CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
+XCK1_MNB CKH CKBL VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XCK1_MPA CKBH CKH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.4
+XCK1_MPB CKH CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.4
 XCK2_MN CKD CKBH VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCK2_MP CKD CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=2
 XCK3_MNA P CKD VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
@@ -41,7 +46,9 @@ XN2 n1 DB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XI2_MN SF QI VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XI2_MP SF QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XI3_MN QI SF VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XI3_MP QI SF VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.3
-XI4_MN Q SF VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XI4_MP Q SF VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI3_MP QI SF VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
+XI4_MN QN QI VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XI4_MP QN QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
 .ends
