@@ -239,16 +239,17 @@ DEVICE_SIZES["core-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_CORE}, 
 DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_lcff_cpn_2": {"devices": _LCFF_IO}})
 
 #: Pulsed half-latch (cells/flops.lcff_phl).  A device with fingers is listed once per finger
-#: (suffix a, b): io-boundary gives the VDDL-powered I1_MP (body on VPWR, so |Vth| rises with
-#: VDDH - VDDL), the N3-N2 stack and the pulse's first pull-down CK1_MNA two fingers.  Weak devices: I2_MN (long L, loses to
+#: (suffix a, b): the VDDL-powered I1_MP (body on VPWR, so |Vth| rises with VDDH - VDDL) and the
+#: N3-N2 stack have two fingers, in io-boundary also the pulse's first pull-down CK1_MNA.  Weak devices: I2_MN (long L, loses to
 #: I1_MP through N1), CK1_MP* (lose to the VDDL-gated CK1_MN*, as in the level shifters), CK2_MP (its
 #: delay is the pulse width).
 _PHL_CORE = {
     "CK0_MN": (0.42, 0.15), "CK0_MP": (0.65, 0.15),
     "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.4), "CK1_MPB": (0.42, 0.4),
-    "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 2.0),
+    "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 1.0),
     "CK3_MNA": (0.42, 0.15), "CK3_MNB": (0.42, 0.15), "CK3_MPA": (1.0, 0.15), "CK3_MPB": (1.0, 0.15),
-    "I1_MN": (0.8, 0.15), "I1_MP": (1.5, 0.15), "N1": (0.8, 0.15), "N2": (0.8, 0.15), "N3": (0.8, 0.15),
+    "I1_MN": (0.8, 0.15), "I1_MPa": (1.0, 0.15), "I1_MPb": (1.0, 0.15), "N1": (0.8, 0.15),
+    "N2a": (0.8, 0.15), "N2b": (0.8, 0.15), "N3a": (0.8, 0.15), "N3b": (0.8, 0.15),
     "I2_MN": (0.42, 2.0), "I2_MP": (0.42, 0.5), "I3_MN": (0.42, 0.15), "I3_MP": (0.65, 0.15),
     "I4_MN": (0.65, 0.15), "I4_MP": (1.0, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
 }

@@ -19,12 +19,14 @@
 * - No VDDL nwell: the VDDL-powered PMOS (I1_MP, CK0_MP; sources on VDDL) sit in the cell's VDDH nwell,
 *   body VPWR.  They are driven only by VDDL-swing signals and turn fully off at VDDL; no VDDL-swing
 *   signal drives a PMOS on VDDH, and nwell.2a to a VDDL well never arises.  The body effect (0.55 V
-*   reverse bias) weakens them, hence I1_MP's width.
+*   reverse bias) weakens them, hence I1_MP's two fingers.
 * - I2 is asymmetric: I2_MN long (it must lose to I1_MP through N1 when D falls), I2_MP shorter (it
 *   restores SF to VDDH once N3-N2 has pulled QI low) but still weak (N1 and I1_MN must beat it when
 *   D rises).
+* - Fingers (suffix a/b): I1_MP, N2 and N3 have two.
 * The cell is wider than the tap pitch and carries its own well taps: bodies are VGND / VPWR.
-* Transistors: 25; clocked: CK0 (2), CK1 (4), CK2 (2), CK3 (4), N1, N3 = 14 (paper: 23 / 14).
+* Transistors: 28 (25 devices, three of them in two fingers); clocked: CK0 (2), CK1 (4), CK2 (2),
+* CK3 (4), N1, N3 (2) = 15 (paper: 23 / 14).
 .subckt bs_lcff_phl_1 CLK D Q VGND VPWR VDDL
 XCK0_MN CKBL CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCK0_MP CKBL CLK VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
@@ -33,16 +35,19 @@ XCK1_MNB CKH CKBL VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XCK1_MPA CKBH CKH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.4
 XCK1_MPB CKH CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.4
 XCK2_MN CKD CKBH VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XCK2_MP CKD CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=2
+XCK2_MP CKD CKBH VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XCK3_MNA P CKD VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCK3_MNB P CKBH VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCK3_MPA k1 CKD VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XCK3_MPB P CKBH k1 VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XI1_MN DB D VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
-XI1_MP DB D VDDL VPWR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XI1_MPa DB D VDDL VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
+XI1_MPb DB D VDDL VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
 XN1 SF P DB VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
-XN3 QI P n1 VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
-XN2 n1 DB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XN3a QI P n1 VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XN2a n1 DB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XN3b QI P n2 VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
+XN2b n2 DB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XI2_MN SF QI VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=2
 XI2_MP SF QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5
 XI3_MN QI SF VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
