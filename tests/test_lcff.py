@@ -1,7 +1,13 @@
-"""Conditional discharge of the CPN-LCFF on its extracted netlist: with D held high and the clock
-running, the precharged node X falls once (the first capture), recovers through the weak P1 and
-then never falls again, because N5 (gate QFB = !QI) cuts the discharge path.  A copy with N5's gate
-on VPWR must fail the same check (`check_conditional_discharge`)."""
+"""Level-converting flip-flops on their extracted netlists.
+
+Conditional discharge of the CPN-LCFF: with D held high and the clock running, the precharged node X
+falls once (the first capture), recovers through the weak P1 and then never falls again, because N5
+(gate QFB = !QI) cuts the discharge path.  A copy with N5's gate on VPWR must fail the same check
+(`check_conditional_discharge`).
+
+Every LCFF: no VDDL-swing net (D, CLK and whatever only VDDL pulls up) gates a PMOS on VDDH
+(`seqsim.vddh_pmos_on_vddl_swing`); a PHL copy with its VDDL inverter I1 moved to VPWR must fail it.
+Transistor and clocked-transistor counts are read from the extracted netlists."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -9,7 +15,7 @@ from pathlib import Path
 import pytest
 
 from border_shift import rules
-from border_shift.cells.flops import lcff_cpn
+from border_shift.cells.flops import lcff_cpn, lcff_phl
 from border_shift.signoff import seqsim, sim
 from border_shift.signoff.extract import extract_rc
 from border_shift.signoff.views import views
@@ -97,15 +103,46 @@ def test_n5_gate_on_vpwr_is_caught(config, tmp_path):
     assert later == HIGH_CYCLES - 1
 
 
+#: (cell, config): (transistors, clocked transistors), as the hand-written CDL headers state them
+COUNTS = {
+    ("bs_lcff_cpn_1", "core-boundary"): (27, 10), ("bs_lcff_cpn_1", "io-boundary"): (27, 10),
+    ("bs_lcff_cpn_2", "core-boundary"): (29, 10), ("bs_lcff_cpn_2", "io-boundary"): (29, 10),
+    ("bs_lcff_phl_1", "core-boundary"): (28, 15), ("bs_lcff_phl_1", "io-boundary"): (29, 16),
+    ("bs_lcff_slls_1", "core-boundary"): (19, 7), ("bs_lcff_slls_1", "io-boundary"): (28, 10),
+    ("bs_dfrtp_1", "core-boundary"): (30, 12), ("bs_dfrtp_1", "io-boundary"): (30, 12),
+}
+LCFFS = ("bs_lcff_cpn_1", "bs_lcff_cpn_2", "bs_lcff_phl_1", "bs_lcff_slls_1")
+
+
+def _lvs_netlist(cell, workdir: Path) -> str:
+    from border_shift.signoff.extract import extract_lvs
+    return extract_lvs(cell.write_gds(workdir / f"{cell.name}.gds"), cell.name, workdir).read_text()
+
+
 @pytest.mark.tools
-@pytest.mark.parametrize("config", list(rules.CONFIGS))
-@pytest.mark.parametrize("name,total,clocked", [("bs_lcff_cpn_1", 27, 10), ("bs_lcff_cpn_2", 29, 10),
-                                                 ("bs_dfrtp_1", 30, 12)])
-def test_transistor_counts_of_the_extracted_cells(name, total, clocked, config, tmp_path):
+@pytest.mark.parametrize("name,config", sorted(COUNTS))
+def test_transistor_counts_of_the_extracted_cells(name, config, tmp_path):
     """Counted on the extracted netlist: the CPN-LCFF keeps the paper's 10 clocked transistors."""
     from border_shift.cells import build
-    from border_shift.signoff.extract import extract_lvs
-    cell = build(name, rules.config(config))
-    text = extract_lvs(cell.write_gds(tmp_path / f"{name}.gds"), name, tmp_path).read_text()
+    text = _lvs_netlist(build(name, rules.config(config)), tmp_path)
+    total, clocked = COUNTS[(name, config)]
     assert len(seqsim.mos_devices(text)) == total
     assert len(seqsim.clocked_devices(text, inputs=["D", "RESET_B"])) == clocked
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
+@pytest.mark.parametrize("name", LCFFS)
+def test_vddl_swing_never_gates_a_vddh_pmos(name, config, tmp_path):
+    from border_shift.cells import build
+    text = _lvs_netlist(build(name, rules.config(config)), tmp_path)
+    assert seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"]) == []
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("config", list(rules.CONFIGS))
+def test_phl_with_i1_on_vpwr_is_caught(config, tmp_path):
+    """The planted copy: I1's PMOS (gate D, VDDL swing) on VPWR never turns off."""
+    text = _lvs_netlist(lcff_phl("bs_lcff_phl_1", rules.config(config), i1_rail="VPWR"), tmp_path)
+    bad = seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"])
+    assert bad and all(dv[2] == "D" and "VPWR" in (dv[1], dv[3]) for dv in bad), bad

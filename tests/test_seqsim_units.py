@@ -147,3 +147,21 @@ def test_clocked_devices():
     assert len(seqsim.mos_devices(text)) == 8
     names = [d[0] for d in seqsim.clocked_devices(text, inputs=["D"])]
     assert names == ["X0", "X1", "X2", "X3", "X5"]
+
+
+def test_vddl_swing_nets_and_vddh_pmos():
+    text = "\n".join([
+        # VDDL inverter D -> DB, pass NMOS DB -> SF restored by a VPWR keeper, SF -> VDDH inverter
+        "X0 DB D VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15",
+        "X1 DB.t1 D.t0 VDDL.t2 VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15",
+        "X2 SF P DB VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15",
+        "X3 SF QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.5",
+        "X4 QI SF VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        # transmission gate from D (VDDL) into X, VDDL inverter X -> MB
+        "X5 X CLK D VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+        "X6 MB X VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15",
+    ])
+    assert seqsim.vddl_swing_nets(text, ["D", "CLK"]) == {"D", "CLK", "DB", "X", "MB"}
+    assert seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"]) == []
+    bad = text + "\nX7 Y MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
+    assert [d[0] for d in seqsim.vddh_pmos_on_vddl_swing(bad, ["D", "CLK"])] == ["X7"]

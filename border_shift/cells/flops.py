@@ -126,8 +126,9 @@ def _stack(sz: dict, out: str, items: list, rail: str) -> list:
     return strip
 
 
-def lcff_phl(name: str, rules: RuleSet) -> Cell:
+def lcff_phl(name: str, rules: RuleSet, i1_rail: str = "VDDL") -> Cell:
     """Pulsed half-latch LCFF (Zhao Fig. 3 after Ishihara et al.); see cells/<name>/*.cdl.
+    `i1_rail` lets a test plant a copy whose I1 PMOS sits on another supply.
 
     I1 on VDDL drives DB = !D; the pulse P opens the NMOS pass transistor N1 (the level shift:
     SF reaches VDDL - Vth) and N3, so N3-N2 (gate DB) pull QI low; I3 (SF -> QI) and the weak
@@ -153,7 +154,7 @@ def lcff_phl(name: str, rules: RuleSet) -> Cell:
         [C("CKH"), G("CKBH", "CK1_MPB"), C("VPWR"), G("CKH", "CK1_MPA"), C("CKBH")],
         [C("VPWR"), G("CKBH", "CK2_MP"), C("CKD")],
         _stack(sz, "P", [("CKBH", "CK3_MPB"), ("CKD", "CK3_MPA")], "VPWR"),
-        _stack(sz, "DB", [("D", "I1_MP")], "VDDL"),
+        _stack(sz, "DB", [("D", "I1_MP")], i1_rail),
         [C("SF"), G("QI", "I2_MP"), C("VPWR")],
         [C("VPWR"), G("SF", "I3_MP"), C("QI")],
         [C("QN"), G("QI", "I4_MP"), C("VPWR")],

@@ -382,3 +382,31 @@ def clocked_devices(netlist_text: str, clock: str = "CLK", inputs: Sequence[str]
                 changed = True
     return [dv for dv in devs if dv[2] in derived or
             (dv[2] in RAIL_NETS and (dv[1] in derived or dv[3] in derived))]
+
+
+def vddl_swing_nets(netlist_text: str, inputs: Sequence[str]) -> set:
+    """Nets that swing only to VDDL: the VDDL-swing `inputs` and every net whose PMOS pull-ups all come
+    from VDDL or from such a net (greatest fixed point over VDDL inverters, transmission gates and
+    clocked-CMOS stacks).  A net with a PMOS from VPWR, or with no PMOS at all, is not one."""
+    devs = [dv for dv in mos_devices(netlist_text) if "pfet" in dv[4]]
+    ups: Dict[str, set] = {}
+    for _, d, _, s, _ in devs:
+        ups.setdefault(d, set()).add(s)
+        ups.setdefault(s, set()).add(d)
+    swing = {n for n in ups if n not in RAIL_NETS} | set(inputs)
+    changed = True
+    while changed:
+        changed = False
+        for net in sorted(swing - set(inputs)):
+            if not all(o == "VDDL" or o in swing for o in ups[net]):
+                swing.discard(net)
+                changed = True
+    return swing
+
+
+def vddh_pmos_on_vddl_swing(netlist_text: str, inputs: Sequence[str]) -> List[tuple]:
+    """PMOS with a channel terminal on VPWR (VDDH) whose gate is a VDDL-swing net (`vddl_swing_nets`):
+    such a PMOS never turns off.  Empty for a correct level-converting cell."""
+    swing = vddl_swing_nets(netlist_text, inputs)
+    return [dv for dv in mos_devices(netlist_text)
+            if "pfet" in dv[4] and "VPWR" in (dv[1], dv[3]) and dv[2] in swing]
