@@ -56,6 +56,13 @@ def cmd_lef(args) -> int:
     return 0
 
 
+def cmd_char(args) -> int:
+    """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
+    from .char.cli import run_char
+    names = list(dict.fromkeys(args.cells + [n for n in args.cells_opt.split(",") if n]))
+    return run_char(args, _selected(names, not names))
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -69,6 +76,8 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
+    from .char.cli import add_arguments
+    add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
     return p
 
 

@@ -1,0 +1,82 @@
+"""Characterization settings: table indices, thresholds, bench timing and simulator options.
+
+Tables are 7 x 7 (input slew x output load) for every delay, transition and internal-power table;
+constraint tables (setup, hold, recovery, removal) are 3 x 3 (related-pin slew x constrained-pin
+slew) on the 1st, 4th and 7th slew points.  Times are in ns, capacitances in fF (Liberty gets pF).
+"""
+from __future__ import annotations
+
+from typing import Dict, Tuple
+
+#: input slew index (ns, 20-80 %) per configuration: the io devices are slower and drive slower edges
+SLEWS_NS: Dict[str, Tuple[float, ...]] = {
+    "core-boundary": (0.01, 0.025, 0.06, 0.15, 0.35, 0.8, 1.5),
+    "io-boundary": (0.03, 0.08, 0.2, 0.5, 1.2, 2.8, 6.0),
+}
+#: output load index (fF) of a 1x output; an output of drive k (spec.drive_multiple) gets k times these
+LOADS_FF_PER_DRIVE: Dict[str, Tuple[float, ...]] = {
+    "core-boundary": (0.5, 1.2, 3.0, 7.0, 16.0, 35.0, 75.0),
+    "io-boundary": (0.5, 1.2, 3.0, 7.0, 16.0, 35.0, 75.0),
+}
+#: slew indices of the 3 x 3 constraint tables
+CONSTRAINT_SLEW_INDEX = (0, 3, 6)
+#: slew index used for pin capacitance, clock-pin power of flops and the fixed data slew of the clock bench
+MID_SLEW_INDEX = 3
+
+#: thresholds (% of the pin's own swing): delays 50 % -> 50 %, transitions 20 % -> 80 %
+DELAY_PCT = 50.0
+SLEW_LOW_PCT = 20.0
+SLEW_HIGH_PCT = 80.0
+#: an output counts as settled at the end of a window when within this fraction of its rail
+SETTLED_FRAC = 0.01
+
+#: first time window (ns) per edge of a bench; doubled (up to MAX_WINDOW_DOUBLINGS times) while an
+#: output has not settled at its end
+WINDOW_NS = {"core-boundary": 5.0, "io-boundary": 30.0}
+MAX_WINDOW_DOUBLINGS = 3
+#: time before the first edge of a bench (ns)
+LEAD_NS = 0.05
+
+#: transient: the largest internal step is the run's length / STEPS_PER_RUN (ngspice's default); the
+#: tightened tolerances and cubic crossing interpolation (measure.py) keep a 7 x 7 table of bs_dcvsl_nand2_1
+#: (core-boundary tt) within 0.8 % (delays), 4 % (transitions, lightest loads) and 2 % (supply charge)
+#: of a run with 2 ps steps and reltol 1e-5, at a quarter of the cost of 20 ps steps
+STEPS_PER_RUN = 50
+SPICE_OPTIONS = ".option reltol=1e-4 trtol=1"
+#: ngspice start-up: the kit's compatibility mode, KLU, and one thread per run (this ngspice evaluates
+#: BSIM4 devices in OpenMP threads by default: twice the CPU time for 10 % less wall time on one deck,
+#: and the runs already fill every core)
+SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\noption klu\nset num_threads=1\n"
+
+#: sequential constraints: a setup/hold/recovery point passes when Q reaches its new value no later than
+#: (1 + PUSHOUT) x its clock-to-Q at a relaxed timing (the upper end of the search range)
+PUSHOUT = 0.10
+#: a search also ends when its passing trial's clock-to-Q lies within this of the limit, in terms of
+#: g = 1/(1 + PUSHOUT) - tcq_ref/tcq (0.002: clock-to-Q within 1.1 +- 0.0027 x the reference)
+PUSHOUT_TOL = 0.002
+#: search range of constraint offsets and pulse widths (ns), and the resolution the search stops at (ns)
+#: (the pulsed flip-flops hold D for up to about 2 ns after a slow 1.5 ns clock edge at core tt)
+SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-12.0, 24.0)}
+PULSE_RANGE_NS = {"core-boundary": 3.0, "io-boundary": 12.0}
+SEARCH_RESOLUTION_NS = {"core-boundary": 0.002, "io-boundary": 0.008}
+#: settle time of the leakage transient of sequential cells (ns); currents are averaged over its last 10 %
+LEAKAGE_SETTLE_NS = {"core-boundary": 20.0, "io-boundary": 100.0}
+
+
+def loads_ff(config: str, drive: int) -> Tuple[float, ...]:
+    """Load index (fF) of an output with drive multiple `drive`."""
+    return tuple(round(c * drive, 6) for c in LOADS_FF_PER_DRIVE[config])
+
+
+def full_ramp_ns(slew_ns: float) -> float:
+    """0-100 % ramp time of a linear edge whose 20-80 % time is `slew_ns`."""
+    return slew_ns / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0)
+
+#: level shifters: the VDDL range their data input is characterized for (V).  Lower end: the measured
+#: minimum VDDL of the core shifters (1.15 V at tt and ss, docs/level-shifting.md); io shifters convert
+#: only down to their nominal 1.8 V today (known defect, docs/level-shifting.md).  Upper end: VDDH.
+INPUT_VOLTAGE_RANGE = {"core-boundary": (1.15, 1.8), "io-boundary": (1.8, 3.3)}
+#: VDDH range of the outputs (V): nominal +- 10 %
+OUTPUT_VOLTAGE_RANGE = {"core-boundary": (1.62, 1.98), "io-boundary": (2.97, 3.63)}
+#: significant digits of every number in the Liberty files (committed files compare at this precision)
+DIGITS = 5
