@@ -104,6 +104,7 @@ class Deck:
     model_lines: Sequence[str]
     includes: Sequence[str]
     temp_c: float
+    options: str = S.SPICE_OPTIONS
     lines: List[str] = field(default_factory=list)
     points: List[Point] = field(default_factory=list)
 
@@ -125,7 +126,7 @@ class Deck:
     def text(self, raw_stem: str = "out") -> str:
         """Deck text; transient point n writes its vectors to `<raw_stem>_<n>.raw` (binary)."""
         head = [f"* {self.title}", *self.model_lines, *(f".include {p}" for p in self.includes),
-                f".temp {fmt(self.temp_c)}", S.SPICE_OPTIONS, *(f".save {v}" for v in self.saved())]
+                f".temp {fmt(self.temp_c)}", self.options, *(f".save {v}" for v in self.saved())]
         control = [".control", "set filetype=binary"]
         for n, p in enumerate(self.points):
             for pin, wave in sorted(p.sources.items()):
@@ -159,9 +160,9 @@ class Env:
     def swing(self, pin: str) -> float:
         return self.corner.vddl if self.spec.input_level.get(pin) == "VDDL" else self.corner.vddh
 
-    def deck(self, title: str) -> Deck:
+    def deck(self, title: str, options: str = S.SPICE_OPTIONS) -> Deck:
         return Deck(f"{self.spec.name} {self.config} {self.corner.name}: {title}", self.model_lines,
-                    [self.netlist], self.corner.temp_c)
+                    [self.netlist], self.corner.temp_c, options)
 
     def rails(self) -> List[str]:
         """Measured rails of this cell: vpwr, and vddl if it has a VDDL pin."""
@@ -443,14 +444,14 @@ def _other_inputs(spec: CellSpec, taken) -> Dict[str, int]:
 
 
 def clock_bench(d: Deck, env: Env, prefix: str, slews: Sequence[float], loads: Sequence[float],
-                window_ns: float) -> Bench:
+                window_ns: float, data_slew: Optional[float] = None) -> Bench:
     """Clock-to-Q: with H = window, active clock edges at H, 3H, 5H, 7H (inactive at 2H .. 8H);
     D = 0 until 2.5H, 1 until 4.5H, then 0: edge 1 sets Q = 0, edge 2 Q rises, edge 3 Q falls,
     edge 4 changes nothing (clock-only energy)."""
     spec, f = env.spec, env.spec.flop
     H = window_ns
     vddh = env.corner.vddh
-    data_slew = slews[S.MID_SLEW_INDEX]
+    data_slew = S.SLEWS_NS[env.config][S.MID_SLEW_INDEX] if data_slew is None else data_slew
     idle = flop_idle_levels(spec)
     on, off = clock_edge_value(f, True), clock_edge_value(f, False)
     checks = []
@@ -739,12 +740,14 @@ def leakage_states(spec: CellSpec) -> List[State]:
     return out
 
 
-def leakage_bench(d: Deck, env: Env, prefix: str, states: Sequence[State]) -> Bench:
+def leakage_bench(d: Deck, env: Env, prefix: str, states: Sequence[State], transient: Optional[bool] = None) -> Bench:
     """Static supply current per state (`<prefix>s<n>.I.<rail>`, A as ngspice signs it).  An operating
-    point for cells without state; for flip-flops a transient that clocks Q in, then applies the state
-    and settles, averaged over the last 10 % of LEAKAGE_SETTLE_NS."""
+    point for cells without state; for flip-flops a transient that clocks Q in during its first
+    nanoseconds, applies the state and then runs to LEAKAGE_SETTLE_NS: the time steps grow so long that
+    the current at the end is the static one (capacitive currents have died out). That transient needs
+    a deck with LEAKAGE_OPTIONS (Gear: trapezoidal steps of microseconds ring by hundreds of nA)."""
     spec = env.spec
-    seq = spec.kind == "sequential"
+    seq = spec.kind == "sequential" if transient is None else transient
     T = S.LEAKAGE_SETTLE_NS[env.config]
     checks = []
     for n, st in enumerate(states):
@@ -752,19 +755,22 @@ def leakage_bench(d: Deck, env: Env, prefix: str, states: Sequence[State]) -> Be
         vals = dict(st.inputs)
         waves: Dict[str, Wave] = {}
         levels: Dict[str, int] = {}
-        if seq:
+        if seq and spec.flop is None:
+            start_point(d, env, p, {}, vals, {}, T)
+        elif seq:
             f = spec.flop
             idle = flop_idle_levels(spec)
             fast = S.SLEWS_NS[env.config][0]
             on, off = clock_edge_value(f, True), clock_edge_value(f, False)
-            clk_changes = [(0.1 * T, on, fast)] + ([(0.2 * T, off, fast)] if vals[f.clock] == off else [])
+            t_set = S.LEAKAGE_STATE_NS[env.config]
+            clk_changes = [(t_set, on, fast)] + ([(2 * t_set, off, fast)] if vals[f.clock] == off else [])
             waves[f.clock] = edges(off, clk_changes, env.swing(f.clock))
             for q in spec.independent_inputs:
                 if q == f.clock:
                     continue
                 start = st.q if q == f.next_state else idle.get(q, 0)
                 if start != vals[q]:
-                    waves[q] = edges(start, [(0.3 * T, vals[q], fast)], env.swing(q))
+                    waves[q] = edges(start, [(3 * t_set, vals[q], fast)], env.swing(q))
                 else:
                     levels[q] = start
             start_point(d, env, p, waves, levels, {}, T)
@@ -773,10 +779,10 @@ def leakage_bench(d: Deck, env: Env, prefix: str, states: Sequence[State]) -> Be
         for rail in env.rails():
             src = f"v{INST}_{rail}"
             if seq:
-                d.measure(f"{p}.I.{rail}", M.Average(_i(src), 0.9 * T, T - END_GAP_NS))
+                d.measure(f"{p}.I.{rail}", M.At(_i(src), T - END_GAP_NS))
             else:
                 d.op_value(f"{p}.I.{rail}", f"i({src})")
-        if seq:
+        if seq and spec.flop:
             measure_level(d, f"{p}.q", spec.flop.output, T - END_GAP_NS)
             checks.append((f"{p}.q", st.q * env.corner.vddh))
     return Bench(prefix, checks, T, {"states": list(states)})

@@ -251,7 +251,7 @@ def cell_text(r: CellResult, config: str, corner: Corner) -> List[str]:
 def library_text(config: str, corner: Corner, cells: Sequence[CellResult], header: dict) -> str:
     """The whole Liberty file of one configuration at one corner."""
     name = lib_name(config, corner)
-    slews = cells[0].slews if cells else list(S.SLEWS_NS[config])
+    slews = list(S.SLEWS_NS[config])
     loads1 = [c / 1e3 for c in S.loads_ff(config, 1)]
     idx = S.CONSTRAINT_SLEW_INDEX
     v = header["versions"]

@@ -54,9 +54,14 @@ def read_raw_file(path: Path) -> Dict[str, List[float]]:
 
 # ---- primitives -----------------------------------------------------------------------------------
 def value_at(t: Sequence[float], y: Sequence[float], x: float) -> Optional[float]:
-    """y at time x (s), linear between points; None outside the simulated time."""
-    if not t or x < t[0] or x > t[-1]:
+    """y at time x (s), linear between points; None outside the simulated time (a rounding error's
+    worth beyond either end counts as the end)."""
+    if not t:
         return None
+    slack = 1e-9 * max(abs(t[0]), abs(t[-1]), 1e-30)
+    if x < t[0] - slack or x > t[-1] + slack:
+        return None
+    x = min(max(x, t[0]), t[-1])
     k = bisect.bisect_left(t, x)
     if t[k] == x:
         return y[k]
@@ -123,6 +128,7 @@ def integral(t: Sequence[float], y: Sequence[float], a: float, b: float) -> Opti
     ya, yb = value_at(t, y, a), value_at(t, y, b)
     if ya is None or yb is None or b < a:
         return None
+    a, b = max(a, t[0]), min(b, t[-1])
     i, j = bisect.bisect_right(t, a), bisect.bisect_left(t, b)
     pts_t = [a] + list(t[i:j]) + [b]
     pts_y = [ya] + list(y[i:j]) + [yb]

@@ -179,7 +179,9 @@ def main_deck(env: D.Env, window_ns: float):
     spec = env.spec
     slews = _slews(env.config)
     d = env.deck("characterization")
-    benches = {"leakage": D.leakage_bench(d, env, "L.", D.leakage_states(spec))}
+    benches = {}
+    if spec.kind != "sequential":
+        benches["leakage"] = D.leakage_bench(d, env, "L.", D.leakage_states(spec))
     if spec.inputs:
         benches["pincap"] = D.pincap_bench(d, env, "P.", slews[S.MID_SLEW_INDEX], S.loads_ff(env.config, 1)[0],
                                            window_ns)
@@ -211,7 +213,9 @@ def main_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
 
     _, res = run_with_window(build, S.WINDOW_NS[env.config], runner, folder, "main", env.corner.vddh)
     benches = holder["benches"]
-    out: dict = {"leakage": D.reduce_leakage(benches["leakage"], env, res)}
+    out: dict = {}
+    if "leakage" in benches:
+        out["leakage"] = D.reduce_leakage(benches["leakage"], env, res)
     if "pincap" in benches:
         out["pincap"] = D.reduce_pincap(benches["pincap"], env, res)
     if spec.kind == "combinational":
@@ -225,6 +229,18 @@ def main_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
         out["async"] = [(c, D.reduce_async_bench(benches[("async", c)], env, len(slews), loads, res))
                         for c in (f.clear, f.preset) if c]
     return out
+
+
+def sequential_leakage_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
+    """Leakage of a flip-flop per state, in its own deck (Gear integration, see decks.leakage_bench)."""
+    d = env.deck("leakage", S.LEAKAGE_OPTIONS)
+    bench = D.leakage_bench(d, env, "L.", D.leakage_states(env.spec))
+    res = simulate(d, runner, folder, "leakage")
+    missing = D.missing_keys(d.keys, res)
+    bad = D.unsettled(res, bench.settle_checks, env.corner.vddh)
+    if missing or bad:
+        raise CharError(f"{folder / 'leakage'}.spice: state not held or not measured: {(missing + bad)[:5]}")
+    return {"leakage": D.reduce_leakage(bench, env, res)}
 
 
 def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, float]:
@@ -379,6 +395,57 @@ def _when(side) -> str:
     return "&".join(p if v else f"!{p}" for p, v in side)
 
 
+# ---- re-simulation of one arc -------------------------------------------------------------------------------
+@dataclass(frozen=True)
+class ArcId:
+    """The arc a re-simulation covers, as the Liberty names it."""
+    output: str
+    related: str
+    timing_type: str
+    when: Optional[str]
+
+
+def resim_arc(spec: CellSpec) -> Optional[ArcId]:
+    """The arc of a cell that the re-simulation check covers: the first combinational arc group's first
+    arc, or clock-to-Q of a flip-flop; None for cells without arcs."""
+    if spec.kind == "combinational":
+        group = D.arc_groups(spec)[0]
+        a = group.arcs[0]
+        return ArcId(a.output, a.related, "combinational", _when(a.side) if a.conditional else None)
+    if spec.kind == "sequential":
+        f = spec.flop
+        return ArcId(f.output, f.clock, "rising_edge" if f.clock_edge == "posedge" else "falling_edge", None)
+    return None
+
+
+def resimulate(prep: Prepared, c: Corner, slew_ns: float, load_pf: float, workdir: Path,
+               runner: Optional[Ngspice] = None) -> Dict[str, Optional[float]]:
+    """Delays (ns) of `resim_arc` at one (input slew, load) point: {'cell_rise': .., 'cell_fall': ..}."""
+    runner = runner or Ngspice()
+    spec = prep.spec
+    lib = pdk_file(*COMBINED_LIB)
+    env = D.Env(spec, str(prep.netlist.resolve()), prep.netlist_pins, c, model_lines(lib.read_text(), lib.parent,
+                                                                                      c.process))
+    load_ff = load_pf * 1e3
+    folder = Path(workdir) / spec.config / c.name / spec.name
+    if spec.kind == "combinational":
+        group = D.arc_groups(spec)[0]
+        loads = {o: [load_ff] for o in spec.outputs}
+
+        def build(w):
+            d = env.deck("re-simulation")
+            return d, [D.arc_bench(d, env, "A.", group, [slew_ns], loads, w)]
+        benches, res = run_with_window(build, S.WINDOW_NS[spec.config], runner, folder, "resim", c.vddh)
+        t = D.reduce_arc_bench(benches[0], env, group, 1, loads, res)[group.arcs[0].output]
+    else:
+        def build(w):
+            d = env.deck("re-simulation")
+            return d, [D.clock_bench(d, env, "C.", [slew_ns], [load_ff], w)]
+        benches, res = run_with_window(build, S.WINDOW_NS[spec.config], runner, folder, "resim", c.vddh)
+        t = D.reduce_clock_bench(benches[0], env, 1, [load_ff], res)
+    return {f"cell_{dr}": t.delay[dr][0][0] * 1e9 for dr in ("rise", "fall")}
+
+
 # ---- the whole run ---------------------------------------------------------------------------------------------
 @dataclass
 class RunReport:
@@ -459,6 +526,7 @@ def characterize(config: str, corner_keys: Sequence[str], names: Sequence[str], 
                 tasks = [lambda env=env, folder=folder: main_task(env, folder, runner)]
                 if prep.spec.kind == "sequential":
                     tasks.insert(0, lambda env=env, folder=folder: {"search": run_searches(env, folder, runner)})
+                    tasks.append(lambda env=env, folder=folder: sequential_leakage_task(env, folder, runner))
                 jobs_of[(c.name, name)] = [env, len(tasks), [], 0.0]
                 order += [(0 if prep.spec.kind == "sequential" else 1, c.name, name, t) for t in tasks]
         order.sort(key=lambda x: x[0])

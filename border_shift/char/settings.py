@@ -43,6 +43,8 @@ LEAD_NS = 0.05
 #: of a run with 2 ps steps and reltol 1e-5, at a quarter of the cost of 20 ps steps
 STEPS_PER_RUN = 50
 SPICE_OPTIONS = ".option reltol=1e-4 trtol=1"
+#: the settling transient of flip-flop leakage integrates with Gear (see decks.leakage_bench)
+LEAKAGE_OPTIONS = ".option reltol=1e-4 trtol=1 method=gear"
 #: ngspice start-up: the kit's compatibility mode, KLU, and one thread per run (this ngspice evaluates
 #: BSIM4 devices in OpenMP threads by default: twice the CPU time for 10 % less wall time on one deck,
 #: and the runs already fill every core)
@@ -59,8 +61,11 @@ PUSHOUT_TOL = 0.002
 SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-12.0, 24.0)}
 PULSE_RANGE_NS = {"core-boundary": 3.0, "io-boundary": 12.0}
 SEARCH_RESOLUTION_NS = {"core-boundary": 0.002, "io-boundary": 0.008}
-#: settle time of the leakage transient of sequential cells (ns); currents are averaged over its last 10 %
-LEAKAGE_SETTLE_NS = {"core-boundary": 20.0, "io-boundary": 100.0}
+#: leakage of flip-flops: the state is set by edges LEAKAGE_STATE_NS apart, then the run goes on to
+#: LEAKAGE_SETTLE_NS (ns) and the supply current at its end is taken (steps are then microseconds long,
+#: so no capacitive current is left: bs_inv_1 gives its operating-point leakage this way)
+LEAKAGE_STATE_NS = {"core-boundary": 2.0, "io-boundary": 10.0}
+LEAKAGE_SETTLE_NS = {"core-boundary": 1e5, "io-boundary": 1e5}
 
 
 def loads_ff(config: str, drive: int) -> Tuple[float, ...]:
