@@ -4,7 +4,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: build test clean
+.PHONY: build test clean lib corners
 
 $(BIN)/border-shift: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -18,6 +18,12 @@ build: $(BIN)/border-shift
 
 test: build
 	$(BIN)/python -m pytest -n $(JOBS) -ra tests
+
+lib: build
+	$(BIN)/border-shift char --corners tt,ss
+
+corners: build
+	$(BIN)/border-shift char --corners ff,tt_n40C,tt_100C,tt_lvlow
 
 clean:
 	rm -rf build

@@ -424,3 +424,22 @@ def test_sta_netlist_script_and_logs():
     assert len(sta.read_warnings((CASES / "sta_warn.log").read_text())) == 1
     lib = parse_liberty((CASES / "small.lib").read_text())
     assert sta.timed_cells(lib) == {"inv": {"A": ("input", False), "Y": ("output", False)}}
+
+
+# ---- the command's errors ----------------------------------------------------------------------------------------
+def test_char_refuses_bad_input(tmp_path, capsys, monkeypatch):
+    from border_shift.cli import main
+    out = ["--out", str(tmp_path / "lib"), "--work", str(tmp_path / "work")]
+    with pytest.raises(SystemExit) as exc:
+        main(["char", "--cells", "bs_nope"] + out)
+    assert "unknown cell bs_nope" in str(exc.value)
+    with pytest.raises(SystemExit):
+        main(["char", "bs_inv_1", "--config", "fantasy"] + out)
+    assert "invalid choice: 'fantasy'" in capsys.readouterr().err
+    assert main(["char", "bs_inv_1", "--corners", "tt,warm"] + out) == 2
+    assert "unknown corner 'warm'" in capsys.readouterr().err
+    monkeypatch.setenv("PATH", str(tmp_path))                 # no ngspice (nor anything else) on PATH
+    with pytest.raises(SystemExit) as exc:
+        main(["char", "bs_inv_1", "--corners", "tt"] + out)
+    assert "required tool 'ngspice' not found" in str(exc.value)
+    assert not (tmp_path / "lib").exists()

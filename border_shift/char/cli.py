@@ -1,11 +1,13 @@
 """`border-shift char`: arguments and the run over configurations (see run.py)."""
 from __future__ import annotations
 
+import json
 import os
 import sys
 from pathlib import Path
 
 from .. import rules
+from ..fileio import atomic_write_text
 from ..signoff.tools import SignoffError
 from .corners import CI_CORNERS, CornerError, corner_keys
 
@@ -23,6 +25,7 @@ def add_arguments(sp, func) -> None:
     sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs (default: all cores)")
     sp.add_argument("--out", default=str(DEFAULT_OUT), help="Liberty root folder (default lib/)")
     sp.add_argument("--work", default=str(DEFAULT_WORK), help="work folder (default build/char)")
+    sp.add_argument("--report", default="", help="write the run's timing (JSON) to this file")
     sp.set_defaults(func=func)
 
 
@@ -33,13 +36,17 @@ def run_char(args, names) -> int:
     except CornerError as exc:
         raise ValueError(str(exc)) from None
     configs = args.config or sorted(rules.CONFIGS)
+    reports = []
     for config in configs:
         try:
             report = characterize(config, keys, names, Path(args.out), Path(args.work), args.jobs,
                                   log=lambda m: print(m, file=sys.stderr, flush=True))
         except SignoffError as exc:
             raise SystemExit(f"border-shift char: error: {exc}") from None
+        reports.append(report.as_dict())
         print(f"[{config}] wall {report.wall_s:.1f} s, {report.decks} decks, ngspice {report.deck_s:.1f} s "
               f"({report.deck_cpu_s:.1f} s CPU), "
               f"model load share {100 * report.load_share:.1f} %", file=sys.stderr)
+    if args.report:
+        atomic_write_text(Path(args.report), json.dumps(reports, indent=1) + "\n")
     return 0

@@ -460,6 +460,11 @@ class RunReport:
     prepare_s: float = 0.0
     files: List[Path] = field(default_factory=list)
 
+    def as_dict(self) -> dict:
+        return {"config": self.config, "wall_s": self.wall_s, "prepare_s": self.prepare_s, "decks": self.decks,
+                "deck_wall_s": self.deck_s, "deck_cpu_s": self.deck_cpu_s, "model_load_cpu_s": self.model_load_s,
+                "load_share": self.load_share, "cell_s": self.cell_s, "files": [str(f) for f in self.files]}
+
     @property
     def load_share(self) -> float:
         """Share of the ngspice CPU time spent loading models (deck count x measured load CPU time)."""

@@ -28,7 +28,12 @@ border-shift build bs_inv_1 --config io-boundary          # build/io-boundary/bs
 border-shift build --all --config core-boundary
 border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.lef
 ```
+```
+border-shift char --corners tt,ss                         # Liberty of every cell, lib/<config>/ (make lib)
+make corners                                              # ff, -40 C, 100 C, low VDDL beside them
+```
 (the command lives in `.venv/bin/`; `source .venv/bin/activate` or call it by path.)
+Characterization method, files and checks: `docs/characterization.md`; its run time: `benchmarks/char_time.md`.
 
 ```python
 from border_shift import Cell, rules
@@ -37,4 +42,5 @@ c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds
 
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout).
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout),
+`docs/characterization.md` (Liberty).

@@ -1,0 +1,101 @@
+# Characterization: `border-shift char`
+
+Liberty for every cell of the registry from our own ngspice runs on the Magic R+C extracted
+netlist of each cell (`border_shift/char/`).
+
+```
+border-shift char --corners tt,ss [--config core-boundary|io-boundary] [--cells bs_inv_1,...] [--jobs N]
+make lib        # the CI corners (tt, ss) of both configurations, into lib/<config>/
+make corners    # ff, tt at -40 C and 100 C, tt at low VDDL (outside CI), into lib/<config>/ beside them
+```
+
+## Files
+
+`lib/<config>/bs_<config>__<corner>.lib` with `-` as `_`, the corner named with both rails in the
+kit's manner (`tt_025C_3v30_lv1v80` for the hvl shifters): process, temperature, VPWR, VDDL.
+
+| key | corner | core-boundary file | io-boundary file |
+|---|---|---|---|
+| tt (CI) | tt, 25 C, nominal | `bs_core_boundary__tt_025C_1v80_lv1v25.lib` | `bs_io_boundary__tt_025C_3v30_lv1v80.lib` |
+| ss (CI) | ss, 25 C, nominal | `..._ss_025C_1v80_lv1v25.lib` | `..._ss_025C_3v30_lv1v80.lib` |
+| ff | ff, 25 C, nominal | `..._ff_025C_1v80_lv1v25.lib` | `..._ff_025C_3v30_lv1v80.lib` |
+| tt_n40C, tt_100C | tt at -40 C / 100 C | `..._tt_n040C_...`, `..._tt_100C_...` | same |
+| tt_lvlow | tt, VDDL low | `..._tt_025C_1v80_lv1v15.lib` | `..._tt_025C_3v30_lv1v65.lib` |
+
+Each file's header states how it was made: ngspice and Magic versions, the model library (path under
+`$PDK_ROOT`, its sha256, open_pdks and sky130_fd_pr versions), the corner; each cell group carries the
+sha256 of the extracted netlist it was characterized from. No date, so a rerun compares equal.
+
+## What a cell declares
+
+Nothing beyond its hand-written views (`border_shift/char/spec.py`): the Verilog model's ports and
+**specify block are the arc declaration** (`(A => Y)`, `(A *> X, X_N)`, `(posedge CLK => (Q +: D))`,
+`(negedge RESET_B => (Q +: 1'b0))`, `$setup`, `$hold`, `$recovery`, `$removal`), the function is the
+model's truth table (Icarus), the supplies are the CDL ports, the output drive (which sets the load
+index) is the CDL's output width over bs_inv_1's. Inputs of a cell with a VDDL pin or a differential
+pair (`P`, `P_N`) swing to VDDL unless the model marks them `(* domain = "VDDH" *)` (SLEEP).
+A new cell joins by being in the registry with these views; `border-shift char` is then rerun.
+A path the function does not have, or a dependence without a path, is an error.
+
+## Tables and thresholds (`settings.py`)
+
+* **7 x 7** NLDM (input slew x output load) for every delay, transition and internal-power table;
+  constraints **3 x 3** (related-pin slew x constrained-pin slew, slew points 1, 4, 7).
+* Slews (20-80 %, ns): core 0.01 ... 1.5, io 0.03 ... 6. Loads: 0.5 ... 75 fF times the output drive.
+* Delays 50 % -> 50 % of each pin's own swing; transitions 20-80 %; inputs are linear ramps.
+* max_transition = the largest slew, max_capacitance = the largest load.
+
+## Benches (`decks.py`)
+
+Each deck holds one instance of the cell with its own supply sources; every table point is a separate
+transient of the same circuit (`alter` of the input PWLs and loads), so the models load once per deck
+and each point has its own time steps. Waveforms are written once and measured in Python
+(`measure.py`: crossings on a monotone cubic through the simulator's points, trapezoidal charge).
+Accuracy against 2 ps steps / reltol 1e-5 (bs_dcvsl_nand2_1 7 x 7): delays within 0.8 %, transitions
+within 4 % (lightest loads), supply charge within 2 %.
+
+* **Combinational arcs**: per related input and sensitizing side state, the input rises then falls;
+  a complement pin moves the other way at the same time, so an arc from `A_N` has `A`'s numbers with
+  the opposite sense. Pin pairs with more than one sensitizing state get one arc per state (`when`).
+* **Internal energy** per pg pin: the rail's charge over the edge's window times its voltage, less its
+  static current over the window; on VPWR less `C_load x VPWR^2` for a rising output (STA books that
+  as switching power, 1/2 C V^2 per toggle). Outputs switching together (X, X_N) share it equally.
+  The arc from a complement pin carries no power (the true pin's arc has it).
+* **Flip-flops**: clock-to-Q (Q rises, falls, then a clock cycle without change; the clock-only
+  energy goes to the clock pin and is taken out of the arc); clear/preset arcs; setup, hold, recovery,
+  removal by search: a point passes when Q reaches its new value no later than 1.1 x its clock-to-Q at
+  the relaxed end of the range (10 % push-out); bisection until the failing end has a finite push-out,
+  then false position (Illinois), to 2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit.
+  Minimum pulse widths (clock high and low, clear low) by bisection at the fastest slew.
+* **Leakage** per input state (flip-flops: and per stored Q) and pg pin: an operating point; for
+  flip-flops a transient clocks the state in, then runs to 100 us with Gear integration and takes
+  the current at the end (checked against the operating point on bs_inv_1 in the tests).
+* **Pin capacitance**: the charge each input source delivers per edge at the middle slew, rise and fall.
+* A bench whose outputs have not settled at the end of a window is rerun with the window doubled.
+
+## Liberty attributes
+
+pg_pin groups for every supply port (`primary_power`, `primary_ground`, `nwell`, `pwell` with
+`physical_connection : device_layer`), `voltage_map` for VPWR, VPB, VDDL, VGND, VNB, `related_bias_pin`
+on VPWR/VGND where the cell has VPB/VNB (kit defect skywater-pdk #183), `std_cell_main_rail` on VPWR
+(and false on VDDL) of every VDDL cell, `related_power_pin` VDDL on VDDL-level inputs of VDDL cells,
+`input_signal_level : VDDL` on every VDDL-level input. Level shifters (combinational, VDDL pin, VDDL
+input): `is_level_shifter`, `level_shifter_type : LH`, `level_shifter_data_pin`,
+`input_voltage_range`, `output_voltage_range`, `power_down_function` (`!VDDL + !VPWR + VGND`);
+bs_lsbufiso_1 is also `is_isolation_cell` with SLEEP as enable pin, and its output keeps
+`!VPWR + VGND` (the isolation holds X while VDDL is off). Differential (DCVSL) cells have a
+`contention_condition` on their non-complementary input pairs (kit defect skywater-pdk #58).
+Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is_filler_cell` /
+`is_tap_cell` / `is_decap_cell`. The tie cell has `function : "1"` / `"0"` and no arcs.
+
+## Checks in `make test` (`tests/test_char.py`, pure parts in `tests/test_char_units.py`)
+
+| check | damaged copy it must catch |
+|---|---|
+| committed Liberty equals a fresh `char` of tt and ss, both configs, value by value as printed | one delay changed |
+| OpenSTA reads every file without a warning | a table row one value short |
+| OpenSTA reports a path through every output of every timed cell (one instance each) | - (tie/physical cells have no arcs) |
+| one arc per cell re-simulated at 1/4 of the way between table points (3,3) and (4,4): within 10 % | that table with the (3,3) delay halved |
+| switching energy at the largest load: 0.9 <= (E_rise + E_fall + C V^2) / C V^2 <= 2 for every arc and slew | internal power x 1000 (a unit error) |
+| Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs | - |
+| expanded model section gives the same delay as `.lib`; Gear-transient leakage equals the operating point | - |
