@@ -23,7 +23,7 @@ lib: build
 	$(BIN)/border-shift char --corners tt,ss
 
 corners: build
-	$(BIN)/border-shift char --corners ff,tt_n40C,tt_100C,tt_lvlow
+	$(BIN)/border-shift char --corners ff,tt_n40C,tt_100C,tt_lvlow --keep-going
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-"""Time `border-shift char` at tt for each configuration on two cores and write benchmarks/char_time.md.
+"""Time `border-shift char` for each configuration and CI corner on two cores; write benchmarks/char_time.md.
 
     .venv/bin/python benchmarks/char_time.py            # runs `taskset -c 0,1 border-shift char ...`
 
@@ -16,12 +16,13 @@ ROOT = Path(__file__).resolve().parents[1]
 OUT = ROOT / "benchmarks" / "char_time.md"
 WORK = ROOT / "build" / "bench"
 CONFIGS = ("core-boundary", "io-boundary")
+CORNERS = ("tt", "ss")
 
 
-def run(config: str) -> dict:
-    report = WORK / f"{config}.json"
+def run(config: str, corner: str) -> dict:
+    report = WORK / f"{config}_{corner}.json"
     cmd = ["taskset", "-c", "0,1", str(ROOT / ".venv" / "bin" / "border-shift"), "char", "--config", config,
-           "--corners", "tt", "--jobs", "2", "--out", str(WORK / "lib"), "--work", str(WORK / "work"),
+           "--corners", corner, "--jobs", "2", "--out", str(WORK / "lib"), "--work", str(WORK / f"work_{corner}"),
            "--report", str(report)]
     load = os.getloadavg()[0]
     t0 = time.monotonic()
@@ -29,23 +30,26 @@ def run(config: str) -> dict:
     data = json.loads(report.read_text())[0]
     data["measured_wall_s"] = time.monotonic() - t0
     data["load_before"] = load
+    data["corner"] = corner
     return data
 
 
 def markdown(results) -> str:
-    lines = ["# Characterization time (`border-shift char --corners tt`, 2 cores)", "",
+    lines = ["# Characterization time (`border-shift char`, 2 cores)", "",
              "Measured with `.venv/bin/python benchmarks/char_time.py`: `taskset -c 0,1 border-shift char "
-             "--config <config> --corners tt --jobs 2` on a fresh work folder (extraction included).",
+             "--config <config> --corners <corner> --jobs 2` on a fresh work folder (extraction included).",
              "Per-cell time is the wall time of the cell's benches on one worker (two workers run side by "
              "side); the model-load share is the number of ngspice decks times the CPU time of a deck that "
              "only loads the corner's models, over the CPU time of all decks.", "",
-             "| config | wall (s) | extraction (s) | decks | ngspice CPU (s) | model load per deck (s) | "
-             "model-load share | load average before |", "|---|---|---|---|---|---|---|---|"]
+             "| config | corner | wall (s) | extraction (s) | decks | ngspice CPU (s) | model load per deck (s) | "
+             "model-load share | load average before |", "|---|---|---|---|---|---|---|---|---|"]
     for r in results:
         per = sum(r["model_load_cpu_s"].values()) / len(r["model_load_cpu_s"])
-        lines.append(f"| {r['config']} | {r['measured_wall_s']:.0f} | {r['prepare_s']:.1f} | {r['decks']} | "
+        lines.append(f"| {r['config']} | {r['corner']} | {r['measured_wall_s']:.0f} | {r['prepare_s']:.1f} | {r['decks']} | "
                      f"{r['deck_cpu_s']:.0f} | {per:.2f} | {100 * r['load_share']:.1f} % | {r['load_before']:.1f} |")
     for r in results:
+        if r["corner"] != "tt":
+            continue
         corner = next(iter(r["cell_s"]))
         cells = r["cell_s"][corner]
         lines += ["", f"## {r['config']}, {corner}: time per cell (s)", "", "| cell | s |", "|---|---|"]
@@ -54,7 +58,7 @@ def markdown(results) -> str:
 
 
 def main() -> int:
-    results = [run(c) for c in CONFIGS]
+    results = [run(c, k) for c in CONFIGS for k in CORNERS]
     OUT.write_text(markdown(results))
     print(OUT.read_text())
     return 0

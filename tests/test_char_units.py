@@ -43,6 +43,12 @@ def test_parse_specify_gate_and_domains():
     assert input_levels(["A"], ["VGND", "VPWR"], []) == {"A": "VDDH"}
     with pytest.raises(SpecError):
         parse_specify("specify (A => ) = 1; endspecify")
+    both = parse_specify("specify $setuphold(posedge CLK, D, 0.1, 0.1); $width(posedge CLK, 0.2); "
+                         "$recrem(posedge RN, posedge CLK, 0.1, 0.1); endspecify").checks
+    assert [(c.kind, c.pin, c.related) for c in both] == [("setup", "D", "CLK"), ("hold", "D", "CLK"),
+                                                         ("recovery", "RN", "CLK"), ("removal", "RN", "CLK")]
+    with pytest.raises(SpecError, match="cannot read specify statement"):
+        parse_specify("specify $skew(posedge A, posedge B, 1); endspecify")
 
 
 def test_combinational_arcs_mux():

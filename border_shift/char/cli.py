@@ -26,6 +26,8 @@ def add_arguments(sp, func) -> None:
     sp.add_argument("--out", default=str(DEFAULT_OUT), help="Liberty root folder (default lib/)")
     sp.add_argument("--work", default=str(DEFAULT_WORK), help="work folder (default build/char)")
     sp.add_argument("--report", default="", help="write the run's timing (JSON) to this file")
+    sp.add_argument("--keep-going", action="store_true",
+                    help="leave out (and name in the file header) cells that fail at a corner instead of stopping")
     sp.set_defaults(func=func)
 
 
@@ -40,7 +42,7 @@ def run_char(args, names) -> int:
     for config in configs:
         try:
             report = characterize(config, keys, names, Path(args.out), Path(args.work), args.jobs,
-                                  log=lambda m: print(m, file=sys.stderr, flush=True))
+                                  log=lambda m: print(m, file=sys.stderr, flush=True), keep_going=args.keep_going)
         except SignoffError as exc:
             raise SystemExit(f"border-shift char: error: {exc}") from None
         reports.append(report.as_dict())

@@ -267,6 +267,7 @@ def library_text(config: str, corner: Corner, cells: Sequence[CellResult], heade
            f"delays 50 %, slews 20-80 %.",
            " * Internal power: energy per transition, per pg pin; the VPWR energy of a rising output excludes",
            " *   C_load x VPWR^2 (counted by STA as switching power). Leakage per input state and pg pin.",
+           *[f" * LEFT OUT at this corner: {n}: {why}" for n, why in sorted(header.get("left_out", {}).items())],
            " */",
            f'library ("{name}") {{',
            '  delay_model : "table_lookup";', "  technology (cmos);",

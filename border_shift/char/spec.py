@@ -7,8 +7,9 @@ Everything comes from the cell's hand-written views, so a new cell joins by havi
       `(A => Y)`, `(A *> X, X_N)`                combinational arcs (sense from the truth table);
       `(posedge CLK => (Q +: D))`                 edge arc; the flip-flop is clocked on CLK, next state D;
       `(negedge RESET_B => (Q +: 1'b0))`          asynchronous clear (active low); `1'b1` is a preset;
-      `$setup(D, posedge CLK, ..)`, `$hold(posedge CLK, D, ..)`, `$recovery(posedge RESET_B, posedge CLK, ..)`,
-      `$removal(posedge RESET_B, posedge CLK, ..)`  constraints;
+      `$setup(D, posedge CLK, ..)`, `$hold(posedge CLK, D, ..)`, `$setuphold(posedge CLK, D, ..)`,
+      `$recovery(posedge RESET_B, posedge CLK, ..)`, `$removal(..)`, `$recrem(..)`  constraints
+      (`$width` and `$period` are accepted; minimum pulse widths are characterized for every clock);
   * function of combinational cells: the truth table of the Verilog model (Icarus), with the vectors a
     differential cell leaves undefined (P == P_N) treated as don't-care;
   * input level: VDDL for the inputs of a cell with a VDDL pin or a differential pair (P, P_N), except
@@ -140,7 +141,7 @@ class CellSpec:
 _COMMENTS = re.compile(r"//[^\n]*|/\*.*?\*/", re.S)
 _PATH = re.compile(r"^\(\s*(?:(posedge|negedge)\s+)?(\w+)\s*(=>|\*>)\s*(.*)\)\s*=", re.S)
 _EDGE_DATA = re.compile(r"^\(\s*(\w+)\s*[+-]?:\s*([\w']+)\s*\)$")
-_CHECK = re.compile(r"^\$(setup|hold|recovery|removal)\s*\((.*)\)$", re.S)
+_CHECK = re.compile(r"^\$(setup|hold|recovery|removal|setuphold|recrem|width|period)\s*\((.*)\)$", re.S)
 _EVENT = re.compile(r"^(?:(posedge|negedge)\s+)?(\w+)$")
 
 
@@ -170,21 +171,25 @@ def parse_specify(verilog_text: str) -> Specify:
         elif cm:
             kind, args = cm.groups()
             parts = [a.strip() for a in args.split(",")]
+            if kind in ("width", "period"):
+                continue                 # minimum pulse widths are characterized for every clock anyway
             if len(parts) < 3:
                 raise SpecError(f"timing check {stmt!r} needs two events and a limit")
             first, second = _EVENT.match(parts[0]), _EVENT.match(parts[1])
             if not first or not second:
                 raise SpecError(f"cannot read timing check {stmt!r}")
-            # $setup(data, reference); $hold(reference, data); $recovery/$removal(control release, clock)
+            # $setup(data, ref); $hold(ref, data); $setuphold(ref, data); $recovery/$removal/$recrem(control, clock)
             if kind == "setup":
                 data, ref = first, second
-            elif kind == "hold":
+            elif kind in ("hold", "setuphold"):
                 ref, data = first, second
             else:
                 data, ref = first, second
             if not ref.group(1):
                 raise SpecError(f"timing check {stmt!r}: the reference event needs posedge/negedge")
-            checks.append(Check(kind, data.group(2), data.group(1), ref.group(2), ref.group(1)))
+            split = {"setuphold": ("setup", "hold"), "recrem": ("recovery", "removal")}.get(kind, (kind,))
+            for k in split:
+                checks.append(Check(k, data.group(2), data.group(1), ref.group(2), ref.group(1)))
         else:
             raise SpecError(f"cannot read specify statement {stmt!r}")
     return Specify(tuple(paths), tuple(checks))

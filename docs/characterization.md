@@ -8,6 +8,9 @@ border-shift char --corners tt,ss [--config core-boundary|io-boundary] [--cells 
 make lib        # the CI corners (tt, ss) of both configurations, into lib/<config>/
 make corners    # ff, tt at -40 C and 100 C, tt at low VDDL (outside CI), into lib/<config>/ beside them
 ```
+`make corners` runs with `--keep-going`: a cell that does not work at a corner (an io shifter at low
+VDDL, say) is left out of that corner's file, and the file's header names it with the reason. The CI
+corners stop at the first failure.
 
 ## Files
 
