@@ -134,14 +134,16 @@ class Ngspice:
     def run(self, text: str, folder: Path, name: str, timeout: float = 3600) -> str:
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        (folder / ".spiceinit").write_text(S.SPICEINIT)
+        init = folder / ".spiceinit"
+        if not init.is_file() or init.read_text() != S.SPICEINIT:
+            atomic_write_text(init, S.SPICEINIT)   # decks of a cell run side by side in its folder
         deck = folder / f"{name}.spice"
         deck.write_text(text)
         log = folder / f"{name}.log"
         t0 = time.monotonic()
         with open(log, "wb") as fh:
             proc = subprocess.Popen([self.exe, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=fh, stderr=subprocess.STDOUT)
+                                    stdout=fh, stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
             timer = threading.Timer(timeout, proc.kill)
             timer.start()
             try:
@@ -157,6 +159,8 @@ class Ngspice:
         if proc.returncode != 0:
             raise CharError(f"ngspice failed (exit {proc.returncode}, {wall:.0f} s) on {deck}; log {log}:\n"
                             + "\n".join(out.splitlines()[-15:]))
+        if "Compatibility modes selected: hs" not in out:
+            raise CharError(f"ngspice ran {deck} without the kit's compatibility mode (.spiceinit not read)")
         fatal = [l for l in out.splitlines() if _FATAL.search(l) and not _TOLERATED.search(l)
                  and not l.startswith("R ")]
         if fatal:
