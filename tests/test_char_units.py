@@ -449,3 +449,10 @@ def test_char_refuses_bad_input(tmp_path, capsys, monkeypatch):
         main(["char", "bs_inv_1", "--corners", "tt"] + out)
     assert "required tool 'ngspice' not found" in str(exc.value)
     assert not (tmp_path / "lib").exists()
+
+
+def test_left_out_reason_has_no_paths():
+    from border_shift.char.run import left_out_reason
+    msg = ("bs_x tt: setup D rise clk6 pin0 fails even at 6.0 ns (/work/a/build/search_r0); widen settings.X\n"
+           "second line")
+    assert left_out_reason(msg) == "bs_x tt: setup D rise clk6 pin0 fails even at 6.0 ns; widen settings.X"

@@ -601,7 +601,7 @@ def characterize(config: str, corner_keys: Sequence[str], names: Sequence[str], 
                     for other in futs:
                         other.cancel()
                     raise CharError(f"{config} {cname} {name}: {exc}") from exc
-                failed[cname].setdefault(name, str(exc).splitlines()[0])
+                failed[cname].setdefault(name, left_out_reason(str(exc)))
                 part, secs = None, 0.0
             entry[2].append(part)
             entry[3] += secs
@@ -628,6 +628,12 @@ def characterize(config: str, corner_keys: Sequence[str], names: Sequence[str], 
     report.deck_cpu_s = sum(runner.cpu)
     report.wall_s = time.monotonic() - t_start
     return report
+
+
+def left_out_reason(message: str) -> str:
+    """First line of an error without file paths (a Liberty header must not depend on the work folder)."""
+    line = message.splitlines()[0] if message else "failed"
+    return re.sub(r"\s*\([^()]*/[^()]*\)|\S*/\S+", "", line).strip()
 
 
 def _timed(task):

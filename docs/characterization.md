@@ -102,3 +102,19 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 | switching energy at the largest load: 0.9 <= (E_rise + E_fall + C V^2) / C V^2 <= 2 for every arc and slew | internal power x 1000 (a unit error) |
 | Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs | - |
 | expanded model section gives the same delay as `.lib`; Gear-transient leakage equals the operating point | - |
+
+## Run time
+
+`benchmarks/char_time.md` (2 cores, `taskset -c 0,1`, shared machine at load ~8.5): core-boundary tt
+280 s, ss 171 s; io-boundary tt 201 s, ss 188 s, so the four CI files take about 14 minutes; the
+three flip-flops take most of it (their constraint searches). Model loading is 3-4 % of the ngspice
+time (0.15-0.24 s per deck, 65 decks per corner).
+
+## Findings for the cell owners (from the numbers)
+
+* bs_lcff_cpn_1/_2 (core-boundary) do not capture a rising D with the slowest clock edge (1.5 ns) at
+  VDDL 1.15 V: they are left out of `..._tt_025C_1v80_lv1v15.lib` (the header says so).
+* The pulsed flip-flops hold D long after a slow clock edge: hold (D falling) up to 2.25 ns at core tt
+  and 6.5 ns at io ss for the slowest slews, against -0.06 ns for bs_dfrtp_1.
+* io-boundary ff: bs_lcff_cpn_1's cycle energy at the largest load and the 6 ns clock slew is
+  2.04 x C V^2, just over the energy check's 2x (the check runs on the CI corners only, where it passes).
