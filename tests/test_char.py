@@ -13,7 +13,7 @@ import pytest
 from border_shift import rules
 from border_shift.cells import CELLS
 from border_shift.char import checks as C, corners, decks as D, run as R, settings as S, sta
-from border_shift.char.liberty import parse_liberty, table_values
+from border_shift.char.liberty import parse_liberty
 from border_shift.char.spec import evaluate, parse_specify
 from border_shift.signoff import seqsim
 from border_shift.signoff.verilog_model import truth_table

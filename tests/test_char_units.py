@@ -334,7 +334,7 @@ def test_num_format():
 def _inv_result(spec):
     g = [[1e-11 * (1 + i + j) for j in range(2)] for i in range(2)]
     e = [[1e-15 * (1 + i) for j in range(2)] for i in range(2)]
-    r = CellResult(spec, 5.86, "abc", [0.01, 0.1], {"Y": [1.0, 10.0]}, ["VPWR"])
+    r = CellResult(spec, 5.86, "abc", [0.01, 0.1], {"Y": [1.0, 10.0]})
     r.pin_caps = {"A": (3e-15, 3.2e-15)}
     r.leakage = [(D.State((("A", 0),)), {"VPWR": 1e-9}), (D.State((("A", 1),)), {"VPWR": 3e-9})]
     r.arcs = [TimingArc("Y", "A", "combinational", "negative_unate", None, {"rise": g, "fall": g},

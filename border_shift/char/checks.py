@@ -97,15 +97,6 @@ def resim_point(i1: Sequence[float], i2: Sequence[float]) -> Tuple[float, float]
     return (i1[i] + RESIM_FRACTION * (i1[i + 1] - i1[i]), i2[j] + RESIM_FRACTION * (i2[j + 1] - i2[j]))
 
 
-def first_arc(cell: Group) -> Optional[Tuple[str, Group]]:
-    """(output pin, timing group) of the first delay arc of a cell (None without one)."""
-    for name, pin in pins(cell).items():
-        for t in pin.all("timing"):
-            if t.find("cell_rise") or t.find("cell_fall"):
-                return name, t
-    return None
-
-
 def arc_tables(timing: Group) -> Dict[str, Tuple[List[float], List[float], List[List[float]]]]:
     return {kind: table_values(timing.find(kind)) for kind in ("cell_rise", "cell_fall") if timing.find(kind)}
 

@@ -569,9 +569,6 @@ def reduce_async_bench(b: Bench, env: Env, nslew: int, loads: Sequence[float], r
 
 
 # ---- constraint and pulse-width searches ---------------------------------------------------------------
-SEARCH_KINDS = ("setup", "hold", "recovery", "removal", "width_clock_on", "width_clock_off", "width_async")
-
-
 @dataclass(frozen=True)
 class Search:
     """One searched number. `x` (ns, 50 % to 50 %) is how long before (setup, recovery) or after (hold,

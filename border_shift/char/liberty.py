@@ -49,7 +49,6 @@ class CellResult:
     netlist_sha256: str
     slews: List[float]                       # ns
     loads: Dict[str, List[float]]            # output -> fF
-    rails: List[str] = field(default_factory=list)
     leakage: list = field(default_factory=list)            # [(State, {pg_pin: W})]
     pin_caps: Dict[str, Tuple[float, float]] = field(default_factory=dict)     # F
     arcs: List[TimingArc] = field(default_factory=list)

@@ -47,7 +47,6 @@ class Prepared:
     netlist_pins: List[str]
     sha256: str
     area_um2: float
-    width_um: float
 
 
 def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
@@ -66,7 +65,7 @@ def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
     text = netlist.read_text()
     w_nm, h_nm = cell_size(cell, ruleset)
     return Prepared(spec, netlist, subckt_pins(text, name), hashlib.sha256(text.encode()).hexdigest(),
-                    w_nm * h_nm * 1e-6, w_nm * 1e-3)
+                    w_nm * h_nm * 1e-6)
 
 
 def _cdl_devices(spec: CellSpec):
@@ -387,7 +386,7 @@ def assemble(prep: Prepared, env: D.Env, parts: Sequence[dict]) -> CellResult:
     merged.setdefault("leakage", [])
     slews = _slews(env.config)
     loads = {o: list(S.loads_ff(env.config, spec.drive[o])) for o in spec.outputs}
-    r = CellResult(spec, prep.area_um2, prep.sha256, slews, loads, rails=[D.RAILS[x] for x in env.rails()])
+    r = CellResult(spec, prep.area_um2, prep.sha256, slews, loads)
     r.leakage = merged.get("leakage", [])
     r.pin_caps = single.get("pincap", {})
     for group, tables in sorted(merged.get("arcs", []), key=lambda gt: (gt[0].related, gt[0].side)):

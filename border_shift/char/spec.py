@@ -31,8 +31,6 @@ from ..signoff.netlist import Subckt, load_cdl
 from ..signoff.tools import SignoffError
 from ..signoff.views import SUPPLY_PINS, views
 
-#: Cell kinds: timing characterized (combinational, sequential), DC only (tie), leakage only (physical).
-KINDS = ("combinational", "sequential", "tie", "physical")
 REFERENCE_DRIVE_CELL = "bs_inv_1"
 REFERENCE_DRIVE_PIN = "Y"
 
@@ -128,13 +126,6 @@ class CellSpec:
         return (self.kind == "combinational" and self.has_vddl
                 and any(v == "VDDL" for v in self.input_level.values()))
 
-    def vector_values(self, vec: Dict[str, int]) -> Dict[str, int]:
-        """Values of every input for independent-input values `vec` (complements filled in)."""
-        out = dict(vec)
-        for p, q in self.complement.items():
-            if p in vec and q not in vec:
-                out[q] = 1 - vec[p]
-        return out
 
 
 # ---- specify block -------------------------------------------------------------------------------
@@ -391,6 +382,7 @@ def drive_multiple(widths: Tuple[float, float], reference: Tuple[float, float]) 
 
 # ---- tying it together -------------------------------------------------------------------------------
 def cell_kind(inputs, outputs, sequential: bool) -> str:
+    """combinational / sequential (timing), tie (levels and leakage), physical (leakage only)."""
     if inputs and outputs:
         return "sequential" if sequential else "combinational"
     return "tie" if outputs else "physical"
