@@ -19,6 +19,8 @@ make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutme
 `make build` then `.ci/run` took 4 min 18 s on 2 cores (`taskset -c 0,1`); with all 19 cells
 (560 tests, level-shifting proofs included) `.ci/run` took 8 min 52 s on 8 cores shared with other
 jobs (about 24 CPU-minutes; a 2-core run of this size is still to be measured).
+With characterization (issue 5: the four CI Liberty files regenerated and checked, 660 tests),
+`.ci/run` took 37 min 7 s under `taskset -c 0,1` on the shared 8-core machine.
 At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss).
 
 ## Use

@@ -108,7 +108,8 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 `benchmarks/char_time.md` (2 cores, `taskset -c 0,1`, shared machine at load ~8.5): core-boundary tt
 280 s, ss 171 s; io-boundary tt 201 s, ss 188 s, so the four CI files take about 14 minutes; the
 three flip-flops take most of it (their constraint searches). Model loading is 3-4 % of the ngspice
-time (0.15-0.24 s per deck, 65 decks per corner).
+time (0.15-0.24 s per deck, 65 decks per corner). The whole `.ci/run` with these checks (660 tests,
+the four files regenerated inside it) took 37 min 7 s under `taskset -c 0,1` on the shared machine.
 
 ## Findings for the cell owners (from the numbers)
 
