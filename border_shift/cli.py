@@ -62,6 +62,13 @@ def cmd_dq(args) -> int:
     return dq.main(args.cells, args.config, args.corner, Path(args.out), args.jobs)
 
 
+def cmd_char(args) -> int:
+    """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
+    from .char.cli import run_char
+    names = list(dict.fromkeys(args.cells + [n for n in args.cells_opt.split(",") if n]))
+    return run_char(args, _selected(names, not names))
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -83,6 +90,8 @@ def parser() -> argparse.ArgumentParser:
     sp.add_argument("--out", default="build/dq", help="work folder; the PNG goes to <out>/dq_<config>_<corner>.png")
     sp.add_argument("--jobs", type=int, default=None, help="parallel ngspice processes (default: free cores)")
     sp.set_defaults(func=cmd_dq)
+    from .char.cli import add_arguments
+    add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
     return p
 
 

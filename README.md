@@ -19,6 +19,8 @@ make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutme
 `make build` then `.ci/run` took 4 min 18 s on 2 cores (`taskset -c 0,1`); with all 19 cells
 (560 tests, level-shifting proofs included) `.ci/run` took 8 min 52 s on 8 cores shared with other
 jobs (about 24 CPU-minutes; a 2-core run of this size is still to be measured).
+With characterization (issue 5: the four CI Liberty files regenerated and checked, 660 tests),
+`.ci/run` took 37 min 7 s under `taskset -c 0,1` on the shared 8-core machine.
 At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss).
 
 ## Use
@@ -29,7 +31,12 @@ border-shift build --all --config core-boundary
 border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.lef
 border-shift dq bs_lcff_cpn_1 bs_dfrtp_1 --config core-boundary   # paper's D-to-Q/power/PDP table + build/dq/*.png (reports/dq.md)
 ```
+```
+border-shift char --corners tt,ss                         # Liberty of every cell, lib/<config>/ (make lib)
+make corners                                              # ff, -40 C, 100 C, low VDDL beside them
+```
 (the command lives in `.venv/bin/`; `source .venv/bin/activate` or call it by path.)
+Characterization method, files and checks: `docs/characterization.md`; its run time: `benchmarks/char_time.md`.
 
 ```python
 from border_shift import Cell, rules
@@ -38,4 +45,5 @@ c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds
 
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout).
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout),
+`docs/characterization.md` (Liberty).
