@@ -56,11 +56,18 @@ def cmd_lef(args) -> int:
     return 0
 
 
+def cmd_datasheet(args) -> int:
+    """Write the datasheet pages docs/datasheets/<config>/<cell>.md (border_shift.datasheet)."""
+    from .datasheet.collect import main
+    return main(_selected(args.cells, args.all), rules.config(args.config).name, Path(args.work), args.all)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
     for name, func, help_text in (("build", cmd_build, "write GDS and Magic .mag into build/<config>/"),
-                                  ("lef", cmd_lef, "print the LEF of cells")):
+                                  ("lef", cmd_lef, "print the LEF of cells"),
+                                  ("datasheet", cmd_datasheet, "write one-page datasheets into docs/datasheets/<config>/")):
         sp = sub.add_parser(name, help=help_text)
         sp.add_argument("cells", nargs="*", help="cell names, e.g. bs_inv_1")
         sp.add_argument("--all", action="store_true", help="every cell of the library")
@@ -69,6 +76,8 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
+        if name == "datasheet":
+            sp.add_argument("--work", default="build/datasheets/work", help="work folder (default build/datasheets/work)")
     return p
 
 

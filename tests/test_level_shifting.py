@@ -14,6 +14,7 @@ from pathlib import Path
 import pytest
 
 from border_shift import rules
+from border_shift.datasheet import proofs as datasheet_proofs
 from border_shift.signoff import shifting as S
 
 pytestmark = pytest.mark.tools
@@ -86,7 +87,9 @@ def test_swing_contention_sequencing(config, corner, tmp_path_factory):
     if not duts:
         pytest.skip(f"no level-converting cell in the registry for {config}")
     verdicts = _verdicts(config, corner, duts, tmp_path_factory.mktemp(f"shift_{config}_{corner}"), tmp_path_factory)
-    _dump(f"proofs_{config}_{corner}.json", {k: {"fails": v.fails, "numbers": v.numbers} for k, v in verdicts.items()})
+    raw = {k: {"fails": v.fails, "numbers": v.numbers} for k, v in verdicts.items()}
+    _dump(f"proofs_{config}_{corner}.json", raw)
+    datasheet_proofs.check_fresh(config, corner, "proofs", json.loads(json.dumps(raw)))
     for d in duts:
         if S.has_isolation(d):
             assert "seq1_ivpwr_max_A" in verdicts[d.label].numbers, f"{d.label}: not sequenced"
@@ -111,7 +114,7 @@ def test_bench_rejects_bad_cells(config, tmp_path_factory):
 
 
 IO_NO_VDDL_MARGIN = pytest.mark.xfail(
-    strict=True, reason="known defect, issue 3 open: the io-boundary level shifters convert only down to "
+    strict=True, raises=AssertionError, reason="known defect, issue 3 open: the io-boundary level shifters convert only down to "
                         "the nominal 1.8 V VDDL (MN1/MN2 lose the fight with the cross-coupled loads "
                         "when a VDDL inverter drives A); strict, so a fix turns this back into a pass")
 
@@ -129,6 +132,7 @@ def test_minimum_vddl(config, corner, tmp_path_factory):
     out = S.run_bench(S.sweep_deck(duts, driver, includes, config, corner, r.vddh, r.vddl), work, "sweep")
     mins = S.sweep_min_vddl(duts, out, r.vddh, r.vddl, S.SWEEP_FLOOR_V[config])
     _dump(f"min_vddl_{config}_{corner}.json", mins)
+    datasheet_proofs.check_fresh(config, corner, "min_vddl", mins)  # the datasheets' copy; not an AssertionError
     for label, v in sorted(mins.items()):
         print(f"{config} {corner} {label}: minimum VDDL {v} V (nominal {r.vddl} V)")
     bad = {k: v for k, v in mins.items() if v is None or not v < r.vddl}

@@ -1,0 +1,36 @@
+# bs_fill_2 (core-boundary)
+
+Filler (no logic).
+
+![bs_fill_2 layout](bs_fill_2.png)
+
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 0.96 x 4.07 um.
+
+| | |
+|---|---|
+| configuration | core-boundary: VDDH (VPWR) 1.8 V |
+| size | 0.96 x 4.07 um = 3.9072 um^2 |
+| width | 2 sites of 0.48 um |
+| LEF class | CORE SPACER |
+| transistors | 0 (hand-written CDL) |
+| level converting | no |
+
+## Pins and supplies
+
+Ports in the order of the hand-written CDL subcircuit; use and layer from the LEF.
+
+| pin | direction | use | layer | level |
+|---|---|---|---|---|
+| VGND | supply | GROUND | met1 | ground, 0 V |
+| VNB | supply | GROUND | pwell | p-well bias, tied to VGND |
+| VPB | supply | POWER | nwell | n-well bias, tied to VPWR |
+| VPWR | supply | POWER | met1 | supply VDDH, 1.8 V |
+
+## Function
+
+No logic function: a physical cell without signal pins (the model has none).
+
+## Timing, energy and leakage (Liberty)
+
+- tt: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no ss numbers are given.

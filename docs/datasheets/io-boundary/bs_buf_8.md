@@ -1,0 +1,41 @@
+# bs_buf_8 (io-boundary)
+
+Buffer (8-finger output), X = A.
+
+![bs_buf_8 layout](bs_buf_8.png)
+
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 9.12 x 4.07 um.
+
+| | |
+|---|---|
+| configuration | io-boundary: VDDH (VPWR) 3.3 V |
+| size | 9.12 x 4.07 um = 37.1184 um^2 |
+| width | 19 sites of 0.48 um |
+| LEF class | CORE |
+| transistors | 4 (hand-written CDL) |
+| level converting | no |
+
+## Pins and supplies
+
+Ports in the order of the hand-written CDL subcircuit; use and layer from the LEF.
+
+| pin | direction | use | layer | level |
+|---|---|---|---|---|
+| A | input | SIGNAL | li1 | VDDH swing (3.3 V) |
+| X | output | SIGNAL | li1 | VDDH swing (3.3 V) |
+| VGND | supply | GROUND | met1 | ground, 0 V |
+| VNB | supply | GROUND | pwell | p-well bias, tied to VGND |
+| VPB | supply | POWER | nwell | n-well bias, tied to VPWR |
+| VPWR | supply | POWER | met1 | supply VDDH, 3.3 V |
+
+## Function
+
+| A | X |
+|---|---|
+| 0 | 0 |
+| 1 | 1 |
+
+## Timing, energy and leakage (Liberty)
+
+- tt: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no ss numbers are given.

@@ -1,0 +1,36 @@
+# bs_decap_4 (io-boundary)
+
+Decoupling capacitor (no logic).
+
+![bs_decap_4 layout](bs_decap_4.png)
+
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 1.92 x 4.07 um.
+
+| | |
+|---|---|
+| configuration | io-boundary: VDDH (VPWR) 3.3 V |
+| size | 1.92 x 4.07 um = 7.8144 um^2 |
+| width | 4 sites of 0.48 um |
+| LEF class | CORE SPACER |
+| transistors | 2 (hand-written CDL) |
+| level converting | no |
+
+## Pins and supplies
+
+Ports in the order of the hand-written CDL subcircuit; use and layer from the LEF.
+
+| pin | direction | use | layer | level |
+|---|---|---|---|---|
+| VGND | supply | GROUND | met1 | ground, 0 V |
+| VNB | supply | GROUND | pwell | p-well bias, tied to VGND |
+| VPB | supply | POWER | nwell | n-well bias, tied to VPWR |
+| VPWR | supply | POWER | met1 | supply VDDH, 3.3 V |
+
+## Function
+
+No logic function: a decoupling capacitor without signal pins (the model has none).
+
+## Timing, energy and leakage (Liberty)
+
+- tt: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no ss numbers are given.

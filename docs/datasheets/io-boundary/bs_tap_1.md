@@ -1,0 +1,34 @@
+# bs_tap_1 (io-boundary)
+
+Well tap (no logic); the taps tie VNB to VGND and VPB to VPWR, so only the rails are ports
+
+![bs_tap_1 layout](bs_tap_1.png)
+
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 0.48 x 4.07 um.
+
+| | |
+|---|---|
+| configuration | io-boundary: VDDH (VPWR) 3.3 V |
+| size | 0.48 x 4.07 um = 1.9536 um^2 |
+| width | 1 sites of 0.48 um |
+| LEF class | CORE WELLTAP |
+| transistors | 0 (hand-written CDL) |
+| level converting | no |
+
+## Pins and supplies
+
+Ports in the order of the hand-written CDL subcircuit; use and layer from the LEF.
+
+| pin | direction | use | layer | level |
+|---|---|---|---|---|
+| VGND | supply | GROUND | met1 | ground, 0 V |
+| VPWR | supply | POWER | met1 | supply VDDH, 3.3 V |
+
+## Function
+
+No logic function: a physical cell without signal pins (the model has none).
+
+## Timing, energy and leakage (Liberty)
+
+- tt: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/io-boundary/` does not exist); no ss numbers are given.
