@@ -29,3 +29,15 @@ def test_unknown_config_is_refused(capsys):
 def test_lef_prints_committed_lef(capsys):
     assert main(["lef", "bs_buf_2", "--config", "core-boundary"]) == 0
     assert capsys.readouterr().out == (Path(__file__).parents[1] / "lef/core-boundary/bs_buf_2.lef").read_text()
+
+
+def test_datasheet_refuses_unknown_cell():
+    with pytest.raises(SystemExit) as exc:
+        main(["datasheet", "bs_nope"])
+    assert "unknown cell bs_nope" in str(exc.value)
+
+
+def test_datasheet_without_pdk_root_is_a_clear_error(monkeypatch, tmp_path, capsys):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    assert main(["datasheet", "bs_inv_1", "--work", str(tmp_path)]) == 2
+    assert "PDK_ROOT is not set" in capsys.readouterr().err

@@ -240,7 +240,6 @@ def write_pages(names: Sequence[str], config: str, workdir: Path, pages_dir: Pat
     summary = proofs_mod.load_summary(config, pages_dir)
     if shifting_dir is not None:
         summary = proofs_mod.merge_build_results(summary, config, CORNERS, shifting_dir)
-        _write(proofs_mod.summary_path(config, pages_dir), proofs_mod.summary_text(summary).encode())
     libraries = load_libraries(config, lib_dir)
     t0 = time.monotonic()
     layouts = [build_layout(n, ruleset, work) for n in names]
@@ -255,6 +254,8 @@ def write_pages(names: Sequence[str], config: str, workdir: Path, pages_dir: Pat
         _write(page, page_text(facts).encode())
         pages.append(page)
         log(f"[{k}/{len(names)}] {config} {lay.cell}: {_rel(page)} ({time.monotonic() - t0:.1f} s)")
+    if shifting_dir is not None:
+        _write(proofs_mod.summary_path(config, pages_dir), proofs_mod.summary_text(summary).encode())
     if remove_others:
         keep = {p.stem for p in pages}
         folder = Path(pages_dir) / config

@@ -3,9 +3,9 @@
 * combinational cells: the truth table (Icarus runs the model over every input vector, see
   signoff/verilog_model.py); a differential cell (P, P_N pairs) is shown over its true inputs only;
 * sequential cells: a state table found the same way: for every previous state Q (loaded by a
-  rising clock edge with the controls idle), every value of the other inputs and every clock event
+  full clock pulse with the controls idle), every value of the other inputs and every clock event
   (none, rising edge, falling edge), the model's next Q is recorded; `state_rows` then names each
-  case (0, 1, D, !D, Q = holds, !Q = toggles).
+  case (0, 1, D, !D, Q, !Q).
 
 Builders and reducers are pure; `truth_function` / `state_function` run Icarus.
 """
@@ -78,7 +78,7 @@ def state_cases(others: Sequence[str]) -> List[Case]:
 
 def make_state_testbench(module: str, ports: Sequence[str], clock: str, others: Sequence[str],
                          outputs: Sequence[str], data: str) -> str:
-    """Testbench: per case, load Q = q (data = q, controls idle, rising clock), then apply the case's
+    """Testbench: per case, load Q = q (data = q, controls idle, a full clock pulse), then apply the case's
     inputs with the clock at its pre-event level, make the event and print `ST <q> <vec> <ev> | <outputs>`."""
     inputs = [clock] + list(others)
     conns = dut_connections(module, ports, inputs, outputs)
@@ -97,8 +97,10 @@ def make_state_testbench(module: str, ports: Sequence[str], clock: str, others: 
         for p in others:
             lines.append(f"    in_{p} = 1'b{q if p == data else idle_level(p)};")
         setv(clock, 0)
-        setv(clock, 1)                                  # loads Q = q
-        setv(clock, 0 if ev != "fall" else 1)          # the level before the event
+        setv(clock, 1)                                  # a full clock pulse loads Q = q
+        setv(clock, 0)                                  # (on either edge)
+        if ev == "fall":
+            setv(clock, 1)                              # the level before a falling edge
         for p, v in zip(others, vec):
             lines.append(f"    in_{p} = 1'b{v};")
         lines.append(f"    #{STEP_NS};")
@@ -129,11 +131,12 @@ def parse_state_output(text: str, nothers: int, outputs: Sequence[str]) -> Dict[
 
 
 def _name(next_q: Dict[Tuple[int, int], str]) -> str:
-    """Name the next state as a function of (previous Q, data): 0, 1, D, !D, Q, !Q, else the raw values."""
+    """Name an output's next value as a function of (previous state Q, data): 0, 1, D, !D, Q, !Q,
+    else the values case by case."""
     keys = sorted(next_q)
     for name, f in (("0", lambda q, d: "0"), ("1", lambda q, d: "1"), ("D", lambda q, d: str(d)),
-                    ("!D", lambda q, d: str(1 - d)), ("Q (holds)", lambda q, d: str(q)),
-                    ("!Q (toggles)", lambda q, d: str(1 - q))):
+                    ("!D", lambda q, d: str(1 - d)), ("Q", lambda q, d: str(q)),
+                    ("!Q", lambda q, d: str(1 - q))):
         if all(next_q[k] == f(*k) for k in keys):
             return name
     return ", ".join(f"Q={q} D={d}: {next_q[(q, d)]}" for q, d in keys)
@@ -198,6 +201,7 @@ def state_function(verilog: Path, module: str, inputs: Sequence[str], outputs: S
         first.columns.append(t.columns[-1])
         for r, extra in zip(first.rows, t.rows):
             r.append(extra[-1])
-    first.notes.append(f"Q is the state before the event; {data} is the data input's level at the event. "
-                       f"Found by running the Verilog model in Icarus over every case.")
+    first.notes.append(f"Q is the stored state before the event and {data} the data input's level at the event "
+                       f"(an output equal to Q, or to !Q for an inverted output, keeps its value). Found by "
+                       f"running the Verilog model in Icarus over every case.")
     return first

@@ -147,8 +147,7 @@ def _liberty_section(f: CellFacts) -> List[str]:
         for c in s.numbers.constraints:
             if (c.pin, c.related, c.timing_type) not in con_keys:
                 con_keys.append((c.pin, c.related, c.timing_type))
-    pulse_keys = sorted({k for s in present for k in s.numbers.min_pulse})
-    if con_keys or pulse_keys:
+    if con_keys:
         heads = ["check", "pin", "related"] + [f"{c} {t}" for t in CONSTRAINT_TABLES for c in cols]
         rows = []
         for key in con_keys:
@@ -157,10 +156,11 @@ def _liberty_section(f: CellFacts) -> List[str]:
                 row += per_corner(lambda n, t=t: next((_v(c.values.get(t)) for c in n.constraints
                                                        if (c.pin, c.related, c.timing_type) == key), NONE))
             rows.append(row)
-        for pin, kind in pulse_keys:
-            vals = per_corner(lambda n: _v(n.min_pulse.get((pin, kind))))
-            rows.append([f"min_pulse_width_{kind}", pin, NONE] + vals + [NONE] * len(cols))
         out += ["### Timing checks", ""] + _table(heads, rows) + [""]
+    pulse_keys = sorted({k for s in present for k in s.numbers.min_pulse})
+    if pulse_keys:
+        rows = [[pin, kind] + per_corner(lambda n, k=(pin, kind): _v(n.min_pulse.get(k))) for pin, kind in pulse_keys]
+        out += ["### Minimum pulse width", ""] + _table(["pin", "level"] + cols, rows) + [""]
     cap_pins = [p.name for p in f.pins if any(n and p.name in n.pin_caps for n in nums.values())]
     if cap_pins:
         out += ["### Input capacitance", ""] + _table(

@@ -32,16 +32,16 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 
 | CLK | Q next |
 |---|---|
-| no edge | Q (holds) |
+| no edge | Q |
 | rising edge | D |
-| falling edge | Q (holds) |
+| falling edge | Q |
 
-Q is the state before the event; D is the data input's level at the event. Found by running the Verilog model in Icarus over every case.
+Q is the stored state before the event and D the data input's level at the event (an output equal to Q, or to !Q for an inverted output, keeps its value). Found by running the Verilog model in Icarus over every case.
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no ss numbers are given.
+- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
 
 ## Level conversion (proofs)
 

@@ -30,5 +30,5 @@ No logic function: a physical cell without signal pins (the model has none).
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/` does not exist); no ss numbers are given.
+- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
