@@ -17,7 +17,7 @@ from pathlib import Path
 from typing import Dict, List, Sequence, Tuple
 
 from ..signoff.seqsim import idle_level
-from ..signoff.verilog_model import TruthTable, dut_connections, run_testbench, truth_table
+from ..signoff.verilog_model import TruthTable, run_testbench, testbench_head, truth_table
 
 #: clock events of the state table, in column order
 EVENTS = ("none", "rise", "fall")
@@ -80,13 +80,7 @@ def make_state_testbench(module: str, ports: Sequence[str], clock: str, others: 
                          outputs: Sequence[str], data: str) -> str:
     """Testbench: per case, load Q = q (data = q, controls idle, a full clock pulse), then apply the case's
     inputs with the clock at its pre-event level, make the event and print `ST <q> <vec> <ev> | <outputs>`."""
-    inputs = [clock] + list(others)
-    conns = dut_connections(module, ports, inputs, outputs)
-    lines = ["`timescale 1ns / 1ps", "module tb;"]
-    lines += [f"  reg in_{p};" for p in inputs]
-    lines += [f"  wire out_{p};" for p in outputs]
-    lines.append(f"  {module} dut ({', '.join(conns)});")
-    lines.append("  initial begin")
+    lines = testbench_head(module, ports, [clock] + list(others), outputs)
     fmt = "ST %0d" + " %b" * len(others) + " %0s |" + " %b" * len(outputs)
     outs = ", ".join(f"out_{p}" for p in outputs)
 

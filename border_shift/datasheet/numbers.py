@@ -59,6 +59,7 @@ class ConstraintRow:
     related: str
     timing_type: str
     values: Dict[str, Value] = field(default_factory=dict)     # CONSTRAINT_TABLES name -> value
+    states: int = 1
 
 
 @dataclass

@@ -103,60 +103,33 @@ def _liberty_section(f: CellFacts) -> List[str]:
     def per_corner(pick) -> List[str]:
         return [pick(nums[c]) if nums[c] is not None else NONE for c in cols]
 
-    arc_keys = []
-    for s in present:
-        for a in s.numbers.arcs:
-            if (a.related, a.pin, a.timing_type) not in arc_keys:
-                arc_keys.append((a.related, a.pin, a.timing_type))
+    def keyed(items, key, label, tables) -> List[List[str]]:
+        """Rows of items (arcs, energies, checks) found by `key` in each corner's numbers."""
+        keys = list(dict.fromkeys(key(x) for s in present for x in items(s.numbers)))
 
-    def arc(n: CellNumbers, key):
-        return next((a for a in n.arcs if (a.related, a.pin, a.timing_type) == key), None)
-
-    if arc_keys:
-        heads = ["arc", "type"] + [f"{c} {t}" for t in DELAY_TABLES for c in cols]
+        def find(n, k):
+            return next((x for x in items(n) if key(x) == k), None) if n is not None else None
         rows = []
-        for key in arc_keys:
-            states = max(arc(n, key).states for n in nums.values() if n is not None and arc(n, key))
-            row = [f"{key[0]} -> {key[1]}{_states(states)}", key[2]]
-            for t in DELAY_TABLES:
-                row += per_corner(lambda n, t=t: _v(arc(n, key).values.get(t)) if arc(n, key) else NONE)
+        for k in keys:
+            row = label(k, max(find(n, k).states for n in nums.values() if find(n, k)))
+            for t in tables:
+                row += [_v(find(nums[c], k).values.get(t)) if find(nums[c], k) else NONE for c in cols]
             rows.append(row)
-        out += ["### Delay and output transition", ""] + _table(heads, rows) + [""]
-    en_keys = []
-    for s in present:
-        for e in s.numbers.energy:
-            if (e.related, e.pin, e.supply) not in en_keys:
-                en_keys.append((e.related, e.pin, e.supply))
+        return rows
 
-    def energy(n: CellNumbers, key):
-        return next((e for e in n.energy if (e.related, e.pin, e.supply) == key), None)
-
-    if en_keys:
-        heads = ["arc", "supply"] + [f"{c} {t}" for t in ENERGY_TABLES for c in cols]
-        rows = []
-        for key in en_keys:
-            states = max(energy(n, key).states for n in nums.values() if n is not None and energy(n, key))
-            label = f"{key[0]} -> {key[1]}" if key[0] else f"{key[1]} (input)"
-            row = [label + _states(states), key[2]]
-            for t in ENERGY_TABLES:
-                row += per_corner(lambda n, t=t: _v(energy(n, key).values.get(t)) if energy(n, key) else NONE)
-            rows.append(row)
-        out += ["### Internal energy per transition", ""] + _table(heads, rows) + [""]
-    con_keys = []
-    for s in present:
-        for c in s.numbers.constraints:
-            if (c.pin, c.related, c.timing_type) not in con_keys:
-                con_keys.append((c.pin, c.related, c.timing_type))
-    if con_keys:
-        heads = ["check", "pin", "related"] + [f"{c} {t}" for t in CONSTRAINT_TABLES for c in cols]
-        rows = []
-        for key in con_keys:
-            row = [key[2], key[0], key[1]]
-            for t in CONSTRAINT_TABLES:
-                row += per_corner(lambda n, t=t: next((_v(c.values.get(t)) for c in n.constraints
-                                                       if (c.pin, c.related, c.timing_type) == key), NONE))
-            rows.append(row)
-        out += ["### Timing checks", ""] + _table(heads, rows) + [""]
+    sections = (
+        ("Delay and output transition", ["arc", "type"], DELAY_TABLES, lambda n: n.arcs,
+         lambda a: (a.related, a.pin, a.timing_type), lambda k, st: [f"{k[0]} -> {k[1]}{_states(st)}", k[2]]),
+        ("Internal energy per transition", ["arc", "supply"], ENERGY_TABLES, lambda n: n.energy,
+         lambda e: (e.related, e.pin, e.supply),
+         lambda k, st: [(f"{k[0]} -> {k[1]}" if k[0] else f"{k[1]} (input)") + _states(st), k[2]]),
+        ("Timing checks", ["check", "pin", "related"], CONSTRAINT_TABLES, lambda n: n.constraints,
+         lambda c: (c.pin, c.related, c.timing_type), lambda k, st: [k[2], k[0], k[1]]),
+    )
+    for title, heads, tables, items, key, label in sections:
+        rows = keyed(items, key, label, tables)
+        if rows:
+            out += [f"### {title}", ""] + _table(heads + [f"{c} {t}" for t in tables for c in cols], rows) + [""]
     pulse_keys = sorted({k for s in present for k in s.numbers.min_pulse})
     if pulse_keys:
         rows = [[pin, kind] + per_corner(lambda n, k=(pin, kind): _v(n.min_pulse.get(k))) for pin, kind in pulse_keys]

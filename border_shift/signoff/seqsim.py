@@ -21,7 +21,7 @@ from typing import Dict, List, Optional, Sequence
 
 from . import sim
 from .tools import SignoffError
-from .verilog_model import dut_connections, run_testbench
+from .verilog_model import run_testbench, testbench_head
 
 #: clock period of the sequence check (ps); long enough that every corner settles
 PERIOD_PS = 4000
@@ -81,14 +81,9 @@ def make_seq_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
                        stimulus: Sequence[Cycle], clock: str = "CLK", period_ps: int = PERIOD_PS) -> str:
     """Testbench text: the stimulus with the deck's timing (1 ps resolution), one line per cycle:
     `SEQ <cycle> <out0> <out1> ...` sampled SAMPLE_BEFORE_END_PS before the end of the cycle."""
-    conns = dut_connections(module, ports, inputs, outputs)
     data = [p for p in inputs if p != clock]
     T = period_ps
-    lines = ["`timescale 1ps / 1ps", "module tb;"]
-    lines += [f"  reg in_{p};" for p in inputs]
-    lines += [f"  wire out_{p};" for p in outputs]
-    lines.append(f"  {module} dut ({', '.join(conns)});")
-    lines.append("  initial begin")
+    lines = testbench_head(module, ports, inputs, outputs, "1ps / 1ps")
     lines.append(f"    in_{clock} = 1'b0;")
     fmt = "SEQ %0d" + " %b" * len(outputs)
     outs = ", ".join(f"out_{p}" for p in outputs)

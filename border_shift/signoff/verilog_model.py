@@ -57,18 +57,25 @@ def dut_connections(module: str, ports: Sequence[str], inputs: Sequence[str],
     return conns
 
 
-def make_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
-                   outputs: Sequence[str]) -> str:
-    """Testbench text: every input combination (first input = MSB), one `TT <in> <out>...` line each."""
+def testbench_head(module: str, ports: Sequence[str], inputs: Sequence[str], outputs: Sequence[str],
+                   timescale: str = "1ns / 1ps") -> list:
+    """First lines of a testbench up to `initial begin`: regs in_<p>, wires out_<p>, the model as `dut`."""
     conns = dut_connections(module, ports, inputs, outputs)
-    missing = [p for p in list(inputs) + list(outputs) if p not in ports]
-    if missing:
-        raise VerilogModelError(f"{module} has no port(s) {missing}")
-    lines = ["`timescale 1ns / 1ps", "module tb;"]
+    lines = [f"`timescale {timescale}", "module tb;"]
     lines += [f"  reg in_{p};" for p in inputs]
     lines += [f"  wire out_{p};" for p in outputs]
     lines.append(f"  {module} dut ({', '.join(conns)});")
     lines.append("  initial begin")
+    return lines
+
+
+def make_testbench(module: str, ports: Sequence[str], inputs: Sequence[str],
+                   outputs: Sequence[str]) -> str:
+    """Testbench text: every input combination (first input = MSB), one `TT <in> <out>...` line each."""
+    lines = testbench_head(module, ports, inputs, outputs)
+    missing = [p for p in list(inputs) + list(outputs) if p not in ports]
+    if missing:
+        raise VerilogModelError(f"{module} has no port(s) {missing}")
     fmt = "TT" + " %b" * len(inputs) + " |" + " %b" * len(outputs)
     args = ", ".join([f"in_{p}" for p in inputs] + [f"out_{p}" for p in outputs])
     for combo in itertools.product((0, 1), repeat=len(inputs)):
