@@ -27,8 +27,15 @@ At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC,
 border-shift build bs_inv_1 --config io-boundary          # build/io-boundary/bs_inv_1.gds and .mag
 border-shift build --all --config core-boundary
 border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.lef
+border-shift datasheet --all --config core-boundary      # docs/datasheets/core-boundary/<cell>.md (+ .png)
 ```
 (the command lives in `.venv/bin/`; `source .venv/bin/activate` or call it by path.)
+
+Datasheets: one page per cell and configuration in `docs/datasheets/<config>/`: layout picture (KLayout,
+kit layer properties), pins and supplies, function (truth or state table from the Verilog model), size,
+delay/energy/leakage at tt and ss from `lib/<config>/`, and for level-converting cells the full-swing
+result and minimum VDDL of the proofs (summary in `docs/datasheets/<config>/proofs.json`, refreshed from
+`build/shifting/` after `pytest tests/test_level_shifting.py`). `tests/test_datasheet.py` checks them.
 
 ```python
 from border_shift import Cell, rules
@@ -37,4 +44,4 @@ c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds
 
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout).
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout), `docs/datasheets/` (one page per cell).

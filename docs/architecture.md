@@ -16,9 +16,13 @@ border_shift/
     tools.py     locating PDK_ROOT and the EDA tools, running a job with clear errors
     netlist.py   CDL (hand-written, one source) -> netgen (X-prefix) and KLayout (M-prefix, units) forms
     magic_drc.py klayout_drc.py extract.py lvs.py sim.py kitxor.py
-  cli.py         `border-shift` command (build, lef, ...)
+  datasheet/     one-page datasheets: numbers.py (Liberty -> key numbers), function.py (truth / state
+                 table from the Verilog model), proofs.py (level-shifting proof summary), page.py (facts ->
+                 Markdown, pure), collect.py (runs KLayout and Icarus, writes docs/datasheets/<config>/)
+  cli.py         `border-shift` command (build, lef, datasheet, ...)
 cells/<cell>/    hand-written views: <cell>.cdl (with .param-free subckts per config, see below), <cell>.v
-flow/            Magic Tcl / KLayout scripts used by signoff/
+flow/            Magic Tcl / KLayout scripts used by signoff/ and datasheet/ (klayout_picture.py)
+docs/datasheets/<config>/  committed datasheet pages, pictures under 100 kB, proofs.json
 lef/<config>/    committed LEF (generated, checked equal in tests)
 build/<config>/  generated GDS, .mag, extraction, sim output (never committed)
 tests/           pytest sign-off suite; tests/cases = inputs we write, tests/fixtures = from elsewhere

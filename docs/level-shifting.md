@@ -1,6 +1,8 @@
 # Level-converting cells: stated limits and measured numbers
 
-This page stands in for the datasheet of the level-converting cells until the datasheet issue.
+The per-cell datasheets (`docs/datasheets/<config>/`) carry each cell's full-swing verdict and minimum VDDL
+from these proofs (via `docs/datasheets/<config>/proofs.json`, which the proofs check against their fresh
+results); this page states the method, limits and findings.
 The proofs live in `tests/test_level_shifting.py` (tools-marked) on top of
 `border_shift/signoff/shifting.py`; the deck builders, parsers and checks are unit-tested without
 tools in `tests/test_shifting_units.py`. Numbers below are from the extracted (Magic R+C) netlists.
