@@ -98,7 +98,7 @@ def test_page_numbers_and_missing_corner(lib):
     assert "| A -> Y (worst of 2 states) | VPWR | 0.0123 | - | 0.0222 | - |" in text
     assert "| A (input) | VDDL | 0.002 | - | 0.005 | - |" in text
     assert "| VPWR, max over 2 states | 0.4 | - |" in text
-    assert "tt input slew 0.1, load 0.01" in text
+    assert "middle point: tt: input slew 0.1, load 0.01." in text
     assert "ss: **no Liberty yet**" in text
 
 

@@ -91,11 +91,13 @@ def _liberty_section(f: CellFacts) -> List[str]:
     out += ["", f"Units as in the Liberty files: time {units.get('time_unit', '?')}, capacitance "
             f"{units.get('capacitive_load_unit', '?')}, energy per transition (internal_power) pJ, "
             f"leakage {units.get('leakage_power_unit', '?')}."]
-    points = sorted({(s.corner, _v(s.numbers.slew), _v(s.numbers.load)) for s in present})
+    points: Dict[tuple, List[str]] = {}
+    for s in present:
+        points.setdefault((_v(s.numbers.slew), _v(s.numbers.load)), []).append(s.corner)
     if first.slew is not None:
         out.append("Tables are read at their middle point: " + "; ".join(
-            f"{c} input slew {sl}, load {ld}" for c, sl, ld in points) + ". Arcs with a `when` per side-input "
-            "state show the largest value over those states.")
+            f"{' and '.join(cs)}: input slew {sl}, load {ld}" for (sl, ld), cs in points.items())
+            + ". Arcs with a `when` per side-input state show the largest value over those states.")
     out.append("")
     cols = [s.corner for s in f.liberty]
     nums = {s.corner: s.numbers for s in f.liberty}

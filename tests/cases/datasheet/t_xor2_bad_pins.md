@@ -44,7 +44,7 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 - ss: **no Liberty yet** for this cell (no ss file in this case); no ss numbers are given.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt input slew 0.1, load 0.01. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt: input slew 0.1, load 0.01. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
