@@ -62,6 +62,13 @@ def cmd_datasheet(args) -> int:
     return main(_selected(args.cells, args.all), rules.config(args.config).name, Path(args.work), args.all)
 
 
+def cmd_char(args) -> int:
+    """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
+    from .char.cli import run_char
+    names = list(dict.fromkeys(args.cells + [n for n in args.cells_opt.split(",") if n]))
+    return run_char(args, _selected(names, not names))
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -78,6 +85,8 @@ def parser() -> argparse.ArgumentParser:
             sp.add_argument("--out", default="build", help="output folder (default build/)")
         if name == "datasheet":
             sp.add_argument("--work", default="build/datasheets/work", help="work folder (default build/datasheets/work)")
+    from .char.cli import add_arguments
+    add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
     return p
 
 

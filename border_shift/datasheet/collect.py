@@ -108,11 +108,8 @@ def render_pictures(jobs: Sequence[tuple], workdir: Path) -> List[Path]:
 
 def load_libraries(config: str, lib_dir: Path = LIB_DIR) -> Dict[str, tuple]:
     """{corner: (repository-relative path, parsed library or None)} of the Liberty files at CORNERS."""
-    try:
-        from ..char.corners import corner as char_corner, lib_path
-        from ..char.liberty import parse_liberty
-    except ImportError:   # TEMPORARY until the char branch is merged
-        return {key: (f"lib/{config}/", None) for key in CORNERS}
+    from ..char.corners import corner as char_corner, lib_path
+    from ..char.liberty import parse_liberty
     out = {}
     for key in CORNERS:
         path = lib_path(lib_dir, config, char_corner(config, key))
