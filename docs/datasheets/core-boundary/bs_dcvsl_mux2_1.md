@@ -49,8 +49,58 @@ Differential inputs: A0_N = !A0, A1_N = !A1, S_N = !S; a pair with equal levels 
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
 - ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A0 -> X (worst of 2 states) | combinational | 0.32475 | - | 0.86237 | - | 0.12704 | - | 0.1038 | - |
+| A0_N -> X (worst of 2 states) | combinational | 0.32475 | - | 0.86237 | - | 0.12704 | - | 0.1038 | - |
+| A1 -> X (worst of 2 states) | combinational | 0.32535 | - | 0.85292 | - | 0.12729 | - | 0.10388 | - |
+| A1_N -> X (worst of 2 states) | combinational | 0.32535 | - | 0.85292 | - | 0.12729 | - | 0.10388 | - |
+| S -> X (worst of 2 states) | combinational | 0.34185 | - | 0.87722 | - | 0.11532 | - | 0.10379 | - |
+| S_N -> X (worst of 2 states) | combinational | 0.34185 | - | 0.87722 | - | 0.11532 | - | 0.10379 | - |
+| A0 -> X_N (worst of 2 states) | combinational | 0.32452 | - | 0.86458 | - | 0.12529 | - | 0.10402 | - |
+| A0_N -> X_N (worst of 2 states) | combinational | 0.32452 | - | 0.86458 | - | 0.12529 | - | 0.10402 | - |
+| A1 -> X_N (worst of 2 states) | combinational | 0.31648 | - | 0.87007 | - | 0.12255 | - | 0.10422 | - |
+| A1_N -> X_N (worst of 2 states) | combinational | 0.31648 | - | 0.87007 | - | 0.12255 | - | 0.10422 | - |
+| S -> X_N (worst of 2 states) | combinational | 0.33731 | - | 0.88934 | - | 0.11512 | - | 0.10416 | - |
+| S_N -> X_N (worst of 2 states) | combinational | 0.33731 | - | 0.88934 | - | 0.11512 | - | 0.10416 | - |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A0 -> X (worst of 2 states) | VPWR | 0.025424 | - | 0.025416 | - |
+| A1 -> X (worst of 2 states) | VPWR | 0.025889 | - | 0.024953 | - |
+| S -> X (worst of 2 states) | VPWR | 0.02533 | - | 0.025071 | - |
+| A0 -> X_N (worst of 2 states) | VPWR | 0.025416 | - | 0.025424 | - |
+| A1 -> X_N (worst of 2 states) | VPWR | 0.024953 | - | 0.025889 | - |
+| S -> X_N (worst of 2 states) | VPWR | 0.025071 | - | 0.02533 | - |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A0 | 0.0024192 | - |
+| A0_N | 0.0024084 | - |
+| A1 | 0.0023174 | - |
+| A1_N | 0.0034456 | - |
+| S | 0.002218 | - |
+| S_N | 0.0020256 | - |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.52402 | - |
+| VPWR, min over 8 states | 0.50641 | - |
+| VPWR, max over 8 states | 0.53543 | - |
 
 ## Level conversion (proofs)
 

@@ -40,8 +40,57 @@ Q is the stored state before the event and D the data input's level at the event
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
 - ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.66727 | - | 0.57452 | - | 0.10513 | - | 0.10017 | - |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| CLK (input) | VDDL | -0.0014219 | - | 0.0015823 | - |
+| CLK (input) | VPWR | 0.036146 | - | 0.056549 | - |
+| CLK -> Q | VDDL | 0.00022356 | - | 0.00029694 | - |
+| CLK -> Q | VPWR | 0.095453 | - | 0.05381 | - |
+
+### Timing checks
+
+| check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
+|---|---|---|---|---|---|---|
+| setup_rising | D | CLK | -0.087076 | - | 0.18746 | - |
+| hold_rising | D | CLK | 0.16259 | - | 0.51264 | - |
+
+### Minimum pulse width
+
+| pin | level | tt | ss |
+|---|---|---|---|
+| CLK | high | 0.32987 | - |
+| CLK | low | 0.33716 | - |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| CLK | 0.026224 | - |
+| D | 0.012942 | - |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 3.6891 | - |
+| VDDL, min over 8 states | -1.15 | - |
+| VDDL, max over 8 states | 4.5174 | - |
+| VPWR, min over 8 states | -12.021 | - |
+| VPWR, max over 8 states | 12.037 | - |
 
 ## Level conversion (proofs)
 

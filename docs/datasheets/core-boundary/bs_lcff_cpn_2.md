@@ -40,8 +40,57 @@ Q is the stored state before the event and D the data input's level at the event
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
 - ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt: input slew 0.15, load 0.014. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.68535 | - | 0.61552 | - | 0.10799 | - | 0.10776 | - |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| CLK (input) | VDDL | -0.0014447 | - | 0.0015082 | - |
+| CLK (input) | VPWR | 0.036008 | - | 0.056585 | - |
+| CLK -> Q | VDDL | 5.236e-05 | - | 0.0001062 | - |
+| CLK -> Q | VPWR | 0.10224 | - | 0.061105 | - |
+
+### Timing checks
+
+| check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
+|---|---|---|---|---|---|---|
+| setup_rising | D | CLK | -0.088579 | - | 0.18475 | - |
+| hold_rising | D | CLK | 0.16823 | - | 0.51562 | - |
+
+### Minimum pulse width
+
+| pin | level | tt | ss |
+|---|---|---|---|
+| CLK | high | 0.33133 | - |
+| CLK | low | 0.33861 | - |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| CLK | 0.026236 | - |
+| D | 0.012908 | - |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 9.7046 | - |
+| VDDL, min over 8 states | -1.3763 | - |
+| VDDL, max over 8 states | 8.9889 | - |
+| VPWR, min over 8 states | -0.17034 | - |
+| VPWR, max over 8 states | 29.438 | - |
 
 ## Level conversion (proofs)
 

@@ -41,8 +41,44 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib` does not exist); no tt numbers are given.
+- tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
 - ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.2252 | - | 0.50395 | - | 0.11889 | - | 0.089797 | - |
+| SLEEP -> X | combinational | 0.14927 | - | 0.10237 | - | 0.12248 | - | 0.068068 | - |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X | VDDL | -0.0016878 | - | 0.0014989 | - |
+| A -> X | VPWR | 0.018877 | - | 0.028712 | - |
+| SLEEP -> X | VDDL | -8.942e-05 | - | 9.4089e-05 | - |
+| SLEEP -> X | VPWR | 0.015483 | - | 0.0003245 | - |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.007785 | - |
+| SLEEP | 0.004012 | - |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.22061 | - |
+| VDDL, min over 4 states | 0 | - |
+| VDDL, max over 4 states | 0 | - |
+| VPWR, min over 4 states | 0.015242 | - |
+| VPWR, max over 4 states | 0.59358 | - |
 
 ## Level conversion (proofs)
 
