@@ -27,9 +27,12 @@ At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC,
 border-shift build bs_inv_1 --config io-boundary          # build/io-boundary/bs_inv_1.gds and .mag
 border-shift build --all --config core-boundary
 border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.lef
+border-shift char --corners tt,ss                         # Liberty of every cell, lib/<config>/ (make lib)
+make corners                                              # ff, -40 C, 100 C, low VDDL beside them
 border-shift datasheet --all --config core-boundary      # docs/datasheets/core-boundary/<cell>.md (+ .png)
 ```
 (the command lives in `.venv/bin/`; `source .venv/bin/activate` or call it by path.)
+Characterization method, files and checks: `docs/characterization.md`; its run time: `benchmarks/char_time.md`.
 
 Datasheets: one page per cell and configuration in `docs/datasheets/<config>/`: layout picture (KLayout,
 kit layer properties), pins and supplies, function (truth or state table from the Verilog model), size,
@@ -44,4 +47,5 @@ c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds
 
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout), `docs/datasheets/` (one page per cell).
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout),
+`docs/characterization.md` (Liberty), `docs/datasheets/` (one page per cell).
