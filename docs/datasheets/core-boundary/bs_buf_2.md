@@ -38,33 +38,33 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.014. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.014. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.16351 | - | 0.18104 | - | 0.08074 | - | 0.053191 | - |
+| A -> X | combinational | 0.16351 | 0.19362 | 0.18104 | 0.21033 | 0.08074 | 0.091398 | 0.053191 | 0.061388 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VPWR | 0.011495 | - | 0.01905 | - |
+| A -> X | VPWR | 0.011495 | 0.011274 | 0.01905 | 0.016954 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0027015 | - |
+| A | 0.0027015 | 0.0026713 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.61659 | - |
-| VPWR, min over 2 states | 0.2146 | - |
-| VPWR, max over 2 states | 1.0186 | - |
+| cell_leakage_power (mean over states) | 0.61659 | 0.06738 |
+| VPWR, min over 2 states | 0.2146 | 0.033479 |
+| VPWR, max over 2 states | 1.0186 | 0.10128 |

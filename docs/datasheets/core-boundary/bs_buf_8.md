@@ -38,33 +38,33 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.056. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.056. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.17807 | - | 0.20119 | - | 0.088891 | - | 0.062402 | - |
+| A -> X | combinational | 0.17807 | 0.20148 | 0.20119 | 0.22697 | 0.088891 | 0.099621 | 0.062402 | 0.070038 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VPWR | 0.047264 | - | 0.063038 | - |
+| A -> X | VPWR | 0.047264 | 0.047046 | 0.063038 | 0.062598 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0059478 | - |
+| A | 0.0059478 | 0.005834 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 2.5555 | - |
-| VPWR, min over 2 states | 1.0429 | - |
-| VPWR, max over 2 states | 4.0681 | - |
+| cell_leakage_power (mean over states) | 2.5555 | 0.26165 |
+| VPWR, min over 2 states | 1.0429 | 0.1245 |
+| VPWR, max over 2 states | 4.0681 | 0.39879 |

@@ -37,7 +37,7 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
 
@@ -45,6 +45,6 @@ Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition 
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 7.494e-08 | - |
-| VPWR, min over 1 states | 7.494e-08 | - |
-| VPWR, max over 1 states | 7.494e-08 | - |
+| cell_leakage_power (mean over states) | 7.494e-08 | 7.3379e-08 |
+| VPWR, min over 1 states | 7.494e-08 | 7.3379e-08 |
+| VPWR, max over 1 states | 7.494e-08 | 7.3379e-08 |

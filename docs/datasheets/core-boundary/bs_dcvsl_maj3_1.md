@@ -50,57 +50,57 @@ Differential inputs: A_N = !A, B_N = !B, C_N = !C; a pair with equal levels is n
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X (worst of 2 states) | combinational | 0.36474 | - | 1.0496 | - | 0.13395 | - | 0.11491 | - |
-| A_N -> X (worst of 2 states) | combinational | 0.36474 | - | 1.0496 | - | 0.13395 | - | 0.11491 | - |
-| B -> X (worst of 2 states) | combinational | 0.35724 | - | 1.0297 | - | 0.1376 | - | 0.11385 | - |
-| B_N -> X (worst of 2 states) | combinational | 0.35724 | - | 1.0297 | - | 0.1376 | - | 0.11385 | - |
-| C -> X (worst of 2 states) | combinational | 0.36925 | - | 1.0135 | - | 0.12574 | - | 0.11492 | - |
-| C_N -> X (worst of 2 states) | combinational | 0.36925 | - | 1.0135 | - | 0.12574 | - | 0.11492 | - |
-| A -> X_N (worst of 2 states) | combinational | 0.35907 | - | 1.0632 | - | 0.13096 | - | 0.11422 | - |
-| A_N -> X_N (worst of 2 states) | combinational | 0.35907 | - | 1.0632 | - | 0.13096 | - | 0.11422 | - |
-| B -> X_N (worst of 2 states) | combinational | 0.35266 | - | 1.0092 | - | 0.13445 | - | 0.11304 | - |
-| B_N -> X_N (worst of 2 states) | combinational | 0.35266 | - | 1.0092 | - | 0.13445 | - | 0.11304 | - |
-| C -> X_N (worst of 2 states) | combinational | 0.36627 | - | 1.0295 | - | 0.12783 | - | 0.1144 | - |
-| C_N -> X_N (worst of 2 states) | combinational | 0.36627 | - | 1.0295 | - | 0.12783 | - | 0.1144 | - |
+| A -> X (worst of 2 states) | combinational | 0.36474 | 0.45557 | 1.0496 | 1.2666 | 0.13395 | 0.15997 | 0.11491 | 0.13173 |
+| A_N -> X (worst of 2 states) | combinational | 0.36474 | 0.45557 | 1.0496 | 1.2666 | 0.13395 | 0.15997 | 0.11491 | 0.13173 |
+| B -> X (worst of 2 states) | combinational | 0.35724 | 0.44827 | 1.0297 | 1.248 | 0.1376 | 0.16506 | 0.11385 | 0.13062 |
+| B_N -> X (worst of 2 states) | combinational | 0.35724 | 0.44827 | 1.0297 | 1.248 | 0.1376 | 0.16506 | 0.11385 | 0.13062 |
+| C -> X (worst of 2 states) | combinational | 0.36925 | 0.45912 | 1.0135 | 1.2231 | 0.12574 | 0.14994 | 0.11492 | 0.13176 |
+| C_N -> X (worst of 2 states) | combinational | 0.36925 | 0.45912 | 1.0135 | 1.2231 | 0.12574 | 0.14994 | 0.11492 | 0.13176 |
+| A -> X_N (worst of 2 states) | combinational | 0.35907 | 0.44817 | 1.0632 | 1.283 | 0.13096 | 0.15671 | 0.11422 | 0.13117 |
+| A_N -> X_N (worst of 2 states) | combinational | 0.35907 | 0.44817 | 1.0632 | 1.283 | 0.13096 | 0.15671 | 0.11422 | 0.13117 |
+| B -> X_N (worst of 2 states) | combinational | 0.35266 | 0.44258 | 1.0092 | 1.2223 | 0.13445 | 0.16167 | 0.11304 | 0.12976 |
+| B_N -> X_N (worst of 2 states) | combinational | 0.35266 | 0.44258 | 1.0092 | 1.2223 | 0.13445 | 0.16167 | 0.11304 | 0.12976 |
+| C -> X_N (worst of 2 states) | combinational | 0.36627 | 0.45522 | 1.0295 | 1.2413 | 0.12783 | 0.15254 | 0.1144 | 0.13112 |
+| C_N -> X_N (worst of 2 states) | combinational | 0.36627 | 0.45522 | 1.0295 | 1.2413 | 0.12783 | 0.15254 | 0.1144 | 0.13112 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X (worst of 2 states) | VPWR | 0.032002 | - | 0.031855 | - |
-| B -> X (worst of 2 states) | VPWR | 0.029963 | - | 0.031683 | - |
-| C -> X (worst of 2 states) | VPWR | 0.029414 | - | 0.029483 | - |
-| A -> X_N (worst of 2 states) | VPWR | 0.031855 | - | 0.032002 | - |
-| B -> X_N (worst of 2 states) | VPWR | 0.031683 | - | 0.029963 | - |
-| C -> X_N (worst of 2 states) | VPWR | 0.029483 | - | 0.029414 | - |
+| A -> X (worst of 2 states) | VPWR | 0.032002 | 0.032444 | 0.031855 | 0.032328 |
+| B -> X (worst of 2 states) | VPWR | 0.029963 | 0.030555 | 0.031683 | 0.03233 |
+| C -> X (worst of 2 states) | VPWR | 0.029414 | 0.029789 | 0.029483 | 0.029852 |
+| A -> X_N (worst of 2 states) | VPWR | 0.031855 | 0.032328 | 0.032002 | 0.032444 |
+| B -> X_N (worst of 2 states) | VPWR | 0.031683 | 0.03233 | 0.029963 | 0.030555 |
+| C -> X_N (worst of 2 states) | VPWR | 0.029483 | 0.029852 | 0.029414 | 0.029789 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0048756 | - |
-| A_N | 0.0064493 | - |
-| B | 0.0073386 | - |
-| B_N | 0.0072227 | - |
-| C | 0.0022813 | - |
-| C_N | 0.002234 | - |
+| A | 0.0048756 | 0.0048191 |
+| A_N | 0.0064493 | 0.006367 |
+| B | 0.0073386 | 0.0072595 |
+| B_N | 0.0072227 | 0.0071388 |
+| C | 0.0022813 | 0.0022488 |
+| C_N | 0.002234 | 0.0022042 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.52866 | - |
-| VPWR, min over 8 states | 0.52513 | - |
-| VPWR, max over 8 states | 0.53363 | - |
+| cell_leakage_power (mean over states) | 0.52866 | 0.06964 |
+| VPWR, min over 8 states | 0.52513 | 0.06641 |
+| VPWR, max over 8 states | 0.53363 | 0.074474 |
 
 ## Level conversion (proofs)
 

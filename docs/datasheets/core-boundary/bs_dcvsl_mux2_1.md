@@ -50,57 +50,57 @@ Differential inputs: A0_N = !A0, A1_N = !A1, S_N = !S; a pair with equal levels 
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A0 -> X (worst of 2 states) | combinational | 0.32475 | - | 0.86237 | - | 0.12704 | - | 0.1038 | - |
-| A0_N -> X (worst of 2 states) | combinational | 0.32475 | - | 0.86237 | - | 0.12704 | - | 0.1038 | - |
-| A1 -> X (worst of 2 states) | combinational | 0.32535 | - | 0.85292 | - | 0.12729 | - | 0.10388 | - |
-| A1_N -> X (worst of 2 states) | combinational | 0.32535 | - | 0.85292 | - | 0.12729 | - | 0.10388 | - |
-| S -> X (worst of 2 states) | combinational | 0.34185 | - | 0.87722 | - | 0.11532 | - | 0.10379 | - |
-| S_N -> X (worst of 2 states) | combinational | 0.34185 | - | 0.87722 | - | 0.11532 | - | 0.10379 | - |
-| A0 -> X_N (worst of 2 states) | combinational | 0.32452 | - | 0.86458 | - | 0.12529 | - | 0.10402 | - |
-| A0_N -> X_N (worst of 2 states) | combinational | 0.32452 | - | 0.86458 | - | 0.12529 | - | 0.10402 | - |
-| A1 -> X_N (worst of 2 states) | combinational | 0.31648 | - | 0.87007 | - | 0.12255 | - | 0.10422 | - |
-| A1_N -> X_N (worst of 2 states) | combinational | 0.31648 | - | 0.87007 | - | 0.12255 | - | 0.10422 | - |
-| S -> X_N (worst of 2 states) | combinational | 0.33731 | - | 0.88934 | - | 0.11512 | - | 0.10416 | - |
-| S_N -> X_N (worst of 2 states) | combinational | 0.33731 | - | 0.88934 | - | 0.11512 | - | 0.10416 | - |
+| A0 -> X (worst of 2 states) | combinational | 0.32475 | 0.40064 | 0.86237 | 1.0329 | 0.12704 | 0.15071 | 0.1038 | 0.11854 |
+| A0_N -> X (worst of 2 states) | combinational | 0.32475 | 0.40064 | 0.86237 | 1.0329 | 0.12704 | 0.15071 | 0.1038 | 0.11854 |
+| A1 -> X (worst of 2 states) | combinational | 0.32535 | 0.40201 | 0.85292 | 1.0219 | 0.12729 | 0.15113 | 0.10388 | 0.11857 |
+| A1_N -> X (worst of 2 states) | combinational | 0.32535 | 0.40201 | 0.85292 | 1.0219 | 0.12729 | 0.15113 | 0.10388 | 0.11857 |
+| S -> X (worst of 2 states) | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
+| S_N -> X (worst of 2 states) | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
+| A0 -> X_N (worst of 2 states) | combinational | 0.32452 | 0.40123 | 0.86458 | 1.0357 | 0.12529 | 0.14912 | 0.10402 | 0.11874 |
+| A0_N -> X_N (worst of 2 states) | combinational | 0.32452 | 0.40123 | 0.86458 | 1.0357 | 0.12529 | 0.14912 | 0.10402 | 0.11874 |
+| A1 -> X_N (worst of 2 states) | combinational | 0.31648 | 0.39066 | 0.87007 | 1.0415 | 0.12255 | 0.14583 | 0.10422 | 0.11891 |
+| A1_N -> X_N (worst of 2 states) | combinational | 0.31648 | 0.39066 | 0.87007 | 1.0415 | 0.12255 | 0.14583 | 0.10422 | 0.11891 |
+| S -> X_N (worst of 2 states) | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
+| S_N -> X_N (worst of 2 states) | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A0 -> X (worst of 2 states) | VPWR | 0.025424 | - | 0.025416 | - |
-| A1 -> X (worst of 2 states) | VPWR | 0.025889 | - | 0.024953 | - |
-| S -> X (worst of 2 states) | VPWR | 0.02533 | - | 0.025071 | - |
-| A0 -> X_N (worst of 2 states) | VPWR | 0.025416 | - | 0.025424 | - |
-| A1 -> X_N (worst of 2 states) | VPWR | 0.024953 | - | 0.025889 | - |
-| S -> X_N (worst of 2 states) | VPWR | 0.025071 | - | 0.02533 | - |
+| A0 -> X (worst of 2 states) | VPWR | 0.025424 | 0.025645 | 0.025416 | 0.025648 |
+| A1 -> X (worst of 2 states) | VPWR | 0.025889 | 0.026118 | 0.024953 | 0.025205 |
+| S -> X (worst of 2 states) | VPWR | 0.02533 | 0.025557 | 0.025071 | 0.02533 |
+| A0 -> X_N (worst of 2 states) | VPWR | 0.025416 | 0.025648 | 0.025424 | 0.025645 |
+| A1 -> X_N (worst of 2 states) | VPWR | 0.024953 | 0.025205 | 0.025889 | 0.026118 |
+| S -> X_N (worst of 2 states) | VPWR | 0.025071 | 0.02533 | 0.02533 | 0.025557 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A0 | 0.0024192 | - |
-| A0_N | 0.0024084 | - |
-| A1 | 0.0023174 | - |
-| A1_N | 0.0034456 | - |
-| S | 0.002218 | - |
-| S_N | 0.0020256 | - |
+| A0 | 0.0024192 | 0.0023841 |
+| A0_N | 0.0024084 | 0.0023781 |
+| A1 | 0.0023174 | 0.0022846 |
+| A1_N | 0.0034456 | 0.0034136 |
+| S | 0.002218 | 0.0021806 |
+| S_N | 0.0020256 | 0.0019881 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.52402 | - |
-| VPWR, min over 8 states | 0.50641 | - |
-| VPWR, max over 8 states | 0.53543 | - |
+| cell_leakage_power (mean over states) | 0.52402 | 0.076735 |
+| VPWR, min over 8 states | 0.50641 | 0.031537 |
+| VPWR, max over 8 states | 0.53543 | 0.18885 |
 
 ## Level conversion (proofs)
 

@@ -44,49 +44,49 @@ Differential inputs: A_N = !A, B_N = !B; a pair with equal levels is not a valid
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.22093 | - | 0.75111 | - | 0.087467 | - | 0.09975 | - |
-| A_N -> X | combinational | 0.22093 | - | 0.75111 | - | 0.087467 | - | 0.09975 | - |
-| B -> X | combinational | 0.2231 | - | 0.7385 | - | 0.088141 | - | 0.099756 | - |
-| B_N -> X | combinational | 0.2231 | - | 0.7385 | - | 0.088141 | - | 0.099756 | - |
-| A -> X_N | combinational | 0.30967 | - | 0.64594 | - | 0.10942 | - | 0.096118 | - |
-| A_N -> X_N | combinational | 0.30967 | - | 0.64594 | - | 0.10942 | - | 0.096118 | - |
-| B -> X_N | combinational | 0.29643 | - | 0.60059 | - | 0.1095 | - | 0.094808 | - |
-| B_N -> X_N | combinational | 0.29643 | - | 0.60059 | - | 0.1095 | - | 0.094808 | - |
+| A -> X | combinational | 0.22093 | 0.25568 | 0.75111 | 0.90265 | 0.087467 | 0.10078 | 0.09975 | 0.11402 |
+| A_N -> X | combinational | 0.22093 | 0.25568 | 0.75111 | 0.90265 | 0.087467 | 0.10078 | 0.09975 | 0.11402 |
+| B -> X | combinational | 0.2231 | 0.2583 | 0.7385 | 0.88644 | 0.088141 | 0.10158 | 0.099756 | 0.11396 |
+| B_N -> X | combinational | 0.2231 | 0.2583 | 0.7385 | 0.88644 | 0.088141 | 0.10158 | 0.099756 | 0.11396 |
+| A -> X_N | combinational | 0.30967 | 0.3804 | 0.64594 | 0.75483 | 0.10942 | 0.12982 | 0.096118 | 0.1096 |
+| A_N -> X_N | combinational | 0.30967 | 0.3804 | 0.64594 | 0.75483 | 0.10942 | 0.12982 | 0.096118 | 0.1096 |
+| B -> X_N | combinational | 0.29643 | 0.36331 | 0.60059 | 0.70242 | 0.1095 | 0.1299 | 0.094808 | 0.10812 |
+| B_N -> X_N | combinational | 0.29643 | 0.36331 | 0.60059 | 0.70242 | 0.1095 | 0.1299 | 0.094808 | 0.10812 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VPWR | 0.020393 | - | 0.02181 | - |
-| B -> X | VPWR | 0.018735 | - | 0.022345 | - |
-| A -> X_N | VPWR | 0.02181 | - | 0.020393 | - |
-| B -> X_N | VPWR | 0.022345 | - | 0.018735 | - |
+| A -> X | VPWR | 0.020393 | 0.020286 | 0.02181 | 0.022146 |
+| B -> X | VPWR | 0.018735 | 0.018617 | 0.022345 | 0.022609 |
+| A -> X_N | VPWR | 0.02181 | 0.022146 | 0.020393 | 0.020286 |
+| B -> X_N | VPWR | 0.022345 | 0.022609 | 0.018735 | 0.018617 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0022565 | - |
-| A_N | 0.002403 | - |
-| B | 0.0023011 | - |
-| B_N | 0.0032659 | - |
+| A | 0.0022565 | 0.0022242 |
+| A_N | 0.002403 | 0.0023727 |
+| B | 0.0023011 | 0.0022816 |
+| B_N | 0.0032659 | 0.0032406 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.52029 | - |
-| VPWR, min over 4 states | 0.51846 | - |
-| VPWR, max over 4 states | 0.52215 | - |
+| cell_leakage_power (mean over states) | 0.52029 | 0.061519 |
+| VPWR, min over 4 states | 0.51846 | 0.059851 |
+| VPWR, max over 4 states | 0.52215 | 0.063168 |
 
 ## Level conversion (proofs)
 

@@ -44,49 +44,49 @@ Differential inputs: A_N = !A, B_N = !B; a pair with equal levels is not a valid
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X (worst of 2 states) | combinational | 0.33906 | - | 0.87103 | - | 0.11472 | - | 0.10312 | - |
-| A_N -> X (worst of 2 states) | combinational | 0.33906 | - | 0.87103 | - | 0.11472 | - | 0.10312 | - |
-| B -> X (worst of 2 states) | combinational | 0.29338 | - | 0.70732 | - | 0.10475 | - | 0.10328 | - |
-| B_N -> X (worst of 2 states) | combinational | 0.29338 | - | 0.70732 | - | 0.10475 | - | 0.10328 | - |
-| A -> X_N (worst of 2 states) | combinational | 0.33606 | - | 0.88208 | - | 0.11483 | - | 0.10358 | - |
-| A_N -> X_N (worst of 2 states) | combinational | 0.33606 | - | 0.88208 | - | 0.11483 | - | 0.10358 | - |
-| B -> X_N (worst of 2 states) | combinational | 0.29506 | - | 0.70585 | - | 0.1053 | - | 0.1037 | - |
-| B_N -> X_N (worst of 2 states) | combinational | 0.29506 | - | 0.70585 | - | 0.1053 | - | 0.1037 | - |
+| A -> X (worst of 2 states) | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
+| A_N -> X (worst of 2 states) | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
+| B -> X (worst of 2 states) | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
+| B_N -> X (worst of 2 states) | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
+| A -> X_N (worst of 2 states) | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
+| A_N -> X_N (worst of 2 states) | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
+| B -> X_N (worst of 2 states) | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
+| B_N -> X_N (worst of 2 states) | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X (worst of 2 states) | VPWR | 0.025083 | - | 0.024877 | - |
-| B -> X (worst of 2 states) | VPWR | 0.018634 | - | 0.018706 | - |
-| A -> X_N (worst of 2 states) | VPWR | 0.024877 | - | 0.025083 | - |
-| B -> X_N (worst of 2 states) | VPWR | 0.018706 | - | 0.018634 | - |
+| A -> X (worst of 2 states) | VPWR | 0.025083 | 0.025301 | 0.024877 | 0.025164 |
+| B -> X (worst of 2 states) | VPWR | 0.018634 | 0.018652 | 0.018706 | 0.018789 |
+| A -> X_N (worst of 2 states) | VPWR | 0.024877 | 0.025164 | 0.025083 | 0.025301 |
+| B -> X_N (worst of 2 states) | VPWR | 0.018706 | 0.018789 | 0.018634 | 0.018652 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0022623 | - |
-| A_N | 0.00226 | - |
-| B | 0.0045814 | - |
-| B_N | 0.0047779 | - |
+| A | 0.0022623 | 0.0022281 |
+| A_N | 0.00226 | 0.0022257 |
+| B | 0.0045814 | 0.0045531 |
+| B_N | 0.0047779 | 0.0047437 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.52721 | - |
-| VPWR, min over 4 states | 0.5272 | - |
-| VPWR, max over 4 states | 0.52721 | - |
+| cell_leakage_power (mean over states) | 0.52721 | 0.067996 |
+| VPWR, min over 4 states | 0.5272 | 0.067996 |
+| VPWR, max over 4 states | 0.52721 | 0.067996 |
 
 ## Level conversion (proofs)
 

@@ -42,54 +42,54 @@ Q is the stored state before the event and D the data input's level at the event
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.47776 | - | 0.42949 | - | 0.11095 | - | 0.098753 | - |
-| RESET_B -> Q | clear | - | - | 0.41651 | - | - | - | 0.10576 | - |
+| CLK -> Q | rising_edge | 0.47776 | 0.59797 | 0.42949 | 0.53199 | 0.11095 | 0.12917 | 0.098753 | 0.11648 |
+| RESET_B -> Q | clear | - | - | 0.41651 | 0.51202 | - | - | 0.10576 | 0.12436 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VPWR | 0.024109 | - | 0.030964 | - |
-| CLK -> Q | VPWR | 0.027882 | - | 0.030562 | - |
-| RESET_B -> Q | VPWR | - | - | 0.041803 | - |
+| CLK (input) | VPWR | 0.024109 | 0.023804 | 0.030964 | 0.03101 |
+| CLK -> Q | VPWR | 0.027882 | 0.028656 | 0.030562 | 0.031744 |
+| RESET_B -> Q | VPWR | - | - | 0.041803 | 0.041555 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | 0.094385 | - | 0.17449 | - |
-| hold_rising | D | CLK | -0.074205 | - | -0.015095 | - |
-| recovery_rising | RESET_B | CLK | -0.2955 | - | - | - |
+| setup_rising | D | CLK | 0.094385 | 0.12628 | 0.17449 | 0.23276 |
+| hold_rising | D | CLK | -0.074205 | -0.098258 | -0.015095 | -0.023472 |
+| recovery_rising | RESET_B | CLK | -0.2955 | -0.36328 | - | - |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.20168 | - |
-| CLK | low | 0.22208 | - |
-| RESET_B | low | 0.27889 | - |
+| CLK | high | 0.20168 | 0.26141 |
+| CLK | low | 0.22208 | 0.28472 |
+| RESET_B | low | 0.27889 | 0.35464 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.002482 | - |
-| D | 0.0039992 | - |
-| RESET_B | 0.0069382 | - |
+| CLK | 0.002482 | 0.0024543 |
+| D | 0.0039992 | 0.0039501 |
+| RESET_B | 0.0069382 | 0.0068999 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 3.8806 | - |
-| VPWR, min over 12 states | -23.906 | - |
-| VPWR, max over 12 states | 14.826 | - |
+| cell_leakage_power (mean over states) | 1.0041 | 0.14481 |
+| VPWR, min over 12 states | 0.57089 | 0.10958 |
+| VPWR, max over 12 states | 1.2658 | 0.16934 |

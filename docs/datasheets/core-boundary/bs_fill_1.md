@@ -33,7 +33,7 @@ No logic function: a physical cell without signal pins (the model has none).
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
 
@@ -41,6 +41,6 @@ Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition 
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0 | - |
-| VPWR, min over 1 states | 0 | - |
-| VPWR, max over 1 states | 0 | - |
+| cell_leakage_power (mean over states) | 0 | 0 |
+| VPWR, min over 1 states | 0 | 0 |
+| VPWR, max over 1 states | 0 | 0 |

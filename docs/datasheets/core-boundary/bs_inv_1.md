@@ -38,33 +38,33 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> Y | combinational | 0.11795 | - | 0.08596 | - | 0.093971 | - | 0.062041 | - |
+| A -> Y | combinational | 0.11795 | 0.13223 | 0.08596 | 0.097446 | 0.093971 | 0.099818 | 0.062041 | 0.065343 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> Y | VPWR | 0.0086854 | - | -0.0020539 | - |
+| A -> Y | VPWR | 0.0086854 | 0.0091021 | -0.0020539 | -0.0018728 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0035797 | - |
+| A | 0.0035797 | 0.0034875 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.25555 | - |
-| VPWR, min over 2 states | 0.0034449 | - |
-| VPWR, max over 2 states | 0.50765 | - |
+| cell_leakage_power (mean over states) | 0.25555 | 0.026165 |
+| VPWR, min over 2 states | 0.0034449 | 0.003308 |
+| VPWR, max over 2 states | 0.50765 | 0.049021 |

@@ -41,56 +41,56 @@ Q is the stored state before the event and D the data input's level at the event
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.66727 | - | 0.57452 | - | 0.10513 | - | 0.10017 | - |
+| CLK -> Q | rising_edge | 0.66724 | 0.85407 | 0.57438 | 0.70884 | 0.10512 | 0.12075 | 0.10017 | 0.11735 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0014219 | - | 0.0015823 | - |
-| CLK (input) | VPWR | 0.036146 | - | 0.056549 | - |
-| CLK -> Q | VDDL | 0.00022356 | - | 0.00029694 | - |
-| CLK -> Q | VPWR | 0.095453 | - | 0.05381 | - |
+| CLK (input) | VDDL | -0.0014092 | -0.0015493 | 0.0015995 | 0.0013722 |
+| CLK (input) | VPWR | 0.036091 | 0.036741 | 0.056503 | 0.058571 |
+| CLK -> Q | VDDL | -1.0984e-05 | 0.00013858 | -5.1838e-05 | 5.6911e-05 |
+| CLK -> Q | VPWR | 0.095354 | 0.098266 | 0.053755 | 0.054273 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.087076 | - | 0.18746 | - |
-| hold_rising | D | CLK | 0.16259 | - | 0.51264 | - |
+| setup_rising | D | CLK | -0.087049 | -0.11247 | 0.188 | 0.23128 |
+| hold_rising | D | CLK | 0.16333 | 0.21466 | 0.5126 | 0.6499 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.32987 | - |
-| CLK | low | 0.33716 | - |
+| CLK | high | 0.32987 | 0.45369 |
+| CLK | low | 0.33716 | 0.45369 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.026224 | - |
-| D | 0.012942 | - |
+| CLK | 0.026224 | 0.026531 |
+| D | 0.012942 | 0.012974 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 3.6891 | - |
-| VDDL, min over 8 states | -1.15 | - |
-| VDDL, max over 8 states | 4.5174 | - |
-| VPWR, min over 8 states | -12.021 | - |
-| VPWR, max over 8 states | 12.037 | - |
+| cell_leakage_power (mean over states) | 0.66369 | 0.1016 |
+| VDDL, min over 8 states | -4.3368e-09 | -4.3368e-09 |
+| VDDL, max over 8 states | 4.3368e-09 | 0 |
+| VPWR, min over 8 states | 0.12949 | 0.059021 |
+| VPWR, max over 8 states | 1.198 | 0.1443 |
 
 ## Level conversion (proofs)
 

@@ -39,39 +39,39 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.19722 | - | 0.46211 | - | 0.082155 | - | 0.081674 | - |
+| A -> X | combinational | 0.19722 | 0.22543 | 0.46211 | 0.53185 | 0.082155 | 0.094053 | 0.081674 | 0.092753 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.0014845 | - | 0.0013719 | - |
-| A -> X | VPWR | 0.01509 | - | 0.026315 | - |
+| A -> X | VDDL | -0.0014845 | -0.0013937 | 0.0013719 | 0.0013617 |
+| A -> X | VPWR | 0.01509 | 0.015584 | 0.026315 | 0.026274 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0076532 | - |
+| A | 0.0076532 | 0.0076114 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.26404 | - |
-| VDDL, min over 2 states | 0 | - |
-| VDDL, max over 2 states | 0 | - |
-| VPWR, min over 2 states | 0.011798 | - |
-| VPWR, max over 2 states | 0.51629 | - |
+| cell_leakage_power (mean over states) | 0.26404 | 0.03494 |
+| VDDL, min over 2 states | 0 | 0 |
+| VDDL, max over 2 states | 0 | 0 |
+| VPWR, min over 2 states | 0.011798 | 0.012056 |
+| VPWR, max over 2 states | 0.51629 | 0.057824 |
 
 ## Level conversion (proofs)
 

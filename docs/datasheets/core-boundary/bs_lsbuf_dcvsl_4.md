@@ -39,39 +39,39 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.028. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.028. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.26726 | - | 0.74795 | - | 0.095073 | - | 0.13797 | - |
+| A -> X | combinational | 0.26726 | 0.3115 | 0.74795 | 0.86347 | 0.095073 | 0.10782 | 0.13797 | 0.15592 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.001562 | - | 0.0015581 | - |
-| A -> X | VPWR | 0.03495 | - | 0.051293 | - |
+| A -> X | VDDL | -0.001562 | -0.0014399 | 0.0015581 | 0.0014887 |
+| A -> X | VPWR | 0.03495 | 0.034798 | 0.051293 | 0.048134 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.0085387 | - |
+| A | 0.0085387 | 0.0084956 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 1.0307 | - |
-| VDDL, min over 2 states | 0 | - |
-| VDDL, max over 2 states | 0 | - |
-| VPWR, min over 2 states | 0.022139 | - |
-| VPWR, max over 2 states | 2.0392 | - |
+| cell_leakage_power (mean over states) | 1.0307 | 0.11344 |
+| VDDL, min over 2 states | 0 | 0 |
+| VDDL, max over 2 states | 0 | 0 |
+| VPWR, min over 2 states | 0.022139 | 0.021987 |
+| VPWR, max over 2 states | 2.0392 | 0.20489 |
 
 ## Level conversion (proofs)
 

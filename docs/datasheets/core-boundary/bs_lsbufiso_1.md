@@ -42,43 +42,43 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 ## Timing, energy and leakage (Liberty)
 
 - tt: `lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib`, library `bs_core_boundary__tt_025C_1v80_lv1v25`.
-- ss: **no Liberty yet** for this cell (`lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib` does not exist); no ss numbers are given.
+- ss: `lib/core-boundary/bs_core_boundary__ss_025C_1v80_lv1v25.lib`, library `bs_core_boundary__ss_025C_1v80_lv1v25`.
 
 Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
-Tables are read at their middle point: tt: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
 
 ### Delay and output transition
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.2252 | - | 0.50395 | - | 0.11889 | - | 0.089797 | - |
-| SLEEP -> X | combinational | 0.14927 | - | 0.10237 | - | 0.12248 | - | 0.068068 | - |
+| A -> X | combinational | 0.2252 | 0.25906 | 0.50395 | 0.58005 | 0.11889 | 0.13615 | 0.089797 | 0.10194 |
+| SLEEP -> X | combinational | 0.14927 | 0.17056 | 0.10237 | 0.11471 | 0.12248 | 0.13701 | 0.068068 | 0.071673 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.0016878 | - | 0.0014989 | - |
-| A -> X | VPWR | 0.018877 | - | 0.028712 | - |
-| SLEEP -> X | VDDL | -8.942e-05 | - | 9.4089e-05 | - |
-| SLEEP -> X | VPWR | 0.015483 | - | 0.0003245 | - |
+| A -> X | VDDL | -0.0016878 | -0.001233 | 0.0014989 | 0.0014823 |
+| A -> X | VPWR | 0.018877 | 0.01808 | 0.028712 | 0.028283 |
+| SLEEP -> X | VDDL | -8.942e-05 | -9.1584e-05 | 9.4089e-05 | 8.6898e-05 |
+| SLEEP -> X | VPWR | 0.015483 | 0.01519 | 0.0003245 | 0.00027941 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.007785 | - |
-| SLEEP | 0.004012 | - |
+| A | 0.007785 | 0.007755 |
+| SLEEP | 0.004012 | 0.0039334 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.22061 | - |
-| VDDL, min over 4 states | 0 | - |
-| VDDL, max over 4 states | 0 | - |
-| VPWR, min over 4 states | 0.015242 | - |
-| VPWR, max over 4 states | 0.59358 | - |
+| cell_leakage_power (mean over states) | 0.22061 | 0.028752 |
+| VDDL, min over 4 states | 0 | 0 |
+| VDDL, max over 4 states | 0 | 0 |
+| VPWR, min over 4 states | 0.015242 | 0.014716 |
+| VPWR, max over 4 states | 0.59358 | 0.050874 |
 
 ## Level conversion (proofs)
 

@@ -49,8 +49,58 @@ Differential inputs: A_N = !A, B_N = !B, C_N = !C; a pair with equal levels is n
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X (worst of 2 states) | combinational | 1.1345 | 1.4496 | 1.6544 | 2.0725 | 0.27878 | 0.33857 | 0.18753 | 0.20893 |
+| A_N -> X (worst of 2 states) | combinational | 1.1345 | 1.4496 | 1.6544 | 2.0725 | 0.27878 | 0.33857 | 0.18753 | 0.20893 |
+| B -> X (worst of 2 states) | combinational | 1.1036 | 1.3913 | 1.596 | 1.9833 | 0.26517 | 0.32011 | 0.18799 | 0.20951 |
+| B_N -> X (worst of 2 states) | combinational | 1.1036 | 1.3913 | 1.596 | 1.9833 | 0.26517 | 0.32011 | 0.18799 | 0.20951 |
+| C -> X (worst of 2 states) | combinational | 0.86005 | 1.0466 | 1.5193 | 1.8328 | 0.22795 | 0.27517 | 0.17826 | 0.1985 |
+| C_N -> X (worst of 2 states) | combinational | 0.86005 | 1.0466 | 1.5193 | 1.8328 | 0.22795 | 0.27517 | 0.17826 | 0.1985 |
+| A -> X_N (worst of 2 states) | combinational | 1.1165 | 1.4243 | 1.6644 | 2.0882 | 0.27882 | 0.33876 | 0.18883 | 0.21071 |
+| A_N -> X_N (worst of 2 states) | combinational | 1.1165 | 1.4243 | 1.6644 | 2.0882 | 0.27882 | 0.33876 | 0.18883 | 0.21071 |
+| B -> X_N (worst of 2 states) | combinational | 1.0823 | 1.3618 | 1.6101 | 2.0034 | 0.26556 | 0.32039 | 0.18917 | 0.21101 |
+| B_N -> X_N (worst of 2 states) | combinational | 1.0823 | 1.3618 | 1.6101 | 2.0034 | 0.26556 | 0.32039 | 0.18917 | 0.21101 |
+| C -> X_N (worst of 2 states) | combinational | 0.84231 | 1.0224 | 1.5326 | 1.8516 | 0.22687 | 0.27402 | 0.17841 | 0.19837 |
+| C_N -> X_N (worst of 2 states) | combinational | 0.84231 | 1.0224 | 1.5326 | 1.8516 | 0.22687 | 0.27402 | 0.17841 | 0.19837 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X (worst of 2 states) | VPWR | 0.20741 | 0.22096 | 0.21395 | 0.22643 |
+| B -> X (worst of 2 states) | VPWR | 0.21951 | 0.22534 | 0.22307 | 0.2283 |
+| C -> X (worst of 2 states) | VPWR | 0.20509 | 0.21005 | 0.20718 | 0.21184 |
+| A -> X_N (worst of 2 states) | VPWR | 0.21395 | 0.22643 | 0.20741 | 0.22096 |
+| B -> X_N (worst of 2 states) | VPWR | 0.22307 | 0.2283 | 0.21951 | 0.22534 |
+| C -> X_N (worst of 2 states) | VPWR | 0.20718 | 0.21184 | 0.20509 | 0.21005 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.015678 | 0.015486 |
+| A_N | 0.011653 | 0.011425 |
+| B | 0.013072 | 0.012905 |
+| B_N | 0.0087283 | 0.0084606 |
+| C | 0.0060724 | 0.0058582 |
+| C_N | 0.0061061 | 0.0058906 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.16257 | 0.13181 |
+| VPWR, min over 8 states | 0.1207 | 0.10664 |
+| VPWR, max over 8 states | 0.18682 | 0.15791 |
 
 ## Level conversion (proofs)
 

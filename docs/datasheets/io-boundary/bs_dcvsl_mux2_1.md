@@ -49,8 +49,58 @@ Differential inputs: A0_N = !A0, A1_N = !A1, S_N = !S; a pair with equal levels 
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A0 -> X (worst of 2 states) | combinational | 0.97221 | 1.2146 | 1.4579 | 1.7972 | 0.25584 | 0.31509 | 0.1681 | 0.18732 |
+| A0_N -> X (worst of 2 states) | combinational | 0.97221 | 1.2146 | 1.4579 | 1.7972 | 0.25584 | 0.31509 | 0.1681 | 0.18732 |
+| A1 -> X (worst of 2 states) | combinational | 0.96962 | 1.2106 | 1.4603 | 1.7996 | 0.25469 | 0.314 | 0.16858 | 0.18772 |
+| A1_N -> X (worst of 2 states) | combinational | 0.96962 | 1.2106 | 1.4603 | 1.7996 | 0.25469 | 0.314 | 0.16858 | 0.18772 |
+| S -> X (worst of 2 states) | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
+| S_N -> X (worst of 2 states) | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
+| A0 -> X_N (worst of 2 states) | combinational | 0.95039 | 1.1847 | 1.478 | 1.8258 | 0.25228 | 0.31122 | 0.17022 | 0.18977 |
+| A0_N -> X_N (worst of 2 states) | combinational | 0.95039 | 1.1847 | 1.478 | 1.8258 | 0.25228 | 0.31122 | 0.17022 | 0.18977 |
+| A1 -> X_N (worst of 2 states) | combinational | 0.9533 | 1.1874 | 1.4759 | 1.8213 | 0.25324 | 0.31211 | 0.1698 | 0.18947 |
+| A1_N -> X_N (worst of 2 states) | combinational | 0.9533 | 1.1874 | 1.4759 | 1.8213 | 0.25324 | 0.31211 | 0.1698 | 0.18947 |
+| S -> X_N (worst of 2 states) | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
+| S_N -> X_N (worst of 2 states) | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A0 -> X (worst of 2 states) | VPWR | 0.18762 | 0.19399 | 0.18685 | 0.1942 |
+| A1 -> X (worst of 2 states) | VPWR | 0.18754 | 0.19437 | 0.18698 | 0.19373 |
+| S -> X (worst of 2 states) | VPWR | 0.18478 | 0.19317 | 0.18494 | 0.19087 |
+| A0 -> X_N (worst of 2 states) | VPWR | 0.18685 | 0.1942 | 0.18762 | 0.19399 |
+| A1 -> X_N (worst of 2 states) | VPWR | 0.18698 | 0.19373 | 0.18754 | 0.19437 |
+| S -> X_N (worst of 2 states) | VPWR | 0.18494 | 0.19087 | 0.18478 | 0.19317 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A0 | 0.0046991 | 0.0046315 |
+| A0_N | 0.0046643 | 0.0045829 |
+| A1 | 0.0046275 | 0.0045499 |
+| A1_N | 0.0047402 | 0.004674 |
+| S | 0.0041452 | 0.004047 |
+| S_N | 0.0043715 | 0.0042706 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.14804 | 0.10738 |
+| VPWR, min over 8 states | 0.13561 | 0.094759 |
+| VPWR, max over 8 states | 0.16047 | 0.12 |
 
 ## Level conversion (proofs)
 

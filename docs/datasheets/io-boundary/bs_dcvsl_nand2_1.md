@@ -43,8 +43,50 @@ Differential inputs: A_N = !A, B_N = !B; a pair with equal levels is not a valid
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.53989 | 0.60326 | 1.1927 | 1.4597 | 0.14129 | 0.15998 | 0.15268 | 0.17022 |
+| A_N -> X | combinational | 0.53989 | 0.60326 | 1.1927 | 1.4597 | 0.14129 | 0.15998 | 0.15268 | 0.17022 |
+| B -> X | combinational | 0.54104 | 0.6055 | 1.1858 | 1.4417 | 0.14039 | 0.15902 | 0.15272 | 0.17009 |
+| B_N -> X | combinational | 0.54104 | 0.6055 | 1.1858 | 1.4417 | 0.14039 | 0.15902 | 0.15272 | 0.17009 |
+| A -> X_N | combinational | 0.83312 | 1.0283 | 0.90621 | 1.0321 | 0.21083 | 0.25462 | 0.14207 | 0.15804 |
+| A_N -> X_N | combinational | 0.83312 | 1.0283 | 0.90621 | 1.0321 | 0.21083 | 0.25462 | 0.14207 | 0.15804 |
+| B -> X_N | combinational | 0.82652 | 1.0103 | 0.84731 | 0.9677 | 0.21068 | 0.25453 | 0.14027 | 0.15611 |
+| B_N -> X_N | combinational | 0.82652 | 1.0103 | 0.84731 | 0.9677 | 0.21068 | 0.25453 | 0.14027 | 0.15611 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X | VPWR | 0.11831 | 0.11401 | 0.14099 | 0.14796 |
+| B -> X | VPWR | 0.10781 | 0.1035 | 0.14304 | 0.1483 |
+| A -> X_N | VPWR | 0.14099 | 0.14796 | 0.11831 | 0.11401 |
+| B -> X_N | VPWR | 0.14304 | 0.1483 | 0.10781 | 0.1035 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.0053565 | 0.0052482 |
+| A_N | 0.0047261 | 0.0046186 |
+| B | 0.0058052 | 0.0056978 |
+| B_N | 0.0046018 | 0.0045205 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.097918 | 0.07484 |
+| VPWR, min over 4 states | 0.070446 | 0.059979 |
+| VPWR, max over 4 states | 0.13554 | 0.094689 |
 
 ## Level conversion (proofs)
 

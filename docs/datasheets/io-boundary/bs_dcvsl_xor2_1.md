@@ -43,8 +43,50 @@ Differential inputs: A_N = !A, B_N = !B; a pair with equal levels is not a valid
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X (worst of 2 states) | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
+| A_N -> X (worst of 2 states) | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
+| B -> X (worst of 2 states) | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
+| B_N -> X (worst of 2 states) | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
+| A -> X_N (worst of 2 states) | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
+| A_N -> X_N (worst of 2 states) | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
+| B -> X_N (worst of 2 states) | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
+| B_N -> X_N (worst of 2 states) | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X (worst of 2 states) | VPWR | 0.18226 | 0.19068 | 0.18465 | 0.19131 |
+| B -> X (worst of 2 states) | VPWR | 0.14274 | 0.14246 | 0.14516 | 0.14445 |
+| A -> X_N (worst of 2 states) | VPWR | 0.18465 | 0.19131 | 0.18226 | 0.19068 |
+| B -> X_N (worst of 2 states) | VPWR | 0.14516 | 0.14445 | 0.14274 | 0.14246 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.0042126 | 0.0041 |
+| A_N | 0.0044596 | 0.0043447 |
+| B | 0.011707 | 0.011571 |
+| B_N | 0.010427 | 0.010295 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.16047 | 0.12 |
+| VPWR, min over 4 states | 0.16047 | 0.11999 |
+| VPWR, max over 4 states | 0.16047 | 0.12001 |
 
 ## Level conversion (proofs)
 

@@ -41,5 +41,55 @@ Q is the stored state before the event and D the data input's level at the event
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| CLK -> Q | rising_edge | 0.91785 | 1.0434 | 0.81963 | 0.93503 | 0.17377 | 0.19272 | 0.19072 | 0.21208 |
+| RESET_B -> Q | clear | - | - | 0.75077 | 0.85211 | - | - | 0.20201 | 0.22325 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| CLK (input) | VPWR | 0.10561 | 0.10001 | 0.12531 | 0.12588 |
+| CLK -> Q | VPWR | 0.12126 | 0.12505 | 0.14722 | 0.13163 |
+| RESET_B -> Q | VPWR | - | - | 0.19407 | 0.19141 |
+
+### Timing checks
+
+| check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
+|---|---|---|---|---|---|---|
+| setup_rising | D | CLK | 0.16406 | 0.19043 | 0.25275 | 0.28491 |
+| hold_rising | D | CLK | -0.13192 | -0.15642 | 0.030881 | 0.031224 |
+| recovery_rising | RESET_B | CLK | -0.58542 | -0.65035 | - | - |
+
+### Minimum pulse width
+
+| pin | level | tt | ss |
+|---|---|---|---|
+| CLK | high | 0.41765 | 0.476 |
+| CLK | low | 0.39431 | 0.45266 |
+| RESET_B | low | 0.49351 | 0.56352 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| CLK | 0.0032589 | 0.0031984 |
+| D | 0.004413 | 0.0043063 |
+| RESET_B | 0.0085916 | 0.0083458 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.17575 | 0.147 |
+| VPWR, min over 12 states | 0.15567 | 0.13874 |
+| VPWR, max over 12 states | 0.19424 | 0.16026 |

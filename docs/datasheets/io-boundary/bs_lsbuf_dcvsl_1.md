@@ -38,8 +38,40 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.59628 | 0.67102 | 0.88648 | 1.0055 | 0.14248 | 0.16169 | 0.13816 | 0.15345 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X | VDDL | -0.0039919 | -0.0053908 | 0.0040638 | 0.0046006 |
+| A -> X | VPWR | 0.087838 | 0.088733 | 0.13497 | 0.1428 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.012383 | 0.012064 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.044499 | 0.036332 |
+| VDDL, min over 2 states | 0 | 0 |
+| VDDL, max over 2 states | 0 | 0 |
+| VPWR, min over 2 states | 0.044491 | 0.036329 |
+| VPWR, max over 2 states | 0.044507 | 0.036335 |
 
 ## Level conversion (proofs)
 

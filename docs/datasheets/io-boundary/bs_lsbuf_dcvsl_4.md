@@ -38,8 +38,40 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.028. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.93789 | 1.0833 | 1.3668 | 1.5505 | 0.20629 | 0.236 | 0.24995 | 0.27267 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X | VDDL | -0.0042854 | -0.0051147 | 0.0036239 | 0.0043241 |
+| A -> X | VPWR | 0.28947 | 0.28106 | 0.41795 | 0.38138 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.016317 | 0.015866 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.095013 | 0.074582 |
+| VDDL, min over 2 states | 0 | 0 |
+| VDDL, max over 2 states | 0 | 0 |
+| VPWR, min over 2 states | 0.077304 | 0.069067 |
+| VPWR, max over 2 states | 0.11272 | 0.080097 |
 
 ## Level conversion (proofs)
 

@@ -41,8 +41,44 @@ Ports in the order of the hand-written CDL subcircuit; use and layer from the LE
 
 ## Timing, energy and leakage (Liberty)
 
-- tt: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib` does not exist); no tt numbers are given.
-- ss: **no Liberty yet** for this cell (`lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib` does not exist); no ss numbers are given.
+- tt: `lib/io-boundary/bs_io_boundary__tt_025C_3v30_lv1v80.lib`, library `bs_io_boundary__tt_025C_3v30_lv1v80`.
+- ss: `lib/io-boundary/bs_io_boundary__ss_025C_3v30_lv1v80.lib`, library `bs_io_boundary__ss_025C_3v30_lv1v80`.
+
+Units as in the Liberty files: time 1ns, capacitance 1pf, energy per transition (internal_power) pJ, leakage 1nW.
+Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Arcs with a `when` per side-input state show the largest value over those states.
+
+### Delay and output transition
+
+| arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
+|---|---|---|---|---|---|---|---|---|---|
+| A -> X | combinational | 0.66484 | 0.74746 | 0.90031 | 1.0182 | 0.23518 | 0.26055 | 0.14229 | 0.15794 |
+| SLEEP -> X | combinational | 0.29387 | 0.31917 | 0.18973 | 0.21508 | 0.26533 | 0.28254 | 0.19473 | 0.20015 |
+
+### Internal energy per transition
+
+| arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
+|---|---|---|---|---|---|
+| A -> X | VDDL | -0.0026794 | -0.0032134 | 0.002805 | 0.0058112 |
+| A -> X | VPWR | 0.099409 | 0.090238 | 0.14196 | 0.14599 |
+| SLEEP -> X | VDDL | -0.00028082 | -0.00024451 | 0.00023972 | 0.00016119 |
+| SLEEP -> X | VPWR | 0.067284 | 0.064056 | 0.0028989 | -0.0042787 |
+
+### Input capacitance
+
+| pin | tt | ss |
+|---|---|---|
+| A | 0.012199 | 0.011971 |
+| SLEEP | 0.0054111 | 0.0053058 |
+
+### Leakage
+
+| leakage | tt | ss |
+|---|---|---|
+| cell_leakage_power (mean over states) | 0.051172 | 0.042908 |
+| VDDL, min over 4 states | 0 | 0 |
+| VDDL, max over 4 states | 0 | 0 |
+| VPWR, min over 4 states | 0.044508 | 0.036336 |
+| VPWR, max over 4 states | 0.067211 | 0.050885 |
 
 ## Level conversion (proofs)
 
