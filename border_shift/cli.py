@@ -62,6 +62,12 @@ def cmd_dq(args) -> int:
     return dq.main(args.cells, args.config, args.corner, Path(args.out), args.jobs)
 
 
+def cmd_datasheet(args) -> int:
+    """Write the datasheet pages docs/datasheets/<config>/<cell>.md (border_shift.datasheet)."""
+    from .datasheet.collect import main
+    return main(_selected(args.cells, args.all), rules.config(args.config).name, Path(args.work), args.all)
+
+
 def cmd_char(args) -> int:
     """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
     from .char.cli import run_char
@@ -73,7 +79,8 @@ def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
     for name, func, help_text in (("build", cmd_build, "write GDS and Magic .mag into build/<config>/"),
-                                  ("lef", cmd_lef, "print the LEF of cells")):
+                                  ("lef", cmd_lef, "print the LEF of cells"),
+                                  ("datasheet", cmd_datasheet, "write one-page datasheets into docs/datasheets/<config>/")):
         sp = sub.add_parser(name, help=help_text)
         sp.add_argument("cells", nargs="*", help="cell names, e.g. bs_inv_1")
         sp.add_argument("--all", action="store_true", help="every cell of the library")
@@ -82,6 +89,8 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
+        if name == "datasheet":
+            sp.add_argument("--work", default="build/datasheets/work", help="work folder (default build/datasheets/work)")
     from .dq import CORNERS
     sp = sub.add_parser("dq", help="D-to-Q, power and PDP of flip-flops after extraction (table + PNG)")
     sp.add_argument("cells", nargs="+", help="flip-flops, e.g. bs_lcff_cpn_1 bs_dfrtp_1")

@@ -15,6 +15,7 @@ from pathlib import Path
 import pytest
 
 from border_shift import rules
+from border_shift.datasheet import proofs as datasheet_proofs
 from border_shift.signoff import shifting as S
 
 pytestmark = pytest.mark.tools
@@ -90,7 +91,9 @@ def test_swing_contention_sequencing(config, corner, tmp_path_factory):
     if not duts:
         pytest.skip(f"no level-converting cell in the registry for {config}")
     verdicts = _verdicts(config, corner, duts, tmp_path_factory.mktemp(f"shift_{config}_{corner}"), tmp_path_factory)
-    _dump(f"proofs_{config}_{corner}.json", {k: {"fails": v.fails, "numbers": v.numbers} for k, v in verdicts.items()})
+    raw = {k: {"fails": v.fails, "numbers": v.numbers} for k, v in verdicts.items()}
+    _dump(f"proofs_{config}_{corner}.json", raw)
+    datasheet_proofs.check_fresh(config, corner, "proofs", json.loads(json.dumps(raw)))
     for d in duts:
         if S.has_isolation(d):
             assert "seq1_ivpwr_max_A" in verdicts[d.label].numbers, f"{d.label}: not sequenced"
@@ -130,6 +133,7 @@ def test_minimum_vddl(config, corner, tmp_path_factory):
     for d, out in zip(duts, outs):
         mins.update(S.sweep_min_vddl([d], out, r.vddh, r.vddl, S.SWEEP_FLOOR_V[config]))
     _dump(f"min_vddl_{config}_{corner}.json", mins)
+    datasheet_proofs.check_fresh(config, corner, "min_vddl", mins)  # the datasheets' copy; not an AssertionError
     for label, v in sorted(mins.items()):
         print(f"{config} {corner} {label}: minimum VDDL {v} V (nominal {r.vddl} V)")
     bad = {k: v for k, v in mins.items() if v is None or not v < r.vddl}
