@@ -12,7 +12,7 @@ Conventions read from the cell (all coordinates um, 3 decimals):
 - `cell.lef_class` (e.g. "CORE WELLTAP") if set, else by name
   (`tap_` -> CORE WELLTAP, `fill_`/`decap_` -> CORE SPACER), else CORE.
 - USE: VPWR, VPB, VDDL -> POWER; VGND, VNB -> GROUND; else SIGNAL.
-  DIRECTION: supplies INOUT; Y, X, HI, LO, Q, QN, Q_N, Z -> OUTPUT; else INPUT.
+  DIRECTION: supplies INOUT; Y, X, HI, LO, Q, QN, Q_N, X_N, Z -> OUTPUT; else INPUT.
   `cell.pin_directions` / `cell.pin_uses` ({name: value}) override.
 - SIZE: `cell.width` (um) if set, else the prBoundary rect, else the VGND rail.
 - OBS: met1/met2 drawing not covered by pin shapes; li1 drawing not connected
@@ -28,7 +28,7 @@ from .geometry import Cell, Rect, to_nm
 
 SITE_NAME = "bs_site"
 ROUTING_LAYERS = ("li1", "met1", "met2")
-OUTPUT_NAMES = frozenset({"Y", "X", "HI", "LO", "Q", "QN", "Q_N", "Z"})
+OUTPUT_NAMES = frozenset({"Y", "X", "HI", "LO", "Q", "QN", "Q_N", "X_N", "Z"})
 POWER_NAMES = frozenset({"VPWR", "VPB", "VDDL"})
 GROUND_NAMES = frozenset({"VGND", "VNB"})
 RAIL_NAMES = frozenset({"VPWR", "VGND"})

@@ -429,6 +429,24 @@ def test_committed_lef_equals_regenerated(config, name):
     assert diff is None, f"stale LEF; run `.venv/bin/python -m border_shift.lef`\n{diff}"
 
 
+def verilog_directions(name: str) -> dict:
+    """{port: INPUT/OUTPUT} of the signal ports of the hand-written Verilog model cells/<name>/<name>.v."""
+    text = (Path(__file__).resolve().parents[1] / "cells" / name / f"{name}.v").read_text()
+    return {port: direction.upper()
+            for direction, port in re.findall(r"^\s*(input|output)\s+wire\s+(\w+)", text, re.M)
+            if port not in ("VPWR", "VGND", "VPB", "VNB", "VDDL")}
+
+
+@pytest.mark.parametrize("config, name", REAL_PARAMS)
+def test_lef_directions_equal_verilog_model(config, name):
+    """Synthesis and the router read directions from the LEF/Liberty: an output marked INPUT
+    (as X_N of the DCVSL gates once was) leaves its net undriven in a block."""
+    committed = Path(__file__).resolve().parents[1] / "lef" / config / f"{name}.lef"
+    pins = parse_lef(committed.read_text())["macros"][name]["pins"]
+    lef_dirs = {p: v["direction"] for p, v in pins.items() if v["use"] == "SIGNAL"}
+    assert lef_dirs == verilog_directions(name)
+
+
 # -- docs/template.md band table ----------------------------------------------------
 def test_template_doc_numbers():
     """Every `| \\`field\\` | ... | core | io |` row of docs/template.md equals template.row()."""

@@ -90,7 +90,7 @@ MACRO bs_dcvsl_maj3_1
     END
   END X
   PIN X_N
-    DIRECTION INPUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;

@@ -74,7 +74,7 @@ MACRO bs_dcvsl_xor2_1
     END
   END X
   PIN X_N
-    DIRECTION INPUT ;
+    DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
       LAYER li1 ;
