@@ -56,6 +56,20 @@ def cmd_lef(args) -> int:
     return 0
 
 
+def cmd_block(args) -> int:
+    """Place, route and sign off a design (designs/<name>); --sweep finds the highest clean utilisation."""
+    from . import block
+    if args.sweep:
+        from .block import sweep
+        return sweep.main(args.design, args.configs or sorted(rules.CONFIGS), jobs=args.jobs)
+    result = block.run_block(args.design, args.config, args.util, num_cores=args.cores)
+    for check in result.checks:
+        print(check.line())
+    print(f"picture: {result.picture}")
+    print(result.verdict())
+    return 0 if result.ok else 1
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -69,6 +83,17 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
+    bp = sub.add_parser("block", help="place and route a design with OpenROAD and sign it off")
+    bp.add_argument("design", help="a folder of designs/, e.g. busx")
+    bp.add_argument("--config", default=DEFAULT_CONFIG, choices=sorted(rules.CONFIGS),
+                    help=f"cell configuration (default {DEFAULT_CONFIG})")
+    bp.add_argument("--util", type=float, default=0.55, help="core utilisation, fraction (default 0.55)")
+    bp.add_argument("--cores", type=int, default=2, help="OpenROAD threads (default 2)")
+    bp.add_argument("--sweep", action="store_true",
+                    help="highest utilisation that routes with zero DRC, per configuration, to reports/<design>.md")
+    bp.add_argument("--configs", nargs="*", choices=sorted(rules.CONFIGS), help="configurations of --sweep (default all)")
+    bp.add_argument("--jobs", type=int, default=None, help="parallel sweep points (default: free cores / 2)")
+    bp.set_defaults(func=cmd_block)
     return p
 
 
@@ -76,7 +101,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.func(args)
-    except (ValueError, KeyError, OSError) as exc:
+    except (ValueError, KeyError, OSError, RuntimeError) as exc:
         print(f"border-shift: error: {exc}", file=sys.stderr)
         return 2
 

@@ -9,6 +9,11 @@ if {[lsearch -exact [cellname list allcells] $::env(CELL)] < 0} {
 load $::env(CELL)
 select top cell
 port makeall
+# connectivity only: no parasitics (coupling extraction took minutes on a routed block, same netlist)
+extract no capacitance
+extract no coupling
+extract no resistance
+extract no adjust
 extract do local
 extract all
 ext2spice lvs

@@ -1,0 +1,25 @@
+# ORFS design config of busx. `border-shift block busx` sets BS_CONFIG, CORE_UTILIZATION (%),
+# PLACE_DENSITY and BS_TAP_DISTANCE; everything else is fixed here.
+export BS_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))/../..)
+export DESIGN_NAME = busx
+export DESIGN_NICKNAME = busx
+export PLATFORM = bs-$(BS_CONFIG)
+export PLATFORM_DIR = $(BS_ROOT)/platform/$(BS_CONFIG)
+export VERILOG_FILES = $(BS_ROOT)/designs/busx/busx.v
+export SDC_FILE = $(BS_ROOT)/designs/busx/constraint.sdc
+
+# Clock period (ns) per configuration: clk_l, and clk_h behind its level shifter.
+ifeq ($(BS_CONFIG),io-boundary)
+export BUSX_CLOCK_PERIOD ?= 10.0
+else
+export BUSX_CLOCK_PERIOD ?= 5.0
+endif
+
+export CORE_UTILIZATION ?= 55
+export CORE_MARGIN ?= 4
+export PLACE_DENSITY ?= 0.63
+# Flat netlist (one level of names for netgen and the dont_touch rule of keep.tcl).
+export SYNTH_HIERARCHICAL = 0
+# Only clk_h/clk_hn (VDDH, behind u_clk_ls) gets a clock tree; clk_l's loads are level-converting clock
+# pins that a VDDH buffer must not drive.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -clk_nets {clk_h clk_hn}
