@@ -7,6 +7,14 @@ view = pya.LayoutView()
 view.load_layout(globals()["gds"], True)
 if globals().get("lyp"):
     view.load_layer_props(globals()["lyp"])
+# Show the routing: li1 .. met5 drawing, vias and the die outline; hide wells and implants.
+SHOWN = {(67, 20), (68, 20), (69, 20), (70, 20), (71, 20), (72, 20), (67, 44), (68, 44), (69, 44),
+         (70, 44), (71, 44), (235, 4)}
+it = view.begin_layers()
+while not it.at_end():
+    node = it.current()
+    node.visible = (node.source_layer, node.source_datatype) in SHOWN
+    it.next()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.max_hier()

@@ -64,10 +64,12 @@ def block_root(config: str, build: Path) -> Path:
     return Path(build) / config / "block"
 
 
-def _run_checks(dirs: RunDirs, design: str, config: str, macros, libs, progress) -> BlockResult:
+def _run_checks(dirs: RunDirs, design: str, config: str, macros, libs, progress, wanted=None) -> BlockResult:
     result = BlockResult(design, config, 0.0, dirs.work)
 
     def step(name, fn):
+        if wanted is not None and name not in wanted:
+            return None
         t0 = time.monotonic()
         try:
             got = fn()
@@ -97,6 +99,8 @@ def _run_checks(dirs: RunDirs, design: str, config: str, macros, libs, progress)
             result.timing[corner] = timing
             return check
         step(f"STA {corner}", one)
+    if wanted is not None:
+        return result
     try:
         result.picture = checks.picture(gds, design, dirs)
     except SignoffError as exc:
@@ -105,8 +109,12 @@ def _run_checks(dirs: RunDirs, design: str, config: str, macros, libs, progress)
 
 
 def run_block(design: str, config: str = DEFAULT_CONFIG, util: float = DEFAULT_UTIL,
-              build: Path = Path("build"), num_cores: int = 2, progress=print) -> BlockResult:
-    """Place, route and sign off `design` in `config` at core utilisation `util` (fraction)."""
+              build: Path = Path("build"), num_cores: int = 2, progress=print,
+              checks_wanted=None) -> BlockResult:
+    """Place, route and sign off `design` in `config` at core utilisation `util` (fraction).
+
+    `checks_wanted` (names of checks) limits the sign-off to those checks, for sweeps.
+    """
     t0 = time.monotonic()
     macros = library_macros(config)
     plan = library_tap_plan(config, macros)
@@ -124,7 +132,7 @@ def run_block(design: str, config: str = DEFAULT_CONFIG, util: float = DEFAULT_U
     try:
         stage_seconds = run_stages(dirs, variables, progress)
         dirs.signoff.mkdir(exist_ok=True)
-        result = _run_checks(dirs, design, config, macros, libs, progress)
+        result = _run_checks(dirs, design, config, macros, libs, progress, checks_wanted)
     except BaseException as exc:
         logs = sorted(work.glob("make_*.log"), key=lambda p: p.stat().st_mtime)
         text = f"{design} {config} util {util:g}: {exc}\n" + (logs[-1].read_text(errors="replace") if logs else "")

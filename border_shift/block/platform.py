@@ -112,7 +112,9 @@ def tap_plan(widest: float, strap_pitch: float, tap_width: float, row_height: fl
     Rows sharing a well (the neighbours above and below) carry their taps shifted, so within
     the shared well taps alternate: the worst point is half the largest alternating gap away
     horizontally, at most one row away vertically. That must stay within the latch-up
-    distance (LU.2/LU.3); Magic's full DRC checks the placed result again.
+    distance (LU.2/LU.3). The first and last rows have no neighbour beyond the core edge, so
+    tapcell.tcl gives them both phases. Magic's full DRC checks the placed result again (it
+    found LU.2/LU.3 errors in the edge rows of io-boundary before they had both phases).
     """
     if widest <= 0 or strap_pitch <= 0:
         raise ValueError("widest cell and strap pitch must be > 0 um")

@@ -1,5 +1,5 @@
 # Keep the hand-placed design as written (run on 1_synth.odb, before any optimisation):
-# - the buffers and inverters the designer instantiated (u_*) are never resized or removed
+# - the buffers, inverters and tie cells the designer instantiated (u_*) are never resized or removed
 #   (the resizer may size or unbuffer those; every other library cell is outside its reach:
 #   dont-use, or the only cell of its function). Other u_* cells stay touchable so that the
 #   resizer can still buffer the nets that load them (a dont_touch load pin blocks buffering);
@@ -8,7 +8,7 @@ set kept 0
 foreach inst [[ord::get_db_block] getInsts] {
   set leaf [lindex [split [$inst getName] "./"] end]
   set master [[$inst getMaster] getName]
-  if { [string match {u_*} $leaf] && [regexp {^bs_(buf|inv)_} $master] } {
+  if { [string match {u_*} $leaf] && [regexp {^bs_(buf|inv|conb)_} $master] } {
     $inst setDoNotTouch 1
     incr kept
   }

@@ -3,7 +3,9 @@
 # - a tap just left of every BS_TAP_EVERY-th VDDL strap slot (slot x = strap - VDDL pin x),
 #   rows alternately shifted by BS_TAP_SHIFT straps (checkerboard: the rows that share a well
 #   have their taps in between);
-# - one more tap at each row end.
+# - one more tap at each row end;
+# - the first and last rows take both phases: their outer well (the pwell below the first row,
+#   the nwell above the last one if it is flipped) has no neighbour row to share taps with.
 # BS_TAP_EVERY / BS_TAP_SHIFT are set by `border-shift block` from the widest cell and the
 # latch-up distance (border_shift/block/platform.py checks the plan).
 source [file join [file dirname [info script]] grid.tcl]
@@ -25,13 +27,18 @@ set pitch [expr {round($::env(BS_TAP_EVERY) * $bs_vddl_pitch * $dbu)}]
 set shift [expr {round($::env(BS_TAP_SHIFT) * $bs_vddl_pitch * $dbu)}]
 set n 0
 set r 0
-foreach row [$block getRows] {
+set rows [$block getRows]
+foreach row $rows {
   set bb [$row getBBox]
   set xs [list [$bb xMin] [expr {[$bb xMax] - $tap_w}]]
-  set x [expr {$core_x + $first + ($r % 2) * $shift}]
-  while { $x - $pitch >= [$bb xMin] + $tap_w } { set x [expr {$x - $pitch}] }
-  for {} { $x + $tap_w <= [$bb xMax] } { set x [expr {$x + $pitch}] } {
-    if { $x >= [$bb xMin] + $tap_w && $x + 2 * $tap_w <= [$bb xMax] } { lappend xs $x }
+  set phases [list [expr {$r % 2}]]
+  if { $r == 0 || $r == [llength $rows] - 1 } { set phases {0 1} }
+  foreach phase $phases {
+    set x [expr {$core_x + $first + $phase * $shift}]
+    while { $x - $pitch >= [$bb xMin] + $tap_w } { set x [expr {$x - $pitch}] }
+    for {} { $x + $tap_w <= [$bb xMax] } { set x [expr {$x + $pitch}] } {
+      if { $x >= [$bb xMin] + $tap_w && $x + 2 * $tap_w <= [$bb xMax] } { lappend xs $x }
+    }
   }
   foreach x [lsort -integer -unique $xs] {
     set inst [odb::dbInst_create $block $master "TAP_$n"]
