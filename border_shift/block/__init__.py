@@ -19,7 +19,7 @@ from ..fileio import atomic_write_text
 from ..signoff.tools import SignoffError
 from . import checks
 from .flow import RunDirs, run_stages
-from .platform import CORNERS, BlockError, library_macros, library_tap_plan, liberty, make_variables
+from .platform import CORNERS, BlockError, design_config, library_macros, library_tap_plan, liberty, make_variables
 
 DEFAULT_UTIL = 0.55
 DEFAULT_CONFIG = "core-boundary"
@@ -116,6 +116,7 @@ def run_block(design: str, config: str = DEFAULT_CONFIG, util: float = DEFAULT_U
     `checks_wanted` (names of checks) limits the sign-off to those checks, for sweeps.
     """
     t0 = time.monotonic()
+    design_config(design)
     macros = library_macros(config)
     plan = library_tap_plan(config, macros)
     libs = {c: liberty(config, c) for c in CORNERS}

@@ -135,33 +135,43 @@ def block_lvs(gds: Path, top: str, config: str, macros: dict[str, Macro], dirs: 
     verilog = export_netlist(dirs, top)
     cells = dirs.signoff / "cells.netgen.spice"
     cells.write_text(source_cells(config, macros))
-    out = dirs.signoff / f"{top}.lvs.out"
+    return compare_netlists(layout, verilog, cells, top, dirs.signoff)
+
+
+def compare_netlists(layout: Path, verilog: Path, cells: Path, top: str, workdir: Path) -> Check:
+    """netgen (flow/netgen_block_lvs.tcl); the verdict from its JSON and its text report."""
+    out = Path(workdir) / f"{Path(verilog).stem}.lvs.out"
+    log = Path(workdir) / f"{Path(verilog).stem}.netgen.log"
     tools.run_job([tools.require_tool("netgen"), "-batch", "source", tools.flow_script("netgen_block_lvs.tcl")],
-                  dirs.signoff, dirs.signoff / "netgen.log", timeout=TIMEOUT,
+                  workdir, log, timeout=TIMEOUT,
                   env={"BS_LAYOUT": layout, "BS_CELLS": cells, "BS_VERILOG": verilog, "BS_TOP": top,
                        "BS_SETUP": tools.pdk_file(*lvs.SETUP), "BS_OUT": out})
     jpath = out.with_suffix(".json")
     if not out.is_file() or not jpath.is_file():
-        raise BlockError(f"netgen wrote no report; log {dirs.signoff / 'netgen.log'}")
+        raise BlockError(f"netgen wrote no report; log {log}")
     ok_j, why_j = lvs.parse_netgen_json(jpath.read_text())
     ok_r, why_r = lvs.parse_netgen_report(out.read_text())
-    ok = ok_j and ok_r
-    return Check("LVS", ok, "match (VDDL included)" if ok and "VDDL" in verilog.read_text()
-                 else ("match" if ok else why_j if not ok_j else why_r), out)
+    if ok_j and ok_r:
+        vddl = "VDDL" in Path(verilog).read_text()
+        return Check("LVS", True, "match (VDDL included)" if vddl else "match", out)
+    return Check("LVS", False, why_j if not ok_j else f"report: {why_r}", out)
 
 
 # -- power grid ---------------------------------------------------------------------------
 
 @dataclass
 class GridResult:
-    """check_power_grid on one net: instance pins on it, all shapes connected, the unconnected."""
+    """check_power_grid on one net: instance pins on it, all connected, the unconnected instance
+    pins (PSM-0039) and other problems (unconnected shapes PSM-0038, errors)."""
     net: str
     pins: int
     connected: bool
     unconnected: list
+    problems: list
 
 
 _PG = re.compile(r"^BS_PG (\S+) (\d+) (\S+)\s*$")
+_UNCONNECTED = re.compile(r"PSM-0039\] Unconnected instance (\S+)")
 
 
 def parse_power_grid(text: str) -> dict[str, GridResult]:
@@ -173,17 +183,20 @@ def parse_power_grid(text: str) -> dict[str, GridResult]:
             chunk.append(line)
             continue
         net, pins, rc = m.group(1), int(m.group(2)), m.group(3)
-        bad = [ln.strip() for ln in chunk if "PSM-0039" in ln or "PSM-0038" in ln or "[ERROR" in ln]
+        pins_off = [m.group(1) for m in map(_UNCONNECTED.search, chunk) if m]
+        other = [ln.strip() for ln in chunk if "PSM-0038" in ln or "[ERROR" in ln]
         all_shapes = any("PSM-0040" in ln and f"net {net} " in ln + " " for ln in chunk)
-        out[net] = GridResult(net, pins, rc == "0" and all_shapes and not bad, bad)
+        out[net] = GridResult(net, pins, rc == "0" and all_shapes and not pins_off and not other,
+                              pins_off, other)
         chunk = []
     return out
 
 
-def power_grid(dirs: RunDirs, expected_vddl_pins: int) -> Check:
+def power_grid(dirs: RunDirs, expected_vddl_pins: int, odb: Path | None = None) -> Check:
     """check_power_grid: every VDDL pin (one per level-converting cell), VDD and VSS connected."""
-    log = dirs.signoff / "power_grid.log"
-    text = openroad_job("block_power_grid.tcl", {"BS_ODB": dirs.results / "6_final.odb",
+    odb = odb or dirs.results / "6_final.odb"
+    log = dirs.signoff / f"power_grid.{Path(odb).stem}.log"
+    text = openroad_job("block_power_grid.tcl", {"BS_ODB": odb,
                                                  "BS_NETS": " ".join(POWER_NETS)}, dirs.signoff, log)
     return power_grid_verdict(parse_power_grid(text), expected_vddl_pins, log)
 
@@ -193,7 +206,9 @@ def power_grid_verdict(results: dict[str, GridResult], expected_vddl_pins: int, 
     if missing:
         return Check("power grid", False, f"no result for {', '.join(missing)}", log)
     vddl = results["VDDL"]
-    problems = [f"{r.net}: {len(r.unconnected)} unconnected" + (f" ({r.unconnected[0]})" if r.unconnected else "")
+    problems = [f"{r.net}: {len(r.unconnected)} unconnected pins"
+                + (f" (e.g. {r.unconnected[0]})" if r.unconnected else "")
+                + (f", {len(r.problems)} other problems" if r.problems else "")
                 for r in results.values() if not r.connected]
     if vddl.pins != expected_vddl_pins:
         problems.append(f"VDDL has {vddl.pins} pins, the block has {expected_vddl_pins} level-converting cells")
@@ -231,9 +246,10 @@ def parse_sta(text: str, corner: str) -> Timing:
     return Timing(corner, vals["PERIOD"], vals["SETUP"], vals["HOLD"])
 
 
-def sta(dirs: RunDirs, top: str, corner: str, liberty: Path, sdc: Path | None = None) -> tuple[Check, Timing | None]:
-    """OpenSTA with our Liberty of `corner` on the routed netlist and its SPEF."""
-    log = dirs.signoff / f"sta_{corner}.log"
+def sta(dirs: RunDirs, top: str, corner: str, liberty: Path, sdc: Path | None = None) -> tuple[Check, Timing]:
+    """OpenSTA with our Liberty of `corner` on the routed netlist and its SPEF (`sdc` overrides
+    the routed block's constraints)."""
+    log = dirs.signoff / f"sta_{corner}{'.' + Path(sdc).stem if sdc else ''}.log"
     text = tools.run_job([tools.require_tool("sta"), "-no_init", "-no_splash", "-exit",
                           tools.flow_script("block_sta.tcl")], dirs.signoff, log, timeout=TIMEOUT,
                          env={"BS_LIBS": liberty, "BS_VERILOG": dirs.results / "6_final.v", "BS_TOP": top,

@@ -23,7 +23,8 @@ LIB_ROOT = REPO / "lib"
 TAP_CELL = "bs_tap_1"
 #: Liberty corners the block is signed off at (file name must contain the key).
 CORNERS = ("tt", "ss")
-LIB_DIR_ENV = "BS_LIB_DIR"
+#: Environment variable naming another Liberty root (with <config>/ folders) instead of lib/.
+LIB_ROOT_ENV = "BS_LIB_ROOT"
 
 _SET = re.compile(r"^\s*set\s+(bs_\w+)\s+([0-9.]+)\s*$", re.M)
 _MACRO = re.compile(r"^MACRO\s+(\S+)(.*?)^END\s+\1", re.M | re.S)
@@ -141,8 +142,8 @@ def library_tap_plan(config: str, macros: dict[str, Macro] | None = None) -> Tap
 
 
 def liberty(config: str, corner: str) -> Path:
-    """The Liberty file of `corner` for `config`: lib/<config>/*<corner>*.lib (or $BS_LIB_DIR)."""
-    folder = Path(os.environ.get(LIB_DIR_ENV) or LIB_ROOT / config)
+    """The Liberty file of `corner` for `config`: lib/<config>/*<corner>*.lib ($BS_LIB_ROOT/<config>/...)."""
+    folder = Path(os.environ.get(LIB_ROOT_ENV) or LIB_ROOT) / config
     found = sorted(p for p in folder.glob("*.lib") if re.search(rf"(^|[_.-]){corner}([_.-]|$)", p.stem))
     if not found:
         raise BlockError(f"no {corner} Liberty in {folder} (run `border-shift char` first)")

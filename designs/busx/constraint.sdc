@@ -12,3 +12,6 @@ set_input_delay $io_delay -clock clk -clock_fall $high_inputs
 set_output_delay $io_delay -clock clk -clock_fall [get_ports {data_h[*] valid_h parity_h irq_h id_h[*]}]
 set_output_delay $io_delay -clock clk [get_ports ready_h]
 set_load 0.01 [all_outputs]
+# mode_l is a static setting (changed only while the bus is idle) and irq_l is asynchronous
+# (isolated, then synchronised by its VDDH consumer); iso_h is static too. No timing through them.
+set_false_path -from [get_ports {mode_l[*] irq_l iso_h}]
