@@ -99,6 +99,13 @@ def test_router_drc_log_and_report_must_agree(tmp_path):
     assert not checks.route_drc(dirs).ok
 
 
+def test_first_error_of_a_failed_stage():
+    from border_shift.block.flow import first_error
+    log = "[INFO GPL-0001] ok\n[ERROR DPL-0036] Detailed placement failed.\nError: detail_place.tcl, 38 DPL-0036\n"
+    assert first_error(log) == "[ERROR DPL-0036] Detailed placement failed."
+    assert first_error("[WARNING X] fine\n") is None
+
+
 def test_power_grid_parse_ok_and_strap_removed():
     ok = checks.parse_power_grid((CASES / "power_grid_ok.log").read_text())
     assert all(r.connected for r in ok.values()) and ok["VDDL"].pins == 38

@@ -140,7 +140,8 @@ def run_block(design: str, config: str = DEFAULT_CONFIG, util: float = DEFAULT_U
         atomic_write_text(failed_log, text)
         shutil.rmtree(work, ignore_errors=True)
         if isinstance(exc, BlockError):
-            raise BlockError(f"{exc}\n(log kept in {failed_log})") from None
+            head, _, rest = str(exc).partition("\n")
+            raise BlockError(f"{head} (log {failed_log})\n{rest}") from None
         raise
     result.util, result.stage_seconds = util, stage_seconds
     result.seconds = time.monotonic() - t0

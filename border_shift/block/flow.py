@@ -71,6 +71,14 @@ def orfs_env() -> dict[str, str]:
     return env
 
 
+def first_error(log_text: str) -> str | None:
+    """The first tool error of an ORFS log ('[ERROR XXX-nnnn] ...' or 'Error: ...'), or None."""
+    for line in log_text.splitlines():
+        if line.startswith("[ERROR") or line.startswith("ERROR:") or line.startswith("Error:"):
+            return line.strip()
+    return None
+
+
 def run_stages(dirs: RunDirs, variables: dict[str, str], progress=print,
                stages=STAGES, timeout: float = STAGE_TIMEOUT) -> dict[str, float]:
     """Run the ORFS stages in order; return {stage: seconds}. A failed stage raises BlockError."""
@@ -92,7 +100,8 @@ def run_stages(dirs: RunDirs, variables: dict[str, str], progress=print,
             raise BlockError(f"ORFS {stage} timed out after {timeout:.0f} s; log {log}") from exc
         times[stage] = time.monotonic() - t0
         if proc.returncode != 0:
-            raise BlockError(f"ORFS {stage} failed (exit {proc.returncode}); log {log}:\n"
-                             f"{tools.log_tail(log.read_text(errors='replace'))}")
+            text = log.read_text(errors="replace")
+            raise BlockError(f"ORFS {stage} failed: {first_error(text) or f'exit {proc.returncode}'}\n"
+                             f"{tools.log_tail(text)}")
         progress(f"  {stage:<9} {times[stage]:6.1f} s")
     return times

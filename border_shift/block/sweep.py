@@ -17,7 +17,7 @@ from ..fileio import atomic_write_text
 from .platform import REPO
 
 #: Utilisations tried (fractions).
-UTILS = (0.45, 0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85)
+UTILS = (0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
 CORES_PER_POINT = 2
 SWEEP_CHECKS = ("route DRC", "Magic DRC", "KLayout DRC")
 
