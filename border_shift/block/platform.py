@@ -180,6 +180,7 @@ def make_variables(design: str, config: str, util: float, variant: str, num_core
         "BS_VDDH": f"{ruleset.vddh:g}",
         "BS_VDDL": f"{ruleset.vddl:g}",
         "BS_LIB_TT": str(liberty(config, "tt")),
+        "BS_LIB_SS": str(liberty(config, "ss")),
         "BS_TAP_EVERY": str(plan.every),
         "BS_TAP_SHIFT": str(plan.shift),
         "CORE_UTILIZATION": f"{util * 100:g}",

@@ -1,7 +1,7 @@
 # border-shift ORFS platform, shared by both configurations (included by <config>/config.mk,
 # which sets BS_CONFIG). Kit-side files are used where they lie in $(FLOW_HOME), by reference.
 # Cell views come from the repository: committed LEF (lef/<config>), GDS built by
-# `border-shift build` (build/<config>), Liberty (lib/<config>; BS_LIB_DIR overrides).
+# `border-shift build` (build/<config>), Liberty (lib/<config>).
 export BS_ROOT      := $(abspath $(PLATFORM_DIR)/../..)
 export BS_COMMON    := $(BS_ROOT)/platform/common
 export HS_DIR       ?= $(FLOW_HOME)/platforms/sky130hs
@@ -15,9 +15,14 @@ export TECH_LEF = $(HS_DIR)/lef/sky130_fd_sc_hs.tlef
 BS_LEFS := $(sort $(wildcard $(BS_ROOT)/lef/$(BS_CONFIG)/*.lef))
 export SC_LEF = $(firstword $(BS_LEFS))
 export ADDITIONAL_LEFS += $(wordlist 2,$(words $(BS_LEFS)),$(BS_LEFS))
-# Typical corner for the flow; BS_LIB_TT is set by `border-shift block`, else the lib named *tt*.
+# Liberty per corner; `border-shift block` sets BS_LIB_TT / BS_LIB_SS, else the libs named *tt* / *ss*.
+# Synthesis reads tt; placement, CTS and routing repair timing at both corners (hold at ss too).
 export BS_LIB_TT ?= $(firstword $(wildcard $(BS_LIB_DIR)/*tt*.lib))
+export BS_LIB_SS ?= $(firstword $(wildcard $(BS_LIB_DIR)/*ss*.lib))
 export LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
+export CORNERS = tt ss
+export TT_LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
+export SS_LIB_FILES = $(BS_LIB_SS) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(BS_GDS_DIR)/bs_*.gds)) $(ADDITIONAL_GDS)
 
 # Cells synthesis and the resizer must not pick: physical cells, tie, level-converting cells

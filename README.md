@@ -35,6 +35,13 @@ from border_shift import Cell, rules
 c = Cell('my_cell', rules.io); c.rect('met1', 0, -0.24, 0.96, 0.24); c.write_gds(); c.write_mag()
 ```
 
+Blocks (OpenROAD-flow-scripts in `$FLOW_HOME`, our platform in `platform/`, see `docs/block.md`):
+
+```
+border-shift block busx [--config core-boundary] [--util 0.55]   # routed, DRC/LVS/power grid/STA, PNG
+border-shift block busx --sweep                                  # highest clean utilisation -> reports/busx.md
+```
+
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout).
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout), `docs/block.md` (platform, busx, block checks).

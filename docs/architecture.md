@@ -16,9 +16,13 @@ border_shift/
     tools.py     locating PDK_ROOT and the EDA tools, running a job with clear errors
     netlist.py   CDL (hand-written, one source) -> netgen (X-prefix) and KLayout (M-prefix, units) forms
     magic_drc.py klayout_drc.py extract.py lvs.py sim.py kitxor.py
-  cli.py         `border-shift` command (build, lef, ...)
+  block/         `border-shift block`: platform.py (tap plan, Liberty, make variables), flow.py (ORFS
+                 stages), checks.py (routed-block sign-off), sweep.py (utilisation sweep)
+  cli.py         `border-shift` command (build, lef, block, ...)
 cells/<cell>/    hand-written views: <cell>.cdl (with .param-free subckts per config, see below), <cell>.v
-flow/            Magic Tcl / KLayout scripts used by signoff/
+flow/            Magic Tcl / KLayout / OpenROAD / netgen scripts used by signoff/ and block/
+platform/        ORFS platform: common/ (Make + Tcl) and one <config>/ folder per configuration
+designs/<name>/  block designs (Verilog, SDC, ORFS config.mk)
 lef/<config>/    committed LEF (generated, checked equal in tests)
 build/<config>/  generated GDS, .mag, extraction, sim output (never committed)
 tests/           pytest sign-off suite; tests/cases = inputs we write, tests/fixtures = from elsewhere
