@@ -53,17 +53,9 @@ module busx (
     generate
         for (i = 0; i < 32; i = i + 1) begin : cap
             if (i < 8) begin : phl
-`ifdef BUSX_CPN_ONLY
-                bs_lcff_cpn_1 u_ff (.CLK(clk_l), .D(data_l[i]), .Q(d_c[i]));
-`else
                 bs_lcff_phl_1 u_ff (.CLK(clk_l), .D(data_l[i]), .Q(d_c[i]));
-`endif
             end else if (i < 16) begin : slls
-`ifdef BUSX_CPN_ONLY
-                bs_lcff_cpn_1 u_ff (.CLK(clk_l), .D(data_l[i]), .Q(d_c[i]));
-`else
                 bs_lcff_slls_1 u_ff (.CLK(clk_l), .D(data_l[i]), .Q(d_c[i]));
-`endif
             end else begin : cpn
                 bs_lcff_cpn_1 u_ff (.CLK(clk_l), .D(data_l[i]), .Q(d_c[i]));
             end
