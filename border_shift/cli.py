@@ -57,17 +57,16 @@ def cmd_lef(args) -> int:
 
 
 def cmd_block(args) -> int:
-    """Place, route and sign off a design (designs/<name>); --sweep finds the highest clean utilisation."""
-    from . import block
-    if args.sweep:
-        from .block import sweep
-        return sweep.main(args.design, args.configs or sorted(rules.CONFIGS), jobs=args.jobs)
-    result = block.run_block(args.design, args.config, args.util, num_cores=args.cores)
-    for check in result.checks:
-        print(check.line())
-    print(f"picture: {result.picture}")
-    print(result.verdict())
-    return 0 if result.ok else 1
+    """Place, route and sign off a design (designs/<name>), or --sweep its utilisation (border_shift.block)."""
+    from .block.cli import run
+    return run(args)
+
+
+def cmd_char(args) -> int:
+    """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
+    from .char.cli import run_char
+    names = list(dict.fromkeys(args.cells + [n for n in args.cells_opt.split(",") if n]))
+    return run_char(args, _selected(names, not names))
 
 
 def parser() -> argparse.ArgumentParser:
@@ -83,17 +82,10 @@ def parser() -> argparse.ArgumentParser:
         sp.set_defaults(func=func)
         if name == "build":
             sp.add_argument("--out", default="build", help="output folder (default build/)")
-    bp = sub.add_parser("block", help="place and route a design with OpenROAD and sign it off")
-    bp.add_argument("design", help="a folder of designs/, e.g. busx")
-    bp.add_argument("--config", default=DEFAULT_CONFIG, choices=sorted(rules.CONFIGS),
-                    help=f"cell configuration (default {DEFAULT_CONFIG})")
-    bp.add_argument("--util", type=float, default=0.55, help="core utilisation, fraction (default 0.55)")
-    bp.add_argument("--cores", type=int, default=2, help="OpenROAD threads (default 2)")
-    bp.add_argument("--sweep", action="store_true",
-                    help="highest utilisation that routes with zero DRC, per configuration, to reports/<design>.md")
-    bp.add_argument("--configs", nargs="*", choices=sorted(rules.CONFIGS), help="configurations of --sweep (default all)")
-    bp.add_argument("--jobs", type=int, default=None, help="parallel sweep points (default: free cores / 2)")
-    bp.set_defaults(func=cmd_block)
+    from .char.cli import add_arguments
+    add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
+    from .block.cli import add_arguments as block_arguments
+    block_arguments(sub.add_parser("block", help="place and route a design with OpenROAD and sign it off"), cmd_block)
     return p
 
 

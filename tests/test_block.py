@@ -46,18 +46,17 @@ def test_grid_values_and_strap_on_a_track():
     assert g["bs_vddl_pin_x"] == rules.TEMPLATE.vddl_strap_x
 
 
-def test_liberty_lookup_errors(tmp_path, monkeypatch):
+def test_liberty_lookup(tmp_path, monkeypatch):
     monkeypatch.setenv(platform.LIB_ROOT_ENV, str(tmp_path))
-    tmp_path = tmp_path / "core-boundary"
-    tmp_path.mkdir()
     with pytest.raises(BlockError, match="no tt Liberty"):
         platform.liberty("core-boundary", "tt")
-    (tmp_path / "bs_core_tt_025C_1v80.lib").write_text("")
-    (tmp_path / "bs_core_ss_n40C_1v60.lib").write_text("")
-    assert platform.liberty("core-boundary", "tt").name == "bs_core_tt_025C_1v80.lib"
-    (tmp_path / "other_tt.lib").write_text("")
-    with pytest.raises(BlockError, match="several tt"):
-        platform.liberty("core-boundary", "tt")
+    folder = tmp_path / "core-boundary"
+    folder.mkdir()
+    (folder / "bs_core_boundary__tt_025C_1v80_lv1v25.lib").write_text("")
+    (folder / "bs_core_boundary__tt_100C_1v80_lv1v25.lib").write_text("")   # another tt corner
+    assert platform.liberty("core-boundary", "tt").name == "bs_core_boundary__tt_025C_1v80_lv1v25.lib"
+    with pytest.raises(BlockError, match="no ss Liberty"):
+        platform.liberty("core-boundary", "ss")
 
 
 def test_bad_input_errors(capsys):

@@ -141,15 +141,14 @@ def library_tap_plan(config: str, macros: dict[str, Macro] | None = None) -> Tap
                     rules.TEMPLATE.height, min(ruleset["LU.2"], ruleset["LU.3"]))
 
 
-def liberty(config: str, corner: str) -> Path:
-    """The Liberty file of `corner` for `config`: lib/<config>/*<corner>*.lib ($BS_LIB_ROOT/<config>/...)."""
-    folder = Path(os.environ.get(LIB_ROOT_ENV) or LIB_ROOT) / config
-    found = sorted(p for p in folder.glob("*.lib") if re.search(rf"(^|[_.-]){corner}([_.-]|$)", p.stem))
-    if not found:
-        raise BlockError(f"no {corner} Liberty in {folder} (run `border-shift char` first)")
-    if len(found) > 1:
-        raise BlockError(f"several {corner} Liberty files in {folder}: {', '.join(p.name for p in found)}")
-    return found[0]
+def liberty(config: str, corner_key: str) -> Path:
+    """The Liberty file of a corner (tt, ss) written by `border-shift char` for `config`
+    (lib/<config>/, or $BS_LIB_ROOT/<config>/)."""
+    from ..char.corners import corner, lib_path
+    path = lib_path(Path(os.environ.get(LIB_ROOT_ENV) or LIB_ROOT), config, corner(config, corner_key))
+    if not path.is_file():
+        raise BlockError(f"no {corner_key} Liberty {path} (run `border-shift char --config {config}` first)")
+    return path
 
 
 def design_config(design: str) -> Path:

@@ -15,10 +15,10 @@ export TECH_LEF = $(HS_DIR)/lef/sky130_fd_sc_hs.tlef
 BS_LEFS := $(sort $(wildcard $(BS_ROOT)/lef/$(BS_CONFIG)/*.lef))
 export SC_LEF = $(firstword $(BS_LEFS))
 export ADDITIONAL_LEFS += $(wordlist 2,$(words $(BS_LEFS)),$(BS_LEFS))
-# Liberty per corner; `border-shift block` sets BS_LIB_TT / BS_LIB_SS, else the libs named *tt* / *ss*.
+# Liberty per corner; `border-shift block` sets BS_LIB_TT / BS_LIB_SS, else the 25 C tt / ss libs of `border-shift char`.
 # Synthesis reads tt; placement, CTS and routing repair timing at both corners (hold at ss too).
-export BS_LIB_TT ?= $(firstword $(wildcard $(BS_LIB_DIR)/*tt*.lib))
-export BS_LIB_SS ?= $(firstword $(wildcard $(BS_LIB_DIR)/*ss*.lib))
+export BS_LIB_TT ?= $(firstword $(wildcard $(BS_LIB_DIR)/*__tt_025C_*.lib))
+export BS_LIB_SS ?= $(firstword $(wildcard $(BS_LIB_DIR)/*__ss_025C_*.lib))
 export LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
 export CORNERS = tt ss
 export TT_LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
