@@ -16,8 +16,8 @@
 //     low domain is off.
 //   - id_h is a constant block ID from a tie cell; the outputs are buffered.
 // Every cell is instantiated here by hand (the library's logic is dual-rail DCVSL, which synthesis
-// cannot map); Yosys only reads and flattens it. The VDDH flops run on clk_hn, the inverted level-shifted
-// clk_l, through a clock tree.
+// cannot map); Yosys only reads and flattens it. The VDDH flops run on clk_h, the level-shifted clk_l,
+// through a clock tree.
 //
 // Naming rule used by the flow: instances this file places by hand are named u_*; the flow keeps
 // them as written (no resizing, no removal), and the nets of the *_l ports are left unbuffered.
@@ -39,12 +39,11 @@ module busx (
     output wire [1:0]  id_h
 );
     // ---- clock into VDDH
-    // The VDDH flops take the falling edge (clk_hn): the level shifter and the clock tree delay
-    // clk_hn by more than an LCFF's clock-to-Q, so a rising-edge capture would need a chain of
-    // hold buffers; half a period is ample for one DCVSL mux between the LCFF and the register.
-    wire clk_h, clk_hn;
+    // The VDDH flops take the same rising edge as the LCFFs, through the level shifter and a
+    // clock tree; the DCVSL mux between an LCFF and the register is slower than that delay, and the
+    // flow adds hold buffers where it is not (at tt and ss).
+    wire clk_h;
     bs_lsbuf_dcvsl_4 u_clk_ls (.A(clk_l), .X(clk_h));
-    bs_inv_4 u_clk_inv (.A(clk_h), .Y(clk_hn));
 
     // ---- capture at the boundary: level-converting flip-flops on clk_l
     wire [31:0] d_c;
@@ -88,7 +87,7 @@ module busx (
     bs_dcvsl_nand2_1 u_load (.A(v_c), .A_N(v_c_n), .B(full_n), .B_N(full), .X(load_n), .X_N(load));
     bs_dcvsl_nand2_1 u_keep (.A(full), .A_N(full_n), .B(take_n), .B_N(take_h), .X(keep_n), .X_N(keep));
     bs_dcvsl_nand2_1 u_next (.A(load_n), .A_N(load), .B(keep_n), .B_N(keep), .X(full_d), .X_N(full_d_n));
-    bs_dfrtp_1 u_full (.CLK(clk_hn), .D(full_d), .RESET_B(rst_n), .Q(full));
+    bs_dfrtp_1 u_full (.CLK(clk_h), .D(full_d), .RESET_B(rst_n), .Q(full));
 
     // ---- holding register: 32 data bits and the parity bit, loaded when load = 1
     wire [32:0] hold_d = {p, d_c};
@@ -100,7 +99,7 @@ module busx (
             bs_inv_1 u_inv (.A(q[i]), .Y(q_n[i]));
             bs_dcvsl_mux2_1 u_mux (.A0(q[i]), .A0_N(q_n[i]), .A1(hold_d[i]), .A1_N(hold_dn[i]),
                                    .S(load), .S_N(load_n), .X(q_next[i]), .X_N(unused_n));
-            bs_dfrtp_1 u_ff (.CLK(clk_hn), .D(q_next[i]), .RESET_B(rst_n), .Q(q[i]));
+            bs_dfrtp_1 u_ff (.CLK(clk_h), .D(q_next[i]), .RESET_B(rst_n), .Q(q[i]));
         end
         for (i = 0; i < 32; i = i + 1) begin : obuf
             bs_buf_2 u_buf (.A(q[i]), .X(data_h[i]));

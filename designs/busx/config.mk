@@ -20,8 +20,8 @@ export CORE_MARGIN ?= 4
 export PLACE_DENSITY ?= 0.63
 # Flat netlist (one level of names for netgen and the dont_touch rule of keep.tcl).
 export SYNTH_HIERARCHICAL = 0
-# Only clk_h/clk_hn (VDDH, behind u_clk_ls) gets a clock tree; clk_l's loads are level-converting clock
+# Only clk_h (VDDH, behind u_clk_ls) gets a clock tree; clk_l's loads are level-converting clock
 # pins that a VDDH buffer must not drive.
-export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -clk_nets {clk_h clk_hn}
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -buf_list {$(CTS_BUF_LIST)} -clk_nets clk_h
 # The tie cell is placed by hand (u_id); the flow must not replace it by per-load copies.
 export SKIP_REPAIR_TIE_FANOUT = 1

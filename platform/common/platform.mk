@@ -52,7 +52,9 @@ export KLAYOUT_DRC_FILE ?= $(HD_DIR)/drc/sky130hd.lydrc
 export TAP_CELL_NAME = bs_tap_1
 export TAPCELL_TCL ?= $(BS_COMMON)/tapcell.tcl
 export PDN_TCL ?= $(BS_COMMON)/pdn.tcl
-# Hand-placed instances (u_*) and the VDDL-domain nets are kept as written.
+# Dont-use cells also for the timing repair inside floorplan.tcl.
+export PRE_FLOORPLAN_TCL ?= $(BS_COMMON)/dont_use.tcl
+# Hand-placed buffers/inverters/ties (u_*) and the VDDL-domain nets are kept as written.
 export POST_SYNTH_TCL ?= $(BS_COMMON)/keep.tcl
 # Level-converting cells go under the VDDL straps right after global placement.
 export POST_GLOBAL_PLACE_TCL ?= $(BS_COMMON)/vddl_snap.tcl
