@@ -33,7 +33,8 @@ another root with `<config>/` folders).
 | `common/pdn.tcl` | met1 follow-pin rails (VDD = VDDH, VSS), met4 VDD/VSS 13.44 um apart, met5 VDD/VSS/VDDL, met2 VDDL straps midway between met4 straps, tied to met5 |
 | `common/tapcell.tcl` | `bs_tap_1` just left of every n-th VDDL strap slot, rows alternately shifted, both phases in the first and last row, a tap at each row end |
 | `common/vddl_snap.tcl` | after global placement, every cell with a VDDL pin is moved to the nearest free (row, strap) slot so its met2 bar lies on the strap; R0/MX only, then FIRM |
-| `common/keep.tcl` | after synthesis: hand-placed buffers/inverters/ties (`u_*`) dont-touch; nets of `*_l` ports dont-touch (no VDDH buffer on a VDDL net) |
+| `common/keep.tcl` | after synthesis: hand-placed buffers, `bs_inv_4` and ties (`u_*`) dont-touch; nets of `*_l` ports dont-touch (no VDDH buffer on a VDDL net) |
+| `common/dont_use.tcl` | applies `DONT_USE_CELLS` before floorplan's timing repair |
 
 Tap plan (`border_shift/block/platform.py`): the same-row tap spacing is the smallest whole
 number of strap pitches that holds the widest cell between two taps; rows that share a well carry
@@ -47,7 +48,7 @@ from a tap; Magic's full DRC then checks the placed block again.
 | io-boundary | 36.48 um (`bs_lcff_cpn_2`) | 3 straps (40.32 um) | 39.84 um | 14.0 um |
 
 Other settings: no port buffering (a VDDH buffer on a VDDL input would be wrong), CTS only on
-`clk_h`/`clk_hn` (`CTS_ARGS -clk_nets`), the tie cell kept as placed, `CORNERS = tt ss` so that
+`clk_h` (`CTS_ARGS -clk_nets`), the tie cell kept as placed, `CORNERS = tt ss` so that
 placement, CTS and routing repair setup and hold at both corners, dont-use for the physical,
 tie, level-converting and DCVSL cells.
 
@@ -67,16 +68,16 @@ and flattens):
 - `mode_l[2:0]`, a triplicated static setting: three `bs_lsbuf_dcvsl_1`, voted by
   `bs_dcvsl_maj3_1`, selects even/odd parity on `parity_h` (one more MUX2);
 - `irq_l` (asynchronous) through `bs_lsbufiso_1` with `SLEEP = iso_h`;
-- the clock: `clk_l` -> `bs_lsbuf_dcvsl_4` -> `bs_inv_4` -> `clk_hn`, a clock tree of
-  `bs_buf_8`/`bs_buf_2`. The VDDH register takes the falling edge: the level shifter and the tree
-  delay `clk_hn` by more than an LCFF's clock-to-Q, so a rising-edge capture needed a chain of
-  hold buffers; half a period holds one DCVSL mux easily;
+- the clock: `clk_l` -> `bs_lsbuf_dcvsl_4` -> `clk_h`, a clock tree of `bs_buf_8`/`bs_buf_2`,
+  to the VDDH register (same rising edge as the LCFFs; `clk_l` itself reaches only LCFF clock
+  pins and the level shifter). A falling-edge register was tried first: it only moves the problem
+  (the parity tree of five DCVSL XOR2 plus the mux takes about 5.5 ns at tt, too long for half a
+  period); hold between an LCFF and the register is repaired by the flow at tt and ss;
 - outputs buffered (`bs_buf_2`, `bs_buf_8`, `bs_inv_4`), block ID from `bs_conb_1`; taps, fill
   (`bs_fill_1/2`) and decap (`bs_decap_4`, first in `FILL_CELLS`) come from the flow.
 
-`constraint.sdc`: one clock on `clk_l`; low-domain inputs timed from its rising edge, VDDH-side
-inputs and outputs from the falling edge (the neighbours run on `clk_hn`), `ready_h` to the rising
-edge; `mode_l`, `irq_l`, `iso_h` are static or asynchronous (false paths). The period per
+`constraint.sdc`: one clock on `clk_l`, I/O delays of 20 % of the period from its rising edge;
+`mode_l`, `irq_l`, `iso_h` are static or asynchronous (false paths). The period per
 configuration is in `config.mk` (`BUSX_CLOCK_PERIOD`).
 
 ## Checks (`border_shift/block/checks.py`)
@@ -105,6 +106,12 @@ The picture is `signoff/busx.png` (KLayout `LayoutView`, li1..met5 and vias).
 - `global_connect` skips dont-touch instances, and cells added after the PDN step (CTS, hold and
   tie buffers) have no supply connections in the db; the LVS netlist is written after clearing
   dont-touch and connecting again (in a copy).
+- `floorplan.tcl` repairs timing (size up, swap) without applying `DONT_USE_CELLS`: it swapped
+  the hand-placed CPN flip-flops for PHL/SLLS ones (same Liberty function), and `cells used`
+  failed. `dont_use.tcl` applies the list first.
+- A dont-touch instance as a load makes hold repair abort (`RSZ-3009 insert_buffer failed`,
+  after `insertBufferBeforeLoads: no loads specified`) instead of skipping the net, so only the
+  cells that the resizer could remove or size down are dont-touch.
 - `repair_tie_fanout` replaced the hand-placed tie by copies named after the top module (`busx`);
   it is off for busx.
 - With cells wider than 27 um (io-boundary LCFF 36.5 um) a tap checkerboard of 14 um cannot hold
