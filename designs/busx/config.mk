@@ -8,11 +8,12 @@ export PLATFORM_DIR = $(BS_ROOT)/platform/$(BS_CONFIG)
 export VERILOG_FILES = $(BS_ROOT)/designs/busx/busx.v
 export SDC_FILE = $(BS_ROOT)/designs/busx/constraint.sdc
 
-# Clock period (ns) per configuration: clk_l, and clk_h behind its level shifter.
+# Clock period (ns) per configuration, set by the ss corner: the longest path is the parity tree
+# (LCFF, five DCVSL XOR2, the DCVSL mux) at about 6.7 ns (core) and 11.6 ns (io) at ss.
 ifeq ($(BS_CONFIG),io-boundary)
-export BUSX_CLOCK_PERIOD ?= 10.0
+export BUSX_CLOCK_PERIOD ?= 12.0
 else
-export BUSX_CLOCK_PERIOD ?= 5.0
+export BUSX_CLOCK_PERIOD ?= 7.5
 endif
 
 export CORE_UTILIZATION ?= 55

@@ -21,6 +21,9 @@ export BS_LIB_TT ?= $(firstword $(wildcard $(BS_LIB_DIR)/*__tt_025C_*.lib))
 export BS_LIB_SS ?= $(firstword $(wildcard $(BS_LIB_DIR)/*__ss_025C_*.lib))
 export LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
 export CORNERS = tt ss
+# Hold is repaired on estimated (placement, global-route) parasitics; the extracted SPEF of the
+# routed block differs by a few ps, so repair with a margin.
+export HOLD_SLACK_MARGIN ?= 0.1
 export TT_LIB_FILES = $(BS_LIB_TT) $(ADDITIONAL_LIBS)
 export SS_LIB_FILES = $(BS_LIB_SS) $(ADDITIONAL_LIBS)
 export GDS_FILES = $(sort $(wildcard $(BS_GDS_DIR)/bs_*.gds)) $(ADDITIONAL_GDS)
