@@ -14,7 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..fileio import atomic_write_text
-from .platform import REPO
+from .platform import CORNERS, REPO, liberty
 
 #: Utilisations tried (fractions).
 UTILS = (0.55, 0.60, 0.65, 0.70, 0.75, 0.80, 0.85, 0.90)
@@ -76,7 +76,7 @@ def highest_clean(points: list[Point]) -> Point | None:
     return best
 
 
-def report_text(design: str, points: list[Point], jobs: int) -> str:
+def report_text(design: str, points: list[Point], jobs: int, libs: dict | None = None) -> str:
     lines = [f"# {design}: utilisation sweep", "",
              f"`border-shift block {design} --sweep`: each point is a full run (synthesis, floorplan, "
              f"placement, CTS, routing, fill, merge) with NUM_CORES={CORES_PER_POINT}, {jobs} points at a "
@@ -86,10 +86,11 @@ def report_text(design: str, points: list[Point], jobs: int) -> str:
     for config in sorted({p.config for p in points}):
         mine = sorted((p for p in points if p.config == config), key=lambda p: p.util)
         best = highest_clean(mine)
-        lines += [f"## {config}", "",
-                  f"Highest clean utilisation: **{best.util:g}** ({best.seconds:.0f} s)." if best
-                  else "No clean point.", "",
-                  "| utilisation | result | runtime (s) |", "|---|---|---|"]
+        lines += [f"## {config}", ""]
+        if libs and config in libs:
+            lines += [f"Liberty: {', '.join(libs[config])}.", ""]
+        lines += [f"Highest clean utilisation: **{best.util:g}** ({best.seconds:.0f} s)." if best
+                  else "No clean point.", "", "| utilisation | result | runtime (s) |", "|---|---|---|"]
         lines += [f"| {p.util:g} | {'clean' if p.clean else 'FAIL'}: {p.detail} | {p.seconds:.0f} |" for p in mine]
         lines.append("")
     return "\n".join(lines)
@@ -109,7 +110,8 @@ def main(design: str, configs, jobs: int | None = None, utils=UTILS, report: Pat
             print(f"  [{len(points)}/{len(tasks)}] {p.config} {p.util:g}: "
                   f"{'clean' if p.clean else 'FAIL'} ({p.detail}) {p.seconds:.0f} s", flush=True)
     out = report or REPO / "reports" / f"{design}.md"
-    atomic_write_text(out, report_text(design, points, jobs))
+    libs = {c: [liberty(c, k).name for k in CORNERS] for c in configs}
+    atomic_write_text(out, report_text(design, points, jobs, libs))
     for config in configs:
         best = highest_clean([p for p in points if p.config == config])
         print(f"{config}: highest clean utilisation {best.util:g}" if best else f"{config}: no clean point")
