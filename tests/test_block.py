@@ -59,6 +59,15 @@ def test_liberty_lookup(tmp_path, monkeypatch):
         platform.liberty("core-boundary", "ss")
 
 
+def test_liberty_must_cover_the_library(tmp_path):
+    lib = tmp_path / "x.lib"
+    lib.write_text('library (x) {\n  cell ("bs_inv_1") {\n  }\n  cell (bs_tap_1) {\n  }\n}\n')
+    assert platform.liberty_cells(lib.read_text()) == {"bs_inv_1", "bs_tap_1"}
+    platform.check_liberty_covers(lib, {"bs_inv_1": LIB_CELLS["bs_inv_1"]})
+    with pytest.raises(BlockError, match="no cell bs_buf_2"):
+        platform.check_liberty_covers(lib, {n: LIB_CELLS[n] for n in ("bs_inv_1", "bs_buf_2")})
+
+
 def test_bad_input_errors(capsys):
     with pytest.raises(BlockError, match="unknown design 'nope'.*busx"):
         platform.design_config("nope")

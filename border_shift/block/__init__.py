@@ -19,7 +19,7 @@ from ..fileio import atomic_write_text
 from ..signoff.tools import SignoffError
 from . import checks
 from .flow import RunDirs, run_stages
-from .platform import CORNERS, BlockError, design_config, library_macros, library_tap_plan, liberty, make_variables
+from .platform import CORNERS, BlockError, check_liberty_covers, design_config, library_macros, library_tap_plan, liberty, make_variables
 
 DEFAULT_UTIL = 0.55
 DEFAULT_CONFIG = "core-boundary"
@@ -120,6 +120,8 @@ def run_block(design: str, config: str = DEFAULT_CONFIG, util: float = DEFAULT_U
     macros = library_macros(config)
     plan = library_tap_plan(config, macros)
     libs = {c: liberty(config, c) for c in CORNERS}
+    for lib in libs.values():
+        check_liberty_covers(lib, macros)
     variant = variant_name(util)
     variables = make_variables(design, config, util, variant, num_cores, plan)
     root = block_root(config, build)

@@ -151,6 +151,21 @@ def liberty(config: str, corner_key: str) -> Path:
     return path
 
 
+_LIB_CELL = re.compile(r'^\s*cell\s*\(\s*"?([\w$]+)"?\s*\)', re.M)
+
+
+def liberty_cells(text: str) -> set[str]:
+    """Names of the cell groups of a Liberty text."""
+    return set(_LIB_CELL.findall(text))
+
+
+def check_liberty_covers(path: Path, macros: dict[str, Macro]) -> None:
+    """Every library cell with a LEF must have a Liberty cell (Yosys and STA need it)."""
+    missing = sorted(set(macros) - liberty_cells(path.read_text()))
+    if missing:
+        raise BlockError(f"{path.name} has no cell {', '.join(missing)} (characterize them first)")
+
+
 def design_config(design: str) -> Path:
     """designs/<design>/config.mk, or a clear error naming the known designs."""
     path = DESIGNS_ROOT / design / "config.mk"
