@@ -68,6 +68,12 @@ def cmd_datasheet(args) -> int:
     return main(_selected(args.cells, args.all), rules.config(args.config).name, Path(args.work), args.all)
 
 
+def cmd_block(args) -> int:
+    """Place, route and sign off a design (designs/<name>), or --sweep its utilisation (border_shift.block)."""
+    from .block.cli import run
+    return run(args)
+
+
 def cmd_char(args) -> int:
     """Characterize cells at corners into Liberty files lib/<config>/ (border_shift.char)."""
     from .char.cli import run_char
@@ -101,6 +107,8 @@ def parser() -> argparse.ArgumentParser:
     sp.set_defaults(func=cmd_dq)
     from .char.cli import add_arguments
     add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
+    from .block.cli import add_arguments as block_arguments
+    block_arguments(sub.add_parser("block", help="place and route a design with OpenROAD and sign it off"), cmd_block)
     return p
 
 
@@ -108,7 +116,7 @@ def main(argv=None) -> int:
     args = parser().parse_args(argv)
     try:
         return args.func(args)
-    except (ValueError, KeyError, OSError) as exc:
+    except (ValueError, KeyError, OSError, RuntimeError) as exc:
         print(f"border-shift: error: {exc}", file=sys.stderr)
         return 2
 
