@@ -237,7 +237,7 @@ def test_settled_transient_leakage_equals_operating_point(tmp_path):
 
 def test_extraction_is_reproducible(tmp_path):
     """Two extractions from different work folders give the same netlist (Magic orders and sums its
-    parasitics by heap address unless run as run.extract_reproducibly does)."""
+    parasitics by heap address unless run as signoff.extract._extract does)."""
     first = R.prepare_cell("bs_dcvsl_xor2_1", "core-boundary", tmp_path / "a")
     second = R.prepare_cell("bs_dcvsl_xor2_1", "core-boundary", tmp_path / "b" / "deeper_folder")
     assert first.netlist.read_text() == second.netlist.read_text()

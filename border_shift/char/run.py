@@ -25,6 +25,7 @@ from typing import Callable, Dict, List, Optional, Sequence
 
 from .. import rules
 from ..fileio import atomic_write_text
+from ..signoff.extract import extract_lvs, extract_rc
 from ..signoff.sim import subckt_pins
 from ..signoff.tools import SignoffError, pdk_file, pdk_root, require_tool
 from . import decks as D
@@ -51,7 +52,7 @@ class Prepared:
 
 def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
     """Build the cell, extract it (R+C; cells without devices: plain LVS netlist, Magic's extresist needs
-    devices) reproducibly (`extract_reproducibly`) and read its views."""
+    devices; both reproducible, see signoff.extract) and read its views."""
     from ..cells import build
     from ..lef import cell_size, lef_class
     ruleset = rules.config(config)
@@ -60,8 +61,7 @@ def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
     folder.mkdir(parents=True, exist_ok=True)
     gds = cell.write_gds(folder / f"{name}.gds")
     spec = cell_spec(name, config, Path(workdir) / config, lef_class(cell))
-    script = "magic_ext_rc.tcl" if _cdl_devices(spec) else "magic_ext_lvs.tcl"
-    netlist = extract_reproducibly(gds, name, folder, script)
+    netlist = (extract_rc if _cdl_devices(spec) else extract_lvs)(gds, name, folder)
     text = netlist.read_text()
     w_nm, h_nm = cell_size(cell, ruleset)
     return Prepared(spec, netlist, subckt_pins(text, name), hashlib.sha256(text.encode()).hexdigest(),
@@ -71,49 +71,6 @@ def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
 def _cdl_devices(spec: CellSpec):
     from ..signoff.views import views
     return views(spec.name, spec.config).subckt.devices
-
-
-#: Magic extraction runs in a folder of this fixed-length name pattern, see extract_reproducibly
-EXTRACT_DIR_PREFIX = "bschar"
-EXTRACT_NOFILE = 1024
-
-
-def extract_reproducibly(gds: Path, name: str, folder: Path, script: str, timeout: float = 300) -> Path:
-    """Magic extraction whose output is the same on every run: Magic orders parasitic elements, and rounds
-    coupling sums, by heap addresses, so a netlist differs run to run (in the last printed digit of a few
-    capacitors) and a Liberty made from it differs too.  Here Magic runs with address randomization off
-    (`setarch -R`) in a fixed environment: a /tmp folder whose name has a fixed length, holding the GDS
-    and the script, PATH/HOME/PDK_ROOT only, and a fixed open-file limit.  Output: folder/<name>.spice."""
-    import platform
-    import resource
-    import shutil
-    import tempfile
-    from ..signoff.extract import check_netlist
-    from ..signoff.tools import flow_script, log_tail, magic_cmd
-    run_dir = Path(tempfile.mkdtemp(prefix=EXTRACT_DIR_PREFIX, dir="/tmp"))
-    try:
-        shutil.copyfile(gds, run_dir / f"{name}.gds")
-        shutil.copyfile(flow_script(script), run_dir / "extract.tcl")
-        out = run_dir / f"{name}.spice"
-        env = {"PATH": "/usr/local/bin:/usr/bin:/bin", "HOME": str(run_dir), "PDK_ROOT": str(pdk_root()),
-               "GDS": str(run_dir / f"{name}.gds"), "CELL": name, "OUT": str(out)}
-        cmd = ["setarch", platform.machine(), "-R", *magic_cmd(Path("extract.tcl"))]
-        require_tool("setarch")
-
-        def limits():
-            resource.setrlimit(resource.RLIMIT_NOFILE, (EXTRACT_NOFILE, EXTRACT_NOFILE))
-        proc = subprocess.run(cmd, cwd=run_dir, env=env, stdin=subprocess.DEVNULL, stdout=subprocess.PIPE,
-                              stderr=subprocess.STDOUT, timeout=timeout, preexec_fn=limits)
-        text = proc.stdout.decode(errors="replace")
-        (folder / f"{name}.extract.log").write_text(text)
-        if proc.returncode != 0 or "SIGNOFF_DONE" not in text or not out.is_file():
-            raise CharError(f"Magic extraction of {name} failed; log {folder / name}.extract.log:\n{log_tail(text)}")
-        check_netlist(out.read_text(), name)
-        dst = folder / f"{name}.spice"
-        shutil.copyfile(out, dst)
-        return dst
-    finally:
-        shutil.rmtree(run_dir, ignore_errors=True)
 
 
 # ---- ngspice --------------------------------------------------------------------------------------

@@ -6,6 +6,7 @@ Every failure is raised as ``SignoffError`` with a message a person can act on
 from __future__ import annotations
 
 import os
+import resource
 import shutil
 import subprocess
 import tempfile
@@ -70,16 +71,18 @@ def log_tail(text: str, lines: int = LOG_TAIL_LINES) -> str:
     return "\n".join(text.splitlines()[-lines:])
 
 
-def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT) -> str:
+def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT,
+            inherit_env: bool = True, nofile: int | None = None) -> str:
     """Run one tool job; write stdout+stderr to `log_path`; return the log text.
 
-    `env` entries are added to the current environment. A non-zero exit,
-    a timeout or a missing executable raises SignoffError with the log tail.
+    `env` entries are added to the current environment (or, with inherit_env=False, are the whole
+    environment); `nofile` sets the job's open-file limit. A non-zero exit, a timeout or a missing
+    executable raises SignoffError with the log tail.
     """
     cwd = Path(cwd)
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
-    full_env = dict(os.environ)
+    full_env = dict(os.environ) if inherit_env else {}
     if env:
         full_env.update({k: str(v) for k, v in env.items()})
     cmd = [str(c) for c in cmd]
@@ -87,7 +90,7 @@ def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT) -> s
     try:
         proc = subprocess.run(cmd, cwd=cwd, env=full_env, stdin=subprocess.DEVNULL,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                              timeout=timeout)
+                              timeout=timeout, preexec_fn=_nofile_limit(nofile))
     except FileNotFoundError as exc:
         raise SignoffError(f"cannot run {cmd[0]}: {exc}") from exc
     except subprocess.TimeoutExpired as exc:
@@ -103,6 +106,16 @@ def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT) -> s
         raise SignoffError(f"{Path(cmd[0]).name} failed (exit {proc.returncode}); log {log_path}:\n"
                            f"{log_tail(text)}")
     return text
+
+
+def _nofile_limit(nofile: int | None):
+    """A preexec function setting the open-file limit, or None to keep the caller's."""
+    if nofile is None:
+        return None
+
+    def limit():
+        resource.setrlimit(resource.RLIMIT_NOFILE, (nofile, nofile))
+    return limit
 
 
 def job_dir(workdir, prefix: str) -> Path:
