@@ -218,26 +218,38 @@ DEVICE_SIZES = {
     },
 }
 
-#: Flip-flops (cells/flops.py): (w, l) um per device, keyed by the CDL device name without X.
+#: Flip-flops (cells/flops.py): (w, l) um per device, keyed by the CDL device name without X; a device
+#: with fingers is listed once per finger (suffix a, b, c).
+#: CPN-LCFF (cells/flops.lcff_cpn), sized for the power-delay product on the extracted `border-shift dq`
+#: bench: weak long-L P1 (X discharges fast through the VDDL-gated stack, recovers once N5 opens);
+#: the QI stack in fingers (it fights the keeper I3 with VDDL-swing gates); slow long-L I4_MN (N5 must
+#: not open before QI has risen, the paper's warning); CK3_MN long L sets the pulse width (core about
+#: 0.5 ns, io about 2 ns), CK1/CK2 minimum (they only delay); I5 the same size as PHL's and bs_inv_1.
+#: Core: X stack in one finger (two fingers: 815 instead of 833 ps but 22.3 instead of 20.0 uW, PDP
+#: 18.2 instead of 16.7 fJ); io: X stack in two, QI stack in three fingers (one and two: 2072 / 2008 ps
+#: instead of 1963 ps at the same PDP within 3 %).
 _LCFF_CORE = {
-    "P1": (0.42, 0.5), "P2": (1.5, 0.15),
+    "P1": (0.42, 1.0), "P2": (1.5, 0.15),
     "N1": (0.8, 0.15), "N3": (0.8, 0.15), "N7": (0.8, 0.15), "N5": (0.8, 0.15),
-    "N2": (0.8, 0.15), "N4": (0.8, 0.15), "N6": (0.8, 0.15),
-    "I1_MNA": (0.8, 0.15), "I1_MNB": (0.8, 0.15), "I1_MPA": (0.42, 0.15), "I1_MPB": (0.42, 0.15),
-    "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.15), "CK1_MPB": (0.42, 0.15),
-    "CK2_MN": (0.42, 2.0), "CK2_MP": (0.42, 0.15),
-    "I2_MN": (0.42, 0.15), "I2_MP": (0.42, 0.15), "I3_MN": (0.42, 1.5), "I3_MP": (0.42, 1.5),
-    "I4_MN": (0.42, 0.15), "I4_MP": (0.42, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
+    "N2a": (0.8, 0.15), "N2b": (0.8, 0.15), "N4a": (0.8, 0.15), "N4b": (0.8, 0.15),
+    "N6a": (0.8, 0.15), "N6b": (0.8, 0.15),
+    "I1_MN": (0.42, 0.15), "I1_MP": (1.0, 0.15),
+    "CK1_MN": (0.42, 0.15), "CK1_MP": (0.42, 0.15), "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 0.15),
+    "CK3_MN": (0.42, 1.0), "CK3_MP": (0.65, 0.15),
+    "I2_MN": (0.8, 0.15), "I2_MP": (1.5, 0.15), "I3_MN": (0.42, 1.5), "I3_MP": (0.42, 1.5),
+    "I4_MN": (0.42, 0.5), "I4_MP": (0.42, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
 }
 _LCFF_IO = {
     "P1": (0.42, 4.0), "P2": (1.5, 0.5),
-    "N1": (0.75, 0.5), "N3": (0.75, 0.5), "N7": (0.75, 0.5), "N5": (0.75, 0.5),
-    "N2": (0.75, 0.5), "N4": (0.75, 0.5), "N6": (0.75, 0.5),
-    "I1_MNA": (0.75, 0.5), "I1_MNB": (0.75, 0.5), "I1_MPA": (0.42, 0.5), "I1_MPB": (0.42, 0.5),
-    "CK1_MNA": (0.75, 0.5), "CK1_MNB": (0.75, 0.5), "CK1_MPA": (0.42, 0.5), "CK1_MPB": (0.42, 0.5),
-    "CK2_MN": (0.42, 4.0), "CK2_MP": (0.42, 0.5),
-    "I2_MN": (0.42, 0.5), "I2_MP": (1.0, 0.5), "I3_MN": (0.42, 3.0), "I3_MP": (0.42, 3.0),
-    "I4_MN": (0.42, 0.5), "I4_MP": (1.0, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
+    "N1a": (0.75, 0.5), "N1b": (0.75, 0.5), "N3a": (0.75, 0.5), "N3b": (0.75, 0.5),
+    "N7a": (0.75, 0.5), "N7b": (0.75, 0.5), "N5a": (0.75, 0.5), "N5b": (0.75, 0.5),
+    "N2a": (0.75, 0.5), "N2b": (0.75, 0.5), "N2c": (0.75, 0.5), "N4a": (0.75, 0.5), "N4b": (0.75, 0.5),
+    "N4c": (0.75, 0.5), "N6a": (0.75, 0.5), "N6b": (0.75, 0.5), "N6c": (0.75, 0.5),
+    "I1_MN": (0.42, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5),
+    "CK1_MN": (0.42, 0.5), "CK1_MP": (0.42, 0.5), "CK2_MN": (0.42, 0.5), "CK2_MP": (0.42, 0.5),
+    "CK3_MN": (0.42, 2.0), "CK3_MP": (1.5, 0.5),
+    "I2_MN": (0.75, 0.5), "I2_MP": (1.5, 0.5), "I3_MN": (0.42, 3.0), "I3_MP": (0.42, 3.0),
+    "I4_MN": (0.42, 1.0), "I4_MP": (1.0, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
 }
 DEVICE_SIZES["core-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_CORE}, "bs_lcff_cpn_2": {"devices": _LCFF_CORE}})
 DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_lcff_cpn_2": {"devices": _LCFF_IO}})

@@ -90,7 +90,8 @@ def _sequential(v) -> bool:
 
 def sequence_failures(jobs, config, corner, workdir: Path) -> dict[str, list[str]]:
     """Clocked-sequence check of the sequential cells (seqsim): Icarus gives Q per cycle, the extracted
-    cell is sampled before each next edge; VDDL cells get CLK and data at VDDL swing."""
+    cell is sampled before each next edge and must not move Q before its own clock edge
+    (`check_before_edge`); VDDL cells get CLK and data at VDDL swing."""
     ruleset = rules.config(config)
     out = {}
     for swing_vddl in (False, True):
@@ -102,9 +103,11 @@ def sequence_failures(jobs, config, corner, workdir: Path) -> dict[str, list[str
         vddl = ruleset.vddl if swing_vddl else None
         text = seqsim.run_sequence(seq_jobs, corner, ruleset.vddh, workdir, vddl=vddl,
                                    input_swing=vddl, name=f"seq_vddl{int(swing_vddl)}")
-        levels = seqsim.parse_seq_levels(text)
+        levels, pre = seqsim.parse_seq_levels(text), seqsim.parse_pre_edge(text)
         for sj in seq_jobs:
-            out[sj.cell] = seqsim.check_sequence(levels.get(sj.cell, {}), sj.expected, ruleset.vddh)
+            out[sj.cell] = (seqsim.check_sequence(levels.get(sj.cell, {}), sj.expected, ruleset.vddh)
+                            + seqsim.check_before_edge(pre.get(sj.cell, {}), sj.expected, sj.stimulus,
+                                                       ruleset.vddh, sj.clock))
     return out
 
 

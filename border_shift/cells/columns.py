@@ -285,9 +285,12 @@ def _licons(g: Geo, lo: float, hi: float) -> list[float]:
     return [round(b + i * (g.lic + sp), 3) for i in range(n)]
 
 
-def strip_widths(n: list[Slot], p: list[Slot], sizes: dict) -> dict:
-    """{(band, strip): w} - every gate of a strip must have the same w."""
+def strip_widths(n: list[Slot], p: list[Slot], sizes: dict, rules: RuleSet | None = None) -> dict:
+    """{(band, strip): w} - every gate of a strip must have the same w and, given `rules`, fit its
+    band (n: n_lo..n_hi, p: p_lo..p_hi of the row template); a wider device needs fingers."""
     out = {}
+    rw = row(rules) if rules is not None else None
+    room = {"n": rw.n_hi - rw.n_lo, "p": rw.p_hi - rw.p_lo} if rw else {}
     for band, slots in (("n", n), ("p", p)):
         for s in slots:
             if s.kind == "g":
@@ -295,12 +298,15 @@ def strip_widths(n: list[Slot], p: list[Slot], sizes: dict) -> dict:
                 key = (band, s.strip)
                 if out.setdefault(key, w) != w:
                     raise LayoutError(f"{band} strip {s.strip} mixes widths {out[key]} and {w}")
+                if room and w > room[band] + 1e-9:
+                    raise LayoutError(f"{s.dev}: w {w} um does not fit the {band} band "
+                                      f"({room[band]:.3f} um); draw it in fingers")
     return out
 
 
 def terminals(g: Geo, n: list[Slot], p: list[Slot], sizes: dict) -> list[Term]:
     """Fixed li1 intervals: every contact stack and every poly-contact pad (rails stretched to the rail)."""
-    widths = strip_widths(n, p, sizes)
+    widths = strip_widths(n, p, sizes, g.rules)
     out = []
     for k, (a, b) in enumerate(zip(n, p)):
         if _clash(a, b):

@@ -8,14 +8,16 @@ Each cell is a list of diff strips per band drawn and routed by `columns.draw`; 
 (w, l in um) come from rules.DEVICE_SIZES[config][cell]["devices"], keyed by the device names of
 the hand-written CDL (without the leading X).
 
-CPN-LCFF as built here (both configurations): D and CLK arrive at VDDL swing and reach only NMOS
-gates and NMOS sources; every inverter runs on VDDH, so the cell has no VDDL nwell.
+CPN-LCFF as built here (both configurations), the paper's circuit: D, CLK and the signals derived
+from them on VDDL reach only NMOS gates; the VDDL inverters' PMOS sit in the VDDH nwell (body VPWR).
 - X: weak always-on P1 (gate VGND) against the stack N1 (D) - N3 (CLK) - N7 (CKBD) - N5 (QFB,
   bottom, conditional discharge).
-- QI (the paper's Q node): P2 (gate X) pulls up; N4 (CLK) - N6 (CKBD) - N2 (DBH) pulls down.
-- I1: D -> DBH at VDDH as an NMOS-input DCVSL pair (I1_MNA gate D; I1_MNB gate VDDL, source D).
-- Implicit pulse: CK1 restores CLK to VDDH the same way (CKH), CK2 (slow nfet) gives CKBD = !CKH.
-- I2/I3 keep QI (I3 weak), I4 gives QFB = !QI, I5 drives Q from QN (2 fingers in _2).
+- QI (the paper's Q node): P2 (gate X) pulls up; N4 (CLK) - N6 (CKBD) - N2 (DB) pull down.
+- I1: the paper's VDDL inverter D -> DB.
+- Implicit pulse: CK1, CK2, CK3, three VDDL inverters, CKBD = !CLK delayed (CK3_MN long L); the
+  window CLK AND CKBD opens N3/N7 and N4/N6.
+- I2/I3 keep QI (I3 weak), I4 (slow) gives QFB = !QI, I5 drives Q from QN (2 fingers in _2).
+Stacks are drawn as `_stack`s: the size table decides their fingers.
 """
 from __future__ import annotations
 
@@ -37,23 +39,23 @@ def lcff_cpn(name: str, rules: RuleSet, n5_gate: str = "QFB") -> Cell:
     i5n = [C("VGND"), G("QN", "I5_MN"), C("Q")] + ([G("QN", "I5_MN"), C("VGND")] if fingers == 2 else [])
     i5p = [C("VPWR"), G("QN", "I5_MP"), C("Q")] + ([G("QN", "I5_MP"), C("VPWR")] if fingers == 2 else [])
     n = [
-        [C("CKH"), G("VDDL", "CK1_MNB"), C("CLK")],
-        [C("CKBH"), G("CLK", "CK1_MNA"), C("VGND"), G("D", "I1_MNA"), C("DBH")],
-        [C("D"), G("VDDL", "I1_MNB"), C("DH")],
-        [C("X"), G("D", "N1"), G("CLK", "N3"), G("CKBD", "N7"), G(n5_gate, "N5"), C("VGND"),
-         G("DBH", "N2"), G("CKBD", "N6"), G("CLK", "N4"), C("QI")],
-        [C("CKBD"), G("CKH", "CK2_MN"), C("VGND")],
-        [C("QN"), G("QI", "I2_MN"), C("VGND"), G("QI", "I4_MN"), C("QFB")],
+        [C("CKB1"), G("CLK", "CK1_MN"), C("VGND"), G("CKB1", "CK2_MN"), C("CKD1")],
+        [C("CKBD"), G("CKD1", "CK3_MN"), C("VGND"), G("D", "I1_MN"), C("DB")],
+        _stack(sz, "X", [("D", "N1"), ("CLK", "N3"), ("CKBD", "N7"), (n5_gate, "N5")], "VGND"),
+        _stack(sz, "QI", [("CLK", "N4"), ("CKBD", "N6"), ("DB", "N2")], "VGND"),
+        [C("QN"), G("QI", "I2_MN"), C("VGND")],
+        [C("VGND"), G("QI", "I4_MN"), C("QFB")],
         [C("QI"), G("QN", "I3_MN"), C("VGND")],
         i5n,
     ]
     p = [
-        [C("CKH"), G("CKBH", "CK1_MPB"), C("VPWR"), G("CKH", "CK1_MPA"), C("CKBH")],
-        [C("DBH"), G("DH", "I1_MPA"), C("VPWR"), G("DBH", "I1_MPB"), C("DH")],
+        [C("CKB1"), G("CLK", "CK1_MP"), C("VDDL"), G("CKB1", "CK2_MP"), C("CKD1")],
+        [C("CKBD"), G("CKD1", "CK3_MP"), C("VDDL")],
+        _stack(sz, "DB", [("D", "I1_MP")], "VDDL"),
         [C("X"), G("VGND", "P1"), C("VPWR")],
         [C("VPWR"), G("X", "P2"), C("QI")],
-        [C("CKBD"), G("CKH", "CK2_MP"), C("VPWR")],
-        [C("QN"), G("QI", "I2_MP"), C("VPWR"), G("QI", "I4_MP"), C("QFB")],
+        [C("QN"), G("QI", "I2_MP"), C("VPWR")],
+        [C("VPWR"), G("QI", "I4_MP"), C("QFB")],
         [C("QI"), G("QN", "I3_MP"), C("VPWR")],
         i5p,
     ]

@@ -6,7 +6,10 @@ control inputs applied at the start of the cycle) drives both:
     cycle gives the expected sequence (`parse_seq_tb_output`);
   * an ngspice transient (`make_seq_deck`) on the extracted netlist, sampled at the same times
     (`SEQ <cell> <cycle> <pin> <volts>` lines, `parse_seq_levels`) and compared (`check_sequence`).
-It also measures clock-to-Q on every cycle whose expected output changes (`TCQ` lines, `parse_tcq`).
+It also measures clock-to-Q on every cycle whose expected output changes (`TCQ` lines, `parse_tcq`),
+and the lowest and highest output voltage from the start of every cycle to its clock edge (`PRE`
+lines, `parse_pre_edge`): `check_before_edge` fails any output that crosses VDDH/2 before the edge
+that should move it (a hold race or a transparent latch), which the end-of-cycle samples cannot see.
 
 Timing of cycle k (period `period_ps`): inputs change at k*T (edge `edge_ps`), CLK rises at
 k*T + T/2 and falls at k*T + 3T/4, outputs are sampled at (k+1)*T - SAMPLE_BEFORE_END_PS, i.e.
@@ -165,7 +168,9 @@ def make_seq_deck(jobs: Sequence[SeqJob], corner: str, vddh: float, vddl: Option
 
     Prints `SEQ <cell> <cycle> <pin> <V>` per cycle and output, and `TCQ <cell> <cycle> <s>` (CLK at
     input_swing/2 to the output at VDDH/2) for every cycle whose expected output differs from the
-    previous one while every control input (reset, set) stays idle (with `tcq`; a failed measurement makes ngspice print an error).  `probes` are extra node names written with `wrdata` to probes.dat.
+    previous one while every control input (reset, set) stays idle (with `tcq`; a failed measurement makes ngspice print an error),
+    and `PRE <cell> <cycle> <pin> <min V> <max V>` of each output over `pre_edge_window` of every cycle
+    but the first.  `probes` are extra node names written with `wrdata` to probes.dat.
     """
     swing = vddh if input_swing is None else input_swing
     T = period_ps
@@ -194,10 +199,17 @@ def make_seq_deck(jobs: Sequence[SeqJob], corner: str, vddh: float, vddl: Option
             lines.append(f"C{prefix}_load_{oi} {sim._node(prefix, pin)} 0 {sim._fmt_v(load_ff)}f")
         for k in range(n):
             t = (k + 1) * T - SAMPLE_BEFORE_END_PS
+            t_edge = pre_edge_window(k, T, edge_ps)[1]
             for oi, pin in enumerate(job.outputs):
                 name = f"s{ci}_{k}_{oi}"
                 control.append(f"meas tran {name} find v({sim._node(prefix, pin)}) at={t}p")
                 control.append(f"echo SEQ {job.cell} {k} {pin} $&{name}")
+                if k == 0:
+                    continue
+                lo, hi = f"l{ci}_{k}_{oi}", f"h{ci}_{k}_{oi}"
+                for nm, fn in ((lo, "min"), (hi, "max")):
+                    control.append(f"meas tran {nm} {fn} v({sim._node(prefix, pin)}) from={k * T}p to={t_edge}p")
+                control.append(f"echo PRE {job.cell} {k} {pin} $&{lo} $&{hi}")
         controls = [q for q in job.inputs if q != job.clock and q not in DATA_NAMES]
         for k in range(1, len(job.expected) if tcq else 0):
             if any(job.stimulus[c][q] != idle_level(q) for c in (k - 1, k) for q in controls):
@@ -219,6 +231,12 @@ def make_seq_deck(jobs: Sequence[SeqJob], corner: str, vddh: float, vddl: Option
     return "\n".join(lines)
 
 
+def pre_edge_window(k: int, period_ps: int = PERIOD_PS, edge_ps: int = EDGE_PS) -> tuple[int, int]:
+    """(start, end) ps of cycle k before its clock edge: from the data change at k*T to the clock's
+    50 % point (the ramp starts at k*T + T/2).  No output may change in it."""
+    return k * period_ps, k * period_ps + period_ps // 2 + edge_ps // 2
+
+
 _SEQ = re.compile(r"^SEQ\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 _TCQ = re.compile(r"^TCQ\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s*$")
 
@@ -232,6 +250,45 @@ def parse_seq_levels(output: str) -> Dict[str, Dict[int, Dict[str, float]]]:
             cell, k, pin, v = m.groups()
             res.setdefault(cell, {}).setdefault(int(k), {})[pin] = sim._float(v, line)
     return res
+
+
+_PRE = re.compile(r"^PRE\s+(\S+)\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s*$")
+
+
+def parse_pre_edge(output: str) -> Dict[str, Dict[int, Dict[str, tuple]]]:
+    """`PRE` lines -> {cell: {cycle: {pin: (min V, max V)}}} before each clock edge."""
+    res: Dict[str, Dict[int, Dict[str, tuple]]] = {}
+    for line in output.splitlines():
+        m = _PRE.match(line.strip())
+        if m:
+            cell, k, pin, lo, hi = m.groups()
+            res.setdefault(cell, {}).setdefault(int(k), {})[pin] = (sim._float(lo, line), sim._float(hi, line))
+    return res
+
+
+def check_before_edge(pre: Dict[int, Dict[str, tuple]], expected: Sequence[Dict[str, object]],
+                      stimulus: Sequence[Cycle], vddh: float, clock: str = "CLK") -> List[str]:
+    """Failures (empty = pass): from the start of cycle k to its clock edge every output must stay on
+    the side of VDDH/2 of its value at the end of cycle k-1 (the model's), i.e. change only after the
+    edge (clock-to-Q > 0, no hold race).  Cycles where an asynchronous control (reset, set) is active
+    in k-1 or k, and cycles after an undefined model value, are skipped."""
+    fails = []
+    controls = [p for p in (stimulus[0] if stimulus else {}) if p != clock and p not in DATA_NAMES]
+    for k in range(1, len(expected)):
+        if any(stimulus[c][q] != idle_level(q) for c in (k - 1, k) for q in controls):
+            continue
+        for pin, prev in expected[k - 1].items():
+            if prev not in (0, 1):
+                continue
+            got = pre.get(k, {}).get(pin)
+            if got is None:
+                fails.append(f"cycle {k} {pin}: not measured before the clock edge")
+                continue
+            lo, hi = got
+            if (prev == 1 and lo < vddh / 2) or (prev == 0 and hi > vddh / 2):
+                v = lo if prev == 1 else hi
+                fails.append(f"cycle {k} {pin}: changed before the clock edge (was {prev}, reached {v:.3f} V)")
+    return fails
 
 
 def parse_tcq(output: str) -> Dict[str, Dict[int, Dict[str, float]]]:

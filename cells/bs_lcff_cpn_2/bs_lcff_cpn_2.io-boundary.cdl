@@ -1,44 +1,62 @@
-* bs_lcff_cpn_2 (io-boundary): clocked-pseudo-NMOS level-converting flip-flop after Zhao et al., TVLSI 2009, Fig. 6(b).
-* D and CLK arrive at VDDL swing and reach only NMOS gates (N1, N3, N4, I1_MNA, CK1_MNA) and NMOS
-* sources (I1_MNB, CK1_MNB, gate on VDDL); every PMOS and every inverter runs on VDDH, so the cell
-* needs no VDDL nwell (the nwell.2a / hvnwell.8 spacing to the VDDH well never arises).
-* Paper devices kept: P1 (weak, always on, gate VGND) pulls X up; N1 (D) - N3 (CLK) - N7 (CKBD)
-* - N5 (QFB, bottom: conditional discharge) pull X down; P2 (gate X) pulls QI up; N4 (CLK) - N6 (CKBD)
-* - N2 (DBH) pull QI down; I2/I3 keep QI (I3 weak), I4 makes QFB = !QI.
-* Changes against the paper, all to keep VDDL off every PMOS:
-* - I1 (the paper's VDDL inverter D -> N2 gate) is an NMOS-input DCVSL pair on VDDH: I1_MNA (gate D)
-*   pulls DBH low, I1_MNB (gate VDDL, source D) pulls DH low when D = 0, I1_MPA/I1_MPB cross-coupled.
-* - The implicit pulse: CK1 restores CLK to VDDH the same way (CKH), CK2 (slow long-L nfet) gives the
-*   delayed complement CKBD = !CKH; the pulse window is CLK AND CKBD on N3/N7 and N4/N6.
-* - I5 buffers Q from QN so the output load sits off the keeper node QI (2 finger(s)).
+* bs_lcff_cpn_2 (io-boundary): clocked-pseudo-NMOS level-converting flip-flop after Zhao et al.,
+* TVLSI 2009, Fig. 6(b).
+* Q takes D on the rising CLK edge; D and CLK arrive at VDDL swing, Q is full VDDH swing.
+* Paper devices kept: P1 (weak, always on, gate VGND) pulls X up; N1 (D) - N3 (CLK) - N7 (CKBD) - N5
+* (QFB, bottom of the stack: conditional discharge, off once Q = 1) pull X down during the implicit
+* pulse CLK AND CKBD; P2 (gate X) pulls QI (the paper's Q node) up; N4 (CLK) - N6 (CKBD) - N2 (DB) pull
+* QI down; I1 (VDDL inverter, DB = !D); I2/I3 keep QI (I3 weak, long L); I4 (QFB = !QI, slow long-L
+* NMOS, so that N5 opens only after QI has risen); the pulse delay chain CK1, CK2, CK3 (three VDDL
+* inverters, CKBD = !CLK delayed; CK3_MN long L sets the pulse width).  As in the paper, D, CLK, DB
+* and CKBD swing to VDDL and reach only NMOS gates (N1, N2, N3, N4, N6, N7) and the VDDL inverters.
+* Changes against the paper:
+* - No VDDL nwell: the VDDL-powered PMOS (I1_MP, CK1_MP, CK2_MP, CK3_MP; sources on VDDL) sit in the
+*   cell's VDDH nwell, body VPWR (1.50 V reverse body bias, hence I1_MP in two fingers and the wide
+*   CK3_MP).  No VDDL-swing net gates a PMOS on VDDH, and nwell.2a to a VDDL well never arises.
+* - I5 buffers Q from QN (I2's output) so the FO14 load sits off the keeper node QI (2 fingers).
+* - Fingers (suffix a/b/c, one series stack per finger): N1, N3, N7, N5 have 2 (the X stack); N4,
+*   N6, N2 have 3 (the QI stack: three 1.8 V-gate devices in series against the keeper); I1_MP has
+*   2.
+* Earlier versions restored D and CLK to VDDH with NMOS-input DCVSL pairs whose pass device sank the
+* pair's PMOS current into the VDDL driver of CLK / D (a transient fight on every clock and data edge);
+* that restore is gone: the paper's own VDDL inverters feed only NMOS gates.
 * The cell is wider than the tap pitch and carries its own well taps: bodies are VGND / VPWR.
-* Transistors: 29 (I5 as 2 fingers each); clocked: N3 N4 N6 N7, CK1 (4), CK2 (2) = 10.
+* Transistors: 38 (I5 in 2 fingers, fingers counted one by one); clocked: N3 (2) N7 (2) N4 (3) N6
+* (3) CK1 (2) CK2 (2) CK3 (2) = 16 (paper: 23 / 10).
 .subckt bs_lcff_cpn_2 CLK D Q VGND VPWR VDDL
 XP1 X VGND VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4
-XN1 X D n1 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XN3 n1 CLK n2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XN7 n2 CKBD n3 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XN5 n3 QFB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN1a X D n1a VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN3a n1a CLK n2a VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN7a n2a CKBD n3a VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN5a n3a QFB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN1b X D n1b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN3b n1b CLK n2b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN7b n2b CKBD n3b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN5b n3b QFB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XP2 QI X VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XN4 QI CLK m1 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XN6 m1 CKBD m2 VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XN2 m2 DBH VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XI1_MNA DBH D VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XI1_MNB DH VDDL D VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XI1_MPA DBH DH VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XI1_MPB DH DBH VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XI2_MN QN QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XI2_MP QN QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
+XN4a QI CLK m1a VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN6a m1a CKBD m2a VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN2a m2a DB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN4b QI CLK m1b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN6b m1b CKBD m2b VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN2b m2b DB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN4c QI CLK m1c VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN6c m1c CKBD m2c VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XN2c m2c DB VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XI1_MN DB D VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XI1_MPa DB D VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XI1_MPb DB D VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XCK1_MN CKB1 CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XCK1_MP CKB1 CLK VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XCK2_MN CKD1 CKB1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XCK2_MP CKD1 CKB1 VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
+XCK3_MN CKBD CKD1 VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2
+XCK3_MP CKBD CKD1 VDDL VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XI2_MN QN QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XI2_MP QN QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XI3_MN QI QN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3
 XI3_MP QI QN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3
-XI4_MN QFB QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
+XI4_MN QFB QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
 XI4_MP QFB QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XCK1_MNA CKBH CLK VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XCK1_MNB CKH VDDL CLK VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XCK1_MPA CKBH CKH VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XCK1_MPB CKH CKBH VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
-XCK2_MN CKBD CKH VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4
-XCK2_MP CKBD CKH VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5
 XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=2
 XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=2
 .ends
