@@ -130,3 +130,25 @@ def test_arrays_drc(kind, config, tmp_path):
     gds = top.write_gds(tmp_path / f"{top.name}.gds")
     magic, klayout = run_magic_drc(gds, top.name, tmp_path), run_klayout_drc(gds, top.name, tmp_path)
     assert (magic.clean, klayout.clean) == (True, True), (magic.summary(), klayout.summary())
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_device_wider_than_its_band_is_refused(config):
+    """An n device wider than the nmos band (rules.ROW_BANDS) or a p device wider than the pmos band
+    would be drawn as a diff that leaves its band (extracted as a stray tiny device): refused."""
+    from border_shift.cells.columns import C, G, LayoutError, draw
+    from border_shift.template import row
+    rs = rules.config(config)
+    rw = row(rs)
+    n_room, p_room = rw.n_hi - rw.n_lo, rw.p_hi - rw.p_lo
+    l = rs.gate_length
+
+    def inverter(wn, wp):
+        return draw("bs_band_test", rs, [[C("Y"), G("A", "MN"), C("VGND")]], [[C("Y"), G("A", "MP"), C("VPWR")]],
+                    {"MN": (wn, l), "MP": (wp, l)}, pins_left=["A"], pins_right=["Y"])
+
+    inverter(n_room, p_room)
+    with pytest.raises(LayoutError, match="MN: w .* does not fit the n band"):
+        inverter(round(n_room + 0.05, 3), 0.42)
+    with pytest.raises(LayoutError, match="MP: w .* does not fit the p band"):
+        inverter(0.42, round(p_room + 0.05, 3))

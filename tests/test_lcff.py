@@ -7,7 +7,11 @@ falls once (the first capture), recovers through the weak P1 and then never fall
 
 Every LCFF: no VDDL-swing net (D, CLK and whatever only VDDL pulls up) gates a PMOS on VDDH
 (`seqsim.vddh_pmos_on_vddl_swing`); a PHL copy with its VDDL inverter I1 moved to VPWR must fail it.
-Transistor and clocked-transistor counts are read from the extracted netlists."""
+Transistor and clocked-transistor counts are read from the extracted netlists.
+
+Q may change only after its clock edge (`seqsim.check_before_edge`, applied to every flop by the
+extracted sign-off): a hand-written transparent-low latch (tests/cases/seqsim/latch_low.spice) passes
+the end-of-cycle samples of a flip-flop but must fail it."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,6 +24,7 @@ from border_shift.signoff import seqsim, sim
 from border_shift.signoff.extract import extract_rc
 from border_shift.signoff.views import views
 
+CASES = Path(__file__).parent / "cases" / "seqsim"
 CELL = "bs_lcff_cpn_1"
 #: cycles with D = 1 after one cycle with D = 0
 HIGH_CYCLES = 10
@@ -147,3 +152,21 @@ def test_phl_with_i1_on_vpwr_is_caught(config, tmp_path):
     text = _lvs_netlist(lcff_phl("bs_lcff_phl_1", rules.config(config), i1_rail="VPWR"), tmp_path)
     bad = seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"])
     assert bad and all(dv[2] == "D" and "VPWR" in (dv[1], dv[3]) for dv in bad), bad
+
+
+@pytest.mark.tools
+def test_latch_changing_q_before_the_edge_is_caught(tmp_path):
+    """The latch's Q follows D from the start of each cycle: right at every cycle end, wrong before
+    every clock edge that moves D."""
+    net = CASES / "latch_low.spice"
+    stim = seqsim.make_stimulus(["CLK", "D"])
+    expected = [{"Q": c["D"]} for c in stim]            # a rising-edge D flip-flop, written out
+    job = seqsim.SeqJob(net, "latch_low", sim.subckt_pins(net.read_text(), "latch_low"), ["CLK", "D"], ["Q"],
+                        stim, expected)
+    vddh = rules.config("core-boundary").vddh
+    out = seqsim.run_sequence([job], "tt", vddh, tmp_path, name="latch")
+    assert seqsim.check_sequence(seqsim.parse_seq_levels(out)["latch_low"], expected, vddh) == []
+    fails = seqsim.check_before_edge(seqsim.parse_pre_edge(out)["latch_low"], expected, stim, vddh)
+    moves = [k for k in range(1, len(stim)) if stim[k]["D"] != stim[k - 1]["D"]]
+    assert [int(f.split()[1]) for f in fails] == moves, fails
+    assert all("changed before the clock edge" in f for f in fails)

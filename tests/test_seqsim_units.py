@@ -165,3 +165,41 @@ def test_vddl_swing_nets_and_vddh_pmos():
     assert seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"]) == []
     bad = text + "\nX7 Y MB VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15"
     assert [d[0] for d in seqsim.vddh_pmos_on_vddl_swing(bad, ["D", "CLK"])] == ["X7"]
+
+
+def test_deck_measures_q_before_every_clock_edge():
+    stim = [{"D": 0}, {"D": 1}, {"D": 1}]
+    deck = seqsim.make_seq_deck([_job(stim, [{"Q": 0}, {"Q": 1}, {"Q": 1}])], "tt", 1.8, vddl=1.25,
+                                input_swing=1.25, period_ps=1000, pdk_root="/pdk")
+    # from the data change at k*T to the clock's 50 % point (k*T + T/2 + edge/2), every cycle but the first
+    assert seqsim.pre_edge_window(2, 1000, 50) == (2000, 2525)
+    assert "meas tran l0_1_0 min v(c0_q) from=1000p to=1525p" in deck
+    assert "meas tran h0_2_0 max v(c0_q) from=2000p to=2525p" in deck
+    assert "echo PRE ff 2 Q $&l0_2_0 $&h0_2_0" in deck
+    assert "l0_0_0" not in deck and deck.count("echo PRE ") == 2
+
+
+def test_parse_pre_edge():
+    out = "PRE ff 1 Q 1.2e-06 0.0012\nPRE ff 2 Q 0.2 1.79\nSEQ ff 1 Q 1.79\n"
+    assert seqsim.parse_pre_edge(out) == {"ff": {1: {"Q": (1.2e-06, 0.0012)}, 2: {"Q": (0.2, 1.79)}}}
+
+
+def test_check_before_edge():
+    stim = [{"D": 0}, {"D": 1}, {"D": 1}, {"D": 0}]
+    exp = [{"Q": 0}, {"Q": 1}, {"Q": 1}, {"Q": 0}]
+    # Q holds its old value up to each edge (a dip that stays above VDDH/2 is not a change)
+    good = {1: {"Q": (0.0, 0.05)}, 2: {"Q": (1.7, 1.8)}, 3: {"Q": (1.0, 1.8)}}
+    assert seqsim.check_before_edge(good, exp, stim, 1.8) == []
+    # Q rose in cycle 1 before its edge (a hold race / transparent latch), and fell in cycle 3
+    bad = {1: {"Q": (0.0, 1.8)}, 2: {"Q": (1.7, 1.8)}, 3: {"Q": (0.02, 1.8)}}
+    assert seqsim.check_before_edge(bad, exp, stim, 1.8) == [
+        "cycle 1 Q: changed before the clock edge (was 0, reached 1.800 V)",
+        "cycle 3 Q: changed before the clock edge (was 1, reached 0.020 V)"]
+    assert seqsim.check_before_edge({1: {"Q": (0, 0)}}, exp[:2], stim[:2], 1.8) == []
+    assert seqsim.check_before_edge({}, exp[:2], stim[:2], 1.8) == ["cycle 1 Q: not measured before the clock edge"]
+    # after an undefined model value, and across an asynchronous reset, nothing is required
+    assert seqsim.check_before_edge({}, [{"Q": "x"}, {"Q": 1}], stim[:2], 1.8) == []
+    rstim = [{"D": 1, "RESET_B": 1}, {"D": 1, "RESET_B": 0}, {"D": 1, "RESET_B": 1}, {"D": 1, "RESET_B": 1}]
+    rexp = [{"Q": 1}, {"Q": 0}, {"Q": 1}, {"Q": 1}]
+    fell = {1: {"Q": (0.0, 1.8)}, 2: {"Q": (0.0, 0.1)}, 3: {"Q": (1.7, 1.8)}}
+    assert seqsim.check_before_edge(fell, rexp, rstim, 1.8) == []
