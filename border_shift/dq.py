@@ -784,9 +784,12 @@ def command(names: Sequence[str], config: str, corner: str, out: Path,
     except SignoffError as exc:
         print(f"border-shift dq: error: {exc}", file=sys.stderr)
         return 2, []
-    png = plot_png(results, Path(out) / f"dq_{config}_{corner}.png", f"D-to-Q sweep, {config}, {corner}")
     sys.stdout.write(table_text(results, config, corner))
-    print(f"dq: plot {png}; {time.monotonic() - t0:.0f} s", file=sys.stderr)
+    try:
+        png = plot_png(results, Path(out) / f"dq_{config}_{corner}.png", f"D-to-Q sweep, {config}, {corner}")
+        print(f"dq: plot {png}; {time.monotonic() - t0:.0f} s", file=sys.stderr)
+    except DqError as exc:     # no captured point: the table still says why
+        print(f"dq: no plot: {exc}", file=sys.stderr)
     bad = [r for r in results if r.q_fails]
     for r in bad:
         print(f"dq: {r.cell}: Q does not follow the Verilog model: {'; '.join(r.q_fails[:5])}", file=sys.stderr)

@@ -223,7 +223,8 @@ DEVICE_SIZES = {
 #: CPN-LCFF (cells/flops.lcff_cpn), sized for the power-delay product on the extracted `border-shift dq`
 #: bench: weak long-L P1 (X discharges fast through the VDDL-gated stack, recovers once N5 opens);
 #: the QI stack in fingers (it fights the keeper I3 with VDDL-swing gates); slow long-L I4_MN (N5 must
-#: not open before QI has risen, the paper's warning); CK3_MN long L sets the pulse width (core about
+#: not open before QI has risen, the paper's warning); keeper I3 weak but short enough that its gate
+#: does not load QN (core L 1.5 -> 1.0: 834 -> 823 ps); CK3_MN long L sets the pulse width (core about
 #: 0.5 ns, io about 2 ns), CK1/CK2 minimum (they only delay); I5 the same size as PHL's and bs_inv_1.
 #: Core: X stack in one finger (two fingers: 815 instead of 833 ps but 22.3 instead of 20.0 uW, PDP
 #: 18.2 instead of 16.7 fJ); io: X stack in two, QI stack in three fingers (one and two: 2072 / 2008 ps
@@ -236,7 +237,7 @@ _LCFF_CORE = {
     "I1_MN": (0.42, 0.15), "I1_MP": (1.0, 0.15),
     "CK1_MN": (0.42, 0.15), "CK1_MP": (0.42, 0.15), "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 0.15),
     "CK3_MN": (0.42, 1.0), "CK3_MP": (0.65, 0.15),
-    "I2_MN": (0.8, 0.15), "I2_MP": (1.5, 0.15), "I3_MN": (0.42, 1.5), "I3_MP": (0.42, 1.5),
+    "I2_MN": (0.8, 0.15), "I2_MP": (1.5, 0.15), "I3_MN": (0.42, 1.0), "I3_MP": (0.42, 1.0),
     "I4_MN": (0.42, 0.5), "I4_MP": (0.42, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
 }
 _LCFF_IO = {
