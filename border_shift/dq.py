@@ -40,9 +40,9 @@ from .signoff.tools import SignoffError, job_dir, require_tool, run_job
 #: model corners of the combined sky130 lib
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 #: clock period (ps) per config: the paper's 250 MHz at core-boundary (its own 1.8 V / 1.25 V case);
-#: 50 MHz at io-boundary: at 250 MHz the io bs_dfrtp_1 reached only 2.42 of 3.3 V at the end of the
-#: capturing cycle (clock-to-Q ~1.5 ns into 14 io inverters), and the io CPN-LCFF needs ~6 ns of
-#: setup for a falling D, so a 4 ns cycle measured nothing
+#: 50 MHz at io-boundary: at 250 MHz Q has 2 ns from the mid-cycle edge to the end-of-cycle sample, and
+#: no io flop settles into 14 io inverters in that time (rising Q at the sample: bs_dfrtp_1 2.42 V,
+#: bs_lcff_phl_1 1.01 V, bs_lcff_cpn_1 0.95 V, bs_lcff_slls_1 1.68 V of 3.3 V), so 4 ns measured nothing
 PERIOD_PS = {"core-boundary": 4000, "io-boundary": 20000}
 #: ramp of the ideal sources at the driver inputs (ps)
 EDGE_PS = 50

@@ -12,84 +12,114 @@ measured at the cell pins (D at swing/2, Q at VDDH/2); an edge counts only when 
 at the clock edge and at its new level (90 % / 10 %) at the end of that cycle. Delay = mean of the
 rising and falling minima; PDP = total power x delay. Method and numbers: `border_shift/dq.py`.
 
-Regenerate (2 cores, about 20-25 s per cell at core-boundary, 35-50 s at io-boundary):
+Regenerate (3 ngspice processes: about 1 min at core-boundary, 3 min at io-boundary):
 
-    border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config core-boundary
-    border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config io-boundary
+    border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config core-boundary --jobs 3
+    border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config io-boundary --jobs 3
 
-**Provenance:** bs_lcff_phl_1 and bs_lcff_slls_1 are not on this branch: the tables were measured on
-this branch merged with the `flops` branch at 104cda0 (their first DRC/LVS-clean commit). Their numbers
-change with that branch; rerun the commands above after both are merged.
+Measured on branch `cpn` (main at 110fe5a with the redesigned CPN-LCFF); all five cells are on it.
 
-**io-boundary runs at 50 MHz, not 250 MHz** (`dq.PERIOD_PS`): at 250 MHz the io bs_dfrtp_1 reached only
-2.42 of 3.3 V by the end of the capturing cycle (clock-to-Q about 1.5 ns into 14 io inverters) and the io
-CPN-LCFF needs about 5.8 ns of setup for a falling D, so a 4 ns cycle measured nothing.
+**io-boundary runs at 50 MHz, not 250 MHz** (`dq.PERIOD_PS`). Tried again after the CPN redesign with
+the same bench at 4 ns (sweep +1.9 .. -1.8 ns): no cell works. The bench puts the clock edge in the
+middle of the cycle, so Q has 2 ns from the edge to the end-of-cycle sample, and into 14 io bs_inv_1
+no io flop settles in that time: at the end of the capturing cycle of the power pattern Q stood at
+2.42 V (bs_dfrtp_1), 1.01 V (bs_lcff_phl_1), 0.95 V (bs_lcff_cpn_1), 1.33 V (bs_lcff_cpn_2) and
+1.68 V (bs_lcff_slls_1) for a rising Q (VDDH 3.3 V); every sweep edge failed, every Q check said NO.
+Their D-to-Q at 50 MHz (1.6-3.0 ns, table below) is the reason.
 
-## core-boundary (VDDH 1.8 V, VDDL 1.25 V: the paper's own supplies)
+## core-boundary (VDDH 1.8 V, VDDL 1.25 V: the paper's own supplies), 250 MHz
 
 | | bs_dfrtp_1 | bs_lcff_phl_1 | bs_lcff_cpn_1 | bs_lcff_cpn_2 | bs_lcff_slls_1 | paper PHL | paper CPN-LCFF |
 |---|---|---|---|---|---|---|---|
-| transistors (extracted) | 30 | 21 | 27 | 29 | 21 | 23 | 23 |
-| clocked transistors | 12 | 12 | 10 | 10 | 7 | 14 | 10 |
-| min D-to-Q, rise D (ps) | 839 | 634 | 992 | 863 | 1267 |  |  |
-|   at data-to-clock (ps) | 101 | -696 | -160 | -171 | 395 |  |  |
-| min D-to-Q, fall D (ps) | 803 | 1073 | 1605 | 1557 | 2336 |  |  |
-|   at data-to-clock (ps) | 168 | -79 | 662 | 662 | 975 |  |  |
-| D-to-Q, mean of rise/fall (ps) | 821 | 853 | 1298 | 1210 | 1801 | 643 | 541 |
-| power, cell (uW) | 21.40 | 34.98 | 53.04 | 53.44 | 9.59 |  |  |
-| power, drivers (uW) | 3.78 | 3.43 | 6.64 | 6.64 | 4.86 |  |  |
-| power, total (uW) | 25.17 | 38.41 | 59.69 | 60.08 | 14.45 | 8.29 | 7.61 |
-| PDP (fJ) | 20.67 | 32.78 | 77.50 | 72.70 | 26.03 | 5.33 | 4.17 |
+| transistors (extracted) | 30 | 28 | 28 | 30 | 19 | 23 | 23 |
+| clocked transistors | 12 | 15 | 12 | 12 | 7 | 14 | 10 |
+| min D-to-Q, rise D (ps) | 839 | 901 | 877 | 738 | 1327 |  |  |
+|   at data-to-clock (ps) | 101 | -435 | -246 | -246 | 495 |  |  |
+| min D-to-Q, fall D (ps) | 803 | 713 | 769 | 701 | 1584 |  |  |
+|   at data-to-clock (ps) | 168 | -152 | -20 | -20 | 472 |  |  |
+| D-to-Q, mean of rise/fall (ps) | 821 | 807 | 823 | 719 | 1455 | 643 | 541 |
+| power, cell (uW) | 21.40 | 38.20 | 15.26 | 15.58 | 8.99 |  |  |
+| power, drivers (uW) | 3.78 | 3.49 | 4.69 | 4.69 | 4.13 |  |  |
+| power, total (uW) | 25.17 | 41.69 | 19.95 | 20.27 | 13.11 | 8.29 | 7.61 |
+| PDP (fJ) | 20.67 | 33.64 | 16.42 | 14.59 | 19.09 | 5.33 | 4.17 |
 | Q follows the Verilog model | yes | yes | yes | yes | yes |  |  |
-| sweep edges not captured | 36 | 31 | 35 | 35 | 44 |  |  |
+| sweep edges not captured | 36 | 28 | 23 | 22 | 41 |  |  |
 
-bs_lcff_cpn_1 against bs_lcff_phl_1: power 55.4 % higher (paper: 8.2 % lower), delay 52.1 % higher (paper: 15.6 % lower), pdp 136.4 % higher (paper: 22.7 % lower)
+bs_lcff_cpn_1 against bs_lcff_phl_1: power 52.1 % lower (paper: 8.2 % lower), delay 2.0 % higher (paper: 15.6 % lower), pdp 51.2 % lower (paper: 22.7 % lower)
 
 ![core-boundary](dq_core-boundary_tt.png)
 
-## io-boundary (VDDH 3.3 V, VDDL 1.8 V)
+## io-boundary (VDDH 3.3 V, VDDL 1.8 V), 50 MHz
 
 | | bs_dfrtp_1 | bs_lcff_phl_1 | bs_lcff_cpn_1 | bs_lcff_cpn_2 | bs_lcff_slls_1 | paper PHL | paper CPN-LCFF |
 |---|---|---|---|---|---|---|---|
-| transistors (extracted) | 30 | 24 | 27 | 29 | 24 | 23 | 23 |
-| clocked transistors | 12 | 13 | 10 | 10 | 8 | 14 | 10 |
-| min D-to-Q, rise D (ps) | 1673 | 1699 | 1980 | 1710 | 3150 |  |  |
-|   at data-to-clock (ps) | 191 | -490 | -500 | -550 | 1370 |  |  |
-| min D-to-Q, fall D (ps) | 1537 | 2125 | 7903 | 7768 | 4735 |  |  |
-|   at data-to-clock (ps) | 202 | -159 | 5827 | 5877 | 2506 |  |  |
-| D-to-Q, mean of rise/fall (ps) | 1605 | 1912 | 4942 | 4739 | 3942 | 643 | 541 |
-| power, cell (uW) | 17.88 | 39.55 | 68.31 | 68.69 | 8.86 |  |  |
-| power, drivers (uW) | 3.70 | 2.06 | 3.40 | 3.40 | 2.72 |  |  |
-| power, total (uW) | 21.58 | 41.61 | 71.71 | 72.09 | 11.58 | 8.29 | 7.61 |
-| PDP (fJ) | 34.64 | 79.56 | 354.34 | 341.63 | 45.67 | 5.33 | 4.17 |
+| transistors (extracted) | 30 | 29 | 36 | 38 | 28 | 23 | 23 |
+| clocked transistors | 12 | 16 | 16 | 16 | 10 | 14 | 10 |
+| min D-to-Q, rise D (ps) | 1673 | 1957 | 1830 | 1540 | 3067 |  |  |
+|   at data-to-clock (ps) | 191 | -224 | -1300 | -1020 | 1390 |  |  |
+| min D-to-Q, fall D (ps) | 1537 | 1916 | 2090 | 1865 | 2880 |  |  |
+|   at data-to-clock (ps) | 202 | -18 | -340 | -462 | 1260 |  |  |
+| D-to-Q, mean of rise/fall (ps) | 1605 | 1937 | 1960 | 1702 | 2973 | 643 | 541 |
+| power, cell (uW) | 17.88 | 33.82 | 13.02 | 13.82 | 9.54 |  |  |
+| power, drivers (uW) | 3.70 | 2.41 | 3.55 | 3.64 | 3.89 |  |  |
+| power, total (uW) | 21.58 | 36.23 | 16.57 | 17.47 | 13.43 | 8.29 | 7.61 |
+| PDP (fJ) | 34.64 | 70.17 | 32.48 | 29.74 | 39.94 | 5.33 | 4.17 |
 | Q follows the Verilog model | yes | yes | yes | yes | yes |  |  |
-| sweep edges not captured | 16 | 3 | 40 | 41 | 25 |  |  |
+| sweep edges not captured | 16 | 15 | 9 | 5 | 28 |  |  |
 
-bs_lcff_cpn_1 against bs_lcff_phl_1: power 72.3 % higher (paper: 8.2 % lower), delay 158.4 % higher (paper: 15.6 % lower), pdp 345.4 % higher (paper: 22.7 % lower)
+bs_lcff_cpn_1 against bs_lcff_phl_1: power 54.3 % lower (paper: 8.2 % lower), delay 1.2 % higher (paper: 15.6 % lower), pdp 53.7 % lower (paper: 22.7 % lower)
 
 ![io-boundary](dq_io-boundary_tt.png)
 
+## The CPN-LCFF before and after the redesign (bs_lcff_cpn_1, tt)
+
+| | core before | core after | io before | io after |
+|---|---|---|---|---|
+| D-to-Q rise / fall (ps) | 992 / 1605 | 877 / 769 | 1980 / 7903 | 1830 / 2090 |
+| D-to-Q mean (ps) | 1298 | 823 | 4942 | 1960 |
+| power total (uW) | 59.69 | 19.95 | 71.71 | 16.57 |
+| PDP (fJ) | 77.50 | 16.42 | 354.34 | 32.48 |
+| transistors / clocked (extracted) | 27 / 10 | 28 / 12 | 27 / 10 | 36 / 16 |
+| cell width (um) | 25.44 | 25.44 | 35.52 | 43.68 |
+
+Before: D and CLK were restored to VDDH by NMOS-input DCVSL pairs whose pass device (gate VDDL,
+source on the CLK / D pin) sank the pair's PMOS current into the VDDL bs_inv_1 driving the pin: after
+every falling CLK the pin stayed at ~0.19 V for ~1.5 ns while VPWR drew 25-60 uA, and a falling D
+needed ~660 ps (core) / ~5.8 ns (io) of setup. After: the paper's own circuit, no restore at all:
+I1 and the pulse chain CK1-CK3 are VDDL inverters (their PMOS in the cell's VDDH nwell, body VPWR),
+and D, CLK, DB and CKBD (all VDDL swing) reach only the NMOS gates of the paper's stacks (N1, N3, N7
+over N5 on X; N4, N6, N2 on QI). Sizes and why: `rules._LCFF_CORE` / `_LCFF_IO` and the CDL headers.
+The 19.95 uW (core) split as VPWR 9.31 uW (it includes the charge of the 14-inverter Q load through
+I5), VDDL 5.95 uW (the pulse chain, which switches twice every cycle, and I1) and drivers 4.69 uW
+(CLK now drives N3, N4a/b and CK1 directly).
+
 ## Reading the numbers
 
-- **The paper's result is not reproduced.** Our bs_lcff_cpn_1 loses to our bs_lcff_phl_1 in power,
-  delay and PDP at both configurations (lines under the tables); the paper has CPN 8.2 % lower power,
-  15.6 % lower delay, 22.7 % lower PDP. (From the paper's own Table I, 1 - 541/643 = 15.9 % and
-  1 - 4.17/5.33 = 21.8 %; the text's 15.6 % and 22.7 % do not follow from the table.)
-- **Where the CPN-LCFF's power goes (core, measured on the extracted bs_lcff_cpn_1):** after every
-  falling CLK the pin stays at about 0.19 V for ~1.5 ns while VPWR draws 25-60 uA: CK1, the DCVSL pair
-  that restores CLK to VDDH, pulls CKH low through CK1_MNB and the VDDL driver's NMOS against CK1_MPB.
-  In a cycle where D does not change, VPWR delivers 94 fC: 73 fC in the CLK-low half (that fight,
-  about 33 uW at 250 MHz) and 21 fC in the CLK-high half; the cell's 53 uW is mostly this. The same structure on D (I1) is why a falling D
-  needs ~660 ps of setup (1.6 ns D-to-Q) at core and ~5.8 ns at io. The schematic alone at DC draws
-  nothing (operating point with CLK = D = 0: 0.7 nA), so this is a transient fight that the VDDL
-  bs_inv_1 driver barely wins; for the `flops` owner, not a bench artefact.
-- PHL's pulse is wide: a rising D is still captured ~700 ps after the clock edge (core), which is what
-  gives it the lowest rising D-to-Q (634 ps) and a long hold requirement.
+- **CPN against PHL:** power 52 % lower at core (54 % at io), delay 2.0 % higher at core (1.2 % at
+  io), PDP 51 % lower (54 % at io). The paper has CPN 8.2 % lower power, 15.6 % lower delay, 22.7 %
+  lower PDP. (From the paper's own Table I, 1 - 541/643 = 15.9 % and 1 - 4.17/5.33 = 21.8 %; the
+  text's 15.6 % and 22.7 % do not follow from the table.) So the paper's power and PDP advantage is
+  reproduced and larger; its delay advantage is not: our CPN is on par with PHL, not faster. Both our
+  cells buffer Q with the same output inverter I5 (0.65/1.0 at core) into FO14, which the paper's
+  CPN does not (its Q node is QI itself; driving the FO14 load from the keeper node did not capture
+  in the schematic bench) - two gate delays that the paper's three-gate critical path does not have.
+- bs_lcff_cpn_2 (2-finger I5) is the fastest level-converting cell: 719 ps core, 1702 ps io.
+- **Hold / pulse width.** The min D-to-Q of the pulsed cells sits at negative data-to-clock offsets,
+  i.e. D arriving after the clock edge is still captured: CPN rising D up to 246 ps (core) / ~1.3 ns
+  (io, CK3_MN at L 2.0 keeps the pulse open through the slow 1.8 V-gate stacks) after the edge,
+  PHL 435 ps (core). This is a hold requirement for the placer / Liberty, not a sign-off failure:
+  the clocked-sequence sign-off now also checks that Q never moves before its own clock edge
+  (`seqsim.check_before_edge`, every flop, tt and ss) and all five pass.
+- **Area:** the redesign kept the core cell at 25.44 um (PHL 26.88 um); the io cell grew from 35.52
+  to 43.68 um (PHL 34.08 um) for the fingers of the X stack (2), the QI stack (3) and I1_MP (2),
+  which its 1.8 V gates against 3.3 V loads need. The paper too reports CPN larger than PHL.
 - Transistor and clocked-transistor counts are counted on the extracted netlist
-  (`seqsim.mos_devices`, `seqsim.clocked_devices`). Rule: a device is clocked if its gate is CLK or a
-  clock-derived net, or it is a pass device (gate on a rail) with a channel terminal on one; a net is
-  clock-derived when every transistor with a channel terminal on it is gated by the clock or a
-  clock-derived net (or is such a pass device) and has its other terminal on a rail or a clock-derived
-  net (greatest fixed point from CLK: inverter/DCVSL chains and the pulse generator are in, stack nodes
-  and data latches drop out). Paper: 23 / 10 (CPN-LCFF), 23 / 14 (PHL); ours differ because of the
-  VDDL-safe changes each CDL states (DCVSL clock/data restorers, output inverters).
+  (`seqsim.mos_devices`, `seqsim.clocked_devices`), every finger a transistor. Rule: a device is
+  clocked if its gate is CLK or a clock-derived net, or it is a pass device (gate on a rail) with a
+  channel terminal on one; a net is clock-derived when every transistor with a channel terminal on it
+  is gated by the clock or a clock-derived net (or is such a pass device) and has its other terminal
+  on a rail or a clock-derived net (greatest fixed point from CLK: inverter/DCVSL chains and the pulse
+  generator are in, stack nodes and data latches drop out). Paper: 23 / 10 (CPN-LCFF), 23 / 14 (PHL).
+  Our CPN has exactly the paper's 23 devices plus the output inverter I5 (2) and the extra fingers of
+  its stacks (core: N2, N4, N6 in two; io also N1, N3, N5, N7 in two, N2, N4, N6 in three, I1_MP in two);
+  its clocked devices are the paper's 10 (N3, N4, N6, N7, three pulse inverters) plus fingers.
