@@ -21,8 +21,7 @@ def test_dq_of_the_cpn_lcff_is_sane(tmp_path, capsys):
         assert 0 < best[1] < dq.PERIOD_PS["core-boundary"] and math.isfinite(best[1])
         # the minimum lies inside the swept range, not at its early end
         assert best[0] < max(p[0] for p in r.curves[direction])
-    # VDDL feeds only NMOS gates: its average power is ~0 and may come out a hair below it
-    assert r.power_uw["VPWR"] > 0 and r.power_uw["DRIVERS"] > 0
-    assert abs(r.power_uw["VDDL"]) < 0.01 * r.power_total_uw
+    # VDDL powers the paper's VDDL inverters (I1 and the pulse chain CK1-CK3), which switch every cycle
+    assert r.power_uw["VPWR"] > 0 and r.power_uw["DRIVERS"] > 0 and r.power_uw["VDDL"] > 0
     assert r.q_fails == []                                       # Q toggles as the Verilog model says
     assert 0 < r.pdp_fj < math.inf
