@@ -7,7 +7,11 @@ falls once (the first capture), recovers through the weak P1 and then never fall
 
 Every LCFF: no VDDL-swing net (D, CLK and whatever only VDDL pulls up) gates a PMOS on VDDH
 (`seqsim.vddh_pmos_on_vddl_swing`); a PHL copy with its VDDL inverter I1 moved to VPWR must fail it.
-Transistor and clocked-transistor counts are read from the extracted netlists."""
+Transistor and clocked-transistor counts are read from the extracted netlists.
+
+Q may change only after its clock edge (`seqsim.check_before_edge`, applied to every flop by the
+extracted sign-off): a hand-written transparent-low latch (tests/cases/seqsim/latch_low.spice) passes
+the end-of-cycle samples of a flip-flop but must fail it."""
 from __future__ import annotations
 
 from pathlib import Path
@@ -20,6 +24,7 @@ from border_shift.signoff import seqsim, sim
 from border_shift.signoff.extract import extract_rc
 from border_shift.signoff.views import views
 
+CASES = Path(__file__).parent / "cases" / "seqsim"
 CELL = "bs_lcff_cpn_1"
 #: cycles with D = 1 after one cycle with D = 0
 HIGH_CYCLES = 10
@@ -105,8 +110,8 @@ def test_n5_gate_on_vpwr_is_caught(config, tmp_path):
 
 #: (cell, config): (transistors, clocked transistors), as the hand-written CDL headers state them
 COUNTS = {
-    ("bs_lcff_cpn_1", "core-boundary"): (27, 10), ("bs_lcff_cpn_1", "io-boundary"): (27, 10),
-    ("bs_lcff_cpn_2", "core-boundary"): (29, 10), ("bs_lcff_cpn_2", "io-boundary"): (29, 10),
+    ("bs_lcff_cpn_1", "core-boundary"): (28, 12), ("bs_lcff_cpn_1", "io-boundary"): (36, 16),
+    ("bs_lcff_cpn_2", "core-boundary"): (30, 12), ("bs_lcff_cpn_2", "io-boundary"): (38, 16),
     ("bs_lcff_phl_1", "core-boundary"): (28, 15), ("bs_lcff_phl_1", "io-boundary"): (29, 16),
     ("bs_lcff_slls_1", "core-boundary"): (19, 7), ("bs_lcff_slls_1", "io-boundary"): (28, 10),
     ("bs_dfrtp_1", "core-boundary"): (30, 12), ("bs_dfrtp_1", "io-boundary"): (30, 12),
@@ -122,7 +127,8 @@ def _lvs_netlist(cell, workdir: Path) -> str:
 @pytest.mark.tools
 @pytest.mark.parametrize("name,config", sorted(COUNTS))
 def test_transistor_counts_of_the_extracted_cells(name, config, tmp_path):
-    """Counted on the extracted netlist: the CPN-LCFF keeps the paper's 10 clocked transistors."""
+    """Counted on the extracted netlist; the CPN-LCFF has the paper's 10 clocked devices (N3, N4, N6,
+    N7 and the three pulse inverters) plus the fingers of its stacks (see the CDL headers)."""
     from border_shift.cells import build
     text = _lvs_netlist(build(name, rules.config(config)), tmp_path)
     total, clocked = COUNTS[(name, config)]
@@ -146,3 +152,21 @@ def test_phl_with_i1_on_vpwr_is_caught(config, tmp_path):
     text = _lvs_netlist(lcff_phl("bs_lcff_phl_1", rules.config(config), i1_rail="VPWR"), tmp_path)
     bad = seqsim.vddh_pmos_on_vddl_swing(text, ["D", "CLK"])
     assert bad and all(dv[2] == "D" and "VPWR" in (dv[1], dv[3]) for dv in bad), bad
+
+
+@pytest.mark.tools
+def test_latch_changing_q_before_the_edge_is_caught(tmp_path):
+    """The latch's Q follows D from the start of each cycle: right at every cycle end, wrong before
+    every clock edge that moves D."""
+    net = CASES / "latch_low.spice"
+    stim = seqsim.make_stimulus(["CLK", "D"])
+    expected = [{"Q": c["D"]} for c in stim]            # a rising-edge D flip-flop, written out
+    job = seqsim.SeqJob(net, "latch_low", sim.subckt_pins(net.read_text(), "latch_low"), ["CLK", "D"], ["Q"],
+                        stim, expected)
+    vddh = rules.config("core-boundary").vddh
+    out = seqsim.run_sequence([job], "tt", vddh, tmp_path, name="latch")
+    assert seqsim.check_sequence(seqsim.parse_seq_levels(out)["latch_low"], expected, vddh) == []
+    fails = seqsim.check_before_edge(seqsim.parse_pre_edge(out)["latch_low"], expected, stim, vddh)
+    moves = [k for k in range(1, len(stim)) if stim[k]["D"] != stim[k - 1]["D"]]
+    assert [int(f.split()[1]) for f in fails] == moves, fails
+    assert all("changed before the clock edge" in f for f in fails)
