@@ -90,4 +90,11 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 ## Level conversion (proofs)
 
-No level-shifting proof result for this cell yet.
+From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_shifting.py`, docs/level-shifting.md): full swing means every high output reaches 0.95 VDDH and every low output stays at or below 0.05 VDDH with 21 fF and with 14 x bs_inv_1 on each output, in every input state; the minimum VDDL is the lowest VDDL (0.05 V steps) at which every edge stays within 2x its delay at nominal VDDL and swings fully.
+
+| corner | full swing | lowest high output | highest low output | minimum VDDL |
+|---|---|---|---|---|
+| tt | pass | 1.800 V | 0.04 mV | 1.10 V |
+| ss | pass | 1.800 V | 0.14 mV | 1.10 V |
+
+Nominal VDDL 1.25 V, VDDH 1.8 V.

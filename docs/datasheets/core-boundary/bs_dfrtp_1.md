@@ -51,15 +51,15 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.47776 | 0.59797 | 0.42949 | 0.53199 | 0.11095 | 0.12917 | 0.098753 | 0.11648 |
+| CLK -> Q | rising_edge | 0.47776 | 0.59797 | 0.42949 | 0.532 | 0.11095 | 0.12917 | 0.098753 | 0.11648 |
 | RESET_B -> Q | clear | - | - | 0.41651 | 0.51202 | - | - | 0.10576 | 0.12436 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VPWR | 0.024109 | 0.023804 | 0.030964 | 0.03101 |
-| CLK -> Q | VPWR | 0.027882 | 0.028656 | 0.030562 | 0.031744 |
+| CLK (input) | VPWR | 0.024102 | 0.023513 | 0.030871 | 0.030189 |
+| CLK -> Q | VPWR | 0.027925 | 0.028569 | 0.0306 | 0.031861 |
 | RESET_B -> Q | VPWR | - | - | 0.041803 | 0.041555 |
 
 ### Timing checks
@@ -68,7 +68,7 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 |---|---|---|---|---|---|---|
 | setup_rising | D | CLK | 0.094385 | 0.12628 | 0.17449 | 0.23276 |
 | hold_rising | D | CLK | -0.074205 | -0.098258 | -0.015095 | -0.023472 |
-| recovery_rising | RESET_B | CLK | -0.2955 | -0.36328 | - | - |
+| recovery_rising | RESET_B | CLK | -0.29552 | -0.36328 | - | - |
 
 ### Minimum pulse width
 
@@ -83,7 +83,7 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 | pin | tt | ss |
 |---|---|---|
 | CLK | 0.002482 | 0.0024543 |
-| D | 0.0039992 | 0.0039501 |
+| D | 0.0039992 | 0.00395 |
 | RESET_B | 0.0069382 | 0.0068999 |
 
 ### Leakage

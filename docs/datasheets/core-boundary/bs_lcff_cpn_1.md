@@ -12,7 +12,7 @@ Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 25.4
 | size | 25.44 x 4.07 um = 103.5408 um^2 |
 | width | 53 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 27 (hand-written CDL) |
+| transistors | 28 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.66724 | 0.85407 | 0.57438 | 0.70884 | 0.10512 | 0.12075 | 0.10017 | 0.11735 |
+| CLK -> Q | rising_edge | 0.60936 | 0.75253 | 0.39339 | 0.48315 | 0.094308 | 0.10732 | 0.060914 | 0.070184 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0014092 | -0.0015493 | 0.0015995 | 0.0013722 |
-| CLK (input) | VPWR | 0.036091 | 0.036741 | 0.056503 | 0.058571 |
-| CLK -> Q | VDDL | -1.0984e-05 | 0.00013858 | -5.1838e-05 | 5.6911e-05 |
-| CLK -> Q | VPWR | 0.095354 | 0.098266 | 0.053755 | 0.054273 |
+| CLK (input) | VDDL | 0.0081511 | 0.0079997 | 0.016002 | 0.016243 |
+| CLK (input) | VPWR | -0.00048278 | -0.00017104 | 0.00031015 | 1.4448e-05 |
+| CLK -> Q | VDDL | -0.00054772 | -0.00038865 | -0.00055146 | -0.0003315 |
+| CLK -> Q | VPWR | 0.10304 | 0.10455 | 0.057745 | 0.057237 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.087049 | -0.11247 | 0.188 | 0.23128 |
-| hold_rising | D | CLK | 0.16333 | 0.21466 | 0.5126 | 0.6499 |
+| setup_rising | D | CLK | -0.079316 | -0.10021 | 0.21237 | 0.28613 |
+| hold_rising | D | CLK | 0.12951 | 0.16602 | 0.46359 | 0.57022 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.32987 | 0.45369 |
-| CLK | low | 0.33716 | 0.45369 |
+| CLK | high | 0.28472 | 0.38231 |
+| CLK | low | 0.49448 | 0.74649 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.026224 | 0.026531 |
-| D | 0.012942 | 0.012974 |
+| CLK | 0.0089151 | 0.0089223 |
+| D | 0.005915 | 0.0058274 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.66369 | 0.1016 |
-| VDDL, min over 8 states | -4.3368e-09 | -4.3368e-09 |
-| VDDL, max over 8 states | 4.3368e-09 | 0 |
-| VPWR, min over 8 states | 0.12949 | 0.059021 |
-| VPWR, max over 8 states | 1.198 | 0.1443 |
+| cell_leakage_power (mean over states) | 0.8879 | 0.10295 |
+| VDDL, min over 8 states | 0.0005107 | -0.0014241 |
+| VDDL, max over 8 states | 0.005738 | 0.0013325 |
+| VPWR, min over 8 states | 0.63833 | 0.077511 |
+| VPWR, max over 8 states | 1.1292 | 0.1274 |
 
 ## Level conversion (proofs)
 

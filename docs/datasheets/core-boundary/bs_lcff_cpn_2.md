@@ -12,7 +12,7 @@ Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 26.4
 | size | 26.40 x 4.07 um = 107.4480 um^2 |
 | width | 55 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 27 (hand-written CDL) |
+| transistors | 28 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.014. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.68535 | 0.87652 | 0.61549 | 0.75998 | 0.10799 | 0.1236 | 0.10784 | 0.12633 |
+| CLK -> Q | rising_edge | 0.61966 | 0.76276 | 0.40684 | 0.4988 | 0.092403 | 0.10446 | 0.061404 | 0.070171 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0015281 | -0.0015716 | 0.0014821 | 0.0015898 |
-| CLK (input) | VPWR | 0.03707 | 0.03655 | 0.056533 | 0.059153 |
-| CLK -> Q | VDDL | -5.9261e-05 | 0.00012271 | -0.00010695 | 8.2058e-05 |
-| CLK -> Q | VPWR | 0.10278 | 0.10542 | 0.061708 | 0.061049 |
+| CLK (input) | VDDL | 0.0083877 | 0.0077202 | 0.01584 | 0.016202 |
+| CLK (input) | VPWR | 2.7513e-05 | -0.00024407 | 0.00041973 | 1.7466e-05 |
+| CLK -> Q | VDDL | -0.00067279 | -3.3269e-06 | -0.00078811 | 2.605e-05 |
+| CLK -> Q | VPWR | 0.11066 | 0.11122 | 0.063482 | 0.063715 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.088579 | -0.11429 | 0.18475 | 0.22748 |
-| hold_rising | D | CLK | 0.16823 | 0.21992 | 0.51562 | 0.65625 |
+| setup_rising | D | CLK | -0.079051 | -0.10097 | 0.20687 | 0.28023 |
+| hold_rising | D | CLK | 0.13486 | 0.17239 | 0.46514 | 0.57173 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.33133 | 0.45661 |
-| CLK | low | 0.33861 | 0.45661 |
+| CLK | high | 0.28763 | 0.38377 |
+| CLK | low | 0.49594 | 0.74795 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.026236 | 0.026563 |
-| D | 0.012908 | 0.01297 |
+| CLK | 0.0088284 | 0.0089275 |
+| D | 0.0058822 | 0.005798 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.91925 | 0.12778 |
-| VDDL, min over 8 states | -4.1134e-15 | -2.1684e-09 |
-| VDDL, max over 8 states | 2.1684e-09 | 2.1684e-09 |
-| VPWR, min over 8 states | 0.1329 | 0.06233 |
-| VPWR, max over 8 states | 1.7058 | 0.19344 |
+| cell_leakage_power (mean over states) | 1.1435 | 0.12914 |
+| VDDL, min over 8 states | 0.00051077 | -0.001424 |
+| VDDL, max over 8 states | 0.0057349 | 0.0011994 |
+| VPWR, min over 8 states | 0.64191 | 0.080847 |
+| VPWR, max over 8 states | 1.6369 | 0.17652 |
 
 ## Level conversion (proofs)
 

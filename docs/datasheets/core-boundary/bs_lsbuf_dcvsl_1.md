@@ -79,7 +79,7 @@ From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_sh
 
 | corner | full swing | lowest high output | highest low output | minimum VDDL |
 |---|---|---|---|---|
-| tt | pass | 1.799 V | 0.00 mV | 1.15 V |
-| ss | pass | 1.796 V | 0.05 mV | 1.15 V |
+| tt | pass | 1.800 V | 0.00 mV | 1.10 V |
+| ss | pass | 1.800 V | 0.04 mV | 1.15 V |
 
 Nominal VDDL 1.25 V, VDDH 1.8 V.

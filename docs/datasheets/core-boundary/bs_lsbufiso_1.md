@@ -86,7 +86,7 @@ From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_sh
 
 | corner | full swing | lowest high output | highest low output | minimum VDDL |
 |---|---|---|---|---|
-| tt | pass | 1.795 V | 0.09 mV | 1.15 V |
-| ss | pass | 1.789 V | 0.12 mV | 1.15 V |
+| tt | pass | 1.800 V | 0.01 mV | 1.10 V |
+| ss | pass | 1.800 V | 0.07 mV | 1.15 V |
 
 Nominal VDDL 1.25 V, VDDH 1.8 V.

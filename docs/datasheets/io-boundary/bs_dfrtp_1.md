@@ -67,7 +67,7 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
 | setup_rising | D | CLK | 0.16406 | 0.19043 | 0.25275 | 0.28491 |
-| hold_rising | D | CLK | -0.13192 | -0.15642 | 0.030881 | 0.031224 |
+| hold_rising | D | CLK | -0.13193 | -0.15642 | 0.030881 | 0.031224 |
 | recovery_rising | RESET_B | CLK | -0.58542 | -0.65035 | - | - |
 
 ### Minimum pulse width

@@ -4,15 +4,15 @@ Clocked-pseudo-NMOS level-converting flip-flop (Zhao et al., TVLSI 2009), 1x out
 
 ![bs_lcff_cpn_1 layout](bs_lcff_cpn_1.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 35.52 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 43.68 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 35.52 x 4.07 um = 144.5664 um^2 |
-| width | 74 sites of 0.48 um |
+| size | 43.68 x 4.07 um = 177.7776 um^2 |
+| width | 91 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 27 (hand-written CDL) |
+| transistors | 36 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 1.4375 | 1.6801 | 1.2865 | 1.4956 | 0.15592 | 0.17206 | 0.15365 | 0.17108 |
+| CLK -> Q | rising_edge | 1.2662 | 1.4676 | 1.0185 | 1.1989 | 0.15498 | 0.16897 | 0.14585 | 0.16187 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 2.8495e-05 | -0.0051395 | 0.0054406 | 0.0030121 |
-| CLK (input) | VPWR | 0.16255 | 0.1621 | 0.23737 | 0.25226 |
-| CLK -> Q | VDDL | -0.0044246 | 0.0016587 | -0.0047568 | 0.0019361 |
-| CLK -> Q | VPWR | 0.34515 | 0.34325 | 0.28837 | 0.27879 |
+| CLK (input) | VDDL | 0.020315 | 0.019571 | 0.056607 | 0.053381 |
+| CLK (input) | VPWR | -0.0023272 | 0.0034642 | 0.0073802 | 0.0029654 |
+| CLK -> Q | VDDL | -0.0018604 | 0.0017501 | -0.001502 | 0.0039168 |
+| CLK -> Q | VPWR | 0.46498 | 0.46445 | 0.33997 | 0.33717 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.1529 | -0.19268 | 0.59195 | 0.70407 |
-| hold_rising | D | CLK | 0.40479 | 0.49523 | 1.1575 | 1.3481 |
+| setup_rising | D | CLK | -0.14295 | -0.18676 | 0.62119 | 0.74699 |
+| hold_rising | D | CLK | 1.8735 | 2.4185 | 1.0166 | 1.2715 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.65688 | 0.80859 |
-| CLK | low | 0.9428 | 1.2404 |
+| CLK | high | 0.44683 | 0.55185 |
+| CLK | low | 1.2345 | 1.678 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.03674 | 0.038281 |
-| D | 0.019318 | 0.019553 |
+| CLK | 0.018173 | 0.017087 |
+| D | 0.013468 | 0.013232 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.16699 | 0.1419 |
-| VDDL, min over 8 states | -6.245e-09 | -1.249e-08 |
-| VDDL, max over 8 states | 6.245e-09 | 1.249e-08 |
-| VPWR, min over 8 states | 0.15989 | 0.13419 |
-| VPWR, max over 8 states | 0.17634 | 0.15185 |
+| cell_leakage_power (mean over states) | 0.18926 | 0.16877 |
+| VDDL, min over 8 states | -0.010295 | -0.013385 |
+| VDDL, max over 8 states | 0.0062586 | -5.4956e-05 |
+| VPWR, min over 8 states | 0.14944 | 0.14043 |
+| VPWR, max over 8 states | 0.24697 | 0.23495 |
 
 ## Level conversion (proofs)
 

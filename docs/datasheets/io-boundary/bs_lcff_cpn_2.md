@@ -4,15 +4,15 @@ Clocked-pseudo-NMOS level-converting flip-flop (Zhao et al., TVLSI 2009), 2-fing
 
 ![bs_lcff_cpn_2 layout](bs_lcff_cpn_2.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 36.48 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 45.12 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 36.48 x 4.07 um = 148.4736 um^2 |
-| width | 76 sites of 0.48 um |
+| size | 45.12 x 4.07 um = 183.6384 um^2 |
+| width | 94 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 27 (hand-written CDL) |
+| transistors | 36 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.014. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 1.4875 | 1.7365 | 1.3478 | 1.5656 | 0.15999 | 0.17667 | 0.16099 | 0.17779 |
+| CLK -> Q | rising_edge | 1.308 | 1.5123 | 1.079 | 1.2694 | 0.15923 | 0.17367 | 0.15176 | 0.16785 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0022292 | 0.0007038 | 0.0044591 | 0.00375 |
-| CLK (input) | VPWR | 0.16245 | 0.16635 | 0.2342 | 0.24859 |
-| CLK -> Q | VDDL | -0.0029768 | -0.0046943 | -0.0029234 | -0.0042616 |
-| CLK -> Q | VPWR | 0.38575 | 0.38449 | 0.33119 | 0.31418 |
+| CLK (input) | VDDL | 0.018375 | 0.012575 | 0.062051 | 0.061578 |
+| CLK (input) | VPWR | -0.0049786 | -0.0031013 | 0.007741 | 0.0059401 |
+| CLK -> Q | VDDL | -0.004892 | -0.0029025 | -0.003588 | -0.0013545 |
+| CLK -> Q | VPWR | 0.51797 | 0.50626 | 0.39296 | 0.38474 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.15853 | -0.19847 | 0.5855 | 0.69443 |
-| hold_rising | D | CLK | 0.42743 | 0.52315 | 1.1621 | 1.3517 |
+| setup_rising | D | CLK | -0.14914 | -0.1922 | 0.54724 | 0.64943 |
+| hold_rising | D | CLK | 2.001 | 2.5503 | 1.0518 | 1.3242 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.66272 | 0.81443 |
-| CLK | low | 0.9428 | 1.2404 |
+| CLK | high | 0.44683 | 0.55769 |
+| CLK | low | 1.3396 | 1.8239 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.036878 | 0.038034 |
-| D | 0.019326 | 0.019311 |
+| CLK | 0.017932 | 0.018928 |
+| D | 0.012755 | 0.012706 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.18322 | 0.15413 |
-| VDDL, min over 8 states | -6.245e-09 | -1.249e-08 |
-| VDDL, max over 8 states | 1.8735e-08 | 1.249e-08 |
-| VPWR, min over 8 states | 0.17227 | 0.14552 |
-| VPWR, max over 8 states | 0.19896 | 0.16507 |
+| cell_leakage_power (mean over states) | 0.20622 | 0.18175 |
+| VDDL, min over 8 states | -0.010303 | -0.013408 |
+| VDDL, max over 8 states | 0.0062611 | -6.6847e-05 |
+| VPWR, min over 8 states | 0.16132 | 0.1512 |
+| VPWR, max over 8 states | 0.26941 | 0.24968 |
 
 ## Level conversion (proofs)
 

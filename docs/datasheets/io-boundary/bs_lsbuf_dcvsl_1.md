@@ -4,15 +4,15 @@ Level-shifting buffer, X = A, 1x output drive.
 
 ![bs_lsbuf_dcvsl_1 layout](bs_lsbuf_dcvsl_1.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 4.32 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 6.72 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 4.32 x 4.07 um = 17.5824 um^2 |
-| width | 9 sites of 0.48 um |
+| size | 6.72 x 4.07 um = 27.3504 um^2 |
+| width | 14 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 6 (hand-written CDL) |
+| transistors | 8 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -48,30 +48,30 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.59628 | 0.67102 | 0.88648 | 1.0055 | 0.14248 | 0.16169 | 0.13816 | 0.15345 |
+| A -> X | combinational | 0.46621 | 0.52357 | 1.7908 | 2.0608 | 0.12652 | 0.13782 | 0.30943 | 0.33993 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.0039919 | -0.0053908 | 0.0040638 | 0.0046006 |
-| A -> X | VPWR | 0.087838 | 0.088733 | 0.13497 | 0.1428 |
+| A -> X | VDDL | -0.0070486 | -0.0093217 | 0.007352 | 0.0080672 |
+| A -> X | VPWR | 0.10012 | 0.10292 | 0.22126 | 0.20587 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.012383 | 0.012064 |
+| A | 0.018399 | 0.018041 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.044499 | 0.036332 |
-| VDDL, min over 2 states | 0 | 0 |
-| VDDL, max over 2 states | 0 | 0 |
-| VPWR, min over 2 states | 0.044491 | 0.036329 |
-| VPWR, max over 2 states | 0.044507 | 0.036335 |
+| cell_leakage_power (mean over states) | 0.061312 | 0.049058 |
+| VDDL, min over 2 states | -3.1225e-09 | -3.1225e-09 |
+| VDDL, max over 2 states | -3.1225e-09 | -3.1225e-09 |
+| VPWR, min over 2 states | 0.055391 | 0.047226 |
+| VPWR, max over 2 states | 0.067232 | 0.05089 |
 
 ## Level conversion (proofs)
 
@@ -79,7 +79,7 @@ From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_sh
 
 | corner | full swing | lowest high output | highest low output | minimum VDDL |
 |---|---|---|---|---|
-| tt | pass | 3.300 V | 0.00 mV | 1.80 V (= nominal: no margin) |
-| ss | pass | 3.300 V | 0.00 mV | 1.80 V (= nominal: no margin) |
+| tt | pass | 3.300 V | 0.00 mV | 1.40 V |
+| ss | pass | 3.300 V | 0.00 mV | 1.45 V |
 
 Nominal VDDL 1.8 V, VDDH 3.3 V.

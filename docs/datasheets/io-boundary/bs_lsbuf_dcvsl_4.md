@@ -4,15 +4,15 @@ Level-shifting buffer, X = A, 4x output drive.
 
 ![bs_lsbuf_dcvsl_4 layout](bs_lsbuf_dcvsl_4.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 6.72 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 9.12 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 6.72 x 4.07 um = 27.3504 um^2 |
-| width | 14 sites of 0.48 um |
+| size | 9.12 x 4.07 um = 37.1184 um^2 |
+| width | 19 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 6 (hand-written CDL) |
+| transistors | 8 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -48,30 +48,30 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.028. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.93789 | 1.0833 | 1.3668 | 1.5505 | 0.20629 | 0.236 | 0.24995 | 0.27267 |
+| A -> X | combinational | 0.62673 | 0.70742 | 3.0764 | 3.5331 | 0.1582 | 0.17829 | 0.59619 | 0.64451 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.0042854 | -0.0051147 | 0.0036239 | 0.0043241 |
-| A -> X | VPWR | 0.28947 | 0.28106 | 0.41795 | 0.38138 |
+| A -> X | VDDL | -0.0077196 | -0.008123 | 0.0079932 | 0.0085428 |
+| A -> X | VPWR | 0.22953 | 0.23212 | 0.9894 | 0.88226 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.016317 | 0.015866 |
+| A | 0.021438 | 0.020917 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.095013 | 0.074582 |
+| cell_leakage_power (mean over states) | 0.11178 | 0.087274 |
 | VDDL, min over 2 states | 0 | 0 |
 | VDDL, max over 2 states | 0 | 0 |
-| VPWR, min over 2 states | 0.077304 | 0.069067 |
-| VPWR, max over 2 states | 0.11272 | 0.080097 |
+| VPWR, min over 2 states | 0.1 | 0.083619 |
+| VPWR, max over 2 states | 0.12355 | 0.090928 |
 
 ## Level conversion (proofs)
 
@@ -79,7 +79,7 @@ From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_sh
 
 | corner | full swing | lowest high output | highest low output | minimum VDDL |
 |---|---|---|---|---|
-| tt | pass | 3.300 V | 0.00 mV | 1.75 V |
-| ss | pass | 3.300 V | 0.00 mV | 1.80 V (= nominal: no margin) |
+| tt | pass | 3.300 V | 0.00 mV | 1.40 V |
+| ss | pass | 3.300 V | 0.00 mV | 1.45 V |
 
 Nominal VDDL 1.8 V, VDDH 3.3 V.

@@ -4,15 +4,15 @@ Level-shifting buffer with isolation, X = A & !SLEEP.
 
 ![bs_lsbufiso_1 layout](bs_lsbufiso_1.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 5.28 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 7.68 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 5.28 x 4.07 um = 21.4896 um^2 |
-| width | 11 sites of 0.48 um |
+| size | 7.68 x 4.07 um = 31.2576 um^2 |
+| width | 16 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 8 (hand-written CDL) |
+| transistors | 10 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -51,34 +51,34 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X | combinational | 0.66484 | 0.74746 | 0.90031 | 1.0182 | 0.23518 | 0.26055 | 0.14229 | 0.15794 |
-| SLEEP -> X | combinational | 0.29387 | 0.31917 | 0.18973 | 0.21508 | 0.26533 | 0.28254 | 0.19473 | 0.20015 |
+| A -> X | combinational | 0.53635 | 0.60184 | 1.787 | 2.0598 | 0.22705 | 0.24841 | 0.32404 | 0.35564 |
+| SLEEP -> X | combinational | 0.29293 | 0.31791 | 0.19039 | 0.21577 | 0.26449 | 0.28143 | 0.1939 | 0.19919 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A -> X | VDDL | -0.0026794 | -0.0032134 | 0.002805 | 0.0058112 |
-| A -> X | VPWR | 0.099409 | 0.090238 | 0.14196 | 0.14599 |
-| SLEEP -> X | VDDL | -0.00028082 | -0.00024451 | 0.00023972 | 0.00016119 |
-| SLEEP -> X | VPWR | 0.067284 | 0.064056 | 0.0028989 | -0.0042787 |
+| A -> X | VDDL | -0.0063793 | -0.0088308 | 0.0084787 | 0.0071306 |
+| A -> X | VPWR | 0.10314 | 0.10131 | 0.21118 | 0.20052 |
+| SLEEP -> X | VDDL | -0.00031997 | -0.00020995 | 0.00010933 | 0.00016629 |
+| SLEEP -> X | VPWR | 0.068872 | 0.065468 | 0.0037219 | -0.0036671 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| A | 0.012199 | 0.011971 |
-| SLEEP | 0.0054111 | 0.0053058 |
+| A | 0.018317 | 0.017945 |
+| SLEEP | 0.00546 | 0.0053511 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.051172 | 0.042908 |
-| VDDL, min over 4 states | 0 | 0 |
-| VDDL, max over 4 states | 0 | 0 |
-| VPWR, min over 4 states | 0.044508 | 0.036336 |
-| VPWR, max over 4 states | 0.067211 | 0.050885 |
+| cell_leakage_power (mean over states) | 0.067985 | 0.055635 |
+| VDDL, min over 4 states | 6.245e-09 | 6.245e-09 |
+| VDDL, max over 4 states | 6.245e-09 | 6.245e-09 |
+| VPWR, min over 4 states | 0.059356 | 0.0509 |
+| VPWR, max over 4 states | 0.078111 | 0.061782 |
 
 ## Level conversion (proofs)
 
@@ -86,7 +86,7 @@ From the level-shifting proofs on the extracted (R+C) cell (`tests/test_level_sh
 
 | corner | full swing | lowest high output | highest low output | minimum VDDL |
 |---|---|---|---|---|
-| tt | pass | 3.300 V | 0.01 mV | 1.80 V (= nominal: no margin) |
-| ss | pass | 3.300 V | 0.01 mV | 1.80 V (= nominal: no margin) |
+| tt | pass | 3.300 V | 0.01 mV | 1.40 V |
+| ss | pass | 3.300 V | 0.01 mV | 1.45 V |
 
 Nominal VDDL 1.8 V, VDDH 3.3 V.
