@@ -561,17 +561,8 @@ def ratio_lines(results: Sequence[CellResult]) -> List[str]:
 # ---- preparing the cells (needs Magic and Icarus) ---------------------------------------------
 def dq_cells(config: str) -> List[str]:
     """Registry cells whose Verilog model has inputs D and CLK and output Q."""
-    from .cells import CELLS
-    from .signoff.views import views
-    out = []
-    for name in sorted(CELLS):
-        try:
-            v = views(name, config)
-        except FileNotFoundError:
-            continue
-        if {DATA, CLOCK} <= set(v.inputs) and OUTPUT in v.outputs:
-            out.append(name)
-    return out
+    from .signoff.views import registry_views
+    return [v.name for v in registry_views(config) if {DATA, CLOCK} <= set(v.inputs) and OUTPUT in v.outputs]
 
 
 def prepare(names: Sequence[str], config: str, workdir: Path):

@@ -887,18 +887,8 @@ def registry_duts(config: str, workdir: Path, names: Optional[Sequence[str]] = N
 
 def level_converting_cells(config: str) -> List[str]:
     """Registry cells with a VDDL pin or a differential input pair, by their hand-written views."""
-    from ..cells import CELLS
-    from .views import views
-
-    out = []
-    for name in sorted(CELLS):
-        try:
-            v = views(name, config)
-        except FileNotFoundError:
-            continue
-        if is_level_converting(v.subckt.pins, v.inputs):
-            out.append(name)
-    return out
+    from .views import registry_views
+    return [v.name for v in registry_views(config) if is_level_converting(v.subckt.pins, v.inputs)]
 
 
 # ---- the kit's level shifters (comparison bench) -------------------------------------------

@@ -65,3 +65,15 @@ def views(name: str, config: str, cells_dir: Path = CELLS_DIR) -> CellViews:
     return CellViews(name, config, cdl, verilog,
                      tuple(p for p in signals if directions[p] == "input"),
                      tuple(p for p in signals if directions[p] == "output"), subckt)
+
+
+def registry_views(config: str) -> list[CellViews]:
+    """The views of every registry cell that has hand-written views for `config`, by name."""
+    from ..cells import CELLS
+    out = []
+    for name in sorted(CELLS):
+        try:
+            out.append(views(name, config))
+        except FileNotFoundError:
+            continue
+    return out
