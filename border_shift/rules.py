@@ -224,8 +224,16 @@ DEVICE_SIZES = {
 #: bench: weak long-L P1 (X discharges fast through the VDDL-gated stack, recovers once N5 opens);
 #: the QI stack in fingers (it fights the keeper I3 with VDDL-swing gates); slow long-L I4_MN (N5 must
 #: not open before QI has risen, the paper's warning); keeper I3 weak but short enough that its gate
-#: does not load QN (core L 1.5 -> 1.0: 834 -> 823 ps); CK3_MN long L sets the pulse width (core about
-#: 0.5 ns, io about 2 ns), CK1/CK2 minimum (they only delay); I5 the same size as PHL's and bs_inv_1.
+#: does not load QN (core L 1.5 -> 1.0: 834 -> 823 ps); the chain's NMOS set the pulse width (io: CK3_MN
+#: long, about 2 ns), CK2 minimum (it only delays); I5 the same size as PHL's and bs_inv_1.
+#: Core pulse: with N3/N4 gated by CLK itself, the window CLK AND CKBD closes a fixed chain delay after
+#: CLK crosses CK1's trip (0.58 V), so at a slow edge it shuts while CLK is still low: at ff and a
+#: 1.5 ns (20-80 %) clock slew a minimum CK1 left 0.24 ns of CLK > 1.0 V inside the window, X fell only
+#: to 0.53 V and QI peaked at 0.84 V, short of I2's trip, so D = 1 was never captured.  A long-L CK1_MN
+#: (L 1.5) discharges CKB1 only once CLK is near VDDL (CKB1 falls at CLK 1.02 V instead of 0.81 V), which
+#: stretches the window at slow edges (ff: 0.66 ns; captures up to a 7 ns ramp) and little at fast ones;
+#: CK3_MN L 1.0 -> 0.5 keeps the fast-edge pulse near its old width (tt 0.96 ns, ff 0.74 ns) and the cell
+#: width unchanged.
 #: Core: X stack in one finger (two fingers: 815 instead of 833 ps but 22.3 instead of 20.0 uW, PDP
 #: 18.2 instead of 16.7 fJ); io: X stack in two, QI stack in three fingers (one and two: 2072 / 2008 ps
 #: instead of 1963 ps at the same PDP within 3 %).
@@ -235,8 +243,8 @@ _LCFF_CORE = {
     "N2a": (0.8, 0.15), "N2b": (0.8, 0.15), "N4a": (0.8, 0.15), "N4b": (0.8, 0.15),
     "N6a": (0.8, 0.15), "N6b": (0.8, 0.15),
     "I1_MN": (0.42, 0.15), "I1_MP": (1.0, 0.15),
-    "CK1_MN": (0.42, 0.15), "CK1_MP": (0.42, 0.15), "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 0.15),
-    "CK3_MN": (0.42, 1.0), "CK3_MP": (0.65, 0.15),
+    "CK1_MN": (0.42, 1.5), "CK1_MP": (0.42, 0.15), "CK2_MN": (0.42, 0.15), "CK2_MP": (0.42, 0.15),
+    "CK3_MN": (0.42, 0.5), "CK3_MP": (0.65, 0.15),
     "I2_MN": (0.8, 0.15), "I2_MP": (1.5, 0.15), "I3_MN": (0.42, 1.0), "I3_MP": (0.42, 1.0),
     "I4_MN": (0.42, 0.5), "I4_MP": (0.42, 0.15), "I5_MN": (0.65, 0.15), "I5_MP": (1.0, 0.15),
 }
@@ -260,6 +268,13 @@ DEVICE_SIZES["io-boundary"].update({"bs_lcff_cpn_1": {"devices": _LCFF_IO}, "bs_
 #: N3-N2 stack have two fingers, in io-boundary also the pulse's first pull-down CK1_MNA.  Weak devices: I2_MN (long L, loses to
 #: I1_MP through N1), CK1_MP* (lose to the VDDL-gated CK1_MN*, as in the level shifters), CK2_MP (its
 #: delay is the pulse width).
+#: io-boundary: I1_MP in four fingers and N3-N2 in three.  Writing D = 0, the pulse opens N1 and DB (at
+#: VDDL) must charge SF through N1 while the keeper I2_MN holds SF low, and N3-N2 (N2's gate on DB) must
+#: pull QI below I2's trip against I3_MP, which stays fully on as SF reaches only VDDL - Vth.  With two
+#: I1_MP fingers DB sagged to 1.03 V (tt, VDDL 1.65 V) / 1.14 V (tt -40 C) during the 0.86 / 0.70 ns
+#: pulse, SF reached 1.02 / 1.19 V, QI got no lower than 2.71 / 1.68 V and went back up: D = 0 was lost.
+#: Four I1_MP fingers hold DB up (enough for both corners); the third N3-N2 finger adds the margin to
+#: write at tt -40 C with VDDL 1.65 V as well (four I1_MP fingers alone do not).
 _PHL_CORE = {
     "CK0_MN": (0.42, 0.15), "CK0_MP": (0.65, 0.15),
     "CK1_MNA": (0.8, 0.15), "CK1_MNB": (0.8, 0.15), "CK1_MPA": (0.42, 0.4), "CK1_MPB": (0.42, 0.4),
@@ -275,8 +290,9 @@ _PHL_IO = {
     "CK1_MNAa": (0.75, 0.5), "CK1_MNAb": (0.75, 0.5), "CK1_MNB": (0.75, 0.5), "CK1_MPA": (0.42, 0.6), "CK1_MPB": (0.42, 0.6),
     "CK2_MN": (0.42, 0.5), "CK2_MP": (0.42, 2.0),
     "CK3_MNA": (0.42, 0.5), "CK3_MNB": (0.42, 0.5), "CK3_MPA": (1.5, 0.5), "CK3_MPB": (1.5, 0.5),
-    "I1_MN": (0.75, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5), "N1": (0.75, 0.5),
-    "N2a": (0.75, 0.5), "N2b": (0.75, 0.5), "N3a": (0.75, 0.5), "N3b": (0.75, 0.5),
+    "I1_MN": (0.75, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5), "I1_MPc": (1.5, 0.5), "I1_MPd": (1.5, 0.5),
+    "N1": (0.75, 0.5), "N2a": (0.75, 0.5), "N2b": (0.75, 0.5), "N2c": (0.75, 0.5),
+    "N3a": (0.75, 0.5), "N3b": (0.75, 0.5), "N3c": (0.75, 0.5),
     "I2_MN": (0.42, 4.0), "I2_MP": (0.42, 1.0), "I3_MN": (0.42, 0.5), "I3_MP": (0.75, 0.5),
     "I4_MN": (0.75, 0.5), "I4_MP": (0.75, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
 }

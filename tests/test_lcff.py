@@ -112,7 +112,7 @@ def test_n5_gate_on_vpwr_is_caught(config, tmp_path):
 COUNTS = {
     ("bs_lcff_cpn_1", "core-boundary"): (28, 12), ("bs_lcff_cpn_1", "io-boundary"): (36, 16),
     ("bs_lcff_cpn_2", "core-boundary"): (30, 12), ("bs_lcff_cpn_2", "io-boundary"): (38, 16),
-    ("bs_lcff_phl_1", "core-boundary"): (28, 15), ("bs_lcff_phl_1", "io-boundary"): (29, 16),
+    ("bs_lcff_phl_1", "core-boundary"): (28, 15), ("bs_lcff_phl_1", "io-boundary"): (33, 17),
     ("bs_lcff_slls_1", "core-boundary"): (19, 7), ("bs_lcff_slls_1", "io-boundary"): (28, 10),
     ("bs_dfrtp_1", "core-boundary"): (30, 12), ("bs_dfrtp_1", "io-boundary"): (30, 12),
 }

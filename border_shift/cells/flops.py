@@ -14,7 +14,8 @@ from them on VDDL reach only NMOS gates; the VDDL inverters' PMOS sit in the VDD
   bottom, conditional discharge).
 - QI (the paper's Q node): P2 (gate X) pulls up; N4 (CLK) - N6 (CKBD) - N2 (DB) pull down.
 - I1: the paper's VDDL inverter D -> DB.
-- Implicit pulse: CK1, CK2, CK3, three VDDL inverters, CKBD = !CLK delayed (CK3_MN long L); the
+- Implicit pulse: CK1, CK2, CK3, three VDDL inverters, CKBD = !CLK delayed (CK1_MN, CK3_MN long L:
+  CKB1 falls only once CLK is near VDDL, so a slow clock edge does not close the window early); the
   window CLK AND CKBD opens N3/N7 and N4/N6.
 - I2/I3 keep QI (I3 weak), I4 (slow) gives QFB = !QI, I5 drives Q from QN (2 fingers in _2).
 Stacks are drawn as `_stack`s: the size table decides their fingers.

@@ -6,9 +6,13 @@
 * pulse CLK AND CKBD; P2 (gate X) pulls QI (the paper's Q node) up; N4 (CLK) - N6 (CKBD) - N2 (DB) pull
 * QI down; I1 (VDDL inverter, DB = !D); I2/I3 keep QI (I3 weak, long L); I4 (QFB = !QI, slow long-L
 * NMOS, so that N5 opens only after QI has risen); the pulse delay chain CK1, CK2, CK3 (three VDDL
-* inverters, CKBD = !CLK delayed; CK3_MN long L sets the pulse width).  As in the paper, D, CLK, DB
-* and CKBD swing to VDDL and reach only NMOS gates (N1, N2, N3, N4, N6, N7) and the VDDL inverters.
+* inverters, CKBD = !CLK delayed; the long-L CK1_MN and CK3_MN set the pulse width).  As in the
+* paper, D, CLK, DB and CKBD swing to VDDL and reach only NMOS gates (N1, N2, N3, N4, N6, N7) and
+* the VDDL inverters.
 * Changes against the paper:
+* - CK1_MN is long (L 1.5): CKB1 falls only once CLK is near VDDL, so the pulse window does not close
+*   while a slow CLK edge is still low (at ff with a 1.5 ns clock slew a minimum CK1 let CKBD fall with
+*   CLK at 1.12 V, X fell only to 0.53 V and D = 1 was lost); CK3_MN (L 0.5) keeps the fast-edge pulse.
 * - No VDDL nwell: the VDDL-powered PMOS (I1_MP, CK1_MP, CK2_MP, CK3_MP; sources on VDDL) sit in the
 *   cell's VDDH nwell, body VPWR (0.55 V reverse body bias, hence I1_MP wider than I1_MN).  No VDDL-
 *   swing net gates a PMOS on VDDH, and nwell.2a to a VDDL well never arises.
@@ -35,11 +39,11 @@ XN6b m1b CKBD m2b VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XN2b m2b DB VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XI1_MN DB D VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XI1_MP DB D VDDL VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15
-XCK1_MN CKB1 CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XCK1_MN CKB1 CLK VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1.5
 XCK1_MP CKB1 CLK VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 XCK2_MN CKD1 CKB1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XCK2_MP CKD1 CKB1 VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XCK3_MN CKBD CKD1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XCK3_MN CKBD CKD1 VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XCK3_MP CKBD CKD1 VDDL VPWR sky130_fd_pr__pfet_01v8 w=0.65 l=0.15
 XI2_MN QN QI VGND VGND sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XI2_MP QN QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
