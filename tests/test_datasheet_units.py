@@ -203,6 +203,21 @@ def test_summary_merge_and_staleness(tmp_path):
     assert not isinstance(err.value, AssertionError)
 
 
+def test_summary_level_tolerance():
+    """Sub-mV noise in the worst levels is not staleness; a level moved by more, or a verdict, is."""
+    summary = proofs.merge({}, "tt", "proofs", _raw("proofs_raw.json"))
+    raw = _raw("proofs_raw.json")
+    raw["t_good"]["numbers"]["vlow_max_c21f"] += 0.5e-3
+    assert proofs.differences(summary, "tt", "proofs", raw) == []
+    raw["t_good"]["numbers"]["vlow_max_c21f"] += 1e-3
+    assert proofs.differences(summary, "tt", "proofs", raw)
+    raw = _raw("proofs_raw.json")
+    raw["t_good"]["fails"]["contention"] = ["A=1: 9 uA"]
+    assert proofs.differences(summary, "tt", "proofs", raw) == []  # contention is not part of the swing verdict
+    raw["t_good"]["fails"]["swing/14inv"] = ["X low 0.2 V > 0.09 V"]
+    assert proofs.differences(summary, "tt", "proofs", raw)
+
+
 def test_merge_build_results(tmp_path):
     (tmp_path / "proofs_io-boundary_ss.json").write_text((CASES / "proofs_raw.json").read_text())
     out = proofs.merge_build_results({}, "io-boundary", ("tt", "ss"), tmp_path)

@@ -3,7 +3,7 @@
   * `compare_libraries`: committed vs regenerated, value by value at the printed precision;
   * `interpolate` / `resim_point` / `resim_failures`: a table read the way STA reads it (bilinear in
     the index values) against a fresh simulation between table points;
-  * `energy_failures`: the switching energy of every output arc at its largest load against C V^2;
+  * `energy_failures`: the switching energy that the load adds to every output arc against C V^2;
   * `damage_delay`, `scale_internal_power`: damaged copies the checks must catch.
 """
 from __future__ import annotations
@@ -20,10 +20,16 @@ RESIM_TOLERANCE = 0.10
 RESIM_FRACTION = 0.25
 #: table point (slew index, load index) next to which the re-simulated point lies
 RESIM_INDEX = (3, 3)
-#: switching energy of an output at its largest load over a full cycle (internal rise + fall + C V^2)
-#: must lie within these multiples of C V^2: at least ~1 (the load's own energy; 0.9 leaves room for
-#: the measurement), at most 2 (internal energy, short-circuit included, at most the load's again)
-ENERGY_FACTOR = (0.9, 2.0)
+#: energy that the load adds to a full output cycle, from the smallest to the largest table load
+#: (delta of internal rise + fall, plus delta C V^2), must lie within these multiples of delta C V^2:
+#: the load's own energy is 1; a larger load slows the output, which lowers the short-circuit share
+#: (down to 0.65 at 6 ns io input slews) or raises it a little. The load-independent part (short
+#: circuit, a pseudo-NMOS stage's contention during a slow clock edge) is not the load's energy.
+ENERGY_FACTOR = (0.5, 1.5)
+#: and the whole cycle energy at the largest load (internal rise + fall + C V^2) within these multiples
+#: of C V^2: at least the load's own energy (0.9: room for the measurement), at most 3 (a unit error
+#: is 1000x; the largest seen is 2.3 x, io flip-flops and inverters at 6 ns input slews)
+CYCLE_ENERGY_FACTOR = (0.9, 3.0)
 
 
 # ---- structure ----------------------------------------------------------------------------------------
@@ -115,9 +121,12 @@ def resim_failures(expected: Dict[str, float], simulated: Dict[str, Optional[flo
 
 
 # ---- energy ------------------------------------------------------------------------------------------------
-def energy_failures(lib: Group, vddh: float, factor: Tuple[float, float] = ENERGY_FACTOR) -> List[str]:
-    """Every output arc with VPWR internal power: at the largest load and every slew,
-    (rise_power + fall_power + C V^2) / (C V^2) must lie within `factor` (energies in pJ, C in pF)."""
+def energy_failures(lib: Group, vddh: float, factor: Tuple[float, float] = ENERGY_FACTOR,
+                    cycle_factor: Tuple[float, float] = CYCLE_ENERGY_FACTOR) -> List[str]:
+    """Every output arc with VPWR internal power, at every slew, E = rise_power + fall_power (pJ),
+    C in pF: the cycle energy added by going from the smallest load C0 to the largest C1,
+    (E(C1) - E(C0) + (C1 - C0) V^2) / ((C1 - C0) V^2), must lie within `factor`, and the whole
+    cycle energy at C1, (E(C1) + C1 V^2) / (C1 V^2), within `cycle_factor`."""
     out = []
     for cname, cell in cells(lib).items():
         for pname, pin in pins(cell).items():
@@ -129,13 +138,17 @@ def energy_failures(lib: Group, vddh: float, factor: Tuple[float, float] = ENERG
                     continue
                 i1, i2, r = table_values(rise)
                 _, _, f = table_values(fall)
-                c = i2[-1]
-                cv2 = c * vddh ** 2
+                dcv2, cv2 = (i2[-1] - i2[0]) * vddh ** 2, i2[-1] * vddh ** 2
+                arc = f"{cname}/{pname} from {ip.attr('related_pin')}"
                 for k in range(len(i1)):
-                    ratio = (r[k][-1] + f[k][-1] + cv2) / cv2
-                    if not factor[0] <= ratio <= factor[1]:
-                        out.append(f"{cname}/{pname} from {ip.attr('related_pin')} slew {i1[k]} ns: "
-                                   f"cycle energy {ratio:.3g} x C V^2 at {c} pF (allowed {factor[0]}-{factor[1]})")
+                    added = (r[k][-1] + f[k][-1] - r[k][0] - f[k][0] + dcv2) / dcv2
+                    if not factor[0] <= added <= factor[1]:
+                        out.append(f"{arc} slew {i1[k]} ns: the load's cycle energy {added:.3g} x C V^2 from "
+                                   f"{i2[0]} to {i2[-1]} pF (allowed {factor[0]}-{factor[1]})")
+                    whole = (r[k][-1] + f[k][-1] + cv2) / cv2
+                    if not cycle_factor[0] <= whole <= cycle_factor[1]:
+                        out.append(f"{arc} slew {i1[k]} ns: cycle energy {whole:.3g} x C V^2 at {i2[-1]} pF "
+                                   f"(allowed {cycle_factor[0]}-{cycle_factor[1]})")
     return out
 
 

@@ -21,6 +21,9 @@ SHIFTING_DIR = REPO / "build" / "shifting"
 SUMMARY_NAME = "proofs.json"
 #: proof results that make up the full-swing verdict
 SWING_PROOFS = ("swing/", "static_levels")
+#: worst high/low levels of a fresh run may differ from the summary by this much (V): floating-point
+#: noise between machines moves the sub-mV tails; the full-swing limits are 5 % of VDDH (90-165 mV)
+LEVEL_TOLERANCE_V = 1e-3
 
 
 class ProofSummaryStale(Exception):
@@ -82,6 +85,26 @@ def merge(summary: Dict[str, dict], corner: str, kind: str, raw: dict) -> Dict[s
     return out
 
 
+def _level_volts(part: dict) -> List[Optional[float]]:
+    """The worst high and low levels of a swing summary, in V (None where absent)."""
+    high, low = part.get("vhigh_min_V"), part.get("vlow_max_mV")
+    return [None if high is None else float(high), None if low is None else float(low) * 1e-3]
+
+
+def same_part(have, fresh) -> bool:
+    """A summary part equals a fresh one: verdicts and minimum VDDL exactly, levels within
+    LEVEL_TOLERANCE_V."""
+    if not (isinstance(have, dict) and isinstance(fresh, dict)):
+        return have == fresh
+    verdict = ("pass", "failures")
+    if any(have.get(k) != fresh.get(k) for k in verdict) or set(have) != set(fresh):
+        return False
+    for a, b in zip(_level_volts(have), _level_volts(fresh)):
+        if (a is None) != (b is None) or (a is not None and abs(a - b) > LEVEL_TOLERANCE_V):
+            return False
+    return True
+
+
 def differences(summary: Dict[str, dict], corner: str, kind: str, raw: dict) -> List[str]:
     """Where the summary differs from one raw result file (empty: up to date)."""
     out = []
@@ -89,7 +112,7 @@ def differences(summary: Dict[str, dict], corner: str, kind: str, raw: dict) -> 
     field = _FIELD[kind]
     for cell, part in sorted(fresh.items()):
         have = summary.get(cell, {}).get(corner, {}).get(field, "missing")
-        if have != part:
+        if not same_part(have, part):
             out.append(f"{cell} {corner} {field}: summary {have!r}, fresh {part!r}")
     for cell in sorted(summary):
         if field in summary[cell].get(corner, {}) and cell not in fresh:
