@@ -77,10 +77,11 @@ def full_ramp_ns(slew_ns: float) -> float:
     """0-100 % ramp time of a linear edge whose 20-80 % time is `slew_ns`."""
     return slew_ns / ((SLEW_HIGH_PCT - SLEW_LOW_PCT) / 100.0)
 
-#: level shifters: the VDDL range their data input is characterized for (V).  Lower end: the measured
-#: minimum VDDL of the core shifters (1.15 V at tt and ss, docs/level-shifting.md); io shifters convert
-#: only down to their nominal 1.8 V today (known defect, docs/level-shifting.md).  Upper end: VDDH.
-INPUT_VOLTAGE_RANGE = {"core-boundary": (1.15, 1.8), "io-boundary": (1.8, 3.3)}
+#: level shifters: the VDDL range their data input is characterized for (V).  Lower end: the highest
+#: measured minimum VDDL of the level-converting cells at ss (docs/datasheets/<config>/proofs.json:
+#: core 1.15 V, io 1.65 V for the DCVSL gates, 1.45 V for the buffers), also the `tt_lvlow` corner's
+#: VDDL.  Upper end: VDDH.
+INPUT_VOLTAGE_RANGE = {"core-boundary": (1.15, 1.8), "io-boundary": (1.65, 3.3)}
 #: VDDH range of the outputs (V): nominal +- 10 %
 OUTPUT_VOLTAGE_RANGE = {"core-boundary": (1.62, 1.98), "io-boundary": (2.97, 3.63)}
 #: significant digits of every number in the Liberty files (committed files compare at this precision)
