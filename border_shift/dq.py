@@ -35,7 +35,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from .signoff import seqsim, shifting, sim
-from .signoff.tools import SignoffError, job_dir, require_tool, run_job
+from .signoff.tools import SignoffError, allowed_cores, job_dir, require_tool, run_job
 
 #: model corners of the combined sky130 lib
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -604,14 +604,6 @@ def expected_q(cell: DqCell, config: str, data: Sequence[int], period_ps: int,
                                     workdir / "iverilog", CLOCK, period_ps)
 
 
-def free_cores() -> int:
-    """Cores this process may run on (taskset respected)."""
-    try:
-        return len(os.sched_getaffinity(0))
-    except AttributeError:
-        return os.cpu_count() or 1
-
-
 def run(names: Sequence[str], config: str, corner: str = "tt", workdir: Path = Path("build/dq"),
         workers: Optional[int] = None) -> List[CellResult]:
     """The whole method for the named cells at one config and corner: a coarse sweep with the power
@@ -624,7 +616,7 @@ def run(names: Sequence[str], config: str, corner: str = "tt", workdir: Path = P
         raise DqError("name at least one cell")
     first, last, coarse, fine = sweep_steps(config)
     workdir = Path(workdir).resolve() / config      # Magic runs in its own folder: paths absolute
-    workers = workers or free_cores()
+    workers = workers or allowed_cores()
     driver, cells, texts = prepare(names, config, workdir / "extract")
     data = pseudorandom_data()
     period = PERIOD_PS[config]

@@ -16,6 +16,7 @@ from border_shift.char import checks as C, corners, decks as D, run as R, settin
 from border_shift.char.liberty import parse_liberty
 from border_shift.char.spec import evaluate, parse_specify
 from border_shift.signoff import seqsim
+from border_shift.signoff.tools import allowed_cores
 from border_shift.signoff.verilog_model import truth_table
 from border_shift.signoff.views import port_directions, views
 
@@ -44,7 +45,7 @@ def regenerated() -> Path:
             try:
                 for cfg in rules.CONFIGS:
                     R.characterize(cfg, corners.CI_CORNERS, sorted(CELLS), REGEN / "lib", REGEN / "work",
-                                   os.cpu_count() or 1, log=lambda m: None)
+                                   allowed_cores(), log=lambda m: None)
                 state = [run_id, "ok"]
             except Exception as exc:      # recorded so the other workers report it instead of re-running
                 state = [run_id, f"failed: {exc}"]

@@ -14,6 +14,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..fileio import atomic_write_text
+from ..signoff.tools import allowed_cores
 from .platform import CORNERS, REPO, liberty
 
 #: Utilisations tried (fractions).
@@ -33,8 +34,8 @@ class Point:
 
 
 def free_cores() -> int:
-    """Cores not busy now (cpu count minus the 1-minute load), at least 1."""
-    total = os.cpu_count() or 1
+    """Cores not busy now (allowed cores minus the 1-minute load), at least 1."""
+    total = allowed_cores()
     try:
         load = os.getloadavg()[0]
     except OSError:
@@ -80,7 +81,7 @@ def report_text(design: str, points: list[Point], jobs: int, libs: dict | None =
     lines = [f"# {design}: utilisation sweep", "",
              f"`border-shift block {design} --sweep`: each point is a full run (synthesis, floorplan, "
              f"placement, CTS, routing, fill, merge) with NUM_CORES={CORES_PER_POINT}, {jobs} points at a "
-             f"time on a {os.cpu_count()}-core machine; clean = 0 detailed-routing DRC violations and the "
+             f"time on a {allowed_cores()}-core machine; clean = 0 detailed-routing DRC violations and the "
              "merged GDS clean in Magic (full) and the kit's KLayout deck. Runtime is the wall time of the "
              "point, including those checks (points ran in parallel, so they share the machine).", ""]
     for config in sorted({p.config for p in points}):

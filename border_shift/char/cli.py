@@ -2,13 +2,12 @@
 from __future__ import annotations
 
 import json
-import os
 import sys
 from pathlib import Path
 
 from .. import rules
 from ..fileio import atomic_write_text
-from ..signoff.tools import SignoffError
+from ..signoff.tools import SignoffError, allowed_cores
 from .corners import CI_CORNERS, CornerError, corner_keys
 
 DEFAULT_OUT = Path(__file__).resolve().parents[2] / "lib"
@@ -22,7 +21,7 @@ def add_arguments(sp, func) -> None:
     sp.add_argument("--corners", default=",".join(CI_CORNERS),
                     help="comma-separated corners: tt, ss, ff, tt_n40C, tt_100C, tt_lvlow (default tt,ss)")
     sp.add_argument("--cells", dest="cells_opt", default="", help="comma-separated cell names (same as positional)")
-    sp.add_argument("--jobs", type=int, default=os.cpu_count() or 1, help="parallel ngspice runs (default: all cores)")
+    sp.add_argument("--jobs", type=int, default=allowed_cores(), help="parallel ngspice runs (default: all cores)")
     sp.add_argument("--out", default=str(DEFAULT_OUT), help="Liberty root folder (default lib/)")
     sp.add_argument("--work", default=str(DEFAULT_WORK), help="work folder (default build/char)")
     sp.add_argument("--report", default="", help="write the run's timing (JSON) to this file")

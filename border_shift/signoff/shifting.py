@@ -33,7 +33,6 @@ Result lines, one value each (names are `<label>` of the DUT block, no spaces):
 from __future__ import annotations
 
 import math
-import os
 import re
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
@@ -41,7 +40,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from . import sim
-from .tools import SignoffError, require_tool, run_job
+from .tools import SignoffError, allowed_cores, require_tool, run_job
 
 # ---- stated limits (docs/level-shifting.md states the same numbers) ----------------------------
 #: full swing: a high output must reach this fraction of VDDH ...
@@ -528,7 +527,7 @@ def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1800, allow_
 
 def run_benches(jobs: Sequence[Tuple[str, Path, str]], workers: Optional[int] = None) -> List[str]:
     """Run (deck, workdir, name) jobs in parallel (threads around ngspice processes); outputs in order."""
-    workers = workers or max(1, min(len(jobs), os.cpu_count() or 1))
+    workers = workers or max(1, min(len(jobs), allowed_cores()))
     with ThreadPoolExecutor(max_workers=workers) as pool:
         return list(pool.map(lambda j: run_bench(*j), jobs))
 

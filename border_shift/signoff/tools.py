@@ -71,6 +71,14 @@ def log_tail(text: str, lines: int = LOG_TAIL_LINES) -> str:
     return "\n".join(text.splitlines()[-lines:])
 
 
+def allowed_cores() -> int:
+    """Cores this process may run on (a `taskset` is respected, unlike os.cpu_count())."""
+    try:
+        return len(os.sched_getaffinity(0))
+    except AttributeError:
+        return os.cpu_count() or 1
+
+
 def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT,
             inherit_env: bool = True, nofile: int | None = None) -> str:
     """Run one tool job; write stdout+stderr to `log_path`; return the log text.
