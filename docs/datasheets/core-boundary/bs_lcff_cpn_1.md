@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.60936 | 0.75253 | 0.39339 | 0.48315 | 0.094308 | 0.10732 | 0.060914 | 0.070184 |
+| CLK -> Q | rising_edge | 0.61114 | 0.75008 | 0.39663 | 0.4846 | 0.094236 | 0.10732 | 0.061122 | 0.070312 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.0081511 | 0.0079997 | 0.016002 | 0.016243 |
-| CLK (input) | VPWR | -0.00048278 | -0.00017104 | 0.00031015 | 1.4448e-05 |
-| CLK -> Q | VDDL | -0.00054772 | -0.00038865 | -0.00055146 | -0.0003315 |
-| CLK -> Q | VPWR | 0.10304 | 0.10455 | 0.057745 | 0.057237 |
+| CLK (input) | VDDL | 0.0061591 | 0.0063458 | 0.019058 | 0.018936 |
+| CLK (input) | VPWR | -7.7195e-05 | -0.00023645 | 0.0004643 | -9.5639e-06 |
+| CLK -> Q | VDDL | -0.0011493 | -0.0014284 | 0.0013011 | 0.00075004 |
+| CLK -> Q | VPWR | 0.10349 | 0.10506 | 0.057448 | 0.056362 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.079316 | -0.10021 | 0.21237 | 0.28613 |
-| hold_rising | D | CLK | 0.12951 | 0.16602 | 0.46359 | 0.57022 |
+| setup_rising | D | CLK | -0.07459 | -0.093682 | 0.21482 | 0.2854 |
+| hold_rising | D | CLK | 0.63977 | 0.8562 | 0.48267 | 0.63208 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.28472 | 0.38231 |
-| CLK | low | 0.49448 | 0.74649 |
+| CLK | high | 0.2818 | 0.37649 |
+| CLK | low | 0.32842 | 0.52653 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.0089151 | 0.0089223 |
-| D | 0.005915 | 0.0058274 |
+| CLK | 0.013329 | 0.013115 |
+| D | 0.0057886 | 0.0057721 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.8879 | 0.10295 |
-| VDDL, min over 8 states | 0.0005107 | -0.0014241 |
-| VDDL, max over 8 states | 0.005738 | 0.0013325 |
-| VPWR, min over 8 states | 0.63833 | 0.077511 |
-| VPWR, max over 8 states | 1.1292 | 0.1274 |
+| cell_leakage_power (mean over states) | 0.88799 | 0.103 |
+| VDDL, min over 8 states | 0.00059584 | -0.0014241 |
+| VDDL, max over 8 states | 0.0059366 | 0.001343 |
+| VPWR, min over 8 states | 0.63835 | 0.077487 |
+| VPWR, max over 8 states | 1.1293 | 0.12742 |
 
 ## Level conversion (proofs)
 

@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.014. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 0.61966 | 0.76276 | 0.40684 | 0.4988 | 0.092403 | 0.10446 | 0.061404 | 0.070171 |
+| CLK -> Q | rising_edge | 0.61938 | 0.76161 | 0.41017 | 0.50019 | 0.092452 | 0.10443 | 0.061584 | 0.070377 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.0083877 | 0.0077202 | 0.01584 | 0.016202 |
-| CLK (input) | VPWR | 2.7513e-05 | -0.00024407 | 0.00041973 | 1.7466e-05 |
-| CLK -> Q | VDDL | -0.00067279 | -3.3269e-06 | -0.00078811 | 2.605e-05 |
-| CLK -> Q | VPWR | 0.11066 | 0.11122 | 0.063482 | 0.063715 |
+| CLK (input) | VDDL | 0.006366 | 0.0062221 | 0.019002 | 0.018882 |
+| CLK (input) | VPWR | 2.9471e-05 | -0.00025752 | 0.00036728 | 6.421e-05 |
+| CLK -> Q | VDDL | -0.0012253 | -0.0016524 | 0.00082845 | -0.00012593 |
+| CLK -> Q | VPWR | 0.10975 | 0.11212 | 0.063361 | 0.06348 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.079051 | -0.10097 | 0.20687 | 0.28023 |
-| hold_rising | D | CLK | 0.13486 | 0.17239 | 0.46514 | 0.57173 |
+| setup_rising | D | CLK | -0.076078 | -0.094948 | 0.21232 | 0.28477 |
+| hold_rising | D | CLK | 0.63757 | 0.854 | 0.48157 | 0.63098 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.28763 | 0.38377 |
-| CLK | low | 0.49594 | 0.74795 |
+| CLK | high | 0.28326 | 0.37794 |
+| CLK | low | 0.32842 | 0.52798 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.0088284 | 0.0089275 |
-| D | 0.0058822 | 0.005798 |
+| CLK | 0.013308 | 0.013144 |
+| D | 0.0057546 | 0.0057179 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 1.1435 | 0.12914 |
-| VDDL, min over 8 states | 0.00051077 | -0.001424 |
-| VDDL, max over 8 states | 0.0057349 | 0.0011994 |
-| VPWR, min over 8 states | 0.64191 | 0.080847 |
-| VPWR, max over 8 states | 1.6369 | 0.17652 |
+| cell_leakage_power (mean over states) | 1.1435 | 0.12917 |
+| VDDL, min over 8 states | 0.00059619 | -0.0014241 |
+| VDDL, max over 8 states | 0.0060148 | 0.0013423 |
+| VPWR, min over 8 states | 0.64174 | 0.080769 |
+| VPWR, max over 8 states | 1.637 | 0.17644 |
 
 ## Level conversion (proofs)
 
