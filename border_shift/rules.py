@@ -224,8 +224,9 @@ DEVICE_SIZES = {
 #: bench: weak long-L P1 (X discharges fast through the VDDL-gated stack, recovers once N5 opens);
 #: the QI stack in fingers (it fights the keeper I3 with VDDL-swing gates); slow long-L I4_MN (N5 must
 #: not open before QI has risen, the paper's warning); keeper I3 weak but short enough that its gate
-#: does not load QN (core L 1.5 -> 1.0: 834 -> 823 ps); the chain's NMOS set the pulse width (io: CK3_MN
-#: long, about 2 ns), CK2 minimum (it only delays); I5 the same size as PHL's and bs_inv_1.
+#: does not load QN (core L 1.5 -> 1.0: 834 -> 823 ps); the chain sets the pulse width (core: long-L
+#: CK1_MN and CK3_MN; io: long-L CK1_MN and wide CK1_MP / CK2_MP, see below); I5 the same size as
+#: PHL's and bs_inv_1.
 #: Core pulse: with N3/N4 gated by CLK itself, the window CLK AND CKBD closes a fixed chain delay after
 #: CLK crosses CK1's trip (0.58 V), so at a slow edge it shuts while CLK is still low: at ff and a
 #: 1.5 ns (20-80 %) clock slew a minimum CK1 left 0.24 ns of CLK > 1.0 V inside the window, X fell only
@@ -234,6 +235,19 @@ DEVICE_SIZES = {
 #: stretches the window at slow edges (ff: 0.66 ns; captures up to a 7 ns ramp) and little at fast ones;
 #: CK3_MN L 1.0 -> 0.5 keeps the fast-edge pulse near its old width (tt 0.96 ns, ff 0.74 ns) and the cell
 #: width unchanged.
+#: io pulse: with minimum CK1 / CK2 and CK3_MN at L 2.0, the body-biased (1.5 V) CK2_MP raised CKD1
+#: slowly and the long CK3_MN dragged CKBD down over about 2 ns (extracted, ss: CKBD 80 % / 20 % at
+#: 2.63 / 4.56 ns after CLK); N7 / N6 conduct until CKBD is near their threshold, so a D rising up to
+#: 2.39 ns (ss; tt 1.84 ns) after a 0.03 ns clock edge still discharged X and flipped the captured 0
+#: (Liberty hold_rising rise; busx failed hold at ss by -0.155 ns).  CK3_MN L 2.0 -> 0.5 (width tied to
+#: I1_MN's strip), CK1_MP / CK2_MP w 0.42 -> 1.0 (a fast CKD1, so CKBD falls sharply) and CK1_MN
+#: L 0.5 -> 1.0: CKBD 80 / 20 % at 1.40 / 1.91 ns (ss), 1.10 / 1.53 ns (tt); that hold 0.96 ns (ss),
+#: 0.77 ns (tt), and at a 6 ns clock slew 3.10 instead of 3.60 ns (ss); setup up by at most 0.07 ns,
+#: clock-to-Q 0.01-0.07 ns faster, dq 1929 instead of 1960 ps at the same PDP (32.3 fJ); the cells
+#: narrower (cpn_1 43.68 -> 43.20 um, cpn_2 45.12 -> 44.16 um).  As in core, CK1_MN carries slow edges:
+#: with L 0.5 a 6 ns clock slew lost captures at tt, ff, -40 C, 100 C and VDDL 1.65 V; L 0.75 and 1.0
+#: capture up to a 12 ns slew there.  Shorter only CK3_MN (L 1.0, CK1_MN L 1.5) left hold unchanged:
+#: the slow CKD1, not CK3_MN, set when CKBD begins to fall.
 #: Core: X stack in one finger (two fingers: 815 instead of 833 ps but 22.3 instead of 20.0 uW, PDP
 #: 18.2 instead of 16.7 fJ); io: X stack in two, QI stack in three fingers (one and two: 2072 / 2008 ps
 #: instead of 1963 ps at the same PDP within 3 %).
@@ -255,8 +269,8 @@ _LCFF_IO = {
     "N2a": (0.75, 0.5), "N2b": (0.75, 0.5), "N2c": (0.75, 0.5), "N4a": (0.75, 0.5), "N4b": (0.75, 0.5),
     "N4c": (0.75, 0.5), "N6a": (0.75, 0.5), "N6b": (0.75, 0.5), "N6c": (0.75, 0.5),
     "I1_MN": (0.42, 0.5), "I1_MPa": (1.5, 0.5), "I1_MPb": (1.5, 0.5),
-    "CK1_MN": (0.42, 0.5), "CK1_MP": (0.42, 0.5), "CK2_MN": (0.42, 0.5), "CK2_MP": (0.42, 0.5),
-    "CK3_MN": (0.42, 2.0), "CK3_MP": (1.5, 0.5),
+    "CK1_MN": (0.42, 1.0), "CK1_MP": (1.0, 0.5), "CK2_MN": (0.42, 0.5), "CK2_MP": (1.0, 0.5),
+    "CK3_MN": (0.42, 0.5), "CK3_MP": (1.5, 0.5),
     "I2_MN": (0.75, 0.5), "I2_MP": (1.5, 0.5), "I3_MN": (0.42, 3.0), "I3_MP": (0.42, 3.0),
     "I4_MN": (0.42, 1.0), "I4_MP": (1.0, 0.5), "I5_MN": (0.75, 0.5), "I5_MP": (1.5, 0.5),
 }

@@ -105,8 +105,8 @@ I5), VDDL 5.95 uW (the pulse chain, which switches twice every cycle, and I1) an
   in the schematic bench) - two gate delays that the paper's three-gate critical path does not have.
 - bs_lcff_cpn_2 (2-finger I5) is the fastest level-converting cell: 719 ps core, 1702 ps io.
 - **Hold / pulse width.** The min D-to-Q of the pulsed cells sits at negative data-to-clock offsets,
-  i.e. D arriving after the clock edge is still captured: CPN rising D up to 246 ps (core) / ~1.3 ns
-  (io, CK3_MN at L 2.0 keeps the pulse open through the slow 1.8 V-gate stacks) after the edge,
+  i.e. D arriving after the clock edge is still captured: CPN rising D up to 246 ps (core) / ~0.7 ns
+  (io, since the pulse chain was shortened for hold; ~1.3 ns with CK3_MN at L 2.0) after the edge,
   PHL 435 ps (core). This is a hold requirement for the placer / Liberty, not a sign-off failure:
   the clocked-sequence sign-off now also checks that Q never moves before its own clock edge
   (`seqsim.check_before_edge`, every flop, tt and ss) and all five pass.
