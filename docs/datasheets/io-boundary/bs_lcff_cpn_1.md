@@ -4,13 +4,13 @@ Clocked-pseudo-NMOS level-converting flip-flop (Zhao et al., TVLSI 2009), 1x out
 
 ![bs_lcff_cpn_1 layout](bs_lcff_cpn_1.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 43.68 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 43.20 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 43.68 x 4.07 um = 177.7776 um^2 |
-| width | 91 sites of 0.48 um |
+| size | 43.20 x 4.07 um = 175.8240 um^2 |
+| width | 90 sites of 0.48 um |
 | LEF class | CORE |
 | transistors | 36 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 1.2662 | 1.4676 | 1.0185 | 1.1989 | 0.15498 | 0.16897 | 0.14585 | 0.16187 |
+| CLK -> Q | rising_edge | 1.2497 | 1.4464 | 0.99859 | 1.1664 | 0.16003 | 0.17424 | 0.14771 | 0.1637 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.020315 | 0.019571 | 0.056607 | 0.053381 |
-| CLK (input) | VPWR | -0.0023272 | 0.0034642 | 0.0073802 | 0.0029654 |
-| CLK -> Q | VDDL | -0.0018604 | 0.0017501 | -0.001502 | 0.0039168 |
-| CLK -> Q | VPWR | 0.46498 | 0.46445 | 0.33997 | 0.33717 |
+| CLK (input) | VDDL | 0.019265 | 0.018824 | 0.07107 | 0.06979 |
+| CLK (input) | VPWR | 0.0018526 | -0.0019429 | 0.0075821 | 0.0040365 |
+| CLK -> Q | VDDL | -0.0070548 | 0.0011893 | -0.0059565 | 0.0029066 |
+| CLK -> Q | VPWR | 0.45379 | 0.45768 | 0.32818 | 0.32203 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.14295 | -0.18676 | 0.62119 | 0.74699 |
-| hold_rising | D | CLK | 1.8735 | 2.4185 | 1.0166 | 1.2715 |
+| setup_rising | D | CLK | -0.12474 | -0.16199 | 0.61229 | 0.73174 |
+| hold_rising | D | CLK | 0.79248 | 0.98584 | 0.94073 | 1.0912 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.44683 | 0.55185 |
-| CLK | low | 1.2345 | 1.678 |
+| CLK | high | 0.42932 | 0.53435 |
+| CLK | low | 1.007 | 1.3279 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.018173 | 0.017087 |
-| D | 0.013468 | 0.013232 |
+| CLK | 0.017751 | 0.017593 |
+| D | 0.012193 | 0.012044 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.18926 | 0.16877 |
-| VDDL, min over 8 states | -0.010295 | -0.013385 |
-| VDDL, max over 8 states | 0.0062586 | -5.4956e-05 |
-| VPWR, min over 8 states | 0.14944 | 0.14043 |
-| VPWR, max over 8 states | 0.24697 | 0.23495 |
+| cell_leakage_power (mean over states) | 0.18965 | 0.16886 |
+| VDDL, min over 8 states | -0.010101 | -0.013206 |
+| VDDL, max over 8 states | 0.0064719 | 2.7878e-05 |
+| VPWR, min over 8 states | 0.14867 | 0.13886 |
+| VPWR, max over 8 states | 0.24929 | 0.23619 |
 
 ## Level conversion (proofs)
 

@@ -4,13 +4,13 @@ Clocked-pseudo-NMOS level-converting flip-flop (Zhao et al., TVLSI 2009), 2-fing
 
 ![bs_lcff_cpn_2 layout](bs_lcff_cpn_2.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 45.12 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 44.16 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 45.12 x 4.07 um = 183.6384 um^2 |
-| width | 94 sites of 0.48 um |
+| size | 44.16 x 4.07 um = 179.7312 um^2 |
+| width | 92 sites of 0.48 um |
 | LEF class | CORE |
 | transistors | 36 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.014. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 1.308 | 1.5123 | 1.079 | 1.2694 | 0.15923 | 0.17367 | 0.15176 | 0.16785 |
+| CLK -> Q | rising_edge | 1.2753 | 1.4732 | 1.0362 | 1.2099 | 0.15252 | 0.166 | 0.1453 | 0.16015 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.018375 | 0.012575 | 0.062051 | 0.061578 |
-| CLK (input) | VPWR | -0.0049786 | -0.0031013 | 0.007741 | 0.0059401 |
-| CLK -> Q | VDDL | -0.004892 | -0.0029025 | -0.003588 | -0.0013545 |
-| CLK -> Q | VPWR | 0.51797 | 0.50626 | 0.39296 | 0.38474 |
+| CLK (input) | VDDL | 0.015191 | 0.0088045 | 0.071391 | 0.056587 |
+| CLK (input) | VPWR | 0.0011787 | 0.0025188 | 0.0075008 | 0.0052247 |
+| CLK -> Q | VDDL | -0.0088364 | -0.0072831 | -0.0065387 | -0.005478 |
+| CLK -> Q | VPWR | 0.49474 | 0.49669 | 0.36024 | 0.36987 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.14914 | -0.1922 | 0.54724 | 0.64943 |
-| hold_rising | D | CLK | 2.001 | 2.5503 | 1.0518 | 1.3242 |
+| setup_rising | D | CLK | -0.12592 | -0.16489 | 0.62396 | 0.76103 |
+| hold_rising | D | CLK | 0.80127 | 0.98145 | 0.94712 | 1.0947 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.44683 | 0.55769 |
-| CLK | low | 1.3396 | 1.8239 |
+| CLK | high | 0.43516 | 0.54018 |
+| CLK | low | 1.0186 | 1.3396 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.017932 | 0.018928 |
-| D | 0.012755 | 0.012706 |
+| CLK | 0.017586 | 0.017258 |
+| D | 0.012376 | 0.012522 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.20622 | 0.18175 |
-| VDDL, min over 8 states | -0.010303 | -0.013408 |
-| VDDL, max over 8 states | 0.0062611 | -6.6847e-05 |
-| VPWR, min over 8 states | 0.16132 | 0.1512 |
-| VPWR, max over 8 states | 0.26941 | 0.24968 |
+| cell_leakage_power (mean over states) | 0.20665 | 0.18142 |
+| VDDL, min over 8 states | -0.010097 | -0.013214 |
+| VDDL, max over 8 states | 0.0049537 | 3.727e-05 |
+| VPWR, min over 8 states | 0.16079 | 0.15038 |
+| VPWR, max over 8 states | 0.27699 | 0.25008 |
 
 ## Level conversion (proofs)
 

@@ -4,15 +4,15 @@ Pulsed half-latch level-converting flip-flop (Ishihara, Sheikh, Nikolic 2004; th
 
 ![bs_lcff_phl_1 layout](bs_lcff_phl_1.png)
 
-Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 34.08 x 4.07 um.
+Layout drawn by KLayout with the kit's layer properties (sky130A.lyp); cell 37.92 x 4.07 um.
 
 | | |
 |---|---|
 | configuration | io-boundary: VDDH (VPWR) 3.3 V, VDDL 1.8 V |
-| size | 34.08 x 4.07 um = 138.7056 um^2 |
-| width | 71 sites of 0.48 um |
+| size | 37.92 x 4.07 um = 154.3344 um^2 |
+| width | 79 sites of 0.48 um |
 | LEF class | CORE |
-| transistors | 29 (hand-written CDL) |
+| transistors | 33 (hand-written CDL) |
 | level converting | yes: inputs at VDDL swing, outputs at VDDH |
 
 ## Pins and supplies
@@ -50,47 +50,47 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| CLK -> Q | rising_edge | 1.5026 | 1.7376 | 1.4589 | 1.7881 | 0.13104 | 0.14305 | 0.12486 | 0.14101 |
+| CLK -> Q | rising_edge | 1.5975 | 1.8436 | 1.2121 | 1.4079 | 0.13088 | 0.14275 | 0.12088 | 0.13429 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.005191 | -0.0051591 | 0.016123 | 0.016638 |
-| CLK (input) | VPWR | 0.28967 | 0.28409 | 0.22575 | 0.23226 |
-| CLK -> Q | VDDL | 0.0017189 | 0.0019833 | 0.038947 | 0.040137 |
-| CLK -> Q | VPWR | 0.26794 | 0.27384 | 0.21287 | 0.21156 |
+| CLK (input) | VDDL | -0.0057024 | -0.0043032 | 0.017732 | 0.016527 |
+| CLK (input) | VPWR | 0.29829 | 0.28875 | 0.23123 | 0.23307 |
+| CLK -> Q | VDDL | 0.0021754 | 0.00029131 | 0.036376 | 0.035552 |
+| CLK -> Q | VPWR | 0.30469 | 0.31259 | 0.19547 | 0.19786 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.264 | -0.29956 | 0.035134 | 0.13612 |
-| hold_rising | D | CLK | 1.2981 | 1.5644 | 1.2379 | 1.4009 |
+| setup_rising | D | CLK | -0.15965 | -0.17027 | -0.090026 | -0.070952 |
+| hold_rising | D | CLK | 1.0781 | 1.2268 | 1.2548 | 1.4191 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.28345 | 0.33596 |
-| CLK | low | 1.1645 | 1.4446 |
+| CLK | high | 0.29512 | 0.35347 |
+| CLK | low | 1.1762 | 1.4563 |
 
 ### Input capacitance
 
 | pin | tt | ss |
 |---|---|---|
-| CLK | 0.0095955 | 0.0092953 |
-| D | 0.011051 | 0.010673 |
+| CLK | 0.0096319 | 0.0093399 |
+| D | 0.014789 | 0.014765 |
 
 ### Leakage
 
 | leakage | tt | ss |
 |---|---|---|
-| cell_leakage_power (mean over states) | 0.20335 | 0.16511 |
-| VDDL, min over 8 states | -0.0081001 | -0.0081 |
-| VDDL, max over 8 states | 0.0046176 | -0.0031114 |
-| VPWR, min over 8 states | 0.17498 | 0.15042 |
-| VPWR, max over 8 states | 0.23141 | 0.18677 |
+| cell_leakage_power (mean over states) | 0.22978 | 0.18875 |
+| VDDL, min over 8 states | -0.014095 | -0.016644 |
+| VDDL, max over 8 states | -0.0061829 | -0.011946 |
+| VPWR, min over 8 states | 0.19558 | 0.16894 |
+| VPWR, max over 8 states | 0.27453 | 0.22847 |
 
 ## Level conversion (proofs)
 
