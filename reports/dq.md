@@ -17,7 +17,8 @@ Regenerate (3 ngspice processes: about 1 min at core-boundary, 3 min at io-bound
     border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config core-boundary --jobs 3
     border-shift dq bs_dfrtp_1 bs_lcff_phl_1 bs_lcff_cpn_1 bs_lcff_cpn_2 bs_lcff_slls_1 --config io-boundary --jobs 3
 
-Measured on branch `cpn` (main at 110fe5a with the redesigned CPN-LCFF); all five cells are on it.
+Measured on main after the pulse-chain changes of the CPN-LCFF (core: long-L CK1_MN for slow clock
+edges; io: short CK3_MN and wider CK1/CK2 PMOS for hold) and the PHL io fingers; all five cells are on it.
 
 **io-boundary runs at 50 MHz, not 250 MHz** (`dq.PERIOD_PS`). Tried again after the CPN redesign with
 the same bench at 4 ns (sweep +1.9 .. -1.8 ns): no cell works. The bench puts the clock edge in the
@@ -33,19 +34,19 @@ Their D-to-Q at 50 MHz (1.6-3.0 ns, table below) is the reason.
 |---|---|---|---|---|---|---|---|
 | transistors (extracted) | 30 | 28 | 28 | 30 | 19 | 23 | 23 |
 | clocked transistors | 12 | 15 | 12 | 12 | 7 | 14 | 10 |
-| min D-to-Q, rise D (ps) | 839 | 901 | 877 | 738 | 1327 |  |  |
-|   at data-to-clock (ps) | 101 | -435 | -246 | -246 | 495 |  |  |
-| min D-to-Q, fall D (ps) | 803 | 713 | 769 | 701 | 1584 |  |  |
-|   at data-to-clock (ps) | 168 | -152 | -20 | -20 | 472 |  |  |
-| D-to-Q, mean of rise/fall (ps) | 821 | 807 | 823 | 719 | 1455 | 643 | 541 |
-| power, cell (uW) | 21.40 | 38.20 | 15.26 | 15.58 | 8.99 |  |  |
-| power, drivers (uW) | 3.78 | 3.49 | 4.69 | 4.69 | 4.13 |  |  |
-| power, total (uW) | 25.17 | 41.69 | 19.95 | 20.27 | 13.11 | 8.29 | 7.61 |
-| PDP (fJ) | 20.67 | 33.64 | 16.42 | 14.59 | 19.09 | 5.33 | 4.17 |
+| min D-to-Q, rise D (ps) | 839 | 901 | 885 | 744 | 1327 |  |  |
+|   at data-to-clock (ps) | 101 | -435 | -424 | -615 | 495 |  |  |
+| min D-to-Q, fall D (ps) | 803 | 713 | 766 | 699 | 1584 |  |  |
+|   at data-to-clock (ps) | 168 | -152 | -354 | -354 | 472 |  |  |
+| D-to-Q, mean of rise/fall (ps) | 821 | 807 | 825 | 722 | 1455 | 643 | 541 |
+| power, cell (uW) | 21.40 | 38.20 | 15.66 | 16.00 | 8.99 |  |  |
+| power, drivers (uW) | 3.78 | 3.49 | 6.25 | 6.25 | 4.13 |  |  |
+| power, total (uW) | 25.17 | 41.69 | 21.92 | 22.26 | 13.11 | 8.29 | 7.61 |
+| PDP (fJ) | 20.67 | 33.64 | 18.09 | 16.06 | 19.09 | 5.33 | 4.17 |
 | Q follows the Verilog model | yes | yes | yes | yes | yes |  |  |
-| sweep edges not captured | 36 | 28 | 23 | 22 | 41 |  |  |
+| sweep edges not captured | 36 | 28 | 14 | 5 | 41 |  |  |
 
-bs_lcff_cpn_1 against bs_lcff_phl_1: power 52.1 % lower (paper: 8.2 % lower), delay 2.0 % higher (paper: 15.6 % lower), pdp 51.2 % lower (paper: 22.7 % lower)
+bs_lcff_cpn_1 against bs_lcff_phl_1: power 47.4 % lower (paper: 8.2 % lower), delay 2.3 % higher (paper: 15.6 % lower), pdp 46.2 % lower (paper: 22.7 % lower)
 
 ![core-boundary](dq_core-boundary_tt.png)
 
@@ -53,21 +54,21 @@ bs_lcff_cpn_1 against bs_lcff_phl_1: power 52.1 % lower (paper: 8.2 % lower), de
 
 | | bs_dfrtp_1 | bs_lcff_phl_1 | bs_lcff_cpn_1 | bs_lcff_cpn_2 | bs_lcff_slls_1 | paper PHL | paper CPN-LCFF |
 |---|---|---|---|---|---|---|---|
-| transistors (extracted) | 30 | 29 | 36 | 38 | 28 | 23 | 23 |
-| clocked transistors | 12 | 16 | 16 | 16 | 10 | 14 | 10 |
-| min D-to-Q, rise D (ps) | 1673 | 1957 | 1830 | 1540 | 3067 |  |  |
-|   at data-to-clock (ps) | 191 | -224 | -1300 | -1020 | 1390 |  |  |
-| min D-to-Q, fall D (ps) | 1537 | 1916 | 2090 | 1865 | 2880 |  |  |
-|   at data-to-clock (ps) | 202 | -18 | -340 | -462 | 1260 |  |  |
-| D-to-Q, mean of rise/fall (ps) | 1605 | 1937 | 1960 | 1702 | 2973 | 643 | 541 |
-| power, cell (uW) | 17.88 | 33.82 | 13.02 | 13.82 | 9.54 |  |  |
-| power, drivers (uW) | 3.70 | 2.41 | 3.55 | 3.64 | 3.89 |  |  |
-| power, total (uW) | 21.58 | 36.23 | 16.57 | 17.47 | 13.43 | 8.29 | 7.61 |
-| PDP (fJ) | 34.64 | 70.17 | 32.48 | 29.74 | 39.94 | 5.33 | 4.17 |
+| transistors (extracted) | 30 | 33 | 36 | 38 | 28 | 23 | 23 |
+| clocked transistors | 12 | 17 | 16 | 16 | 10 | 14 | 10 |
+| min D-to-Q, rise D (ps) | 1673 | 2223 | 1840 | 1530 | 3067 |  |  |
+|   at data-to-clock (ps) | 191 | -75 | -680 | -680 | 1390 |  |  |
+| min D-to-Q, fall D (ps) | 1537 | 1585 | 2011 | 1868 | 2880 |  |  |
+|   at data-to-clock (ps) | 202 | -55 | 54 | 103 | 1260 |  |  |
+| D-to-Q, mean of rise/fall (ps) | 1605 | 1904 | 1925 | 1699 | 2973 | 643 | 541 |
+| power, cell (uW) | 17.88 | 34.95 | 13.18 | 13.58 | 9.54 |  |  |
+| power, drivers (uW) | 3.70 | 2.49 | 3.55 | 3.53 | 3.89 |  |  |
+| power, total (uW) | 21.58 | 37.45 | 16.73 | 17.11 | 13.43 | 8.29 | 7.61 |
+| PDP (fJ) | 34.64 | 71.30 | 32.21 | 29.07 | 39.94 | 5.33 | 4.17 |
 | Q follows the Verilog model | yes | yes | yes | yes | yes |  |  |
-| sweep edges not captured | 16 | 15 | 9 | 5 | 28 |  |  |
+| sweep edges not captured | 16 | 22 | 16 | 17 | 28 |  |  |
 
-bs_lcff_cpn_1 against bs_lcff_phl_1: power 54.3 % lower (paper: 8.2 % lower), delay 1.2 % higher (paper: 15.6 % lower), pdp 53.7 % lower (paper: 22.7 % lower)
+bs_lcff_cpn_1 against bs_lcff_phl_1: power 55.3 % lower (paper: 8.2 % lower), delay 1.1 % higher (paper: 15.6 % lower), pdp 54.8 % lower (paper: 22.7 % lower)
 
 ![io-boundary](dq_io-boundary_tt.png)
 
@@ -75,12 +76,12 @@ bs_lcff_cpn_1 against bs_lcff_phl_1: power 54.3 % lower (paper: 8.2 % lower), de
 
 | | core before | core after | io before | io after |
 |---|---|---|---|---|
-| D-to-Q rise / fall (ps) | 992 / 1605 | 877 / 769 | 1980 / 7903 | 1830 / 2090 |
-| D-to-Q mean (ps) | 1298 | 823 | 4942 | 1960 |
-| power total (uW) | 59.69 | 19.95 | 71.71 | 16.57 |
-| PDP (fJ) | 77.50 | 16.42 | 354.34 | 32.48 |
+| D-to-Q rise / fall (ps) | 992 / 1605 | 885 / 766 | 1980 / 7903 | 1840 / 2011 |
+| D-to-Q mean (ps) | 1298 | 825 | 4942 | 1925 |
+| power total (uW) | 59.69 | 21.92 | 71.71 | 16.73 |
+| PDP (fJ) | 77.50 | 18.09 | 354.34 | 32.21 |
 | transistors / clocked (extracted) | 27 / 10 | 28 / 12 | 27 / 10 | 36 / 16 |
-| cell width (um) | 25.44 | 25.44 | 35.52 | 43.68 |
+| cell width (um) | 25.44 | 25.44 | 35.52 | 43.20 |
 
 Before: D and CLK were restored to VDDH by NMOS-input DCVSL pairs whose pass device (gate VDDL,
 source on the CLK / D pin) sank the pair's PMOS current into the VDDL bs_inv_1 driving the pin: after
@@ -89,29 +90,29 @@ needed ~660 ps (core) / ~5.8 ns (io) of setup. After: the paper's own circuit, n
 I1 and the pulse chain CK1-CK3 are VDDL inverters (their PMOS in the cell's VDDH nwell, body VPWR),
 and D, CLK, DB and CKBD (all VDDL swing) reach only the NMOS gates of the paper's stacks (N1, N3, N7
 over N5 on X; N4, N6, N2 on QI). Sizes and why: `rules._LCFF_CORE` / `_LCFF_IO` and the CDL headers.
-The 19.95 uW (core) split as VPWR 9.31 uW (it includes the charge of the 14-inverter Q load through
-I5), VDDL 5.95 uW (the pulse chain, which switches twice every cycle, and I1) and drivers 4.69 uW
-(CLK now drives N3, N4a/b and CK1 directly).
+Of the 21.92 uW (core), the drivers take 6.25 uW: CLK drives N3, N4a/b and CK1 directly, and CK1_MN
+is long (L 1.5) so that the pulse stays open at slow clock edges (before that change: 19.95 uW total,
+4.69 uW drivers, 823 ps).
 
 ## Reading the numbers
 
-- **CPN against PHL:** power 52 % lower at core (54 % at io), delay 2.0 % higher at core (1.2 % at
-  io), PDP 51 % lower (54 % at io). The paper has CPN 8.2 % lower power, 15.6 % lower delay, 22.7 %
+- **CPN against PHL:** power 47 % lower at core (55 % at io), delay 2.3 % higher at core (1.1 % at
+  io), PDP 46 % lower (55 % at io). The paper has CPN 8.2 % lower power, 15.6 % lower delay, 22.7 %
   lower PDP. (From the paper's own Table I, 1 - 541/643 = 15.9 % and 1 - 4.17/5.33 = 21.8 %; the
   text's 15.6 % and 22.7 % do not follow from the table.) So the paper's power and PDP advantage is
   reproduced and larger; its delay advantage is not: our CPN is on par with PHL, not faster. Both our
   cells buffer Q with the same output inverter I5 (0.65/1.0 at core) into FO14, which the paper's
   CPN does not (its Q node is QI itself; driving the FO14 load from the keeper node did not capture
   in the schematic bench) - two gate delays that the paper's three-gate critical path does not have.
-- bs_lcff_cpn_2 (2-finger I5) is the fastest level-converting cell: 719 ps core, 1702 ps io.
+- bs_lcff_cpn_2 (2-finger I5) is the fastest level-converting cell: 722 ps core, 1699 ps io.
 - **Hold / pulse width.** The min D-to-Q of the pulsed cells sits at negative data-to-clock offsets,
-  i.e. D arriving after the clock edge is still captured: CPN rising D up to 246 ps (core) / ~0.7 ns
-  (io, since the pulse chain was shortened for hold; ~1.3 ns with CK3_MN at L 2.0) after the edge,
-  PHL 435 ps (core). This is a hold requirement for the placer / Liberty, not a sign-off failure:
+  i.e. D arriving after the clock edge is still captured: CPN rising D up to 424 ps (core) / 680 ps
+  (io) after the edge, PHL 435 ps (core). The io pulse chain was shortened for busx's hold at ss
+  (Liberty hold, D rising, fastest slews: 2.39 -> 0.96 ns at ss). This is a hold requirement for the placer / Liberty, not a sign-off failure:
   the clocked-sequence sign-off now also checks that Q never moves before its own clock edge
   (`seqsim.check_before_edge`, every flop, tt and ss) and all five pass.
 - **Area:** the redesign kept the core cell at 25.44 um (PHL 26.88 um); the io cell grew from 35.52
-  to 43.68 um (PHL 34.08 um) for the fingers of the X stack (2), the QI stack (3) and I1_MP (2),
+  to 43.20 um (PHL 37.92 um) for the fingers of the X stack (2), the QI stack (3) and I1_MP (2),
   which its 1.8 V gates against 3.3 V loads need. The paper too reports CPN larger than PHL.
 - Transistor and clocked-transistor counts are counted on the extracted netlist
   (`seqsim.mos_devices`, `seqsim.clocked_devices`), every finger a transistor. Rule: a device is
