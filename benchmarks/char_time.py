@@ -1,10 +1,13 @@
 """Time `border-shift char` for each configuration and CI corner on two cores; write benchmarks/char_time.md.
 
-    .venv/bin/python benchmarks/char_time.py            # runs `taskset -c 0,1 border-shift char ...`
+    .venv/bin/python benchmarks/char_time.py [CPUS]     # runs `taskset -c CPUS border-shift char ...`
+
+CPUS is a taskset list of two cores (default 0,1): another pair leaves 0,1 to a parallel CI run.
 
 Writes Liberty to build/bench/ (not lib/); the machine's load average before each run is recorded,
 because other jobs on a shared machine stretch wall times.
 """
+import argparse
 import json
 import os
 import subprocess
@@ -19,9 +22,9 @@ CONFIGS = ("core-boundary", "io-boundary")
 CORNERS = ("tt", "ss")
 
 
-def run(config: str, corner: str) -> dict:
+def run(config: str, corner: str, cpus: str) -> dict:
     report = WORK / f"{config}_{corner}.json"
-    cmd = ["taskset", "-c", "0,1", str(ROOT / ".venv" / "bin" / "border-shift"), "char", "--config", config,
+    cmd = ["taskset", "-c", cpus, str(ROOT / ".venv" / "bin" / "border-shift"), "char", "--config", config,
            "--corners", corner, "--jobs", "2", "--out", str(WORK / "lib"), "--work", str(WORK / f"work_{corner}"),
            "--report", str(report)]
     load = os.getloadavg()[0]
@@ -34,9 +37,9 @@ def run(config: str, corner: str) -> dict:
     return data
 
 
-def markdown(results) -> str:
+def markdown(results, cpus: str) -> str:
     lines = ["# Characterization time (`border-shift char`, 2 cores)", "",
-             "Measured with `.venv/bin/python benchmarks/char_time.py`: `taskset -c 0,1 border-shift char "
+             f"Measured with `.venv/bin/python benchmarks/char_time.py {cpus}`: `taskset -c {cpus} border-shift char "
              "--config <config> --corners <corner> --jobs 2` on a fresh work folder (extraction included).",
              "Per-cell time is the wall time of the cell's benches on one worker (two workers run side by "
              "side); the model-load share is the number of ngspice decks times the CPU time of a deck that "
@@ -58,8 +61,14 @@ def markdown(results) -> str:
 
 
 def main() -> int:
-    results = [run(c, k) for c in CONFIGS for k in CORNERS]
-    OUT.write_text(markdown(results))
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cpus", nargs="?", default="0,1", help="taskset list of two cores (default 0,1)")
+    cpus = ap.parse_args().cpus
+    wanted = {int(c) for c in cpus.split(",") if c.strip().isdigit()}
+    if len(cpus.split(",")) != 2 or len(os.sched_getaffinity(0) & wanted) != 2:
+        ap.error(f"{cpus!r} is not a list of two cores of this machine")
+    results = [run(c, k, cpus) for c in CONFIGS for k in CORNERS]
+    OUT.write_text(markdown(results, cpus))
     print(OUT.read_text())
     return 0
 
