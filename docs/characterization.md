@@ -113,10 +113,13 @@ the four files regenerated inside it) took 37 min 7 s under `taskset -c 0,1` on 
 
 ## Findings for the cell owners (from the numbers)
 
-* bs_lcff_cpn_1/_2 (core-boundary) do not capture a rising D with the slowest clock edge (1.5 ns) at
-  VDDL 1.15 V: they are left out of `..._tt_025C_1v80_lv1v15.lib` (the header says so).
-* The pulsed flip-flops hold D long after a slow clock edge: hold (D falling) up to 2.25 ns at core tt
-  and 6.5 ns at io ss for the slowest slews, against -0.06 ns for bs_dfrtp_1.
+* Every cell characterizes at every corner of both configurations (no file leaves a cell out): the
+  CPN's long-L CK1_MN keeps its pulse open at slow clock edges (core ff and VDDL 1.15 V lost D = 1 at
+  a 1.5 ns clock slew before), PHL io's wider I1_MP and N3-N2 hold D = 0 at -40 C and VDDL 1.65 V.
+* The pulsed flip-flops hold D long after a slow clock edge: hold up to 1.92 ns (CPN) / 2.13 ns (PHL)
+  at core tt and 5.28 / 7.13 ns at io ss for the slowest slews, against 0.23 ns for bs_dfrtp_1. At
+  the fastest slews the io CPN holds 0.96 ns at ss since its pulse chain was shortened (2.39 ns before:
+  busx io failed hold at ss with a 2.4 ns input delay).
 * io-boundary: bs_lcff_cpn_1's whole cycle energy at the largest load and a 2.8-6 ns clock slew is
   2.0-2.1 x C V^2 (tt, ss, ff): the pseudo-NMOS stage fights its P1 while a slow clock edge holds the
   pulse open. That share does not depend on the load, so the energy check measures what the load adds.
