@@ -95,24 +95,26 @@ configuration is in `config.mk` (`BUSX_CLOCK_PERIOD`).
 
 The picture is `signoff/busx.png` (KLayout `LayoutView`, li1..met5 and vias).
 
-## Results (branch `block`)
+## Results (main, Liberty of every cell from char)
 
-At utilisation 0.55 (die 138 x 138 um core-boundary, 167 x 167 um io-boundary; 38 level-converting
+At utilisation 0.55 (die 139 x 139 um core-boundary, 173 x 173 um io-boundary; 38 level-converting
 cells on VDDL straps, 21 library cells all used): 0 route DRC, Magic and KLayout DRC 0, LVS match
 with VDDL, every VDDL pin connected.
 
 | config | period | tt worst setup / hold slack | ss worst setup / hold slack | run (s) |
 |---|---|---|---|---|
-| core-boundary | 7.5 ns | 2.289 / 0.107 ns | 1.098 / 0.261 ns | 121 |
-| io-boundary | 12 ns | 3.595 / 0.178 ns | 1.478 / 0.409 ns | 124 |
+| core-boundary | 7.5 ns | 1.967 / 0.340 ns | 0.766 / 0.479 ns | 119 |
+| io-boundary | 12 ns | 2.952 / 0.799 ns | 0.667 / 1.117 ns | 163 |
 
 The longest path is the parity tree: LCFF, five DCVSL XOR2 (0.8-1.0 ns each at core ss,
-1.3-1.8 ns at io ss), the DCVSL mux. PHL and SLLS timing came from placeholder Liberty entries
-(char had not characterized them yet).
+1.3-1.8 ns at io ss), the DCVSL mux. The input ports are timed at 0.2 x period from the clock edge,
+so the LCFFs' hold must stay below that: the io CPN's first pulse chain held D rising for 2.53 ns at
+ss (`bs_lcff_cpn_2`, fastest slews) and failed hold at `u_valid_ff` by 0.155 ns; its shortened chain
+holds 0.96 ns and the slack is now 1.117 ns.
 
-Sweep (`reports/busx.md`): highest clean utilisation 0.80 (core-boundary, 222 s) and 0.65
-(io-boundary, 196 s), two points at a time on 2 threads each. Both limits are detailed
-placement (`DPL-0036`), not routing: the wide cells (io LCFFs up to 36.5 um, DCVSL 18.7-29.3 um,
+Sweep (`reports/busx.md`): highest clean utilisation 0.75 (core-boundary, 82 s) and 0.70
+(io-boundary, 103 s), two points at a time on 2 threads each. Both limits are detailed
+placement (`DPL-0036`), not routing: the wide cells (io LCFFs up to 44.2 um, DCVSL 18.7-29.3 um,
 `bs_dfrtp_1` 23.5 um) pack badly between taps 40.3 um apart and around the snapped converters.
 
 `tests/test_block.py` (both configurations and every damaged copy) took 3 min 54 s with
