@@ -105,11 +105,10 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 
 ## Run time
 
-`benchmarks/char_time.md` (2 cores, `taskset -c 0,1`, shared machine at load ~8.5): core-boundary tt
-280 s, ss 171 s; io-boundary tt 201 s, ss 188 s, so the four CI files take about 14 minutes; the
-three flip-flops take most of it (their constraint searches). Model loading is 3-4 % of the ngspice
-time (0.15-0.24 s per deck, 65 decks per corner). The whole `.ci/run` with these checks (660 tests,
-the four files regenerated inside it) took 37 min 7 s under `taskset -c 0,1` on the shared machine.
+`benchmarks/char_time.md` (2 cores, `taskset -c 4,5` beside a 2-core CI run on cores 0,1, load
+3.4-5.6 on 8 cores): core-boundary tt 180 s, ss 166 s; io-boundary tt 234 s, ss 250 s, so the four
+CI files take about 14 minutes; the five flip-flops take most of it (their constraint searches).
+Model loading is 3-4 % of the ngspice time (0.13-0.14 s per deck, about 100 decks per corner).
 
 ## Findings for the cell owners (from the numbers)
 
