@@ -17,7 +17,7 @@ build: $(BIN)/border-shift
 	$(BIN)/border-shift build --all --config io-boundary
 
 test: build
-	$(BIN)/python -m pytest -n $(JOBS) -ra tests
+	$(BIN)/python -m pytest -n $(JOBS) -ra --durations=25 tests
 
 lib: build
 	$(BIN)/border-shift char --corners tt,ss
