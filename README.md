@@ -15,13 +15,13 @@ make build    # creates .venv, builds every cell of both configurations into bui
 make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutment, damaged copies)
 ```
 
-`.ci/run` calls `make test`. Measured on fresh clones: with the 9 foundation cells (294 tests),
-`make build` then `.ci/run` took 4 min 18 s on 2 cores (`taskset -c 0,1`); with all 19 cells
-(560 tests, level-shifting proofs included) `.ci/run` took 8 min 52 s on 8 cores shared with other
-jobs (about 24 CPU-minutes; a 2-core run of this size is still to be measured).
-With characterization (issue 5: the four CI Liberty files regenerated and checked, 660 tests),
-`.ci/run` took 37 min 7 s under `taskset -c 0,1` on the shared 8-core machine.
-At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss).
+`.ci/run` calls `make test`. Measured on a fresh clone on 2026-12-16 with all 21 cells, both
+configurations (858 tests: sign-off, level-shifting proofs, the four CI Liberty files regenerated and
+checked, `border-shift dq` benches, busx routed and signed off in both configurations):
+`taskset -c 0,1 make build` 17 s, then `taskset -c 0,1 .ci/run` 34 min 47 s (858 passed) on the
+shared 8-core machine.
+At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss) and the
+25 slowest tests.
 
 ## Use
 
