@@ -1,3 +1,4 @@
+# Hand-written test input (tests/test_block.py): a 4-cell DEF fragment for the VDDL-domain check, not a routed result.
 # damaged copy of domain_ok.def: the VDDL-domain input mode_l also drives a VDDH inverter
 VERSION 5.8 ;
 DESIGN tiny ;

@@ -1,3 +1,4 @@
+# Hand-written test input (tests/test_block.py): a 4-cell DEF fragment for the VDDL-domain check, not a routed result.
 VERSION 5.8 ;
 DESIGN tiny ;
 UNITS DISTANCE MICRONS 1000 ;
