@@ -372,6 +372,17 @@ def parse_liberty(text: str) -> Group:
         pos += 1
         return t
 
+    def arguments() -> list:
+        """A parenthesised, comma-separated argument list (the parentheses taken too)."""
+        take("p", "(")
+        args = []
+        while peek()[1] != ")":
+            t = take()
+            if t[1] != ",":
+                args.append(t[1])
+        take("p", ")")
+        return args
+
     def body(group: Group):
         while peek()[1] != "}":
             if peek()[0] == "eof":
@@ -385,13 +396,7 @@ def parse_liberty(text: str) -> Group:
                 take("p", ";")
                 group.attrs.append((name, " ".join(words)))
             elif peek()[1] == "(":
-                take("p", "(")
-                args = []
-                while peek()[1] != ")":
-                    t = take()
-                    if t[1] != ",":
-                        args.append(t[1])
-                take("p", ")")
+                args = arguments()
                 if peek()[1] == "{":
                     take("p", "{")
                     g = Group(name, args)
@@ -406,13 +411,7 @@ def parse_liberty(text: str) -> Group:
                 raise LibertyError(f"line {peek()[2]}: unexpected {peek()[1]!r} after {name}")
 
     kind = take("w")[1]
-    take("p", "(")
-    args = []
-    while peek()[1] != ")":
-        t = take()
-        if t[1] != ",":
-            args.append(t[1])
-    take("p", ")")
+    args = arguments()
     take("p", "{")
     top = Group(kind, args)
     body(top)
