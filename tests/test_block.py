@@ -84,6 +84,13 @@ def test_source_cells_add_lef_only_pins():
     assert sorted(pins) == ["VGND", "VNB", "VPB", "VPWR"]
 
 
+def test_source_cells_keep_every_device_line_as_committed():
+    text = checks.source_cells("core-boundary", {"bs_inv_4": LIB_CELLS["bs_inv_4"]})
+    committed = (checks.CELLS_ROOT / "bs_inv_4" / "bs_inv_4.core-boundary.cdl").read_text().splitlines()
+    assert [ln for ln in text.splitlines() if ln.startswith("X")] == [ln for ln in committed if ln.startswith("X")]
+    assert "m=4 w=0.65 l=0.15" in text
+
+
 # -- parsers on hand-written and damaged cases ---------------------------------------------
 
 def test_router_drc_report_and_log():

@@ -1,15 +1,20 @@
 """Every check is shown able to fail: damaged copies of real cells must be caught by the same code
 that passes the real cells."""
+from pathlib import Path
+
 import pytest
 
 from border_shift import rules
 from border_shift.arrays import TAP_CELL, tapped
 from border_shift.cells import build
 from border_shift.geometry import Rect, to_nm
+from border_shift.char.run import Ngspice
+from border_shift.signoff import schematic_sim as X
 from border_shift.signoff import sim
 from border_shift.signoff.extract import extract_lvs, extract_rc
 from border_shift.signoff.klayout_drc import run_klayout_drc
 from border_shift.signoff.lvs import run_netgen_lvs
+from border_shift.signoff.netlist import CdlError, load_cdl
 from border_shift.signoff.magic_drc import run_magic_drc
 from border_shift.signoff.verilog_model import truth_table
 from border_shift.signoff.views import views
@@ -125,3 +130,44 @@ def test_dcvsl_swapped_inputs_fail_lvs_and_simulation(tmp_path):
     wd.mkdir()
     gds = swap_labels(build_dcvsl(xor, ruleset), "A", "B").write_gds(wd / f"{xor}.gds")
     assert not run_netgen_lvs(extract_lvs(gds, xor, wd), xor, views(xor, config).cdl_path, wd).match
+
+
+SCHEMATIC_CASES = Path(__file__).parent / "cases" / "schematic_sim"
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_damaged_cdl_fails_the_extraction_comparison(config, tmp_path):
+    """bs_inv_4's committed CDL passes; hand-written damaged copies fail, each on its own side: XMP1 at
+    half its width (the CDL slower: the rise arc under MARGIN.low, the fall arc still inside), XMP1 at
+    double its width (the CDL faster: the rise arc over MARGIN.high), and the old finger form
+    `w=<finger> nf=4`, whose finger ngspice has no model for (and the CDL reader refuses)."""
+    bench = X.cell_bench("bs_inv_4", config, tmp_path)
+    runner = Ngspice()
+    base = {k: bench.run(runner, k) for k in X.NETLISTS}
+    assert X.check_figures(X.figures(base)) == []
+    ratios = {}
+    for damage in ("half_width", "double_width"):
+        cdl = SCHEMATIC_CASES / f"bs_inv_4.{config}.{damage}.cdl"
+        figs = X.figures({**base, "cdl": bench.run(runner, damage, cdl)})
+        ratios[damage] = {f.name: f.device_ratio for f in figs}
+        assert X.check_figures(figs), (damage, ratios[damage])
+    m = X.MARGIN
+    assert ratios["half_width"]["A->Y rise"] < m.low < ratios["half_width"]["A->Y fall"] < m.high
+    assert ratios["double_width"]["A->Y rise"] > m.high
+    nf_copy = SCHEMATIC_CASES / f"bs_inv_4.{config}.nf_fingers.cdl"
+    with pytest.raises(X.SchematicSimError, match="no model for device xmn1: its width per finger"):
+        bench.run(runner, "nf_fingers", nf_copy)       # a 0.16 / 0.19 um finger: below every model bin
+    with pytest.raises(CdlError, match=r"nf_fingers\.cdl:4: nf=4"):
+        load_cdl(nf_copy)
+
+
+@pytest.mark.parametrize("config", CONFIGS)
+def test_cdl_without_its_fingers_fails_lvs(config, tmp_path):
+    """bs_inv_4's CDL with `m=4` dropped (one finger where the layout has four) fails the kit's netgen
+    setup on the device width."""
+    cell = build("bs_inv_4", rules.config(config))
+    netlist = extract_lvs(cell.write_gds(tmp_path / "bs_inv_4.gds"), "bs_inv_4", tmp_path)
+    one = tmp_path / "bs_inv_4.one_finger.cdl"
+    one.write_text(views("bs_inv_4", config).cdl_path.read_text().replace(" m=4 ", " "))
+    result = run_netgen_lvs(netlist, "bs_inv_4", one, tmp_path)
+    assert not result.match and "propert" in result.reason.lower(), result.reason

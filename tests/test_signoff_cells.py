@@ -7,7 +7,7 @@ import pytest
 from border_shift import rules
 from border_shift.arrays import TAP_CELL, tapped
 from border_shift.cells import CELLS, build
-from border_shift.signoff import seqsim, sim
+from border_shift.signoff import schematic_sim, seqsim, sim
 from border_shift.signoff.extract import extract_lvs, extract_rc
 from border_shift.signoff.kitxor import kit_match
 from border_shift.signoff.klayout_drc import run_klayout_drc
@@ -57,6 +57,26 @@ def test_lvs_against_cdl(name, config, tmp_path, record):
     result = run_netgen_lvs(netlist, name, views(name, config).cdl_path, tmp_path)
     record(name, config, "lvs", result.match, result.reason)
     assert result.match, result.reason
+
+
+WITH_DEVICES = [(n, c) for n, c in CASES if views(n, c).subckt.devices]
+
+
+def test_cells_without_devices_are_fill_and_tap():
+    """The CDL-vs-extraction check below covers every cell with devices; the rest (compared by port nets
+    in LVS) must be physical cells without function."""
+    rest = {(n, c) for n, c in CASES} - set(WITH_DEVICES)
+    assert rest and all(not views(n, c).inputs and not views(n, c).outputs for n, c in rest), rest
+
+
+@pytest.mark.parametrize("name,config", WITH_DEVICES)
+def test_cdl_simulates_like_its_extraction(name, config, tmp_path):
+    """The committed CDL, ngspice reading it as is, against the R+C and devices-only extractions in the
+    same bench at tt: every delay and transition (decap: capacitance, tie: output resistance) within
+    schematic_sim.MARGIN of what the layout's devices give (reports/cdl_vs_extraction.md)."""
+    comparison = schematic_sim.compare_cell(name, config, tmp_path)
+    assert comparison.figures
+    assert comparison.failures() == []
 
 
 @pytest.mark.parametrize("name,config", CASES)

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import pytest
 
-from border_shift.signoff import extract, klayout_drc, lvs, magic_drc, netlist, tools
+from border_shift.signoff import extract, klayout_drc, lvs, magic_drc, tools
 from border_shift.signoff.tools import SignoffError
 
 pytestmark = pytest.mark.tools
@@ -65,9 +65,13 @@ def test_lvs_match(clean_netlist, tmp_path):
     assert res.match, res.reason
 
 
-def test_lvs_match_from_subckt(clean_netlist, tmp_path):
-    sub = netlist.load_cdl(CASES / "tinv.cdl")
-    assert lvs.run_netgen_lvs(clean_netlist, TOP, sub, tmp_path).match
+def test_lvs_reads_the_cdl_file_as_committed(clean_netlist, tmp_path):
+    """netgen is handed the CDL file itself (no translated copy) and the kit's setup file."""
+    cdl = (CASES / "tinv.cdl").resolve()
+    assert lvs.run_netgen_lvs(clean_netlist, TOP, cdl, tmp_path).match
+    log = (tmp_path / f"{TOP}.netgen.log").read_text()
+    assert f"Reading netlist file {cdl} " in log
+    assert str(tools.pdk_file(*lvs.SETUP)) in " ".join(lvs.lvs_cmd(clean_netlist, TOP, cdl, TOP, tmp_path / "o"))
 
 
 def test_lvs_wrong_w_fails(clean_netlist, tmp_path):

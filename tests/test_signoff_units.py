@@ -19,57 +19,44 @@ def test_parse_cdl_inverter():
     mn, mp = sub.devices
     assert (mn.name, mn.d, mn.g, mn.s, mn.b) == ("XMN1", "Y", "A", "VGND", "VNB")
     assert mn.model == "sky130_fd_pr__nfet_01v8"
-    assert (mn.w, mn.l, mn.m, mn.nf) == (0.65, 0.15, 1, 1)
+    assert (mn.w, mn.l, mn.m) == (0.65, 0.15, 1)
     assert mp.w == 1.0
     netlist.check_pin_order(sub)
 
 
 def test_parse_cdl_fingers_continuation_case():
+    """Parallel fingers as the kit writes them: m=N and the width of one finger (total = w * m)."""
     sub = netlist.load_cdl(CASES / "fingers.cdl")
     assert sub.name == "nand_x"
     assert [d.name for d in sub.devices] == ["XMN1", "XMN2", "XMP1", "XMP2"]
-    assert sub.devices[1].nf == 2 and sub.devices[1].w == 0.65
+    assert (sub.devices[1].m, sub.devices[1].w) == (2, 0.65)
     assert sub.devices[2].m == 2
-    assert sub.devices[0].total_w == pytest.approx(1.3)
+    assert [d.total_w for d in sub.devices] == pytest.approx([1.3, 1.3, 2.0, 1.0])
 
 
-def test_to_netgen_form():
-    text = netlist.to_netgen(netlist.load_cdl(CASES / "tinv.cdl"))
-    lines = [ln for ln in text.splitlines() if not ln.startswith("*")]
-    assert lines == [
-        ".subckt tinv A Y VGND VNB VPB VPWR",
-        "XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15",
-        "XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15",
-        ".ends",
-    ]
-
-
-def test_to_klayout_form():
-    text = netlist.to_klayout(netlist.load_cdl(CASES / "fingers.cdl"))
-    lines = [ln for ln in text.splitlines() if not ln.startswith("*")]
-    assert lines[0] == ".subckt nand_x A B Y VGND VNB VPB VPWR"
-    assert lines[1] == "MMN1 Y A n1 VNB sky130_fd_pr__nfet_01v8 W=1.3u L=0.15u"
-    assert lines[3] == "MMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 W=2u L=0.15u"
-    assert lines[-1] == ".ends"
-
-
-def test_derived_forms_round_trip():
-    sub = netlist.load_cdl(CASES / "fingers.cdl")
-    again = netlist.parse_cdl(netlist.to_netgen(sub))
-    assert [d.total_w for d in again.devices] == pytest.approx([d.total_w for d in sub.devices])
-    assert again.pins == sub.pins
+def test_committed_cdl_writes_fingers_as_the_kit_does():
+    """Every committed CDL parses (no nf anywhere), and bs_inv_4 has four fingers of the rule width."""
+    from border_shift.signoff.views import CELLS_DIR
+    files = sorted(CELLS_DIR.glob("*/*.cdl"))
+    assert len(files) >= 42
+    for path in files:
+        netlist.load_cdl(path)
+    inv4 = netlist.load_cdl(CELLS_DIR / "bs_inv_4" / "bs_inv_4.core-boundary.cdl")
+    assert [(d.m, d.w) for d in inv4.devices] == [(4, 0.65), (4, 1.0)]
 
 
 @pytest.mark.parametrize("case, where, what", [
     ("bad_model.cdl", ":2:", "full sky130_fd_pr__"),
     ("bad_nets.cdl", ":3:", "expected 4 nets"),
     ("bad_units.cdl", ":2:", "plain number"),
+    ("bad_nf.cdl", ":3:", "nf=4: ngspice reads w as the total width"),
 ])
 def test_malformed_cdl_names_file_and_line(case, where, what):
     with pytest.raises(CdlError) as exc:
         netlist.load_cdl(CASES / case)
     msg = str(exc.value)
     assert case in msg and where in msg and what in msg
+    assert "\n" not in msg
 
 
 @pytest.mark.parametrize("text, what", [
@@ -77,7 +64,9 @@ def test_malformed_cdl_names_file_and_line(case, where, what):
     (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n", "no .ends"),
     (".subckt c A\nMM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "start with X"),
     (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1\n.ends\n", "missing l="),
-    (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1.5\n.ends\n", "integer"),
+    (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=1.5\n.ends\n", "integer"),
+    (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=4\n.ends\n", "nf=4: ngspice reads w as the total"),
+    (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=2.6 l=0.15 NF=4\n.ends\n", "m=<count> w=<one finger>"),
     (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=1\n.ends\n", "unknown parameter"),
     (".subckt c A A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n", "duplicate pin"),
     (".subckt c A\nXM1 a b c d sky130_fd_pr__nfet_01v8 w=1 l=0.15\n"

@@ -13,7 +13,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..signoff import extract, klayout_drc, lvs, magic_drc, tools
-from ..signoff.netlist import load_cdl, to_netgen
+from ..signoff.netlist import load_cdl
 from ..signoff.tools import SignoffError
 from .flow import RunDirs
 from .platform import REPO, BlockError, Macro, level_converters
@@ -115,18 +115,26 @@ def export_netlist(dirs: RunDirs, top: str) -> Path:
 
 
 def source_cells(config: str, macros: dict[str, Macro]) -> str:
-    """netgen form of our hand-written CDL of every library cell. A LEF pin that the CDL lacks
-    (a tap's VPB/VNB, tied to its rails inside) is added as a port, so the routed netlist's
-    connection to it is legal; it joins nothing inside the cell."""
+    """Our hand-written CDL of every library cell, each file's text as committed. A LEF pin that the
+    CDL lacks (a tap's VPB/VNB, tied to its rails inside) is appended to the `.subckt` line, so the
+    routed netlist's connection to it is legal; it joins nothing inside the cell, and no device line
+    is touched."""
     out = []
     for name in sorted(macros):
         cdl = CELLS_ROOT / name / f"{name}.{config}.cdl"
         if not cdl.is_file():
             raise BlockError(f"no hand-written CDL {cdl} for LVS of the block")
         sub = load_cdl(cdl)
-        sub.pins += [p for p in macros[name].pins if p not in sub.pins]
-        out.append(to_netgen(sub))
+        out.append(with_ports(cdl.read_text(), [p for p in macros[name].pins if p not in sub.pins]))
     return "\n".join(out)
+
+
+def with_ports(cdl_text: str, extra: list[str]) -> str:
+    """CDL text with `extra` ports appended to its `.subckt` line; every other line unchanged."""
+    lines = cdl_text.splitlines()
+    at = next(i for i, line in enumerate(lines) if line.lower().startswith(".subckt"))
+    lines[at] = " ".join([lines[at], *extra])
+    return "\n".join(lines) + "\n"
 
 
 def block_lvs(gds: Path, top: str, config: str, macros: dict[str, Macro], dirs: RunDirs) -> Check:

@@ -42,12 +42,13 @@ class CharError(SignoffError):
 
 @dataclass
 class Prepared:
-    """A cell ready to simulate: its spec, extracted netlist (path, pin order, sha256) and area."""
+    """A cell ready to simulate: its spec, extracted netlist (path, pin order, sha256), area and GDS."""
     spec: CellSpec
     netlist: Path
     netlist_pins: List[str]
     sha256: str
     area_um2: float
+    gds: Path
 
 
 def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
@@ -65,7 +66,7 @@ def prepare_cell(name: str, config: str, workdir: Path) -> Prepared:
     text = netlist.read_text()
     w_nm, h_nm = cell_size(cell, ruleset)
     return Prepared(spec, netlist, subckt_pins(text, name), hashlib.sha256(text.encode()).hexdigest(),
-                    w_nm * h_nm * 1e-6)
+                    w_nm * h_nm * 1e-6, gds)
 
 
 def _cdl_devices(spec: CellSpec):
@@ -349,7 +350,7 @@ def assemble(prep: Prepared, env: D.Env, parts: Sequence[dict]) -> CellResult:
     for group, tables in sorted(merged.get("arcs", []), key=lambda gt: (gt[0].related, gt[0].side)):
         for a in group.arcs:
             t = tables[a.output]
-            when = _when(a.side) if a.conditional else None
+            when = when_condition(a.side) if a.conditional else None
             power = {D.RAILS[rail]: {dr: t.energy[dr][rail] for dr in ("rise", "fall")} for rail in env.rails()}
             r.arcs.append(TimingArc(a.output, a.related, "combinational", a.sense, when, t.delay, t.transition, power))
             comp = spec.complement.get(a.related)
@@ -394,7 +395,8 @@ def assemble(prep: Prepared, env: D.Env, parts: Sequence[dict]) -> CellResult:
     return r
 
 
-def _when(side) -> str:
+def when_condition(side) -> str:
+    """Liberty `when` of a side-input state, e.g. 'A&!B'."""
     return "&".join(p if v else f"!{p}" for p, v in side)
 
 
@@ -414,7 +416,7 @@ def resim_arc(spec: CellSpec) -> Optional[ArcId]:
     if spec.kind == "combinational":
         group = D.arc_groups(spec)[0]
         a = group.arcs[0]
-        return ArcId(a.output, a.related, "combinational", _when(a.side) if a.conditional else None)
+        return ArcId(a.output, a.related, "combinational", when_condition(a.side) if a.conditional else None)
     if spec.kind == "sequential":
         f = spec.flop
         return ArcId(f.output, f.clock, "rising_edge" if f.clock_edge == "posedge" else "falling_edge", None)

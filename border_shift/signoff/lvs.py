@@ -1,4 +1,10 @@
-"""netgen LVS of a Magic-extracted netlist against our hand-written CDL.
+"""netgen LVS of a Magic-extracted netlist against our hand-written CDL, read by netgen as committed.
+
+netgen gets the CDL file's own path and the kit's setup file unmodified
+($PDK_ROOT/sky130A/libs.tech/netgen/sky130A_setup.tcl); nothing is rewritten in between.  The CDL is
+also parsed here (netlist.load_cdl), which refuses what netgen and ngspice would read differently,
+and decides whether the cell has devices: netgen does not compare a cell without devices ("has no
+elements and/or nodes. Not checked."), so fill and tap are compared by their port nets.
 
 netgen always exits 0, so the verdict is parsed from both outputs:
 - JSON (last element = top cell): no badnets/badelements, no 'properties',
@@ -13,7 +19,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import tools
-from .netlist import Subckt, load_cdl, to_netgen
+from .netlist import Subckt, load_cdl
 from .tools import SignoffError
 
 SETUP = ("libs.tech", "netgen", "sky130A_setup.tcl")
@@ -86,25 +92,24 @@ def lvs_cmd(layout_spice: Path, layout_cell: str, sch_spice: Path, sch_cell: str
             str(tools.pdk_file(*SETUP)), str(out), "-json"]
 
 
-def run_netgen_lvs(layout_spice: Path, layout_cell: str, cdl_path_or_subckt, workdir: Path,
+def run_netgen_lvs(layout_spice: Path, layout_cell: str, cdl: Path, workdir: Path,
                    timeout: float = 300) -> LvsResult:
-    """Compare `layout_cell` of the extracted netlist with the CDL (path or Subckt).
+    """Compare `layout_cell` of the extracted netlist with the CDL file `cdl`, which netgen reads as is.
 
     Reports: workdir/<cell>.lvs.out and workdir/<cell>.lvs.json.
     """
     layout_spice = Path(layout_spice).resolve()
     if not layout_spice.is_file():
         raise SignoffError(f"layout netlist not found: {layout_spice}")
-    sub = cdl_path_or_subckt if isinstance(cdl_path_or_subckt, Subckt) else load_cdl(cdl_path_or_subckt)
+    cdl = Path(cdl).resolve()
+    sub = load_cdl(cdl)
     if not sub.devices:
         return compare_passive(layout_spice.read_text(), layout_cell, sub)
     workdir = Path(workdir)
     run = tools.job_dir(workdir, f"{layout_cell}.lvs")
-    sch = run / f"{sub.name}.netgen.spice"
-    sch.write_text(to_netgen(sub))
     out = run / f"{layout_cell}.lvs.out"
     log = workdir / f"{layout_cell}.netgen.log"
-    tools.run_job(lvs_cmd(layout_spice, layout_cell, sch, sub.name, out), run, log, timeout=timeout)
+    tools.run_job(lvs_cmd(layout_spice, layout_cell, cdl, sub.name, out), run, log, timeout=timeout)
     jpath = out.with_suffix(".json")
     if not out.is_file() or not jpath.is_file():
         raise SignoffError(f"netgen wrote no report/JSON; log {log}:\n{tools.log_tail(log.read_text())}")

@@ -1,17 +1,17 @@
-"""Hand-written CDL (the one netlist source per cell/config) and its derived forms.
+"""Hand-written CDL: the one netlist of a cell per configuration, read as committed by netgen and ngspice.
 
-CDL accepted here (one subcircuit per file)::
+CDL accepted here (one subcircuit per file), in the kit's convention for parallel fingers::
 
     * comment
     .subckt CELL A Y VGND VNB VPB VPWR
-    XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 [nf=2] [m=1]
+    XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 [m=4] w=0.65 l=0.15
     .ends
 
-w = width of one finger (um), l = length (um), nf = fingers, m = multiplier;
-the device's total width is w*nf*m (um). `+` continuation lines are allowed.
-Two forms are derived:
-- ``to_netgen``: X-prefix, unitless um (what Magic's ``ext2spice lvs`` writes);
-- ``to_klayout``: M-prefix with ``W=..u L=..u`` (what the KLayout LVS deck reads).
+w = width of one device (um), l = length (um), m = parallel devices; the total width is w*m (um).
+Plain numbers in um: the kit's combined ngspice library sets `.option scale=1.0u`, and Magic's
+extraction writes the same form, so netgen (with the kit's setup) and ngspice read this file as is.
+`nf` is refused: ngspice takes `w` as the total width of all nf fingers, netgen ignores nf, so a
+line with nf means two different circuits to the two tools. `+` continuation lines are allowed.
 """
 from __future__ import annotations
 
@@ -36,7 +36,7 @@ class CdlError(SignoffError):
 
 @dataclass(frozen=True)
 class Device:
-    """One MOSFET: nets d g s b, model, w/l in um (w per finger), nf fingers, m multiplier."""
+    """One MOSFET: nets d g s b, model, w/l in um (w of one device), m parallel devices."""
     name: str
     d: str
     g: str
@@ -46,12 +46,11 @@ class Device:
     w: float
     l: float
     m: int = 1
-    nf: int = 1
 
     @property
     def total_w(self) -> float:
-        """Total channel width (um) = w * nf * m."""
-        return self.w * self.nf * self.m
+        """Total channel width (um) = w * m."""
+        return self.w * self.m
 
 
 @dataclass
@@ -60,12 +59,6 @@ class Subckt:
     name: str
     pins: list[str]
     devices: list[Device] = field(default_factory=list)
-
-
-def _fmt(value: float) -> str:
-    """Number in um without trailing zeros (0.65, 1, 2.5)."""
-    text = f"{value:.6f}".rstrip("0").rstrip(".")
-    return text if text else "0"
 
 
 def _logical_lines(text: str):
@@ -146,7 +139,8 @@ def parse_cdl(text: str, source: str = "<cdl>") -> Subckt:
 
 
 def _parse_device(tok: list[str], err) -> Device:
-    """One X line: name d g s b model w=.. l=.. [m=..] [nf=..]."""
+    """One X line: name d g s b model [m=..] w=.. l=..; a line that ngspice and netgen would read as
+    different circuits (nf) is refused."""
     fields = tok[1:]
     first = next((i for i, t in enumerate(fields) if "=" in t), len(fields))
     nets, params = fields[:first], fields[first:]
@@ -164,8 +158,11 @@ def _parse_device(tok: list[str], err) -> Device:
     for p in params:
         k, _, v = p.partition("=")
         k = k.lower()
-        if k not in ("w", "l", "m", "nf"):
-            raise err(f"unknown parameter '{k}' (allowed: w l m nf)")
+        if k == "nf":
+            raise err(f"nf={v}: ngspice reads w as the total width of all fingers and netgen ignores nf; "
+                      "write parallel fingers as m=<count> w=<one finger> (the kit's CDL convention)")
+        if k not in ("w", "l", "m"):
+            raise err(f"unknown parameter '{k}' (allowed: w l m)")
         if k in values:
             raise err(f"parameter '{k}' given twice")
         if not _NUMBER.match(v):
@@ -177,13 +174,10 @@ def _parse_device(tok: list[str], err) -> Device:
     w, l = float(values["w"]), float(values["l"])
     if w <= 0 or l <= 0:
         raise err("w and l must be > 0 (um)")
-    ints = {}
-    for k in ("m", "nf"):
-        v = float(values.get(k, "1"))
-        if v != int(v) or v < 1:
-            raise err(f"{k} must be a positive integer")
-        ints[k] = int(v)
-    return Device(tok[0], d, g, s, b, model, w, l, ints["m"], ints["nf"])
+    m = float(values.get("m", "1"))
+    if m != int(m) or m < 1:
+        raise err("m must be a positive integer")
+    return Device(tok[0], d, g, s, b, model, w, l, int(m))
 
 
 def load_cdl(path) -> Subckt:
@@ -207,26 +201,3 @@ def check_pin_order(sub: Subckt) -> None:
     bad = [p for p in core[:-4] if p in SUPPLY_PINS]
     if bad:
         raise CdlError(f"{sub.name}: supply pin(s) {bad} among the signal pins")
-
-
-def to_netgen(sub: Subckt) -> str:
-    """Netgen form: X-prefix, w (total, um) and l unitless, like Magic's ext2spice lvs output.
-
-    nf/m are folded into w: the sky130 netgen setup adds w of parallel devices.
-    """
-    out = [f"* {sub.name}: netgen form generated from CDL", f".subckt {sub.name} {' '.join(sub.pins)}"]
-    for d in sub.devices:
-        name = d.name if d.name[0] in "xX" else "X" + d.name
-        out.append(f"{name} {d.d} {d.g} {d.s} {d.b} {d.model} w={_fmt(d.total_w)} l={_fmt(d.l)}")
-    out += [".ends", ""]
-    return "\n".join(out)
-
-
-def to_klayout(sub: Subckt) -> str:
-    """KLayout form: M-prefix, W/L with 'u' suffix (um), total width."""
-    out = [f"* {sub.name}: KLayout form generated from CDL", f".subckt {sub.name} {' '.join(sub.pins)}"]
-    for d in sub.devices:
-        base = d.name[1:] if d.name[0] in "xX" else d.name
-        out.append(f"M{base} {d.d} {d.g} {d.s} {d.b} {d.model} W={_fmt(d.total_w)}u L={_fmt(d.l)}u")
-    out += [".ends", ""]
-    return "\n".join(out)

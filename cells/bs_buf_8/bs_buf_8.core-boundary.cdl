@@ -1,7 +1,7 @@
 * bs_buf_8 (core-boundary): X = A; 2-finger input inverter into an 8-finger output inverter
 .subckt bs_buf_8 A X VGND VNB VPB VPWR
-XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=2
-XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2
-XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=8
-XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=8
+XMN1 n1 A VGND VNB sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15
+XMP1 n1 A VPWR VPB sky130_fd_pr__pfet_01v8 m=2 w=1 l=0.15
+XMN2 X n1 VGND VNB sky130_fd_pr__nfet_01v8 m=8 w=0.65 l=0.15
+XMP2 X n1 VPWR VPB sky130_fd_pr__pfet_01v8 m=8 w=1 l=0.15
 .ends

@@ -51,6 +51,6 @@ XI3_MN QI QN VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=1
 XI3_MP QI QN VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=1
 XI4_MN QFB QI VGND VGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
 XI4_MP QFB QI VPWR VPWR sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
-XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=2
-XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=2
+XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_01v8 m=2 w=0.65 l=0.15
+XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_01v8 m=2 w=1 l=0.15
 .ends

@@ -65,6 +65,6 @@ XI3_MN QI QN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=3
 XI3_MP QI QN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3
 XI4_MN QFB QI VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1
 XI4_MP QFB QI VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5
-XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=2
-XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=2
+XI5_MN Q QN VGND VGND sky130_fd_pr__nfet_g5v0d10v5 m=2 w=0.75 l=0.5
+XI5_MP Q QN VPWR VPWR sky130_fd_pr__pfet_g5v0d10v5 m=2 w=1.5 l=0.5
 .ends

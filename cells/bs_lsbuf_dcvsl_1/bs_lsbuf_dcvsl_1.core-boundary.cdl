@@ -1,5 +1,5 @@
 * bs_lsbuf_dcvsl_1 (core-boundary): level-shifting buffer, A at VDDL swing (1.25 V) -> X at VDDH (1.8 V), X = A, 1x output.
-* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; W per finger in um
+* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; w of one finger in um, m = parallel fingers
 .subckt bs_lsbuf_dcvsl_1 A X VGND VNB VPB VPWR VDDL
 XMN1 nb A VGND VNB sky130_fd_pr__nfet_01v8 w=0.8 l=0.15
 XMN2 nt VDDL A VNB sky130_fd_pr__nfet_01v8 w=0.8 l=0.15

@@ -1,5 +1,5 @@
 * bs_lsbuf_dcvsl_1 (io-boundary): level-shifting buffer, A at VDDL swing (1.8 V) -> X at VDDH (3.3 V), X = A, 1x output.
-* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; W per finger in um
+* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; w of one finger in um, m = parallel fingers
 * MN1 and MN2 have two fingers each (suffix a/b) and the cross-coupled loads are long (L 2 um): MN2's
 * current also flows through the VDDL driver of A, so the loads must be weak for the fight to be won below 1.8 V.
 .subckt bs_lsbuf_dcvsl_1 A X VGND VNB VPB VPWR VDDL

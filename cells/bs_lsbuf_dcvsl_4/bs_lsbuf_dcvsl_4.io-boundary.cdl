@@ -1,5 +1,5 @@
 * bs_lsbuf_dcvsl_4 (io-boundary): level-shifting buffer, A at VDDL swing (1.8 V) -> X at VDDH (3.3 V), X = A, 4x output.
-* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; W per finger in um
+* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; w of one finger in um, m = parallel fingers
 * MN1 and MN2 have two fingers each (suffix a/b) and the cross-coupled loads are long (L 2 um): MN2's
 * current also flows through the VDDL driver of A, so the loads must be weak for the fight to be won below 1.8 V.
 .subckt bs_lsbuf_dcvsl_4 A X VGND VNB VPB VPWR VDDL
@@ -9,6 +9,6 @@ XMN2a nt VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN2b nt VDDL A VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMP1 nb nt VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2
 XMP2 nt nb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2
-XMN3 X nb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5 nf=4
-XMP3 X nb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 nf=4
+XMN3 X nb VGND VNB sky130_fd_pr__nfet_g5v0d10v5 m=4 w=0.75 l=0.5
+XMP3 X nb VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 m=4 w=1.5 l=0.5
 .ends

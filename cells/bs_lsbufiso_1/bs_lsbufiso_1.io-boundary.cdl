@@ -1,7 +1,7 @@
 * bs_lsbufiso_1 (io-boundary): level-shifting buffer, A at VDDL swing (1.8 V) -> X at VDDH (3.3 V), X = A & !SLEEP.
 * SLEEP: isolation input, active high, VDDH domain (full VPWR swing); SLEEP = 1 forces X = 0
 * whatever A does and while VDDL is off; the NOR output stage then has no path from VPWR.
-* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; W per finger in um
+* DCVSL: MN2 (gate VDDL, source A) makes the complement of A, so VDDL reaches only NMOS; w of one finger in um, m = parallel fingers
 * MN1 and MN2 have two fingers each (suffix a/b) and the cross-coupled loads are long (L 2 um): MN2's
 * current also flows through the VDDL driver of A, so the loads must be weak for the fight to be won below 1.8 V.
 .subckt bs_lsbufiso_1 A SLEEP X VGND VNB VPB VPWR VDDL

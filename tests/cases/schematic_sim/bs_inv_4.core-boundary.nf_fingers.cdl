@@ -1,0 +1,6 @@
+* Damaged copy of cells/bs_inv_4/bs_inv_4.core-boundary.cdl, written by hand for the CDL-vs-extraction test:
+* the four-finger devices written w=<one finger> nf=4 (ngspice: a total width of one finger); must fail
+.subckt bs_inv_4 A Y VGND VNB VPB VPWR
+XMN1 Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 nf=4
+XMP1 Y A VPWR VPB sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=4
+.ends
