@@ -49,11 +49,11 @@ class Margin:
 
 #: devices / cdl, i.e. extraction / cdl over the wiring factor.  low: the CDL may be slower only by
 #: the measurement's own resolution (delays within 0.8 % of a 2 ps-step run, docs/characterization.md):
-#: 0.98.  high: what the drain and source junctions that the CDL does not list add (ad/as/pd/ps;
-#: about 1 fF/um2 of area and 0.1-0.3 fF/um of perimeter against about 8.5 fF/um2 of thin gate oxide).
+#: 0.98.  high: what the drain and source junctions that the CDL does not list add (ad/as/pd/ps:
+#: about 1 fF/um2 of area and 0.1-0.3 fF/um of perimeter, against about 8.5 fF/um2 of thin gate oxide).
 #: They weigh most on the internal nodes of stacks and pulse chains, which drive only gates: measured
-#: 1.011-1.258 over the 30 timed cell views (bs_lcff_cpn_1 core the highest), so 1.35.  A device at
-#: half its width in the CDL slows the arcs it drives by far more than 1.35/0.98.
+#: 1.011-1.258 on delays and 1.012-1.183 on transitions over the 30 timed cell views (bs_lcff_cpn_1 core
+#: the highest), 1.000 on decap and tie (reports/cdl_vs_extraction.md), so 1.35.
 MARGIN = Margin(0.98, 1.35)
 #: bench point of the delays: the middle table slew and the middle table load (7 fF x the output's drive)
 BENCH_SLEW_INDEX = S.MID_SLEW_INDEX

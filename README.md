@@ -56,6 +56,9 @@ border-shift block busx --sweep                                  # highest clean
 ```
 
 Level shifters vs the kit: `.venv/bin/python benchmarks/lsbuf_vs_kit.py` regenerates `reports/lsbuf_vs_kit.md`.
+CDL against extraction, with every device damaged in turn: `.venv/bin/python benchmarks/cdl_vs_extraction.py`
+regenerates `reports/cdl_vs_extraction.md` (about 2 minutes on 6 cores).
 
-Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout),
+Docs: `docs/template.md` (the row template), `docs/architecture.md` (code layout), `docs/cdl.md` (the
+hand-written CDL: convention, LVS as committed, simulated beside the extraction),
 `docs/characterization.md` (Liberty), `docs/datasheets/` (one page per cell), `docs/block.md` (platform, busx, block checks).

@@ -14,8 +14,9 @@ border_shift/
   signoff/       one module per check; each builds its inputs/commands, runs one tool job,
                  and parses the result (parse functions are pure and unit-tested)
     tools.py     locating PDK_ROOT and the EDA tools, running a job with clear errors
-    netlist.py   CDL (hand-written, one source) -> netgen (X-prefix) and KLayout (M-prefix, units) forms
+    netlist.py   CDL reader (hand-written, one source; refuses what netgen and ngspice read differently)
     magic_drc.py klayout_drc.py extract.py lvs.py sim.py kitxor.py
+    schematic_sim.py  the CDL simulated in the same bench as the cell's extractions (docs/cdl.md)
   dq.py          `border-shift dq`: the paper's D-to-Q / power / PDP bench of flip-flops (decks, parsers, table, PNG)
   char/          characterization -> Liberty (docs/characterization.md): spec.py (cell description from
                  its views), decks.py (benches, pure), measure.py (waveform measurements), run.py
@@ -38,4 +39,5 @@ tests/           pytest sign-off suite; tests/cases = inputs we write, tests/fix
 ```
 
 Configs: `core-boundary` (rules.core) and `io-boundary` (rules.io).
-Hand-written CDL: `cells/<cell>/<cell>.<config>.cdl`; Verilog: `cells/<cell>/<cell>.v` (shared by configs).
+Hand-written CDL: `cells/<cell>/<cell>.<config>.cdl` (convention and checks: docs/cdl.md); Verilog:
+`cells/<cell>/<cell>.v` (shared by configs).

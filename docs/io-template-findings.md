@@ -104,8 +104,9 @@ apart across the shared VGND.
    KLayout only checks hvntm width/spacing, so a missing hvntm is still invisible to both decks.
 5. **KLayout `sky130A_mr.drc` has almost no HV rules** (hvi.1/2a, hvntm.1/2, nwell.9, no diff/tap.17-20, no
    nwell.8): every HV enclosure/spacing finding above came from Magic drc(full). Keep Magic DRC as the gate.
-6. **netgen does not read a file named `.cdl`** ("ReadNetlist: don't know type of file", then a Tcl error, exit 0).
-   Name the netgen netlist `.spice` (or pass it through `readnet spice`).
+6. (Superseded 2026-12-16: netgen 1.5.321's `lvs` reads our `cells/<cell>/<cell>.<config>.cdl` files by
+   that name, "Reading netlist file ...cdl", and the library's LVS hands them over as committed, see
+   docs/cdl.md. The prototype had seen "ReadNetlist: don't know type of file" for a `.cdl` name.)
 7. Lone untapped logic/fill cells always show nwell.4 and LU.2/LU.3 in Magic; check them between tap cells.
 8. The A pin must reach two met1 tracks; a pin just around the pc (0.43 long) covers only one.
 
