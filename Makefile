@@ -4,19 +4,34 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: build test clean lib corners
+.PHONY: build test clean lib corners release char-ci
 
-$(BIN)/border-shift: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install --quiet --upgrade pip
-	$(BIN)/pip install --quiet -e '.[test]'
+LOCK   := requirements.lock
+# pip's cache, and rustup's settings (pip runs `rustc --version` for its user agent), stay out of $HOME
+PIP_ENV := PIP_CACHE_DIR=$(CURDIR)/build/tool-home/pip RUSTUP_HOME=$(CURDIR)/build/tool-home/rustup
+
+$(BIN)/border-shift: pyproject.toml $(LOCK)
+	$(PIP_ENV) $(PYTHON) -m venv $(VENV)
+	$(PIP_ENV) $(BIN)/pip install --quiet -c $(LOCK) pip setuptools
+	$(PIP_ENV) $(BIN)/pip install --quiet -c $(LOCK) --no-build-isolation -e '.[test]'
 	touch $@
 
 build: $(BIN)/border-shift
 	$(BIN)/border-shift build --all --config core-boundary
 	$(BIN)/border-shift build --all --config io-boundary
 
-test: build
+# The CI corners characterized afresh for tests/test_char.py, which compares them with lib/; rerun
+# whenever a source of the cells or of the characterization has changed.
+CHAR_CI := build/char-ci
+SOURCES := $(shell find border_shift cells -type f -not -path '*/__pycache__/*')
+$(CHAR_CI)/done: $(BIN)/border-shift $(SOURCES)
+	rm -rf $(CHAR_CI)
+	$(BIN)/border-shift char --corners tt,ss --out $(CHAR_CI)/lib --work $(CHAR_CI)/work
+	touch $@
+
+char-ci: $(CHAR_CI)/done
+
+test: build char-ci
 	$(BIN)/python -m pytest -n $(JOBS) -ra --durations=25 tests
 
 lib: build
@@ -24,6 +39,13 @@ lib: build
 
 corners: build
 	$(BIN)/border-shift char --corners ff,tt_n40C,tt_100C,tt_lvlow --keep-going
+
+# Tags v<version> only while reports/unmet.md lists no figure not yet met.
+UNMET   ?= reports/unmet.md
+VERSION := $(shell sed -n 's/^version = "\(.*\)"/\1/p' pyproject.toml)
+release: $(BIN)/border-shift
+	$(BIN)/python -m border_shift.unmet release-check --file $(UNMET)
+	git tag -a v$(VERSION) -m "border-shift $(VERSION)"
 
 clean:
 	rm -rf build

@@ -35,7 +35,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from .signoff import seqsim, shifting, sim
-from .signoff.tools import SignoffError, allowed_cores, job_dir, require_tool, run_job
+from .signoff.tools import SignoffError, allowed_cores, job_dir
 
 #: model corners of the combined sky130 lib
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -347,9 +347,8 @@ def make_jobs(cell: DqCell, driver: shifting.Driver, offsets: Sequence[int], par
 def run_job_deck(job: Job, workdir: Path, timeout: float = 900) -> str:
     """Run one job's deck in its own folder below workdir; return ngspice's output."""
     run = job_dir(workdir, job.label)
-    (run / ".spiceinit").write_text(sim.SPICEINIT)
     (run / "dq.spice").write_text(job.deck)
-    out = run_job([require_tool("ngspice"), "-b", "dq.spice"], run, run / "dq.log", timeout=timeout)
+    out = sim.ngspice_job("dq.spice", run, run / "dq.log", timeout)
     bad = shifting.fatal_lines(out)
     if bad:
         raise DqError(f"ngspice reported errors on {run / 'dq.spice'}:\n" + "\n".join(bad[:20]))

@@ -9,10 +9,15 @@ RESULTS = Path(os.environ.get("BORDER_SHIFT_RESULTS", "build/signoff/results"))
 COLUMNS = ("magic_drc", "klayout_drc", "lvs", "tt", "ss")
 
 
+def worker_folder(base: Path) -> Path:
+    """`base`/<xdist worker, or 'main'>: every worker writes a folder of its own."""
+    return Path(base) / os.environ.get("PYTEST_XDIST_WORKER", "main")
+
+
 def pytest_sessionstart(session):
     if not hasattr(session.config, "workerinput"):  # controller only, not xdist workers
         RESULTS.mkdir(parents=True, exist_ok=True)
-        for old in RESULTS.glob("*.json"):
+        for old in RESULTS.glob("*/*.json"):
             old.unlink()
 
 
@@ -21,8 +26,9 @@ def record():
     """record(cell, config, column, passed, detail='') stores one table entry."""
     def _record(cell: str, config: str, column: str, passed: bool, detail: str = ""):
         assert column in COLUMNS, column
-        RESULTS.mkdir(parents=True, exist_ok=True)
-        path = RESULTS / f"{config}__{cell}__{column}.json"
+        folder = worker_folder(RESULTS)
+        folder.mkdir(parents=True, exist_ok=True)
+        path = folder / f"{config}__{cell}__{column}.json"
         path.write_text(json.dumps({"cell": cell, "config": config, "column": column,
                                     "passed": bool(passed), "detail": detail}))
     return _record
@@ -32,7 +38,7 @@ def pytest_terminal_summary(terminalreporter, exitstatus, config):
     if hasattr(config, "workerinput"):
         return
     rows = {}
-    for path in sorted(RESULTS.glob("*.json")):
+    for path in sorted(RESULTS.glob("*/*.json")):
         entry = json.loads(path.read_text())
         rows.setdefault((entry["config"], entry["cell"]), {})[entry["column"]] = entry
     if not rows:

@@ -68,6 +68,15 @@ def test_liberty_must_cover_the_library(tmp_path):
         platform.check_liberty_covers(lib, {n: LIB_CELLS[n] for n in ("bs_inv_1", "bs_buf_2")})
 
 
+def test_flow_runs_have_a_fixed_seed_and_keep_tool_files_in_the_run(tmp_path):
+    from border_shift.block import flow
+    plan = platform.library_tap_plan("core-boundary", LIB_CELLS)
+    variables = platform.make_variables("busx", "core-boundary", 0.55, "u55", 2, plan)
+    assert "OR_SEED=1" in flow.orfs_command("route", tmp_path, variables)
+    env = flow.orfs_env(tmp_path)
+    assert env["XDG_STATE_HOME"].startswith(str(tmp_path)) and env["KLAYOUT_HOME"].startswith(str(tmp_path))
+
+
 def test_bad_input_errors(capsys):
     with pytest.raises(BlockError, match="unknown design 'nope'.*busx"):
         platform.design_config("nope")
@@ -234,8 +243,12 @@ def damaged_sta(run: RunDirs, config: str) -> bool:
 
 @pytest.mark.tools
 @pytest.mark.parametrize("config", ["core-boundary", "io-boundary"])
-def test_busx_block(config, tmp_path):
+def test_busx_block(config, tmp_path, monkeypatch):
+    home = tmp_path / "home"              # Yosys, OpenROAD and KLayout keep their files in the run folders
+    home.mkdir()
+    monkeypatch.setenv("HOME", str(home))
     result = run_block("busx", config, 0.55, build=tmp_path / "build", num_cores=2)
+    assert list(home.rglob("*")) == []
     names = [c.name for c in result.checks]
     for expected in ("route DRC", "cells used", "VDDL domain", "Magic DRC", "KLayout DRC", "LVS",
                      "power grid", "STA tt", "STA ss"):

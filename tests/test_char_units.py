@@ -108,7 +108,7 @@ def test_corner_names():
     assert corners.lib_path(Path("lib"), "io-boundary", c) == \
         Path("lib/io-boundary/bs_io_boundary__ss_025C_1v80_lv1v25.lib")
     with pytest.raises(corners.CornerError, match="unknown corner"):
-        corners.corner("core-boundary", "fast")
+        corners.corner("core-boundary", "nocorner")
     assert corners.corner_keys("tt, ss,tt") == ["tt", "ss"]
     with pytest.raises(corners.CornerError):
         corners.corner_keys(" , ")
@@ -124,7 +124,7 @@ def test_model_lines_expand_one_section():
     with pytest.raises(corners.CornerError, match="not found"):
         corners.model_lines(text, Path("/p"), "ff")
     with pytest.raises(corners.CornerError, match="unknown model corner"):
-        corners.model_lines(text, Path("/p"), "xx")
+        corners.model_lines(text, Path("/p"), "nocorner")
 
 
 # ---- decks -----------------------------------------------------------------------------------------------
@@ -440,10 +440,10 @@ def test_char_refuses_bad_input(tmp_path, capsys, monkeypatch):
         main(["char", "--cells", "bs_nope"] + out)
     assert "unknown cell bs_nope" in str(exc.value)
     with pytest.raises(SystemExit):
-        main(["char", "bs_inv_1", "--config", "fantasy"] + out)
-    assert "invalid choice: 'fantasy'" in capsys.readouterr().err
-    assert main(["char", "bs_inv_1", "--corners", "tt,warm"] + out) == 2
-    assert "unknown corner 'warm'" in capsys.readouterr().err
+        main(["char", "bs_inv_1", "--config", "noconfig"] + out)
+    assert "invalid choice: 'noconfig'" in capsys.readouterr().err
+    assert main(["char", "bs_inv_1", "--corners", "tt,nocorner"] + out) == 2
+    assert "unknown corner 'nocorner'" in capsys.readouterr().err
     monkeypatch.setenv("PATH", str(tmp_path))                 # no ngspice (nor anything else) on PATH
     with pytest.raises(SystemExit) as exc:
         main(["char", "bs_inv_1", "--corners", "tt"] + out)

@@ -22,8 +22,8 @@ def test_unknown_cell_is_refused(tmp_path, capsys):
 
 def test_unknown_config_is_refused(capsys):
     with pytest.raises(SystemExit):
-        main(["build", "--all", "--config", "fantasy"])
-    assert "invalid choice: 'fantasy'" in capsys.readouterr().err
+        main(["build", "--all", "--config", "noconfig"])
+    assert "invalid choice: 'noconfig'" in capsys.readouterr().err
 
 
 def test_lef_prints_committed_lef(capsys):

@@ -219,9 +219,14 @@ def test_summary_level_tolerance():
 
 
 def test_merge_build_results(tmp_path):
-    (tmp_path / "proofs_io-boundary_ss.json").write_text((CASES / "proofs_raw.json").read_text())
+    """Each test worker writes its own folder below build/shifting/; the newest copy of a result counts."""
+    (tmp_path / "gw0").mkdir()
+    (tmp_path / "gw0" / "proofs_io-boundary_ss.json").write_text((CASES / "proofs_raw.json").read_text())
     out = proofs.merge_build_results({}, "io-boundary", ("tt", "ss"), tmp_path)
     assert set(out) == {"t_good", "t_bad"} and set(out["t_good"]) == {"ss"}
+    (tmp_path / "gw1").mkdir()
+    (tmp_path / "gw1" / "proofs_io-boundary_ss.json").write_text('{"t_new": {"fails": {}, "numbers": {}}}')
+    assert set(proofs.merge_build_results({}, "io-boundary", ("ss",), tmp_path)) == {"t_new"}
 
 
 # ---- collect helpers ---------------------------------------------------------------------------------

@@ -45,7 +45,7 @@ def test_sweep_steps_of_each_config_and_unknown_config():
         assert first > 0 > last and coarse > fine > 0
         assert first < dq.PERIOD_PS[config] // 2 and -last < dq.PERIOD_PS[config] // 2 - dq.EDGE_PS
     with pytest.raises(dq.DqError, match="no dq sweep"):
-        dq.sweep_steps("mid-boundary")
+        dq.sweep_steps("noconfig")
 
 
 # ---- cycle plans -------------------------------------------------------------------------------
@@ -274,7 +274,7 @@ def test_cli_errors(argv, message, capsys, tmp_path):
     assert message in err and "bs_lcff_cpn_1" in err
 
 
-@pytest.mark.parametrize("argv", [["dq", "bs_lcff_cpn_1", "--config", "mid"], ["dq", "bs_lcff_cpn_1", "--corner", "xx"],
+@pytest.mark.parametrize("argv", [["dq", "bs_lcff_cpn_1", "--config", "noconfig"], ["dq", "bs_lcff_cpn_1", "--corner", "nocorner"],
                                   ["dq"]])
 def test_cli_refuses_unknown_config_corner_or_no_cell(argv, capsys):
     with pytest.raises(SystemExit) as exc:
@@ -285,4 +285,4 @@ def test_cli_refuses_unknown_config_corner_or_no_cell(argv, capsys):
 
 def test_run_refuses_unknown_corner():
     with pytest.raises(dq.DqError, match="unknown corner"):
-        dq.run(["bs_lcff_cpn_1"], "core-boundary", "hot")
+        dq.run(["bs_lcff_cpn_1"], "core-boundary", "nocorner")

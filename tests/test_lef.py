@@ -11,7 +11,7 @@ from pathlib import Path
 import gdstk
 import pytest
 
-from border_shift import lef, rules
+from border_shift import cells, lef, rules
 from border_shift.geometry import Cell
 from border_shift.layers import LAYERS
 
@@ -392,23 +392,12 @@ def test_diff_text():
     assert lef.committed_path("bs_inv_1", "io-boundary").parts[-2:] == ("io-boundary", "bs_inv_1.lef")
 
 
-# -- the real cells (once border_shift.cells exists) --------------------------
-def _real_cells():
-    try:
-        from border_shift import cells
-        return sorted(cells.CELLS)
-    except (ImportError, AttributeError):
-        return []
-
-
-REAL = _real_cells()
-REAL_PARAMS = [(c, n) for c in sorted(rules.CONFIGS) for n in REAL] or [
-    pytest.param(None, None, marks=pytest.mark.skip(reason="border_shift.cells has no CELLS registry yet"))]
+# -- the real cells ----------------------------------------------------------------
+REAL_PARAMS = [(c, n) for c in sorted(rules.CONFIGS) for n in sorted(cells.CELLS)]
 
 
 @pytest.mark.parametrize("config, name", REAL_PARAMS)
 def test_real_cell_lef(config, name, tmp_path):
-    from border_shift import cells
     rs = rules.config(config)
     cell = cells.build(name, rs)
     text = lef.lef_text(cell, rs)

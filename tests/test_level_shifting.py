@@ -7,12 +7,14 @@ The hand-written cells in tests/cases/shifting/ go through the same benches (tt)
 pass, and the bad ones must fail the proof they were made to fail (so no check here is toothless).
 Per config and corner: one operating-point deck for all cells, and one transient deck and one
 sweep deck per cell (the sweep stops at the first VDDL where the cell no longer converts), run in
-parallel. Numbers are printed (pytest -rP) and written to build/shifting/.
+parallel. Numbers are printed (pytest -rP) and written to build/shifting/<xdist worker>/.
 """
 import json
 from pathlib import Path
 
 import pytest
+
+from conftest import worker_folder
 
 from border_shift import rules
 from border_shift.datasheet import proofs as datasheet_proofs
@@ -20,7 +22,7 @@ from border_shift.signoff import shifting as S
 
 pytestmark = pytest.mark.tools
 CASES = Path(__file__).parent / "cases" / "shifting"
-OUT = Path(__file__).resolve().parents[1] / "build" / "shifting"
+OUT = worker_folder(Path(__file__).resolve().parents[1] / "build" / "shifting")
 CORNERS = ("tt", "ss")
 
 BUF = {(0,): {"X": 0}, (1,): {"X": 1}}
@@ -88,8 +90,7 @@ def test_swing_contention_sequencing(config, corner, tmp_path_factory):
     """Every level-converting cell of the registry: full swing (21 fF, 14 x bs_inv_1), static
     VDDH current <= CONTENTION_LIMIT_A in every state, power sequencing if it has SLEEP."""
     _, duts, _, _ = prepared(config, tmp_path_factory.getbasetemp() / "shift_prep")
-    if not duts:
-        pytest.skip(f"no level-converting cell in the registry for {config}")
+    assert duts, f"no level-converting cell in the registry for {config}"
     verdicts = _verdicts(config, corner, duts, tmp_path_factory.mktemp(f"shift_{config}_{corner}"), tmp_path_factory)
     raw = {k: {"fails": v.fails, "numbers": v.numbers} for k, v in verdicts.items()}
     _dump(f"proofs_{config}_{corner}.json", raw)
@@ -124,8 +125,7 @@ def test_minimum_vddl(config, corner, tmp_path_factory):
     (reported; asserted only to exist and lie below the nominal VDDL)."""
     r = rules.config(config)
     driver, duts, _, includes = prepared(config, tmp_path_factory.getbasetemp() / "shift_prep")
-    if not duts:
-        pytest.skip(f"no level-converting cell in the registry for {config}")
+    assert duts, f"no level-converting cell in the registry for {config}"
     work = tmp_path_factory.mktemp(f"sweep_{config}_{corner}")
     outs = S.run_benches([(S.sweep_deck([d], driver, includes, config, corner, r.vddh, r.vddl), work,
                            f"sweep_{d.label}", 1800, True) for d in duts])

@@ -154,10 +154,12 @@ def test_make_deck_plain_and_sweep():
 def test_benches_run_without_klu(tmp_path, monkeypatch):
     """The shifting benches keep the sign-off start-up settings except KLU (io DCVSL decks crawled)."""
     assert "klu" not in S.SPICEINIT and "set ngbehavior=hsa" in S.SPICEINIT
-    monkeypatch.setattr(S, "require_tool", lambda name: "ngspice")
-    monkeypatch.setattr(S, "run_job", lambda *a, **k: "VDDL 1.25\n")
+    calls = []
+    monkeypatch.setattr(S.sim, "require_tool", lambda name: "ngspice")
+    monkeypatch.setattr(S.sim, "run_job", lambda *a, **k: calls.append(k) or "VDDL 1.25\n")
     S.run_bench("* deck\n", tmp_path, "b")
     assert (tmp_path / ".spiceinit").read_text() == S.SPICEINIT
+    assert calls[0]["env"] == {"OMP_NUM_THREADS": "1"}
 
 
 def test_static_deck_has_convergence_options():

@@ -119,7 +119,7 @@ def test_missing_top_cell(layouts, tmp_path):
 
 
 def test_unknown_gds_layer_is_an_error(layouts, tmp_path):
-    gdstk = pytest.importorskip("gdstk")
+    import gdstk
     lib = gdstk.read_gds(str(layouts["clean"]))
     cell = next(c for c in lib.cells if c.name == TOP)
     cell.add(gdstk.rectangle((0, 0), (1, 1), layer=236, datatype=7))

@@ -59,7 +59,7 @@ def test_truth_table_deck_multi_and_swing():
     with pytest.raises(sim.SimError):     # B is neither input, output nor supply
         sim.make_truth_table_deck_multi([bad], "tt", 1.8, pdk_root="/pdk")
     with pytest.raises(ValueError):
-        sim.lib_line("typ", "/pdk")
+        sim.lib_line("nocorner", "/pdk")
 
 
 def test_parse_and_check_truth_table():

@@ -64,9 +64,10 @@ def orfs_command(target: str, work: Path, variables: dict[str, str]) -> list[str
     return cmd + [target]
 
 
-def orfs_env() -> dict[str, str]:
-    """Environment of ORFS runs: yosys-abc hangs with a long TMPDIR."""
-    env = dict(os.environ)
+def orfs_env(run_folder: Path) -> dict[str, str]:
+    """Environment of ORFS runs: the tools' own files kept in the run folder (tools.tool_env), and a
+    short TMPDIR (yosys-abc hangs with a long one)."""
+    env = tools.tool_env(run_folder)
     env["TMPDIR"] = "/tmp"
     return env
 
@@ -94,7 +95,7 @@ def run_stages(dirs: RunDirs, variables: dict[str, str], progress=print,
             with open(log, "w") as fh:
                 fh.write("$ " + " ".join(cmd) + "\n")
                 fh.flush()
-                proc = subprocess.run(cmd, cwd=dirs.work, env=orfs_env(), stdin=subprocess.DEVNULL,
+                proc = subprocess.run(cmd, cwd=dirs.work, env=orfs_env(dirs.work), stdin=subprocess.DEVNULL,
                                       stdout=fh, stderr=subprocess.STDOUT, timeout=timeout)
         except subprocess.TimeoutExpired as exc:
             raise BlockError(f"ORFS {stage} timed out after {timeout:.0f} s; log {log}") from exc

@@ -180,6 +180,10 @@ def place_density(util: float) -> float:
     return round(min(0.95, util + 0.08), 3)
 
 
+#: the flow's one random seed (ORFS passes it to the detailed router as -or_seed)
+OR_SEED = 1
+
+
 def make_variables(design: str, config: str, util: float, variant: str, num_cores: int,
                    plan: TapPlan) -> dict[str, str]:
     """The make variables of one ORFS run (passed on the command line, so sub-makes see them)."""
@@ -201,4 +205,5 @@ def make_variables(design: str, config: str, util: float, variant: str, num_core
         "PLACE_DENSITY": f"{place_density(util):g}",
         "FLOW_VARIANT": variant,
         "NUM_CORES": str(num_cores),
+        "OR_SEED": str(OR_SEED),
     }

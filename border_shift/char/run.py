@@ -26,8 +26,8 @@ from typing import Callable, Dict, List, Optional, Sequence
 from .. import rules
 from ..fileio import atomic_write_text
 from ..signoff.extract import extract_lvs, extract_rc
-from ..signoff.sim import subckt_pins
-from ..signoff.tools import SignoffError, pdk_file, pdk_root, require_tool
+from ..signoff.sim import ONE_THREAD_ENV, subckt_pins
+from ..signoff.tools import SignoffError, pdk_file, pdk_root, require_tool, tool_env
 from . import decks as D
 from . import settings as S
 from .measure import read_raw_file
@@ -100,7 +100,7 @@ class Ngspice:
         t0 = time.monotonic()
         with open(log, "wb") as fh:
             proc = subprocess.Popen([self.exe, "-b", deck.name], cwd=folder, stdin=subprocess.DEVNULL,
-                                    stdout=fh, stderr=subprocess.STDOUT, env={**os.environ, "OMP_NUM_THREADS": "1"})
+                                    stdout=fh, stderr=subprocess.STDOUT, env={**tool_env(folder), **ONE_THREAD_ENV})
             timer = threading.Timer(timeout, proc.kill)
             timer.start()
             try:

@@ -8,6 +8,8 @@ from __future__ import annotations
 
 from typing import Dict, Tuple
 
+from ..signoff import sim
+
 #: input slew index (ns, 20-80 %) per configuration: the io devices are slower and drive slower edges
 SLEWS_NS: Dict[str, Tuple[float, ...]] = {
     "core-boundary": (0.01, 0.025, 0.06, 0.15, 0.35, 0.8, 1.5),
@@ -47,8 +49,8 @@ SPICE_OPTIONS = ".option reltol=1e-4 trtol=1"
 LEAKAGE_OPTIONS = ".option reltol=1e-4 trtol=1 method=gear"
 #: ngspice start-up: the kit's compatibility mode, KLU, and one thread per run (this ngspice evaluates
 #: BSIM4 devices in OpenMP threads by default: twice the CPU time for 10 % less wall time on one deck,
-#: and the runs already fill every core)
-SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\noption klu\nset num_threads=1\n"
+#: and the runs already fill every core); the same file as every other bench's
+SPICEINIT = sim.SPICEINIT
 
 #: sequential constraints: a setup/hold/recovery point passes when Q reaches its new value no later than
 #: (1 + PUSHOUT) x its clock-to-Q at a relaxed timing (the upper end of the search range)

@@ -1,7 +1,7 @@
 """Level-shifting proof results for the datasheets: a short committed summary per configuration.
 
 The proofs (tests/test_level_shifting.py on signoff/shifting.py) write their raw results to
-build/shifting/proofs_<config>_<corner>.json and min_vddl_<config>_<corner>.json. A datasheet shows
+build/shifting/<test worker>/proofs_<config>_<corner>.json and min_vddl_<config>_<corner>.json. A datasheet shows
 the full-swing verdict with the worst levels and the minimum VDDL at tt and ss; those few numbers are
 kept, as printed, in docs/datasheets/<config>/proofs.json, so pages regenerate without a simulator.
 The proofs compare their fresh results with this summary (`check_fresh`), so it cannot go stale.
@@ -121,12 +121,13 @@ def differences(summary: Dict[str, dict], corner: str, kind: str, raw: dict) -> 
 
 
 def merge_build_results(summary: Dict[str, dict], config: str, corners, shifting_dir: Path = SHIFTING_DIR):
-    """Merge every raw result file of `config` found in build/shifting/ into the summary."""
+    """Merge every raw result file of `config` found in build/shifting/<test worker>/ into the summary
+    (of several workers' copies, the newest)."""
     for corner in corners:
         for kind in _FIELD:
-            path = Path(shifting_dir) / f"{kind}_{config}_{corner}.json"
-            if path.is_file():
-                summary = merge(summary, corner, kind, json.loads(path.read_text()))
+            found = sorted(Path(shifting_dir).glob(f"*/{kind}_{config}_{corner}.json"), key=lambda p: p.stat().st_mtime)
+            if found:
+                summary = merge(summary, corner, kind, json.loads(found[-1].read_text()))
     return summary
 
 

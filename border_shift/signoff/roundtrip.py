@@ -10,6 +10,8 @@ import os
 import subprocess
 from pathlib import Path
 
+from .tools import require_tool, tool_env
+
 XOR_LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon1": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
@@ -29,8 +31,8 @@ def mag_to_gds(mag_dir: Path, cell: str, gds_out: Path, timeout: float = 120) ->
     rc = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.tech/magic/sky130A.magicrc"
     script = Path(mag_dir) / f"{cell}.mag2gds.tcl"
     script.write_text(magic_tcl_mag_to_gds(cell, Path(gds_out).resolve()))
-    proc = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
-                          cwd=mag_dir, capture_output=True, text=True, timeout=timeout)
+    proc = subprocess.run([require_tool("magic"), "-dnull", "-noconsole", "-rcfile", str(rc), script.name],
+                          cwd=mag_dir, capture_output=True, text=True, timeout=timeout, env=tool_env(mag_dir))
     if not Path(gds_out).exists():
         raise RuntimeError(f"Magic did not write {gds_out}:\n{proc.stdout[-2000:]}\n{proc.stderr[-2000:]}")
     return Path(gds_out)

@@ -40,7 +40,7 @@ from pathlib import Path
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from . import sim
-from .tools import SignoffError, allowed_cores, require_tool, run_job
+from .tools import SignoffError, allowed_cores
 
 # ---- stated limits (docs/level-shifting.md states the same numbers) ----------------------------
 #: full swing: a high output must reach this fraction of VDDH ...
@@ -512,11 +512,10 @@ def run_bench(deck: str, workdir: Path, name: str, timeout: float = 1800, allow_
     where the cell no longer switches cleanly can do that; its values then read as not measured)."""
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     path = workdir / f"{name}.spice"
     path.write_text(deck)
     log = workdir / f"{name}.log"
-    out = run_job([require_tool("ngspice"), "-b", path.name], workdir, log, timeout=timeout)
+    out = sim.ngspice_job(path.name, workdir, log, timeout, SPICEINIT)
     bad = fatal_lines(out, allow_aborted)
     if bad:
         raise BenchError(f"ngspice reported errors on {path}; log {log}:\n" + "\n".join(bad[:20]))

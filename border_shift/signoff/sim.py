@@ -430,6 +430,16 @@ def check_decap(cap_ff: Optional[float], min_ff: float, max_ff: float) -> List[s
 
 
 # ---- running ---------------------------------------------------------------------------------
+#: ngspice runs on one thread: `set num_threads=1` in SPICEINIT, and OpenMP told the same
+ONE_THREAD_ENV = {"OMP_NUM_THREADS": "1"}
+
+
+def ngspice_job(deck_name: str, workdir: Path, log: Path, timeout: float, spiceinit: str = SPICEINIT) -> str:
+    """Run `ngspice -b deck_name` in workdir, its `.spiceinit` written first, on one thread; return the log."""
+    (Path(workdir) / ".spiceinit").write_text(spiceinit)
+    return run_job([require_tool("ngspice"), "-b", deck_name], workdir, log, env=ONE_THREAD_ENV, timeout=timeout)
+
+
 def run_deck(deck: str, workdir: Path, name: str = "deck", timeout: float = 600) -> str:
     """Write `<name>.spice` and `.spiceinit` into workdir, run `ngspice -b`, return its output.
 
@@ -437,11 +447,10 @@ def run_deck(deck: str, workdir: Path, name: str = "deck", timeout: float = 600)
     """
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
     deck_path = workdir / f"{name}.spice"
     deck_path.write_text(deck)
     log = workdir / f"{name}.log"
-    out = run_job([require_tool("ngspice"), "-b", deck_path.name], workdir, log, timeout=timeout)
+    out = ngspice_job(deck_path.name, workdir, log, timeout)
     fatal = [l for l in out.splitlines()
              if re.search(r"(?i)\berror\b|could not find|unknown subckt|no such", l)
              and not l.startswith(("LEVEL", "ILEAK", "CAP"))]

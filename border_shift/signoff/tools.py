@@ -79,18 +79,35 @@ def allowed_cores() -> int:
         return os.cpu_count() or 1
 
 
+#: below a run folder: where the tools keep their own settings, histories and caches
+TOOL_HOME = ".tool-home"
+
+
+def tool_env(run_folder, base: dict | None = None) -> dict[str, str]:
+    """`base` (default: this process's environment) with every tool's own settings, histories and caches
+    pointed below `run_folder`/.tool-home, never into $HOME: KLayout (KLAYOUT_HOME) and the XDG folders
+    (Yosys keeps its history in XDG_STATE_HOME)."""
+    home = Path(run_folder).resolve() / TOOL_HOME
+    env = dict(os.environ if base is None else base)
+    env["KLAYOUT_HOME"] = str(home / "klayout")
+    for kind in ("CONFIG", "CACHE", "STATE", "DATA"):
+        env[f"XDG_{kind}_HOME"] = str(home / kind.lower())
+    return env
+
+
 def run_job(cmd, cwd, log_path, env=None, timeout: float = DEFAULT_TIMEOUT,
             inherit_env: bool = True, nofile: int | None = None) -> str:
     """Run one tool job; write stdout+stderr to `log_path`; return the log text.
 
-    `env` entries are added to the current environment (or, with inherit_env=False, are the whole
-    environment); `nofile` sets the job's open-file limit. A non-zero exit, a timeout or a missing
-    executable raises SignoffError with the log tail.
+    `env` entries are added to the current environment with the tools' own files kept in `cwd`
+    (`tool_env`), or, with inherit_env=False, are the whole environment; `nofile` sets the job's
+    open-file limit. A non-zero exit, a timeout or a missing executable raises SignoffError with the
+    log tail.
     """
     cwd = Path(cwd)
     log_path = Path(log_path)
     log_path.parent.mkdir(parents=True, exist_ok=True)
-    full_env = dict(os.environ) if inherit_env else {}
+    full_env = tool_env(cwd) if inherit_env else {}
     if env:
         full_env.update({k: str(v) for k, v in env.items()})
     cmd = [str(c) for c in cmd]

@@ -11,7 +11,7 @@ import subprocess
 from pathlib import Path
 from typing import Dict, Sequence, Tuple, Union
 
-from .tools import SignoffError, require_tool
+from .tools import SignoffError, require_tool, tool_env
 
 #: supply pins tied to constant logic levels in the testbench
 SUPPLY_LEVELS = {"VPWR": 1, "VPB": 1, "VDDL": 1, "VGND": 0, "VNB": 0}
@@ -117,8 +117,9 @@ def run_testbench(verilog_path: Path, module: str, make_tb, workdir: Path, tag: 
     workdir = Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     iverilog, vvp = require_tool("iverilog"), require_tool("vvp")
+    env = tool_env(workdir)
     pre = subprocess.run([iverilog, "-g2012", "-DUSE_POWER_PINS", "-E", "-o", "-", str(verilog_path)],
-                         capture_output=True, text=True)
+                         capture_output=True, text=True, env=env)
     if pre.returncode:
         raise VerilogModelError(f"iverilog -E failed on {verilog_path}:\n{pre.stderr}")
     tb = workdir / f"{tag}_{module}.v"
@@ -127,10 +128,10 @@ def run_testbench(verilog_path: Path, module: str, make_tb, workdir: Path, tag: 
     cmd = [iverilog, "-g2012", "-DUSE_POWER_PINS", "-o", str(exe), "-s", "tb"]
     if specify:
         cmd.append("-gspecify")
-    comp = subprocess.run(cmd + [str(verilog_path), str(tb)], capture_output=True, text=True)
+    comp = subprocess.run(cmd + [str(verilog_path), str(tb)], capture_output=True, text=True, env=env)
     if comp.returncode:
         raise VerilogModelError(f"iverilog failed on {verilog_path}:\n{comp.stderr}")
-    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=workdir)
+    run = subprocess.run([vvp, "-n", str(exe)], capture_output=True, text=True, cwd=workdir, env=env)
     (workdir / f"{tag}_{module}.log").write_text(run.stdout + run.stderr)
     if run.returncode:
         raise VerilogModelError(f"vvp failed for {module}:\n{run.stderr}")

@@ -8,14 +8,43 @@ Cells sit on a 4.07 um row with a 0.48 um site and 0.37 um met1 pitch, in two co
 | `core-boundary` (default) | `sky130_fd_pr__nfet_01v8` / `pfet_01v8`, L 0.15 um | 1.8 V | VDDL 1.25 V |
 | `io-boundary` | `sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5`, L 0.5 um | 3.3 V | 1.8 V |
 
-## Set-up (a fresh machine needs only the EDA tools and `$PDK_ROOT`)
+## Set-up
 
 ```
-make build    # creates .venv, builds every cell of both configurations into build/<config>/
-make test     # the whole sign-off suite (DRC, LVS, extracted simulation, abutment, damaged copies)
+make build    # creates .venv (pinned Python packages), builds every cell of both configurations into build/<config>/
+make test     # the CI corners' Liberty regenerated (make char-ci), then the whole sign-off suite
 ```
 
-`.ci/run` calls `make test`. Measured on a fresh clone on 2026-12-16 with all 21 cells, both
+A fresh machine needs the EDA tools and the two kits below; the project uses them where they lie and
+copies none of their files. Tested with:
+
+| tool | version | used for |
+|---|---|---|
+| magic | 8.3.629 | DRC (drc(full)), extraction (LVS and R+C) |
+| netgen | 1.5.321 (netgen-lvs) | LVS with the kit's `sky130A_setup.tcl` |
+| klayout | 0.30.8 | DRC (`sky130A_mr.drc`), pictures |
+| ngspice | 45 | every simulation |
+| openroad, sta | 26Q2, OpenSTA 3.1.0 | blocks; Liberty checks |
+| yosys | 0.69 | blocks (through OpenROAD-flow-scripts) |
+| iverilog, vvp | 13.0 | Verilog models |
+| setarch | util-linux 2.41 | reproducible Magic extraction (`setarch -R`) |
+| make, git, python3 (>= 3.11, with venv) | | set-up and tests |
+
+- `$PDK_ROOT`: the folder that holds `sky130A` (open_pdks 1.0.493 tested).
+- `$FLOW_HOME`: OpenROAD-flow-scripts' `flow` folder (its Makefile and `platforms/`).
+- netgen must be netgen-lvs (`netgen -batch quit` prints "Netgen 1.5..."). Debian's `netgen` package
+  is a finite-element mesh generator of the same name, not the LVS tool.
+
+`.ci/run` first runs `.ci/setup`, which checks each tool, `$PDK_ROOT` and `$FLOW_HOME` (one line per
+missing item, naming where it looked) and installs with `apt-get` (after `apt-get update`) only the
+Debian packages that are missing (make, git, util-linux, python3, python3-venv); `make build` installs
+the Python packages into `.venv`, pinned with their dependencies in `requirements.lock`. Nothing is
+written to `$HOME`: pip's cache and the tools' own settings and histories (KLayout, Yosys, OpenROAD)
+go below the run folders (`signoff.tools.tool_env`); CI passes with `HOME=$(mktemp -d)`. Then
+`make test`, and at the end `reports/unmet.md`, the figures not yet met (`make release` refuses to tag
+while it lists one).
+
+Measured on a fresh clone on 2026-12-16 with all 21 cells, both
 configurations (858 tests: sign-off, level-shifting proofs, the four CI Liberty files regenerated and
 checked, `border-shift dq` benches, busx routed and signed off in both configurations):
 `taskset -c 0,1 make build` 17 s, then `taskset -c 0,1 .ci/run` 34 min 47 s (858 passed) on the

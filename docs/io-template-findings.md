@@ -5,10 +5,10 @@ shared 4.07 um row (0.48 site, met1 rails 0.48 wide on y = 0 VGND / y = 4.07 VPW
 li1 signal strips on x = 0.24 + 0.48k, no met2). The real generators in `border_shift/template.py` and
 `border_shift/cells/` should take the numbers below. All values are um, cell origin at lower left, row in R0.
 
-Prototype script (not in the repo): **`/tmp/io_proto/proto.py`** (uses `border_shift.geometry.Cell` and
-`rules.io`; run with `/work/main/.venv/bin/python`). Check scripts are next to it: `check.sh` (Magic drc(full)
-counted with `drc listall why`, plus KLayout `sky130A_mr.drc` with feol=1 beol=1 offgrid=1 floating_met=1),
-`ext.tcl` (Magic extraction), `lvs.sh` (netgen) and the hand-written netlists in `cdl/`.
+The prototype script and its check scripts were throw-away work and are not kept; what they found is
+below, and the library's generators and sign-off (`border_shift/template.py`, `border_shift/cells/`,
+`border_shift/signoff/`: Magic drc(full) counted with `drc listall why`, KLayout `sky130A_mr.drc` with
+feol=1 beol=1 offgrid=1 floating_met=1, Magic extraction, netgen) now check the same things on every cell.
 
 ## Result
 

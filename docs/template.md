@@ -64,8 +64,8 @@ KLayout, found by the abutment arrays); aligned straps still merge into one line
 In a block, pdngen draws met2 VDDL straps at a pitch of **13.44 um** (28 sites) with the strap
 centre at an offset **== 0.24 mod 0.48** from the core origin (for example `-offset 20.4`). The strap
 then lies on a met2 track, and a level shifter placed on a site under it has its VDDL pin exactly
-on the strap (cell x = strap centre - 1.68). See `/work/shared/notes/openroad.md` §3 for the
-pdn.tcl and the post-placement snap script. A strap costs one met2 track in 28.
+on the strap (cell x = strap centre - 1.68). The platform's `platform/common/pdn.tcl` draws
+the straps and `platform/common/vddl_snap.tcl` snaps the converters onto them (docs/block.md). A strap costs one met2 track in 28.
 
 ## Wells, implants, taps
 

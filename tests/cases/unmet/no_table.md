@@ -1,0 +1,3 @@
+# Figures not yet met
+
+Nothing here is a table.
