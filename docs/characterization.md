@@ -95,7 +95,7 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 
 | check | damaged copy it must catch |
 |---|---|
-| committed Liberty equals a fresh `char` of tt and ss, both configs, value by value as printed | one delay changed |
+| committed Liberty equals a fresh `char` of tt and ss, both configs, value by value as printed (`make char-ci`, which `make test` runs before pytest, writes it to build/char-ci/; the test refuses a copy older than border_shift/ or cells/) | one delay changed |
 | OpenSTA reads every file without a warning | a table row one value short |
 | OpenSTA reports a path through every output of every timed cell (one instance each) | - (tie/physical cells have no arcs) |
 | one arc per cell re-simulated at 1/4 of the way between table points (3,3) and (4,4): within 10 % | that table with the (3,3) delay halved |
