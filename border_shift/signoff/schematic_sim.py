@@ -9,8 +9,9 @@ ngspice exactly as committed, goes through the same bench as two Magic extractio
                   (ad/as/pd/ps), no wiring;
   * `cdl`:        the committed CDL: devices only, no junctions, no wiring.
 
-Each figure is one that parasitics can only raise: a delay of every arc (char.decks benches at one
-slew and load), the decap's VPWR-VGND capacitance, the tie cell's output resistance.  The CDL is
+Each figure is one that parasitics can only raise: the delay and the output transition of every arc
+(char.decks benches at one slew and load), the decap's VPWR-VGND capacitance, the tie cell's output
+resistance.  The CDL is
 therefore the fastest of the three.  The check, per figure::
 
     wiring = extraction / devices      what the extraction's wiring adds (measured, reported)
@@ -167,7 +168,8 @@ def delay_deck(env: D.Env, window_ns: float) -> Tuple[D.Deck, Dict[object, D.Ben
 
 
 def delays(env: D.Env, benches: Dict[object, D.Bench], results) -> Dict[str, float]:
-    """{arc: delay (s)} from a delay deck's results: 'A->Y fall', 'A->X rise when !B', 'CLK->Q rise', ..."""
+    """{arc: delay or transition (s)} from a delay deck's results: 'A->Y fall', 'A->Y fall transition',
+    'A->X rise when !B', 'CLK->Q rise', ..."""
     spec = env.spec
     _, loads = bench_point(spec)
     out: Dict[str, float] = {}
@@ -240,7 +242,8 @@ def parse_values(output: str) -> Dict[str, float]:
 def simulate(spec: CellSpec, netlist: Path, corner, models: Sequence[str], folder: Path, runner,
              name: str) -> Dict[str, float]:
     """The figures of `spec` with `netlist` (the CDL or an extraction) standing for the cell:
-    delays (s) of a timed cell, capacitance (F) of a decap, output resistances (ohm) of a tie cell."""
+    delays and transitions (s) of a timed cell, capacitance (F) of a decap, output resistances (ohm)
+    of a tie cell."""
     netlist = Path(netlist).resolve()
     folder = Path(folder)
     if spec.kind in ("combinational", "sequential"):
