@@ -44,11 +44,11 @@ go below the run folders (`signoff.tools.tool_env`); CI passes with `HOME=$(mkte
 `make test`, and at the end `reports/unmet.md`, the figures not yet met (`make release` refuses to tag
 while it lists one).
 
-Measured on a fresh clone on 2026-12-16 with all 21 cells, both
-configurations (858 tests: sign-off, level-shifting proofs, the four CI Liberty files regenerated and
-checked, `border-shift dq` benches, busx routed and signed off in both configurations):
-`taskset -c 0,1 make build` 17 s, then `taskset -c 0,1 .ci/run` 34 min 47 s (858 passed) on the
-shared 8-core machine.
+Measured on a fresh clone on 2026-12-16 with all 21 cells, both configurations, `HOME=$(mktemp -d)`
+(left empty) and `taskset -c 0,1` on the shared 8-core machine: `make build` 18 s, then `.ci/run`
+27 min 52 s: `make char-ci` (the four CI Liberty files) 16 min 10 s, then pytest 11 min 38 s,
+930 passed (sign-off, CDL against extraction, level-shifting proofs, Liberty checks, `border-shift dq`
+benches, busx routed and signed off in both configurations).
 At the end pytest prints a per-cell table (cell, config, Magic DRC, KLayout DRC, LVS, tt, ss) and the
 25 slowest tests.
 
