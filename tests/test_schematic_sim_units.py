@@ -41,13 +41,6 @@ def test_unbinned_device_from_ngspice_log():
     assert X.unbinned_device("Error: incomplete or empty netlist") is None
 
 
-def test_netlist_pins_joins_continuations():
-    text = "* c\n.subckt inv A Y\n+ VGND VNB VPB VPWR\nX1 Y A VGND VNB n w=1 l=1\n.ends\n"
-    assert X.netlist_pins(text, "inv") == ["A", "Y", "VGND", "VNB", "VPB", "VPWR"]
-    with pytest.raises(X.SchematicSimError, match="not found"):
-        X.netlist_pins(text, "buf")
-
-
 def tie_spec() -> CellSpec:
     return CellSpec("bs_conb_1", "core-boundary", "tie", ["HI", "LO"], [], ["HI", "LO"],
                     ["VGND", "VNB", "VPB", "VPWR"], ["HI", "LO", "VGND", "VNB", "VPB", "VPWR"], {}, {},
@@ -60,9 +53,9 @@ def test_tie_deck_holds_each_output_off_its_rail(tmp_path):
     text = X.tie_deck(cdl, tie_spec(), ["* models"], 25.0, 1.8)
     assert "Vo_hi o_hi 0 DC 1.62" in text and "Vo_lo o_lo 0 DC 0.18" in text
     assert "Xcell o_hi o_lo 0 0 vpwr vpwr bs_conb_1" in text
-    assert X.parse_values("R HI 1234.5\nR LO 987\nnoise\n") == {"HI": 1234.5, "LO": 987.0}
+    assert X.tie_resistances("R HI 1234.5\nR LO 987\nnoise\n") == {"HI": 1234.5, "LO": 987.0}
     with pytest.raises(X.SchematicSimError, match="no value"):
-        X.parse_values("R HI nan-ish\n")
+        X.tie_resistances("R HI nan-ish\n")
 
 
 def test_a_cell_without_arcs_has_no_delay_deck():

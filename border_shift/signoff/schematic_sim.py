@@ -128,15 +128,6 @@ def unbinned_device(log: str) -> Optional[str]:
     return m.group(1) if m else None
 
 
-def netlist_pins(text: str, cell: str) -> List[str]:
-    """Port order of `.subckt cell` in a netlist (CDL or extraction; `+` continuations joined)."""
-    for line in re.sub(r"\n\+", " ", text).splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1] == cell:
-            return [w for w in words[2:] if "=" not in w]
-    raise SchematicSimError(f".subckt {cell} not found")
-
-
 # ---- delays ----------------------------------------------------------------------------------------
 def bench_point(spec: CellSpec) -> Tuple[float, Dict[str, float]]:
     """(input slew ns, {output: load fF}) of the delay bench."""
@@ -201,7 +192,7 @@ def delays(env: D.Env, benches: Dict[object, D.Bench], results) -> Dict[str, flo
 def tie_deck(netlist: Path, spec: CellSpec, corner_lines: Sequence[str], temp_c: float, vddh: float) -> str:
     """Operating point with each tie output held TIE_DROOP_FRAC x VDDH off the rail it ties to; prints
     `R <pin> <ohm>` (the droop over the current the output delivers)."""
-    pins = netlist_pins(Path(netlist).read_text(), spec.name)
+    pins = sim.subckt_pins(Path(netlist).read_text(), spec.name)
     levels = spec.table.get(())
     if not levels:
         raise SchematicSimError(f"{spec.name}: no tie levels in its model")
@@ -225,17 +216,14 @@ def tie_deck(netlist: Path, spec: CellSpec, corner_lines: Sequence[str], temp_c:
     return "\n".join(lines + control + ["quit", ".endc", ".end", ""])
 
 
-def parse_values(output: str) -> Dict[str, float]:
-    """`R <name> <value>` lines of an ngspice run -> {name: value}."""
-    out = {}
-    for line in output.splitlines():
-        words = line.split()
-        if len(words) == 3 and words[0] == "R":
-            try:
-                out[words[1]] = float(words[2])
-            except ValueError:
-                raise SchematicSimError(f"no value in {line!r}") from None
-    return out
+def tie_resistances(output: str) -> Dict[str, float]:
+    """{pin: ohm} from a tie deck's `R <pin> <ohm>` lines (char.decks.parse_results); a line without a
+    number is an error."""
+    values = D.parse_results(output)
+    missing = sorted(k for k, v in values.items() if v is None)
+    if missing:
+        raise SchematicSimError(f"no value for {missing} in the tie deck's output")
+    return values
 
 
 # ---- running -----------------------------------------------------------------------------------------
@@ -247,7 +235,7 @@ def simulate(spec: CellSpec, netlist: Path, corner, models: Sequence[str], folde
     netlist = Path(netlist).resolve()
     folder = Path(folder)
     if spec.kind in ("combinational", "sequential"):
-        env = D.Env(spec, str(netlist), netlist_pins(netlist.read_text(), spec.name), corner, models)
+        env = D.Env(spec, str(netlist), sim.subckt_pins(netlist.read_text(), spec.name), corner, models)
         holder: Dict[str, dict] = {}
 
         def build(window):
@@ -259,8 +247,8 @@ def simulate(spec: CellSpec, netlist: Path, corner, models: Sequence[str], folde
         return delays(env, holder["benches"], res)
     if spec.kind == "tie":
         out = runner.run(tie_deck(netlist, spec, models, corner.temp_c, corner.vddh), folder, name)
-        return {f"{p} output resistance": r for p, r in parse_values(out).items()}
-    job = sim.CellJob(netlist, spec.name, netlist_pins(netlist.read_text(), spec.name))
+        return {f"{p} output resistance": r for p, r in tie_resistances(out).items()}
+    job = sim.CellJob(netlist, spec.name, sim.subckt_pins(netlist.read_text(), spec.name))
     text = sim.make_decap_deck_multi([job], corner.process, corner.vddh)
     cap = sim.parse_decap(runner.run(text, folder, name)).get(spec.name)
     if cap is None:

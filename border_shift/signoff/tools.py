@@ -83,12 +83,12 @@ def allowed_cores() -> int:
 TOOL_HOME = ".tool-home"
 
 
-def tool_env(run_folder, base: dict | None = None) -> dict[str, str]:
-    """`base` (default: this process's environment) with every tool's own settings, histories and caches
-    pointed below `run_folder`/.tool-home, never into $HOME: KLayout (KLAYOUT_HOME) and the XDG folders
-    (Yosys keeps its history in XDG_STATE_HOME)."""
+def tool_env(run_folder) -> dict[str, str]:
+    """This process's environment with every tool's own settings, histories and caches pointed below
+    `run_folder`/.tool-home, never into $HOME: KLayout (KLAYOUT_HOME) and the XDG folders (Yosys keeps
+    its history in XDG_STATE_HOME)."""
     home = Path(run_folder).resolve() / TOOL_HOME
-    env = dict(os.environ if base is None else base)
+    env = dict(os.environ)
     env["KLAYOUT_HOME"] = str(home / "klayout")
     for kind in ("CONFIG", "CACHE", "STATE", "DATA"):
         env[f"XDG_{kind}_HOME"] = str(home / kind.lower())
