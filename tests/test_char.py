@@ -123,15 +123,18 @@ def test_resimulation_between_table_points(config, key, name, prepared):
     prep, work = prepared(config, name)
     arc = R.resim_arc(prep.spec)
     text = lib_file(LIB, config, key).read_text()
-    timing = C.find_timing(C.cells(parse_liberty(text))[name], arc.output, arc.related, arc.when)
+    cell = C.cells(parse_liberty(text))[name]
+    # a state's own group where the states differ, else the unconditional one (all states within 2 %)
+    when = arc.when if C.find_timing(cell, arc.output, arc.related, arc.when) else None
+    timing = C.find_timing(cell, arc.output, arc.related, when)
     assert timing is not None, f"no timing group for {arc}"
     tables = C.arc_tables(timing)
     slew, load = C.resim_point(*tables["cell_rise"][:2])
     simulated = R.resimulate(prep, corners.corner(config, key), slew, load, work)
     expected = {k: C.interpolate(*v, slew, load) for k, v in tables.items()}
     assert C.resim_failures(expected, simulated) == []
-    damaged = parse_liberty(C.damage_delay(text, name, arc.output, arc.related, arc.when))
-    dt = C.arc_tables(C.find_timing(C.cells(damaged)[name], arc.output, arc.related, arc.when))
+    damaged = parse_liberty(C.damage_delay(text, name, arc.output, arc.related, when))
+    dt = C.arc_tables(C.find_timing(C.cells(damaged)[name], arc.output, arc.related, when))
     assert C.resim_failures({k: C.interpolate(*v, slew, load) for k, v in dt.items()}, simulated)
 
 
@@ -161,8 +164,22 @@ def verilog_arcs(text: str):
 
 
 def liberty_arcs(cell):
+    """(pin, related, timing_type) of every timing group but the minimum pulse widths (which the models'
+    specify blocks do not declare: every clock and asynchronous control has them, see below)."""
     return {(name, t.attr("related_pin").strip('"'), t.attr("timing_type").strip('"'))
-            for name, pin in C.pins(cell).items() for t in pin.all("timing")}
+            for name, pin in C.pins(cell).items() for t in pin.all("timing")
+            if t.attr("timing_type").strip('"') != "min_pulse_width"}
+
+
+def pulse_widths(cell):
+    """{(pin, 'high'|'low')} of the min_pulse_width groups of a cell."""
+    out = set()
+    for name, pin in C.pins(cell).items():
+        for t in pin.all("timing"):
+            if t.attr("timing_type").strip('"') == "min_pulse_width":
+                out |= {(name, {"rise_constraint": "high", "fall_constraint": "low"}[g.kind])
+                        for g in t.groups if g.kind in ("rise_constraint", "fall_constraint")}
+    return out
 
 
 @pytest.mark.parametrize("config", list(rules.CONFIGS))
@@ -185,6 +202,12 @@ def test_verilog_models_and_liberty_agree(config, tmp_path):
         functions = {p: g.attr("function").strip('"') for p, g in C.pins(cell).items() if g.attr("function")}
         if cell.find("ff"):
             check_flop(name, cell, v, tmp_path)
+            ff = cell.find("ff")
+            clear = (ff.attr("clear") or "").strip('"')
+            expected = {(ff.attr("clocked_on").strip('"'), "high"), (ff.attr("clocked_on").strip('"'), "low")}
+            if clear:
+                expected.add((clear.lstrip("!"), "low" if clear.startswith("!") else "high"))
+            assert pulse_widths(cell) == expected, name
             continue
         table = truth_table(v.verilog_path, name, list(v.inputs), list(v.outputs), tmp_path)
         pairs = [(p, f"{p}_N") for p in v.inputs if f"{p}_N" in v.inputs]

@@ -8,8 +8,9 @@ import pytest
 
 from border_shift.char import checks as C
 from border_shift.char import corners, decks as D, measure as M, settings as S, sta
-from border_shift.char.liberty import CellResult, TimingArc, library_text, num, parse_liberty, table_values
-from border_shift.char.spec import (CellSpec, CombArc, Flop, SpecError, combinational_arcs, complement_pairs,
+from border_shift.char.liberty import CellResult, PinPower, TimingArc, library_text, num, parse_liberty, table_values
+from border_shift.char.run import ArcState, search_list, state_arcs, states_differ
+from border_shift.char.spec import (CellSpec, Check, CombArc, Flop, SpecError, Specify, combinational_arcs, complement_pairs,
                                     drive_multiple, evaluate, flop_from_specify, flop_next, function_expr,
                                     input_levels, parse_specify, reduced_table, vddh_domain_pins)
 
@@ -232,24 +233,61 @@ def test_search_bench_expectations():
     spec = flop_spec()
     env = env_of(spec)
     d = env.deck("t")
-    s_setup = D.Search("setup", "D", 1, 0.01, 0.01, "setup")
-    s_hold = D.Search("hold", "D", 1, 0.01, 0.01, "hold")
-    s_rec = D.Search("recovery", "RN", 1, 0.01, 0.01, "rec")
-    s_rem = D.Search("removal", "RN", 1, 0.01, 0.01, "rem")
-    s_w = D.Search("width_async", "RN", 1, 0.01, 0.01, "w")
-    b = D.search_bench(d, env, "", [(s_setup, 0.5), (s_hold, 0.2), (s_rec, 0.3), (s_rem, 0.3), (s_w, 1.0)], 1.0, 10)
-    assert b.meta["expected"] == {"t0": 1, "t1": 0, "t2": 1, "t3": 0, "t4": 0}
+    s_setup = D.Search("setup", "D", 1, 0.01, 0.01, 1.0, "setup")
+    s_hold = D.Search("hold", "D", 1, 0.01, 0.01, 75.0, "hold")
+    s_rec = D.Search("recovery", "RN", 1, 0.01, 0.01, 1.0, "rec")
+    s_rem = D.Search("removal", "RN", 1, 0.01, 0.01, 1.0, "rem")
+    s_w = D.Search("width_async", "RN", 1, 0.01, 0.01, 1.0, "w")
+    s_low = D.Search("width_clock_off", "CLK", 0, 0.15, 0.01, 1.0, "low pulse capturing 0")
+    b = D.search_bench(d, env, "", [(s_setup, 0.5), (s_hold, 0.2), (s_rec, 0.3), (s_rem, 0.3), (s_w, 1.0),
+                                    (s_low, 0.4)], 10)
+    out = D.Outcome
+    assert b.meta["expected"] == {"t0": out(1, 1), "t1": out(0, 1), "t2": out(1, 1), "t3": out(0, 0),
+                                  "t4": out(0, 1), "t5": out(0, 1)}
     d_wave = d.points[0].sources["D"]
     assert d_wave[1][0] == pytest.approx(40 - 0.5 - S.full_ramp_ns(0.01) / 2)   # D 50 % at tc - x
     assert "t0.tcq" in d.points[0].measures and "t4.tcq" not in d.points[4].measures
+    assert d.points[1].loads_ff == {"Q": 75.0}                   # each search has its own load
+    clk = d.points[0].sources["CLK"]
+    assert clk[-1][1] == 0.0 and clk[-2][0] > 40                 # the inactive edge after the capture
+    low = d.points[5]
+    assert low.sources["D"][0][1] == 1.25 and low.sources["D"][-1][1] == 0.0   # Q = 1 first, then D = 0
+    assert isinstance(low.measures["t5.cross"], M.Crossings)
+    assert s_low.narrowest_ns() == pytest.approx(S.full_ramp_ns(0.15) * 1.001)
+    assert s_w.narrowest_ns() == pytest.approx(S.full_ramp_ns(0.01) * 1.001)
+
+
+def test_search_list_covers_loads_polarities_and_slews():
+    spec = flop_spec()
+    spec.specify = Specify((), (Check("setup", "D", None, "CLK", "posedge"), Check("hold", "D", None, "CLK", "posedge"),
+                                Check("recovery", "RN", "posedge", "CLK", "posedge")))
+    slews = S.SLEWS_NS["core-boundary"]
+    found = search_list(spec, slews)
+    loads = {s.load_ff for s in found}
+    assert loads == {S.loads_ff("core-boundary", 1)[0], S.loads_ff("core-boundary", 1)[-1]}
+    per_load = len(found) // 2
+    # setup, hold: 2 values x 9; recovery: 9; clock pulses: 3 slews x 2 levels x 2 data; clear pulse: 3 slews
+    assert per_load == 18 + 18 + 9 + 12 + 3
+    widths = [s for s in found if s.kind == "width_clock_off"]
+    assert {s.value for s in widths} == {0, 1} and {s.clock_slew for s in widths} == {0.01, 0.15, 1.5}
+
+
+def test_right_data_and_pushout():
+    s = D.Search("setup", "D", 1, 0.01, 0.01, 1.0, "setup")
+    once = D.Outcome(1, 1)
+    ok = {"p.end": 1.8, "p.tcq": 1.05e-10, "p.cross": 1.0}
+    assert D.pushout(s, ok, "p", once, 1.8, 1e-10) == pytest.approx(1 / 1.1 - 1 / 1.05)
+    assert D.pushout(s, {**ok, "p.end": 0.0}, "p", once, 1.8, 1e-10) == pytest.approx(1 / 1.1)
+    # Q moved, came back and moved again: it ends right but did not stay, so the data is wrong
+    assert D.pushout(s, {**ok, "p.cross": 3.0}, "p", once, 1.8, 1e-10) == pytest.approx(1 / 1.1)
+    w = D.Search("width_clock_on", "CLK", 1, 0.01, 0.01, 1.0, "w")
+    assert D.pushout(w, {"p.end": 0.0, "p.cross": 0.0}, "p", once, 1.8, None) is None
+    assert D.pushout(w, {"p.end": 1.8, "p.cross": 1.0}, "p", once, 1.8, None) == -1.0
+    rem = D.Search("removal", "RN", 1, 0.01, 0.01, 1.0, "rem")
+    assert D.pushout(rem, {"p.end": 0.0, "p.cross": 2.0}, "p", D.Outcome(0, 0), 1.8, None) is None
 
 
 def test_pushout_and_bracket_converge():
-    s = D.Search("setup", "D", 1, 0.01, 0.01, "setup")
-    ok = {"p.end": 1.8, "p.tcq": 1.05e-10}
-    assert D.pushout(s, ok, "p", 1, 1.8, 1e-10) == pytest.approx(1 / 1.1 - 1 / 1.05)
-    assert D.pushout(s, {"p.end": 0.0, "p.tcq": 1e-10}, "p", 1, 1.8, 1e-10) == pytest.approx(1 / 1.1)
-    assert D.pushout(D.Search("width_clock_on", "CLK", 1, 0.01, 0.01, "w"), {"p.end": 0.0}, "p", 1, 1.8, None) is None
     # a synthetic flop: tcq = 100 ps + 10 ps^2 / (x - 0.1 ns); fails below 0.1 ns; limit where tcq = 110 ps -> x = 1.1 ns
     def g(x):
         if x <= 0.1:
@@ -263,6 +301,70 @@ def test_pushout_and_bracket_converge():
         b = D.update(b, x, g(x))
         rounds += 1
     assert D.passes(g(b.hi)) and b.hi == pytest.approx(1.1, abs=0.003) and rounds < 20
+
+
+def test_state_arcs_take_the_worst_state():
+    fast = ArcState("!CLK", {"fall": [[1e-10, 2e-10]]}, {"fall": [[5e-11, 6e-11]]}, {"VPWR": {"fall": [[1e-15, 1e-15]]}})
+    slow = ArcState("CLK", {"fall": [[1.7e-10, 1.9e-10]]}, {"fall": [[5e-11, 7e-11]]}, {"VPWR": {"fall": [[2e-15, 2e-15]]}})
+    arcs = state_arcs("Q", "RN", "clear", "positive_unate", [fast, slow])
+    top = arcs[0]
+    assert top.when is None and top.power is None and top.timed
+    assert top.delay == {"fall": [[1.7e-10, 2e-10]]} and top.transition == {"fall": [[5e-11, 7e-11]]}
+    assert [(a.when, a.timed) for a in arcs[1:]] == [("!CLK", True), ("CLK", True)]
+    # states within the tolerance: power per state only, no per-state timing groups
+    near = ArcState("CLK", {"fall": [[1.01e-10, 2e-10]]}, {"fall": [[5e-11, 6e-11]]}, {"VPWR": {"fall": [[2e-15, 2e-15]]}})
+    assert not states_differ([fast, near]) and states_differ([fast, slow])
+    arcs = state_arcs("Q", "RN", "clear", "positive_unate", [fast, near])
+    assert [(a.when, a.timed, a.power is not None) for a in arcs] == [(None, True, False), ("!CLK", False, True),
+                                                                      ("CLK", False, True)]
+    single = ArcState(None, {"fall": [[1e-10]]}, {"fall": [[1e-11]]}, None)
+    assert len(state_arcs("Y", "A", "combinational", "negative_unate", [single])) == 1
+
+
+def test_pin_power_states_and_bench():
+    spec = flop_spec()
+    states = D.pin_power_states(spec)
+    assert [(s.pin, s.when("Q")) for s in states] == [
+        ("D", "!CLK&!Q"), ("D", "!CLK&Q"), ("D", "CLK&!Q"), ("D", "CLK&Q"), ("RN", "!CLK&!Q"), ("RN", "CLK&!Q")]
+    env = env_of(spec)
+    d = env.deck("t")
+    b = D.pin_power_bench(d, env, "I.", states, [0.01], 2.0)
+    data_high_q = d.points[3].sources                            # D with CLK high and Q = 1: D falls first
+    assert data_high_q["D"][0][1] == 1.25 and data_high_q["D"][2][1] == 0.0
+    assert data_high_q["CLK"][-1][1] == 1.25                     # the clock stays high
+    assert ("I.s3_0.Q.end", 1.8) in b.settle_checks
+    res = {}
+    for n in range(len(states)):
+        for k in ("first", "second"):
+            res[f"I.s{n}_0.{k}.Q.vpwr"], res[f"I.s{n}_0.{k}.I.vpwr"] = -1e-14, 0.0
+            res[f"I.s{n}_0.{k}.Q.vddl"], res[f"I.s{n}_0.{k}.I.vddl"] = -2e-14 if k == "first" else -1e-14, 0.0
+        res[f"I.s{n}_0.Q.before"] = res[f"I.s{n}_0.Q.end"] = 0.0
+    power = D.reduce_pin_power(b, env, res)
+    when, pg, tabs = power["D"][0]
+    assert (when, pg) == ("!CLK&!Q", "VPWR") and tabs["rise"] == [pytest.approx(1.8e-14)]
+    vddl = [t for w, g, t in power["D"] if g == "VDDL" and w == "!CLK&Q"][0]
+    assert vddl["fall"] == [pytest.approx(2.5e-14)] and vddl["rise"] == [pytest.approx(1.25e-14)]
+    res["I.s0_0.Q.end"] = 1.8
+    with pytest.raises(D.DeckError, match="moved"):
+        D.reduce_pin_power(b, env, res)
+
+
+def test_pin_power_states_of_a_differential_gate():
+    nand = {(a, b): {"X": 1 - (a & b)} for a in (0, 1) for b in (0, 1)}
+    arcs = combinational_arcs(nand, ["A", "B"], parse_specify("specify (A => X) = 1; (B => X) = 1; endspecify").paths)
+    spec = CellSpec("t_nand", "core-boundary", "combinational", ["A", "A_N", "B", "B_N", "X"], ["A", "A_N", "B", "B_N"],
+                    ["X"], ["VGND", "VPWR"], ["A", "A_N", "B", "B_N", "X", "VGND", "VPWR"],
+                    {p: "VDDL" for p in ("A", "A_N", "B", "B_N")}, complement_pairs(["A", "A_N", "B", "B_N"]),
+                    {"X": 1}, comb_arcs=arcs)
+    states = D.pin_power_states(spec)
+    assert [(s.pin, s.when(None)) for s in states] == [("A", "!B"), ("B", "!A")]
+    env = env_of(spec)
+    b = D.pin_power_bench(env.deck("t"), env, "I.", states, [0.01], 2.0)
+    res = {f"I.s{n}_0.{k}.{q}.vpwr": v for n in range(2) for k in ("first", "second") for q, v in (("Q", -1e-14), ("I", 0.0))}
+    res.update({f"I.s{n}_0.X.{w}": 1.8 for n in range(2) for w in ("before", "end")})
+    power = D.reduce_pin_power(b, env, res)
+    assert set(power) == {"A", "A_N", "B", "B_N"}
+    assert power["A_N"][0][2]["rise"] == [pytest.approx(0.9e-14)]     # the pair's energy shared equally
 
 
 # ---- measurements --------------------------------------------------------------------------------------------

@@ -99,11 +99,13 @@ def expected_numbers(lib_text: str, cell: str):
         direction = attr(pin, "direction")
         if direction == "input" and attr(pin, "capacitance") is not None:
             out[("Input capacitance", name, "")] = attr(pin, "capacitance")
-        for kind in ("high", "low"):
-            v = attr(pin, f"min_pulse_width_{kind}")
-            if v is not None:
-                out[("Minimum pulse width", f"{name} {kind}", "")] = v
         timings = [t for _, t in blocks(pin, "timing")]
+        for t in timings:
+            if attr(t, "timing_type") == "min_pulse_width":
+                for tab, kind in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                    if middle(t, tab) is not None:
+                        out[("Minimum pulse width", f"{name} {kind}", "")] = middle(t, tab)
+        timings = [t for t in timings if attr(t, "timing_type") != "min_pulse_width"]
         groups = {}
         for t in timings:
             key = (attr(t, "related_pin"), attr(t, "timing_type") or "combinational")

@@ -513,25 +513,38 @@ def reduce_clock_bench(b: Bench, env: Env, nslew: int, loads: Sequence[float], r
     return t
 
 
+def async_states(spec: CellSpec) -> List[Tuple[Tuple[str, int], ...]]:
+    """Side states of an asynchronous arc: every level of the clock and of the data pin while the control
+    acts, as ((clock, level), (data, level)) with levels as on the pins."""
+    f = spec.flop
+    return [((f.clock, c), (f.next_state, v)) for c in (0, 1) for v in (0, 1)]
+
+
 def async_bench(d: Deck, env: Env, prefix: str, control: str, active: int, slews: Sequence[float],
-                loads: Sequence[float], window_ns: float) -> Bench:
-    """Asynchronous clear (Q falls) or preset (Q rises): Q is first clocked to the opposite value at H,
-    the control is asserted at 3H (slew i, load j) and released at 4H."""
+                loads: Sequence[float], window_ns: float, side: Tuple[Tuple[str, int], ...]) -> Bench:
+    """Asynchronous clear (Q falls) or preset (Q rises) in side state `side` (clock and data levels):
+    Q is first clocked to the opposite value at H; the clock then goes inactive at 2H or stays where the
+    state wants it, the data pin moves to its state level at 2.5H; the control is asserted at 3H (slew i,
+    load j) and released at 4H."""
     spec, f = env.spec, env.spec.flop
     H = window_ns
     vddh = env.corner.vddh
     q_after = 0 if control == f.clear else 1
+    state = dict(side)
     idle = flop_idle_levels(spec)
     on, off = clock_edge_value(f, True), clock_edge_value(f, False)
-    clk = edges(off, [(H, on, slews[0]), (2 * H, off, slews[0])], env.swing(f.clock))
+    clock_changes = [(H, on, slews[0])] + ([(2 * H, off, slews[0])] if state[f.clock] == off else [])
+    clk = edges(off, clock_changes, env.swing(f.clock))
+    data_changes = [(2.5 * H, state[f.next_state], slews[0])] if state[f.next_state] != 1 - q_after else []
+    data = edges(1 - q_after, data_changes, env.swing(f.next_state))
     checks = []
     for i, slew in enumerate(slews):
         ctrl = edges(1 - active, [(3 * H, active, slew), (4 * H, 1 - active, slew)], env.swing(control))
         for j, load in enumerate(loads):
             p = f"{prefix}k{i}_{j}"
-            levels = {**{k: v for k, v in idle.items() if k != control}, f.next_state: 1 - q_after}
-            levels.update(_other_inputs(spec, {f.clock, control, *levels}))
-            start_point(d, env, p, {f.clock: clk, control: ctrl}, levels, {f.output: load}, 5 * H)
+            levels = {k: v for k, v in idle.items() if k != control}
+            levels.update(_other_inputs(spec, {f.clock, f.next_state, control, *levels}))
+            start_point(d, env, p, {f.clock: clk, control: ctrl, f.next_state: data}, levels, {f.output: load}, 5 * H)
             start = 3 * H - H / 2
             measure_delay(d, env, f"{p}.delay", control, bool(active), f.output, bool(q_after), start)
             measure_transition(d, env, f"{p}.trans", f.output, bool(q_after), start)
@@ -540,7 +553,7 @@ def async_bench(d: Deck, env: Env, prefix: str, control: str, active: int, slews
             measure_level(d, f"{p}.end", f.output, 5 * H - END_GAP_NS)
             checks += [(f"{p}.set", vddh * (1 - q_after)), (f"{p}.end", vddh * q_after)]
             measure_window(d, env, f"{p}.w", 3 * H - half, 4 * H - half)
-    return Bench(prefix, checks, window_ns, {"q_after": q_after})
+    return Bench(prefix, checks, window_ns, {"q_after": q_after, "side": side})
 
 
 @dataclass
@@ -549,12 +562,13 @@ class AsyncTables:
     transition: List[List[float]]
     energy: Dict[str, List[List[float]]]     # rail -> [slew][load]
     q_rise: bool
+    side: Tuple[Tuple[str, int], ...] = ()   # clock and data levels while the control acts
 
 
 def reduce_async_bench(b: Bench, env: Env, nslew: int, loads: Sequence[float], results) -> AsyncTables:
     n, m = nslew, len(loads)
     q_rise = bool(b.meta["q_after"])
-    t = AsyncTables(_grid(n, m), _grid(n, m), {r: _grid(n, m) for r in env.rails()}, q_rise)
+    t = AsyncTables(_grid(n, m), _grid(n, m), {r: _grid(n, m) for r in env.rails()}, q_rise, b.meta["side"])
     for i in range(n):
         for j in range(m):
             p = f"{b.prefix}k{i}_{j}"
@@ -574,13 +588,25 @@ class Search:
     """One searched number. `x` (ns, 50 % to 50 %) is how long before (setup, recovery) or after (hold,
     removal) the clock edge the constrained edge comes, or a pulse width; larger x passes (monotonic).
     `value`: setup/hold, the value the constrained pin moves to (the 'rise' constraint has 1); recovery/
-    removal, the released level."""
+    removal, the released level; clock pulse widths, the data the pulse must capture. `load_ff` is Q's
+    load: every constraint is searched at the smallest and the largest table load."""
     kind: str
     pin: str
     value: int
     clock_slew: float
     pin_slew: float
+    load_ff: float
     label: str
+
+    @property
+    def is_width(self) -> bool:
+        return self.kind.startswith("width")
+
+    def narrowest_ns(self) -> float:
+        """Lower end of a pulse-width search: the full ramp of the pulsed pin (a narrower pulse would not
+        reach its rails)."""
+        slew = self.pin_slew if self.kind == "width_async" else self.clock_slew
+        return S.full_ramp_ns(slew) * 1.001
 
 
 def search_window(config: str, slews: Sequence[float]) -> float:
@@ -589,23 +615,33 @@ def search_window(config: str, slews: Sequence[float]) -> float:
     return max(hi - lo, S.PULSE_RANGE_NS[config]) + 2 * S.full_ramp_ns(max(slews)) + 1.0
 
 
-def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, float]], load_ff: float,
-                 half_ns: float) -> Bench:
-    """One point per (search, trial x). Active clock edges at H and tc = 4H (inactive at 2H), the run
-    ends at 6H. Keys: `<p>.tcq` (clock edge at tc -> Q, setup/hold/recovery) and `<p>.end` (Q at 6H);
-    meta['expected'][p] is the Q value that means pass."""
+@dataclass(frozen=True)
+class Outcome:
+    """What a search trial must end with: Q's final value and how often Q crosses 50 % from 2H to the end
+    (1: Q moved once to its new value and stayed; 0: Q never moved)."""
+    q: int
+    crossings: int
+
+
+def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, float]], half_ns: float) -> Bench:
+    """One point per (search, trial x), Q loaded with the search's load. Active clock edges at H and
+    tc = 4H (inactive at 2H and, for all but the clock-low pulse, at 5H); the run ends at 6H, so Q must
+    also keep its value through the inactive edge after the capture. Keys: `<p>.tcq` (clock edge at tc
+    -> Q, setup/hold/recovery), `<p>.end` (Q at 6H) and `<p>.cross` (Q's 50 % crossings from 2H to 6H);
+    meta['expected'][p] is the Outcome that means pass."""
     spec, f = env.spec, env.spec.flop
     H = half_ns
     tc = 4 * H
     on, off = clock_edge_value(f, True), clock_edge_value(f, False)
     idle = flop_idle_levels(spec)
-    expected: Dict[str, int] = {}
+    expected: Dict[str, Outcome] = {}
     for n, (s, x) in enumerate(trials):
         p = f"{prefix}t{n}"
         cs, ps = s.clock_slew, s.pin_slew
-        clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs)]
+        clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (tc + H, off, cs)]
         waves: Dict[str, Wave] = {}
         levels = dict(idle)
+        moves = 1
         if s.kind == "setup":
             waves[s.pin] = edges(1 - s.value, [(tc - x, s.value, ps)], env.swing(s.pin))
             q_new = s.value
@@ -621,14 +657,15 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
             t_rel = tc - x if s.kind == "recovery" else tc + x
             waves[s.pin] = edges(active, [(t_rel, s.value, ps)], env.swing(s.pin))
             q_new = data if s.kind == "recovery" else 1 - data   # removal passes when the edge is still ignored
+            moves = 1 if s.kind == "recovery" else 0
         elif s.kind == "width_clock_on":
-            waves[f.next_state] = edges(0, [(2.5 * H, 1, ps)], env.swing(f.next_state))
+            waves[f.next_state] = edges(1 - s.value, [(2.5 * H, s.value, ps)], env.swing(f.next_state))
             clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (tc + x, off, cs)]
-            q_new = 1
+            q_new = s.value
         elif s.kind == "width_clock_off":
-            waves[f.next_state] = edges(0, [(1.5 * H, 1, ps)], env.swing(f.next_state))
-            clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs)]
-            q_new = 1
+            waves[f.next_state] = edges(1 - s.value, [(1.5 * H, s.value, ps)], env.swing(f.next_state))
+            clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs), (tc + H, off, cs)]
+            q_new = s.value
         elif s.kind == "width_async":
             active = 1 - s.value
             q_new = 0 if s.pin == f.clear else 1
@@ -640,21 +677,29 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
             raise DeckError(f"unknown search kind {s.kind}")
         waves[f.clock] = edges(off, clock_changes, env.swing(f.clock))
         levels.update({q: 0 for q in spec.independent_inputs if q not in waves and q not in levels})
-        start_point(d, env, p, waves, levels, {f.output: load_ff}, 6 * H)
+        start_point(d, env, p, waves, levels, {f.output: s.load_ff}, 6 * H)
         if s.kind in ("setup", "hold", "recovery"):
             measure_delay(d, env, f"{p}.tcq", f.clock, on == 1, f.output, bool(q_new), tc - H / 2)
         measure_level(d, f"{p}.end", f.output, 6 * H - END_GAP_NS)
-        expected[p] = q_new
+        d.measure(f"{p}.cross", M.Crossings(_v(f.output), env.corner.vddh * S.DELAY_PCT / 100, 2 * H,
+                                            6 * H - END_GAP_NS))
+        expected[p] = Outcome(q_new, moves)
     return Bench(prefix, [], half_ns, {"expected": expected})
 
 
-def pushout(s: Search, results, p: str, expected_q: int, vddh: float, tcq_ref: Optional[float]) -> Optional[float]:
+def right_data(results, p: str, expected: Outcome, vddh: float) -> bool:
+    """Q ends at the value it must and crossed 50 % exactly as often as it must (it stayed there)."""
+    end, cross = results.get(f"{p}.end"), results.get(f"{p}.cross")
+    return (end is not None and abs(end - expected.q * vddh) <= 0.1 * vddh
+            and cross is not None and int(cross) == expected.crossings)
+
+
+def pushout(s: Search, results, p: str, expected: Outcome, vddh: float, tcq_ref: Optional[float]) -> Optional[float]:
     """How far a trial is from failing, g <= 0 passes. Setup, hold, recovery: g = 1 / (1 + PUSHOUT) -
-    tcq_ref / tcq, so a clock-to-Q more than (1 + PUSHOUT) x tcq_ref fails, and a Q that never switches
-    (tcq -> infinity) or ends wrong gives the finite g = 1 / (1 + PUSHOUT), which keeps false position
-    usable; g is close to linear in x near the limit. Pulse widths: -1 pass, None fail (bisection)."""
-    end = results.get(f"{p}.end")
-    q_ok = end is not None and abs(end - expected_q * vddh) <= 0.1 * vddh
+    tcq_ref / tcq, so a clock-to-Q more than (1 + PUSHOUT) x tcq_ref fails, and wrong data (Q ends wrong
+    or does not stay) gives the finite g = 1 / (1 + PUSHOUT), which keeps false position usable; g is
+    close to linear in x near the limit. Removal and pulse widths: -1 pass, None fail (bisection)."""
+    q_ok = right_data(results, p, expected, vddh)
     if s.kind not in ("setup", "hold", "recovery"):
         return -1.0 if q_ok else None
     limit = 1 / (1 + S.PUSHOUT)
@@ -706,6 +751,133 @@ def update(b: Bracket, x: float, g: Optional[float]) -> Bracket:
     g_hi = b.g_hi / 2 if b.last == -1 and b.g_hi is not None else b.g_hi
     saturated = g is None or g >= 1 / (1 + S.PUSHOUT)
     return Bracket(x, b.hi, None if saturated else g, g_hi, -1)
+
+
+# ---- input-pin internal power -------------------------------------------------------------------------
+@dataclass(frozen=True)
+class PinState:
+    """An input pin's own edges with everything else held: `side` the held input levels, `q` a
+    flip-flop's stored Q (None for a combinational cell); `when` is their Liberty condition."""
+    pin: str
+    side: Tuple[Tuple[str, int], ...]
+    q: Optional[int] = None
+
+    def when(self, q_pin: Optional[str]) -> str:
+        terms = [p if v else f"!{p}" for p, v in self.side]
+        if self.q is not None:
+            terms.append(q_pin if self.q else f"!{q_pin}")
+        return "&".join(terms)
+
+
+def pin_power_states(spec: CellSpec) -> List[PinState]:
+    """The states in which an input edge moves no output: a combinational input under each side state in
+    which no output depends on it; a flip-flop's data pin at either clock level and stored Q; an
+    asynchronous control with Q already at the value it forces, at either clock level (data = Q)."""
+    if spec.kind == "combinational":
+        out = []
+        for p in spec.independent_inputs:
+            others = [q for q in spec.independent_inputs if q != p]
+            sensitizing = {a.side for a in spec.comb_arcs if a.related == p}
+            for side in itertools.product((0, 1), repeat=len(others)):
+                state = tuple(zip(others, side))
+                if state not in sensitizing:
+                    out.append(PinState(p, state))
+        return out
+    if spec.kind != "sequential":
+        return []
+    f = spec.flop
+    out = [PinState(f.next_state, ((f.clock, c),), q) for c in (0, 1) for q in (0, 1)]
+    for control in (f.clear, f.preset):
+        if control:
+            forced = 0 if control == f.clear else 1
+            out += [PinState(control, ((f.clock, c),), forced) for c in (0, 1)]
+    return out
+
+
+def pin_power_bench(d: Deck, env: Env, prefix: str, states: Sequence[PinState], slews: Sequence[float],
+                    window_ns: float) -> Bench:
+    """Each state's pin edges at every slew, energy per rail over each edge's window (H = window):
+    combinational, the pin rises at H and falls at 2H; flip-flops, Q is clocked in at H (the clock then
+    goes inactive at 2H or stays, as the state wants), the pin leaves its idle level at 3H and returns
+    at 4H. Outputs must not move (checked at the end)."""
+    spec = env.spec
+    H = window_ns
+    vddh = env.corner.vddh
+    checks = []
+    for k, st in enumerate(states):
+        levels = dict(st.side)
+        if spec.kind == "sequential":
+            f = spec.flop
+            idle = flop_idle_levels(spec)
+            on, off = clock_edge_value(f, True), clock_edge_value(f, False)
+            clk = edges(off, [(H, on, slews[0])] + ([(2 * H, off, slews[0])] if levels[f.clock] == off else []),
+                        env.swing(f.clock))
+            start_level = pin_start_level(spec, st)
+            t1, t2, stop = 3 * H, 4 * H, 5 * H
+            waves_fixed = {f.clock: clk}
+            held = {**{c: v for c, v in idle.items() if c != st.pin}, f.next_state: st.q}
+            held.pop(st.pin, None)
+            expect = {f.output: st.q}
+        else:
+            start_level = 0
+            t1, t2, stop = H, 2 * H, 3 * H
+            waves_fixed = {}
+            held = levels
+            expect = None
+        for i, slew in enumerate(slews):
+            p = f"{prefix}s{k}_{i}"
+            wave = edges(start_level, [(t1, 1 - start_level, slew), (t2, start_level, slew)], env.swing(st.pin))
+            others = {q: v for q, v in held.items() if q not in waves_fixed and q != st.pin}
+            others.update(_other_inputs(spec, {st.pin, *waves_fixed, *others}))
+            start_point(d, env, p, {**waves_fixed, st.pin: wave}, others, {o: 0.0 for o in spec.outputs}, stop)
+            half = S.full_ramp_ns(slew) / 2
+            measure_window(d, env, f"{p}.first", t1 - half, t2 - half)
+            measure_window(d, env, f"{p}.second", t2 - half, stop - half)
+            for o in spec.outputs:
+                measure_level(d, f"{p}.{o}.before", o, t1 - half - END_GAP_NS)
+                measure_level(d, f"{p}.{o}.end", o, stop - END_GAP_NS)
+                if expect is not None:
+                    checks.append((f"{p}.{o}.end", vddh * expect[o]))
+    return Bench(prefix, checks, window_ns, {"states": list(states), "nslew": len(slews)})
+
+
+def pin_start_level(spec: CellSpec, st: PinState) -> int:
+    """Level an input pin rests at before its first measured edge: a flip-flop's data pin at Q, a control
+    at its inactive level, a combinational input at 0."""
+    if spec.kind != "sequential":
+        return 0
+    return st.q if st.pin == spec.flop.next_state else flop_idle_levels(spec)[st.pin]
+
+
+def reduce_pin_power(b: Bench, env: Env, results) -> Dict[str, List[Tuple[Optional[str], str, Dict[str, List[float]]]]]:
+    """{pin: [(when, pg pin, {'rise': [J per slew], 'fall': [...]})]}; the energy of a differential pair's
+    edge is shared equally by its true and complement pins. An output that moved is an error."""
+    spec = env.spec
+    q_pin = spec.flop.output if spec.flop else None
+    vddh = env.corner.vddh
+    out: Dict[str, list] = {}
+    for k, st in enumerate(b.meta["states"]):
+        rising_first = pin_start_level(spec, st) == 0
+        tabs = {rail: {"rise": [], "fall": []} for rail in env.rails()}
+        for i in range(b.meta["nslew"]):
+            p = f"{b.prefix}s{k}_{i}"
+            for o in spec.outputs:
+                before, end = results[f"{p}.{o}.before"], results[f"{p}.{o}.end"]
+                if abs(before - end) > 0.1 * vddh:
+                    raise DeckError(f"{spec.name}: {o} moved on {st.pin}'s edges in state {st.when(q_pin)}")
+            for rail in env.rails():
+                v = env.rail_volts(rail)
+                first = window_energy(results, f"{p}.first", rail, v, b.window_ns)
+                second = window_energy(results, f"{p}.second", rail, v, b.window_ns)
+                rise, fall = (first, second) if rising_first else (second, first)
+                tabs[rail]["rise"].append(rise)
+                tabs[rail]["fall"].append(fall)
+        pins = [st.pin] + ([spec.complement[st.pin]] if st.pin in spec.complement else [])
+        for pin in pins:
+            for rail in env.rails():
+                share = {dr: [e / len(pins) for e in tabs[rail][dr]] for dr in ("rise", "fall")}
+                out.setdefault(pin, []).append((st.when(q_pin) or None, RAILS[rail], share))
+    return out
 
 
 # ---- leakage and pin capacitance --------------------------------------------------------------------

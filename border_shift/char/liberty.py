@@ -29,6 +29,17 @@ class TimingArc:
     delay: Dict[str, List[List[float]]]
     transition: Dict[str, List[List[float]]]
     power: Optional[Dict[str, Dict[str, List[List[float]]]]] = None
+    timed: bool = True                       # False: a power-only state of a state-dependent arc
+
+
+@dataclass
+class PinPower:
+    """Internal energy (J per edge, over the input slews) of an input pin's own edges on one pg pin, in the
+    state `when` (None: unconditional)."""
+    when: Optional[str]
+    pg: str
+    rise: List[float]
+    fall: List[float]
 
 
 @dataclass
@@ -52,9 +63,9 @@ class CellResult:
     leakage: list = field(default_factory=list)            # [(State, {pg_pin: W})]
     pin_caps: Dict[str, Tuple[float, float]] = field(default_factory=dict)     # F
     arcs: List[TimingArc] = field(default_factory=list)
-    pin_power: Dict[str, Dict[str, Dict[str, List[float]]]] = field(default_factory=dict)
+    pin_power: Dict[str, List[PinPower]] = field(default_factory=dict)
     constraints: List[Constraint] = field(default_factory=list)
-    min_pulse: Dict[Tuple[str, str], float] = field(default_factory=dict)   # (pin, high|low) -> ns
+    min_pulse: Dict[Tuple[str, str], List[float]] = field(default_factory=dict)   # (pin, high|low) -> ns per constraint slew
 
 
 def num(x: float) -> str:
@@ -131,13 +142,20 @@ def _input_pin(r: CellResult, pin: str, config: str) -> List[str]:
             lines += ["      level_shifter_enable_pin : true;", "      isolation_cell_enable_pin : true;"]
     if spec.flop and pin == spec.flop.clock:
         lines.append("      clock : true;")
-    for (p, kind), width in sorted(r.min_pulse.items()):
-        if p == pin:
-            lines.append(f"      min_pulse_width_{kind} : {num(width)};")
-    for pg, tabs in sorted(r.pin_power.get(pin, {}).items()):
-        lines += ["      internal_power () {", f'        related_pg_pin : "{pg}";']
-        for dr in ("rise", "fall"):
-            lines += _table(f"{dr}_power", "energy_1d", r.slews, None, tabs[dr], PJ, "        ")
+    for pp in r.pin_power.get(pin, []):
+        lines += ["      internal_power () {", f'        related_pg_pin : "{pp.pg}";']
+        if pp.when:
+            lines.append(f'        when : "{pp.when}";')
+        lines += _table("rise_power", "energy_1d", r.slews, None, pp.rise, PJ, "        ")
+        lines += _table("fall_power", "energy_1d", r.slews, None, pp.fall, PJ, "        ")
+        lines.append("      }")
+    pulses = {kind: widths for (p, kind), widths in r.min_pulse.items() if p == pin}
+    if pulses:
+        index = [r.slews[i] for i in S.CONSTRAINT_SLEW_INDEX]
+        lines += ["      timing () {", f'        related_pin : "{pin}";', '        timing_type : "min_pulse_width";']
+        for dr, kind in (("rise", "high"), ("fall", "low")):
+            if kind in pulses:
+                lines += _table(f"{dr}_constraint", "pulse_3", index, None, pulses[kind], 1.0, "        ")
         lines.append("      }")
     for c in r.constraints:
         if c.pin != pin:
@@ -164,7 +182,7 @@ def _output_pin(r: CellResult, pin: str, config: str) -> List[str]:
         lines.append(f"      output_voltage_range ({num(lo)}, {num(hi)});")
     pf_loads = [c / 1e3 for c in loads]
     for a in r.arcs:
-        if a.pin != pin:
+        if a.pin != pin or not a.timed:
             continue
         lines += ["      timing () {", f'        related_pin : "{a.related}";', f'        timing_sense : "{a.sense}";',
                   f'        timing_type : "{a.timing_type}";']
@@ -293,6 +311,8 @@ def library_text(config: str, corner: Corner, cells: Sequence[CellResult], heade
             f'    index_2 ("{_row(loads1)}");', "  }",
             '  power_lut_template ("energy_1d") {', "    variable_1 : input_transition_time;",
             f'    index_1 ("{_row(slews)}");', "  }",
+            '  lu_table_template ("pulse_3") {', "    variable_1 : related_pin_transition;",
+            f'    index_1 ("{_row([slews[i] for i in idx])}");', "  }",
             '  lu_table_template ("constraint_3x3") {', "    variable_1 : related_pin_transition;",
             "    variable_2 : constrained_pin_transition;", f'    index_1 ("{_row([slews[i] for i in idx])}");',
             f'    index_2 ("{_row([slews[i] for i in idx])}");', "  }"]

@@ -135,6 +135,16 @@ def integral(t: Sequence[float], y: Sequence[float], a: float, b: float) -> Opti
     return sum((pts_t[k + 1] - pts_t[k]) * (pts_y[k + 1] + pts_y[k]) / 2 for k in range(len(pts_t) - 1))
 
 
+def crossings(t: Sequence[float], y: Sequence[float], level: float, a: float, b: float) -> Optional[int]:
+    """How many times y crosses `level` (either way) in [a, b] (s); None outside the simulated time."""
+    ya, yb = value_at(t, y, a), value_at(t, y, b)
+    if ya is None or yb is None or b < a:
+        return None
+    i, j = bisect.bisect_right(t, a), bisect.bisect_left(t, b)
+    side = [v > level for v in [ya] + list(y[i:j]) + [yb]]
+    return sum(1 for k in range(1, len(side)) if side[k] != side[k - 1])
+
+
 # ---- measurement descriptions ---------------------------------------------------------------------------
 @dataclass(frozen=True)
 class Cross:
@@ -172,7 +182,16 @@ class Average:
     end_ns: float
 
 
-Measure = Union[Between, Integral, At, Average]
+@dataclass(frozen=True)
+class Crossings:
+    """Number of crossings of `level` (V) by `vec` in [start, end] (ns)."""
+    vec: str
+    level: float
+    start_ns: float
+    end_ns: float
+
+
+Measure = Union[Between, Integral, At, Average, Crossings]
 
 
 def vectors(m: Measure) -> List[str]:
@@ -196,6 +215,9 @@ def evaluate(m: Measure, waves: Dict[str, List[float]]) -> Optional[float]:
         return integral(t, waves[m.vec], m.start_ns * 1e-9, m.end_ns * 1e-9)
     if isinstance(m, At):
         return value_at(t, waves[m.vec], m.at_ns * 1e-9)
+    if isinstance(m, Crossings):
+        n = crossings(t, waves[m.vec], m.level, m.start_ns * 1e-9, m.end_ns * 1e-9)
+        return None if n is None else float(n)
     if isinstance(m, Average):
         total = integral(t, waves[m.vec], m.start_ns * 1e-9, m.end_ns * 1e-9)
         return None if total is None else total / ((m.end_ns - m.start_ns) * 1e-9)

@@ -19,7 +19,7 @@ import subprocess
 import threading
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 from typing import Callable, Dict, List, Optional, Sequence
 
@@ -32,7 +32,7 @@ from . import decks as D
 from . import settings as S
 from .measure import read_raw_file
 from .corners import COMBINED_LIB, Corner, corner, lib_path, model_lines
-from .liberty import CellResult, Constraint, TimingArc, library_text
+from .liberty import CellResult, Constraint, PinPower, TimingArc, library_text
 from .spec import CellSpec, cell_spec
 
 
@@ -189,6 +189,9 @@ def main_deck(env: D.Env, window_ns: float):
     if spec.inputs:
         benches["pincap"] = D.pincap_bench(d, env, "P.", slews[S.MID_SLEW_INDEX], S.loads_ff(env.config, 1)[0],
                                            window_ns)
+    states = D.pin_power_states(spec)
+    if states:
+        benches["inpower"] = D.pin_power_bench(d, env, "I.", states, slews, window_ns)
     if spec.kind == "combinational":
         loads = {o: S.loads_ff(env.config, spec.drive[o]) for o in spec.outputs}
         for g, group in enumerate(D.arc_groups(spec)):
@@ -199,8 +202,9 @@ def main_deck(env: D.Env, window_ns: float):
         benches["clock"] = D.clock_bench(d, env, "C.", slews, loads, window_ns)
         for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
             if control:
-                benches[("async", control)] = D.async_bench(d, env, f"R{control}.", control, level, slews, loads,
-                                                            window_ns)
+                for k, side in enumerate(D.async_states(spec)):
+                    benches[("async", control, side)] = D.async_bench(d, env, f"R{control}{k}.", control, level,
+                                                                      slews, loads, window_ns, side)
     return d, benches
 
 
@@ -222,6 +226,8 @@ def main_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
         out["leakage"] = D.reduce_leakage(benches["leakage"], env, res)
     if "pincap" in benches:
         out["pincap"] = D.reduce_pincap(benches["pincap"], env, res)
+    if "inpower" in benches:
+        out["inpower"] = D.reduce_pin_power(benches["inpower"], env, res)
     if spec.kind == "combinational":
         loads = {o: S.loads_ff(env.config, spec.drive[o]) for o in spec.outputs}
         out["arcs"] = [(group, D.reduce_arc_bench(benches[("arc", g)], env, group, len(slews), loads, res))
@@ -230,8 +236,8 @@ def main_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
         f = spec.flop
         loads = S.loads_ff(env.config, spec.drive[f.output])
         out["clock"] = D.reduce_clock_bench(benches["clock"], env, len(slews), loads, res)
-        out["async"] = [(c, D.reduce_async_bench(benches[("async", c)], env, len(slews), loads, res))
-                        for c in (f.clear, f.preset) if c]
+        out["async"] = [(key[1], D.reduce_async_bench(bench, env, len(slews), loads, res))
+                        for key, bench in benches.items() if key[0] == "async"]
     return out
 
 
@@ -248,46 +254,58 @@ def sequential_leakage_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
 
 
 def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, float]:
-    """Every constraint and pulse-width search of a flip-flop by bisection, all searches advancing
-    together one round (one deck) at a time: round 0 tries both ends of each range (the passing upper
-    end also gives the reference clock-to-Q); the result is the passing end of the final bracket."""
-    spec, f = env.spec, env.spec.flop
+    """Every constraint and pulse-width search of a flip-flop, in two stages: each search at Q's smallest
+    load over its whole range, then at the other loads starting from that result, whose trial there
+    usually passes at once (the result then stands: the larger of the loads' values is the table's)."""
     cfg = env.config
-    slews = _slews(cfg)
-    searches = search_list(spec, slews)
+    first, *others = [S.loads_ff(cfg, env.spec.drive[env.spec.flop.output])[i] for i in S.CONSTRAINT_LOAD_INDEX]
+    primary = [s for s in search_list(env.spec, _slews(cfg)) if s.load_ff == first]
     lo0, hi0 = S.SEARCH_RANGE_NS[cfg]
-    half = D.search_window(cfg, slews)
-    load = S.loads_ff(cfg, spec.drive[f.output])[1]
+    found = bisect_searches(env, folder, runner, "a", {
+        s: D.Bracket(s.narrowest_ns(), S.PULSE_RANGE_NS[cfg]) if s.is_width else D.Bracket(lo0, hi0) for s in primary},
+        lower_end_may_pass=False)
+    for n, load in enumerate(others):
+        start = {replace(s, load_ff=load, label=s.label.replace(f"load{first:g}", f"load{load:g}")): v
+                 for s, v in found.items() if s.load_ff == first}
+        found.update(bisect_searches(env, folder, runner, f"b{n}", {
+            s: D.Bracket(v, S.PULSE_RANGE_NS[cfg] if s.is_width else hi0) for s, v in start.items()},
+            lower_end_may_pass=True))
+    return found
+
+
+def bisect_searches(env: D.Env, folder: Path, runner: Ngspice, tag: str, bracket: Dict[D.Search, D.Bracket],
+                    lower_end_may_pass: bool) -> Dict[D.Search, float]:
+    """Searches advancing together one round (one deck) at a time: round 0 tries both ends of each
+    bracket (the passing upper end also gives the reference clock-to-Q); the result is the passing end
+    of the final bracket. A pulse width, or any search if `lower_end_may_pass`, that passes at its lower
+    end is done there; a constraint passing at the lower end of the full range is an error."""
+    spec, cfg = env.spec, env.config
+    searches = list(bracket)
+    half = D.search_window(cfg, _slews(cfg))
     vddh = env.corner.vddh
-    bracket: Dict[D.Search, D.Bracket] = {}
-    for s in searches:
-        if s.kind.startswith("width"):
-            bracket[s] = D.Bracket(S.full_ramp_ns(max(s.clock_slew, s.pin_slew)) * 1.001, S.PULSE_RANGE_NS[cfg])
-        else:
-            bracket[s] = D.Bracket(lo0, hi0)
     ref: Dict[D.Search, Optional[float]] = {}
 
-    def run_round(trials, tag):
-        d = env.deck(f"constraint search {tag}")
-        bench = D.search_bench(d, env, "", trials, load, half)
-        res = simulate(d, runner, folder, f"search_{tag}")
+    def run_round(trials, rnd):
+        d = env.deck(f"constraint search {tag}{rnd}")
+        bench = D.search_bench(d, env, "", trials, half)
+        res = simulate(d, runner, folder, f"search_{tag}{rnd}")
         return lambda k, s: D.pushout(s, res, f"t{k}", bench.meta["expected"][f"t{k}"], vddh, ref.get(s)), res
 
     n = len(searches)
-    pushout, res = run_round([(s, bracket[s].hi) for s in searches] + [(s, bracket[s].lo) for s in searches], "r0")
+    pushout, res = run_round([(s, bracket[s].hi) for s in searches] + [(s, bracket[s].lo) for s in searches], 0)
     for k, s in enumerate(searches):
         if not D.passes(pushout(k, s)):
             raise CharError(f"{spec.name} {env.corner.name}: {s.label} fails even at {bracket[s].hi} ns "
-                            f"({folder}/search_r0); widen settings.SEARCH_RANGE_NS / PULSE_RANGE_NS")
+                            f"({folder}/search_{tag}0); widen settings.SEARCH_RANGE_NS / PULSE_RANGE_NS")
         ref[s] = res.get(f"t{k}.tcq")
     for k, s in enumerate(searches):
         b = bracket[s]
         g_hi, g_lo = pushout(k, s), pushout(k + n, s)
         if D.passes(g_lo):
-            if not s.kind.startswith("width"):
+            if not (s.is_width or lower_end_may_pass):
                 raise CharError(f"{spec.name} {env.corner.name}: {s.label} passes already at {b.lo} ns "
-                                f"({folder}/search_r0); widen settings.SEARCH_RANGE_NS")
-            bracket[s] = D.Bracket(b.lo, b.lo)      # the narrowest pulse the bench makes still works
+                                f"({folder}/search_{tag}0); widen settings.SEARCH_RANGE_NS")
+            bracket[s] = D.Bracket(b.lo, b.lo)      # done: the lower end passes
         else:
             bracket[s] = D.update(D.Bracket(b.lo, b.hi, None, g_hi), b.lo, g_lo)
     rnd = 1
@@ -296,7 +314,7 @@ def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, fl
         if not open_:
             break
         trials = [(s, D.next_trial(bracket[s])) for s in open_]
-        pushout, _ = run_round(trials, f"r{rnd}")
+        pushout, _ = run_round(trials, rnd)
         for k, (s, x) in enumerate(trials):
             bracket[s] = D.update(bracket[s], x, pushout(k, s))
         rnd += 1
@@ -304,28 +322,36 @@ def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, fl
 
 
 def search_list(spec: CellSpec, slews: Sequence[float]) -> List[D.Search]:
-    """Searches of a flip-flop: setup/hold (rise and fall) and recovery/removal on the 3 x 3 slew grid,
-    clock high and low pulse widths and asynchronous-control pulse widths at the fastest slew."""
+    """Searches of a flip-flop, each at the smallest and the largest load of Q: setup/hold (rise and
+    fall) and recovery/removal on the 3 x 3 slew grid; clock high and low pulse widths capturing 1 and
+    0, and asynchronous-control pulse widths, at each constraint slew of the pulsed pin."""
     f = spec.flop
     idx = S.CONSTRAINT_SLEW_INDEX
+    table_loads = S.loads_ff(spec.config, spec.drive[f.output])
+    loads = [table_loads[i] for i in S.CONSTRAINT_LOAD_INDEX]
     out = []
-    for chk in spec.specify.checks:
-        if chk.kind in ("setup", "hold"):
-            values = (1, 0)
-        else:
-            active = f.clear_level if chk.pin == f.clear else f.preset_level
-            values = (1 - active,)
-        for v in values:
-            for i in idx:
-                for j in idx:
-                    out.append(D.Search(chk.kind, chk.pin, v, slews[i], slews[j],
-                                        f"{chk.kind} {chk.pin} {'rise' if v else 'fall'} clk{i} pin{j}"))
-    fast = slews[0]
-    out.append(D.Search("width_clock_on", f.clock, 1, fast, fast, f"{f.clock} active pulse width"))
-    out.append(D.Search("width_clock_off", f.clock, 1, fast, fast, f"{f.clock} inactive pulse width"))
-    for control in (f.clear, f.preset):
-        if control:
-            out.append(D.Search("width_async", control, 1, fast, fast, f"{control} pulse width"))
+    for load in loads:
+        tag = f"load{load:g}"
+        for chk in spec.specify.checks:
+            if chk.kind in ("setup", "hold"):
+                values = (1, 0)
+            else:
+                active = f.clear_level if chk.pin == f.clear else f.preset_level
+                values = (1 - active,)
+            for v in values:
+                for i in idx:
+                    for j in idx:
+                        out.append(D.Search(chk.kind, chk.pin, v, slews[i], slews[j], load,
+                                            f"{chk.kind} {chk.pin} {'rise' if v else 'fall'} clk{i} pin{j} {tag}"))
+        for i in idx:
+            for kind, level in (("width_clock_on", "active"), ("width_clock_off", "inactive")):
+                for v in (1, 0):
+                    out.append(D.Search(kind, f.clock, v, slews[i], slews[0], load,
+                                        f"{f.clock} {level} pulse capturing {v} slew{i} {tag}"))
+            for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
+                if control:
+                    out.append(D.Search("width_async", control, 1 - level, slews[0], slews[i], load,
+                                        f"{control} pulse width slew{i} {tag}"))
     return out
 
 
@@ -347,52 +373,112 @@ def assemble(prep: Prepared, env: D.Env, parts: Sequence[dict]) -> CellResult:
     r = CellResult(spec, prep.area_um2, prep.sha256, slews, loads)
     r.leakage = merged.get("leakage", [])
     r.pin_caps = single.get("pincap", {})
+    by_pins: Dict[tuple, list] = {}
     for group, tables in sorted(merged.get("arcs", []), key=lambda gt: (gt[0].related, gt[0].side)):
         for a in group.arcs:
-            t = tables[a.output]
-            when = when_condition(a.side) if a.conditional else None
-            power = {D.RAILS[rail]: {dr: t.energy[dr][rail] for dr in ("rise", "fall")} for rail in env.rails()}
-            r.arcs.append(TimingArc(a.output, a.related, "combinational", a.sense, when, t.delay, t.transition, power))
-            comp = spec.complement.get(a.related)
-            if comp:
-                flipped = "negative_unate" if a.sense == "positive_unate" else "positive_unate"
-                r.arcs.append(TimingArc(a.output, comp, "combinational", flipped, when, t.delay, t.transition, None))
+            by_pins.setdefault((a.output, a.related, a.sense), []).append((a, tables[a.output]))
+    for (output, related, sense), found_arcs in by_pins.items():
+        states = [ArcState(when_condition(a.side) if a.conditional else None, t.delay, t.transition,
+                           {D.RAILS[rail]: {dr: t.energy[dr][rail] for dr in ("rise", "fall")} for rail in env.rails()})
+                  for a, t in found_arcs]
+        r.arcs += state_arcs(output, related, "combinational", sense, states)
+        comp = spec.complement.get(related)
+        if comp:
+            flipped = "negative_unate" if sense == "positive_unate" else "positive_unate"
+            r.arcs += state_arcs(output, comp, "combinational", flipped,
+                                 [ArcState(st.when, st.delay, st.transition, None) for st in states])
+    r.pin_power = {pin: [PinPower(when, pg, tabs["rise"], tabs["fall"]) for when, pg, tabs in entries]
+                   for pin, entries in single.get("inpower", {}).items()}
     if spec.kind == "sequential":
         f = spec.flop
         ck = single["clock"]
         edge = "rising_edge" if f.clock_edge == "posedge" else "falling_edge"
         power = {D.RAILS[rail]: {dr: ck.energy[dr][rail] for dr in ("rise", "fall")} for rail in env.rails()}
         r.arcs.append(TimingArc(f.output, f.clock, edge, "non_unate", None, ck.delay, ck.transition, power))
-        r.pin_power[f.clock] = {D.RAILS[rail]: {dr: ck.clock_energy[dr][rail] for dr in ("rise", "fall")}
-                                for rail in env.rails()}
-        for control, t in merged.get("async", []):
+        r.pin_power[f.clock] = [PinPower(None, D.RAILS[rail], ck.clock_energy["rise"][rail],
+                                         ck.clock_energy["fall"][rail]) for rail in env.rails()]
+        for control in (f.clear, f.preset):
+            tables = [t for c, t in merged.get("async", []) if c == control]
+            if not tables:
+                continue
             kind = "clear" if control == f.clear else "preset"
             active_low = (f.clear_level if kind == "clear" else f.preset_level) == 0
             sense = "positive_unate" if (kind == "clear") == active_low else "negative_unate"
-            dr = "rise" if t.q_rise else "fall"
-            r.arcs.append(TimingArc(f.output, control, kind, sense, None, {dr: t.delay}, {dr: t.transition},
-                                    {D.RAILS[rail]: {dr: t.energy[rail]} for rail in env.rails()}))
+            dr = "rise" if tables[0].q_rise else "fall"
+            states = [ArcState(when_condition(t.side), {dr: t.delay}, {dr: t.transition},
+                               {D.RAILS[rail]: {dr: t.energy[rail]} for rail in env.rails()}) for t in tables]
+            r.arcs += state_arcs(f.output, control, kind, sense, states)
         found = single["search"]
-        idx = S.CONSTRAINT_SLEW_INDEX
+        idx_slews = [slews[i] for i in S.CONSTRAINT_SLEW_INDEX]
         for chk in spec.specify.checks:
             edge = "rising" if chk.related_edge == "posedge" else "falling"
             tables = {}
             for s, val in found.items():
                 if s.kind == chk.kind and s.pin == chk.pin:
-                    dr = "rise" if s.value else "fall"
-                    grid = tables.setdefault(dr, [[None] * len(idx) for _ in idx])
-                    grid[[slews[i] for i in idx].index(s.clock_slew)][[slews[j] for j in idx].index(s.pin_slew)] = val
-            r.constraints.append(Constraint(chk.pin, chk.related, f"{chk.kind}_{edge}",
-                                            [slews[i] for i in idx], tables))
+                    grid = tables.setdefault("rise" if s.value else "fall", [[None] * len(idx_slews) for _ in idx_slews])
+                    i, j = idx_slews.index(s.clock_slew), idx_slews.index(s.pin_slew)
+                    grid[i][j] = val if grid[i][j] is None else max(grid[i][j], val)     # the worst load
+            r.constraints.append(Constraint(chk.pin, chk.related, f"{chk.kind}_{edge}", idx_slews, tables))
         for s, val in found.items():
-            if s.kind == "width_clock_on":
-                r.min_pulse[(s.pin, "high" if f.clock_edge == "posedge" else "low")] = val
-            elif s.kind == "width_clock_off":
-                r.min_pulse[(s.pin, "low" if f.clock_edge == "posedge" else "high")] = val
-            elif s.kind == "width_async":
+            if not s.is_width:
+                continue
+            if s.kind == "width_async":
                 level = f.clear_level if s.pin == f.clear else f.preset_level
-                r.min_pulse[(s.pin, "high" if level else "low")] = val
+                key, slew = (s.pin, "high" if level else "low"), s.pin_slew
+            else:
+                high = (s.kind == "width_clock_on") == (f.clock_edge == "posedge")
+                key, slew = (s.pin, "high" if high else "low"), s.clock_slew
+            widths = r.min_pulse.setdefault(key, [None] * len(idx_slews))
+            k = idx_slews.index(slew)
+            widths[k] = val if widths[k] is None else max(widths[k], val)     # the worst load and data
     return r
+
+
+@dataclass
+class ArcState:
+    """An arc's tables under one side-input state (`when`, None if the arc has a single state)."""
+    when: Optional[str]
+    delay: Dict[str, List[List[float]]]
+    transition: Dict[str, List[List[float]]]
+    power: Optional[Dict[str, Dict[str, List[List[float]]]]]
+
+
+def states_differ(states: Sequence[ArcState]) -> bool:
+    """True if some delay or transition of one state is off the worst state's by more than
+    settings.STATE_TOLERANCE (relative, and more than STATE_FLOOR_NS)."""
+    worst = worst_tables([st.delay for st in states]), worst_tables([st.transition for st in states])
+    for st in states:
+        for mine, top in ((st.delay, worst[0]), (st.transition, worst[1])):
+            for dr, rows in mine.items():
+                for row, top_row in zip(rows, top[dr]):
+                    for v, w in zip(row, top_row):
+                        if w - v > max(S.STATE_TOLERANCE * abs(w), S.STATE_FLOOR_NS * 1e-9):
+                            return True
+    return False
+
+
+def worst_tables(tables: Sequence[Dict[str, List[List[float]]]]) -> Dict[str, List[List[float]]]:
+    """Entry-wise maximum of tables {'rise'|'fall': [[s]]} of the same shape."""
+    return {dr: [[max(t[dr][i][j] for t in tables) for j in range(len(rows[i]))] for i in range(len(rows))]
+            for dr, rows in tables[0].items()}
+
+
+def state_arcs(pin: str, related: str, timing_type: str, sense: str, states: Sequence[ArcState]) -> List[TimingArc]:
+    """Timing groups of one arc: a single-state arc as it is; a state-dependent arc as an unconditional
+    group with the worst state (entry-wise maximum of delay and transition), the per-state groups under
+    `when` where the states differ, and its internal power per state under `when` (power-only groups
+    where the states' timing agree)."""
+    if len(states) == 1 and states[0].when is None:
+        st = states[0]
+        return [TimingArc(pin, related, timing_type, sense, None, st.delay, st.transition, st.power)]
+    out = [TimingArc(pin, related, timing_type, sense, None, worst_tables([st.delay for st in states]),
+                     worst_tables([st.transition for st in states]), None)]
+    timed = states_differ(states)
+    for st in states:
+        if timed or st.power:
+            out.append(TimingArc(pin, related, timing_type, sense, st.when, st.delay, st.transition, st.power,
+                                 timed))
+    return out
 
 
 def when_condition(side) -> str:

@@ -22,8 +22,18 @@ LOADS_FF_PER_DRIVE: Dict[str, Tuple[float, ...]] = {
 }
 #: slew indices of the 3 x 3 constraint tables
 CONSTRAINT_SLEW_INDEX = (0, 3, 6)
+#: load indices (of Q's table) at which every constraint and pulse width is searched; the table takes
+#: the larger value (the pulsed flip-flops' Q feedback closes later under a large load: CPN core hold
+#: 0.640 ns at 1.2 fF, 0.70 ns at 75 fF)
+CONSTRAINT_LOAD_INDEX = (0, 6)
 #: slew index used for pin capacitance, clock-pin power of flops and the fixed data slew of the clock bench
 MID_SLEW_INDEX = 3
+
+#: a state-dependent arc (side inputs, `when`) gets per-state timing groups beside its worst-state
+#: unconditional one when some state's delay or transition is more than this fraction (and more than
+#: STATE_FLOOR_NS) under the worst state's
+STATE_TOLERANCE = 0.02
+STATE_FLOOR_NS = 0.001
 
 #: thresholds (% of the pin's own swing): delays 50 % -> 50 %, transitions 20 % -> 80 %
 DELAY_PCT = 50.0
@@ -61,7 +71,7 @@ PUSHOUT_TOL = 0.002
 #: search range of constraint offsets and pulse widths (ns), and the resolution the search stops at (ns)
 #: (the pulsed flip-flops hold D for up to about 2 ns after a slow 1.5 ns clock edge at core tt)
 SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-12.0, 24.0)}
-PULSE_RANGE_NS = {"core-boundary": 3.0, "io-boundary": 12.0}
+PULSE_RANGE_NS = {"core-boundary": 6.0, "io-boundary": 24.0}
 SEARCH_RESOLUTION_NS = {"core-boundary": 0.002, "io-boundary": 0.008}
 #: leakage of flip-flops: the state is set by edges LEAKAGE_STATE_NS apart, then the run goes on to
 #: LEAKAGE_SETTLE_NS (ns) and the supply current at its end is taken (steps are then microseconds long,

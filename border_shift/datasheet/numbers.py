@@ -73,7 +73,7 @@ class CellNumbers:
     energy: List[EnergyRow] = field(default_factory=list)
     constraints: List[ConstraintRow] = field(default_factory=list)
     pin_caps: Dict[str, Value] = field(default_factory=dict)
-    min_pulse: Dict[Tuple[str, str], Value] = field(default_factory=dict)   # (pin, high|low)
+    min_pulse: Dict[Tuple[str, str], Value] = field(default_factory=dict)   # (pin, high|low), middle slew
     leakage_total: Optional[Value] = None                                   # cell_leakage_power
     leakage: Dict[str, Tuple[Value, Value, int]] = field(default_factory=dict)  # supply -> (min, max, states)
     units: Dict[str, str] = field(default_factory=dict)
@@ -138,13 +138,14 @@ def cell_numbers(library, cell: str) -> CellNumbers:
         direction = _str(pin, "direction")
         if direction == "input" and pin.attr("capacitance") is not None:
             out.pin_caps[name] = Value(pin.attr("capacitance"))
-        for kind in ("high", "low"):
-            v = pin.attr(f"min_pulse_width_{kind}")
-            if v is not None:
-                out.min_pulse[(name, kind)] = Value(v)
         for t in pin.all("timing"):
             related, ttype = _str(t, "related_pin"), _str(t, "timing_type", "combinational")
             tables = {tab.kind: tab for tab in t.groups}
+            if ttype == "min_pulse_width":
+                for tname, kind in (("rise_constraint", "high"), ("fall_constraint", "low")):
+                    if tname in tables:
+                        out.min_pulse[(name, kind)] = _middle(tables[tname])[0]
+                continue
             if direction == "input":
                 row = ConstraintRow(name, related, ttype)
                 for tname in CONSTRAINT_TABLES:

@@ -123,8 +123,12 @@ library ("t_lib_tt") {
       direction : "input";
       clock : true;
       capacitance : 0.003;
-      min_pulse_width_high : 0.071;
-      min_pulse_width_low : 0.052;
+      timing () {
+        related_pin : "CLK";
+        timing_type : "min_pulse_width";
+        rise_constraint ("pulse_3") { index_1 ("0.01, 0.1, 1"); values ("0.065, 0.071, 1.67"); }
+        fall_constraint ("pulse_3") { index_1 ("0.01, 0.1, 1"); values ("0.047, 0.052, 1.67"); }
+      }
       internal_power () {
         related_pg_pin : "VPWR";
         rise_power ("energy_1d") { index_1 ("0.01, 0.1, 1"); values ("0.01, 0.02, 0.03"); }

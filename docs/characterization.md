@@ -65,11 +65,39 @@ within 4 % (lightest loads), supply charge within 2 %.
   as switching power, 1/2 C V^2 per toggle). Outputs switching together (X, X_N) share it equally.
   The arc from a complement pin carries no power (the true pin's arc has it).
 * **Flip-flops**: clock-to-Q (Q rises, falls, then a clock cycle without change; the clock-only
-  energy goes to the clock pin and is taken out of the arc); clear/preset arcs; setup, hold, recovery,
-  removal by search: a point passes when Q reaches its new value no later than 1.1 x its clock-to-Q at
-  the relaxed end of the range (10 % push-out); bisection until the failing end has a finite push-out,
-  then false position (Illinois), to 2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit.
-  Minimum pulse widths (clock high and low, clear low) by bisection at the fastest slew.
+  energy goes to the clock pin and is taken out of the arc); clear/preset arcs in every side state
+  (clock low/high x data 0/1, Q stored at the opposite value first).
+* **Constraints are what the cell must do** (setup, hold, recovery, removal, minimum pulse widths).
+  A trial passes only when the right data is captured and held:
+  - *right data*: Q ends at the value it must (setup: the new D; hold: the D present at the edge,
+    with the opposite value arriving at the hold time; recovery: the D the edge after the release
+    captures; removal: the edge is still ignored, Q stays cleared; a clock pulse: the D it must capture;
+    a clear pulse: Q cleared);
+  - *and stays there*: Q crosses 50 % of VDDH exactly once (never, for removal) from before the tested
+    edge to the end of the run, which includes the inactive clock edge after the capture, so a Q that
+    moves and comes back (a pulsed latch that takes the next D) fails;
+  - *push-out on top* (setup, hold, recovery): clock-to-Q at most 1.1 x the clock-to-Q at the relaxed end
+    of the range (10 % push-out).
+
+  Every constraint and pulse width is searched at the smallest and the largest load of Q and the table
+  takes the larger value: the pulsed flip-flops' feedback from Q closes the capture window later under a
+  heavy load (CPN core tt hold at (0.15, 0.15) ns: 0.640 ns at 1.2 fF, 0.70 ns at 75 fF).
+  Search: bisection until the failing end has a finite push-out, then false position (Illinois), to
+  2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit.
+  Minimum pulse widths: clock high and clock low pulses, each capturing 1 and capturing 0 (the low pulse
+  must let a master latch take the new D before the next edge), and the clear pulse, at each constraint
+  slew of the pulsed pin (kit style `timing_type : min_pulse_width`, `rise_constraint` = high pulse,
+  `fall_constraint` = low pulse, indexed by the pin's own transition); the narrowest pulse tried is the
+  pin's full 0-100 % ramp, so at a slow slew the width is at least the ramp.
+* **State-dependent arcs** (a clear/preset arc's clock and data levels; a DCVSL gate's side inputs): the
+  unconditional timing group carries the worst state (entry-wise maximum of delay and transition), and
+  the per-state groups under `when` are written where some state is more than 2 % (and 1 ps) under the
+  worst; internal power is always per state under `when`.
+* **Input-pin internal power** per pg pin, under `when`, for every input edge that moves no output: a
+  flip-flop's D at either clock level and stored Q, a clear pin at either clock level with Q already
+  cleared (assert and release), a combinational input under each side state that does not sensitize it
+  (a differential pair's energy shared equally by its true and complement pins). Inputs whose every edge
+  moves an output (an inverter's A) carry their energy on the arcs only, as in the kit.
 * **Leakage** per input state (flip-flops: and per stored Q) and pg pin: an operating point; for
   flip-flops a transient clocks the state in, then runs to 100 us with Gear integration and takes
   the current at the end (checked against the operating point on bs_inv_1 in the tests).
