@@ -408,7 +408,8 @@ def assemble(prep: Prepared, env: D.Env, parts: Sequence[dict]) -> CellResult:
             states = [ArcState(when_condition(t.side), {dr: t.delay}, {dr: t.transition},
                                {D.RAILS[rail]: {dr: t.energy[rail]} for rail in env.rails()}) for t in tables]
             r.arcs += state_arcs(f.output, control, kind, sense, states)
-        found = single["search"]
+        guard = S.CONSTRAINT_GUARD_NS[env.config]
+        found = {s: v + guard for s, v in single["search"].items()}
         idx_slews = [slews[i] for i in S.CONSTRAINT_SLEW_INDEX]
         for chk in spec.specify.checks:
             edge = "rising" if chk.related_edge == "posedge" else "falling"

@@ -73,6 +73,10 @@ PUSHOUT_TOL = 0.002
 SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-12.0, 24.0)}
 PULSE_RANGE_NS = {"core-boundary": 6.0, "io-boundary": 24.0}
 SEARCH_RESOLUTION_NS = {"core-boundary": 0.002, "io-boundary": 0.008}
+#: guard band (ns) added to every searched constraint and pulse width in the tables: a search ends
+#: within its resolution of a cliff (dfrtp core hold at a 1.5 ns clock slew goes from 1.10 x push-out to
+#: 1.16 x within 2 ps), and another bench's time steps move a cliff by a few ps
+CONSTRAINT_GUARD_NS = {"core-boundary": 0.005, "io-boundary": 0.02}
 #: leakage of flip-flops: the state is set by edges LEAKAGE_STATE_NS apart, then the run goes on to
 #: LEAKAGE_SETTLE_NS (ns) and the supply current at its end is taken (steps are then microseconds long,
 #: so no capacitive current is left: bs_inv_1 gives its operating-point leakage this way)

@@ -83,7 +83,10 @@ within 4 % (lightest loads), supply charge within 2 %.
   takes the larger value: the pulsed flip-flops' feedback from Q closes the capture window later under a
   heavy load (CPN core tt hold at (0.15, 0.15) ns: 0.640 ns at 1.2 fF, 0.70 ns at 75 fF).
   Search: bisection until the failing end has a finite push-out, then false position (Illinois), to
-  2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit.
+  2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit. The tables add a guard band of 5 ps
+  (io 20 ps) to every searched value: a search ends within its resolution of a cliff, and another
+  bench's time steps move a cliff by a few ps (dfrtp core hold at a 1.5 ns clock slew: 1.10 x
+  push-out to 1.16 x within 2 ps).
   Minimum pulse widths: clock high and clock low pulses, each capturing 1 and capturing 0 (the low pulse
   must let a master latch take the new D before the next edge), and the clear pulse, at each constraint
   slew of the pulsed pin (kit style `timing_type : min_pulse_width`, `rise_constraint` = high pulse,
