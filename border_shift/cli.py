@@ -81,6 +81,12 @@ def cmd_char(args) -> int:
     return run_char(args, _selected(names, not names))
 
 
+def cmd_libcheck(args) -> int:
+    """Check the flip-flops of a Liberty file against our own simulation (border_shift.libcheck)."""
+    from .libcheck.cli import run
+    return run(args)
+
+
 def parser() -> argparse.ArgumentParser:
     p = argparse.ArgumentParser(prog="border-shift", description=__doc__)
     sub = p.add_subparsers(dest="command", required=True)
@@ -107,6 +113,9 @@ def parser() -> argparse.ArgumentParser:
     sp.set_defaults(func=cmd_dq)
     from .char.cli import add_arguments
     add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
+    from .libcheck.cli import add_arguments as libcheck_arguments
+    libcheck_arguments(sub.add_parser("libcheck", help="check the flip-flops of a Liberty file by simulation"),
+                       cmd_libcheck)
     from .block.cli import add_arguments as block_arguments
     block_arguments(sub.add_parser("block", help="place and route a design with OpenROAD and sign it off"), cmd_block)
     return p
