@@ -230,13 +230,17 @@ def _constraint(entry, traces, output, swing) -> Verdict:
         load = _role_load(role)
         cap = _capture(entry, role, traces[role], output, swing, old, expect)
         if not cap.ok:
-            return Verdict(False, f"at {load}: {cap.reason}")
+            ok = False
+            notes.append(f"{load}: {cap.reason}")
+            continue
         if not entry.info.get("pushout"):
             notes.append(f"{load}: {cap.reason}")
             continue
         ref = _capture(entry, f"ref@{load}", traces[f"ref@{load}"], output, swing, old, expect)
         if not ref.ok:
-            return Verdict(False, f"at {load}: relaxed bench: {ref.reason}")
+            ok = False
+            notes.append(f"{load}: relaxed bench: {ref.reason}")
+            continue
         good, text = judge_pushout(cap.c2q, ref.c2q)
         ok &= good
         notes.append(f"{load}: {text}" + ("" if good else " PUSHED OUT"))
@@ -244,7 +248,7 @@ def _constraint(entry, traces, output, swing) -> Verdict:
 
 
 def _pulse(entry, traces, output, swing) -> Verdict:
-    notes = []
+    fails, n = [], 0
     for role in sorted(entry.windows):
         if role.startswith("d"):
             new = int(role[1])
@@ -252,10 +256,12 @@ def _pulse(entry, traces, output, swing) -> Verdict:
         else:
             old, expect, what = 1, 0, f"clear with CLK={role[3]}"
         cap = _capture(entry, role, traces[role], output, swing, old, expect)
+        n += 1
         if not cap.ok:
-            return Verdict(False, f"{what} at {_role_load(role)}: {cap.reason}")
-        notes.append(f"{what}@{_role_load(role)} ok")
-    return Verdict(True, f"{len(notes)} benches ok")
+            fails.append(f"{what} at {_role_load(role)}: {cap.reason}")
+    if fails:
+        return Verdict(False, "; ".join(fails))
+    return Verdict(True, f"{n} benches ok")
 
 
 def _clear(entry, traces, output, swing, thresholds) -> Verdict:
