@@ -284,8 +284,10 @@ def test_supply_energy_less_static_current():
     # 1 mA static (source current -1 mA), plus a 1 mA x 1 ns pulse: 1 pC x 1.8 V = 1.8 pJ
     t = [0, 1, 2, 2.001, 3.0, 3.001, 5]
     i = [-1e-3, -1e-3, -1e-3, -2e-3, -2e-3, -1e-3, -1e-3]
-    e = J.supply_energy(t, i, 1.8, 1.5, 5.0, (0.5, 1.5))
+    e = J.supply_energy(t, i, 1.8, 1.5, 4.0, (4.0, 5.0))
     assert e == pytest.approx(1.8, rel=2e-3)
+    with pytest.raises(J.TraceError):
+        J.supply_energy(t, i, 1.8, 1.5, 6.0, (4.0, 5.0))
 
 
 def test_parse_wrdata():

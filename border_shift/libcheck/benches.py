@@ -136,6 +136,10 @@ class Timing:
         return self.prep_edge + self.prep_hold
 
 
+#: the static supply current is taken over the last 1/QUIET_PARTS of a state bench's settle time
+QUIET_PARTS = 4
+
+
 def _window(waves: Dict[str, Wave], load_pf: float, tstop: float, **marks: float) -> Window:
     return Window(tuple(sorted(waves.items())), load_pf, tstop, tuple(sorted(marks.items())))
 
@@ -267,7 +271,8 @@ def state_bench(pins: Sequence[str], clk: str, data: str, clear: Optional[str], 
                 load_pf: float) -> Window:
     """Q prepared at `q` (clock pulse with D = q), then the clock held and the other pins set to
     `state` ({pin: 0/1}), then `pin` moves to `level` at T with `ramp`.  Marks: edge (T), before
-    (start of the edge), ready (the state is set)."""
+    (start of the edge), ready (the state is set), quiet (the last quarter of the settle time, where
+    the supply currents are static again)."""
     waves = _base(pins, clear)
     rp = tm.prep_ramp
     clk_level = state.get(clk, 0)
@@ -296,7 +301,8 @@ def state_bench(pins: Sequence[str], clk: str, data: str, clear: Optional[str], 
     else:
         waves[pin] = waves[pin].then(T, ramp, level)
     tstop = T + ramp / 2 + tm.settle
-    return _window(waves, load_pf, tstop, edge=T, before=T - ramp / 2, ready=ready)
+    return _window(waves, load_pf, tstop, edge=T, before=T - ramp / 2, ready=ready,
+                   quiet=tstop - tm.settle / QUIET_PARTS)
 
 
 # ---- deck text ---------------------------------------------------------------------------------

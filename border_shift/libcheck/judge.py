@@ -168,8 +168,9 @@ def _integral(t: Sequence[float], y: Sequence[float], t0: float, t1: float) -> f
 def supply_energy(t: Sequence[float], i: Sequence[float], volts: float, t0: float, t1: float,
                   quiet: Tuple[float, float]) -> float:
     """Energy (pJ) a rail of `volts` delivers over [t0, t1] (ns) less its static current, the mean
-    over the `quiet` interval (ns), over the same time.  The supply current is -i (A)."""
-    if not (t[0] <= quiet[0] < quiet[1] <= t0 < t1 <= t[-1] + 1e-9):
+    over the `quiet` interval (ns, the settled end of the run), over the same time.  The supply
+    current is -i (A)."""
+    if not (t[0] <= t0 < t1 <= t[-1] + 1e-9 and t[0] <= quiet[0] < quiet[1] <= t[-1] + 1e-9):
         raise TraceError(f"energy window {t0:.3f}-{t1:.3f} ns / quiet {quiet} outside the run")
     static = -_integral(t, i, *quiet) / (quiet[1] - quiet[0])
     charge = -_integral(t, i, t0, t1) - static * (t1 - t0)  # A x ns = nC
@@ -303,9 +304,8 @@ def _power(entry, traces, rails) -> Verdict:
     for role in sorted(entry.windows):
         w = entry.windows[role]
         tr = traces[role]
-        t0, ready = w.mark("before"), w.mark("ready")
-        e = supply_energy(tr.t, tr.col(f"i(v_{rail.lower()})"), rails[rail], t0, tr.t[-1],
-                          ((ready + t0) / 2, t0))
+        t0, quiet = w.mark("before"), w.mark("quiet")
+        e = supply_energy(tr.t, tr.col(f"i(v_{rail.lower()})"), rails[rail], t0, quiet, (quiet, tr.t[-1]))
         good = within(e, entry.liberty, S.POWER_TOL, S.POWER_ABS_PJ)
         ok &= good
         notes.append(f"{role} {e * 1e3:.2f} fJ" + ("" if good else " (off)"))
