@@ -54,10 +54,12 @@ def pin_span(text: str, cell: str, pin: str) -> Tuple[int, int]:
 
 
 def timing_span(text: str, cell: str, pin: str, timing_type: str, related: str = "") -> Tuple[int, int]:
+    """The timing group of this type (and related pin) without a `when` (the unconditional one)."""
     lo, hi = pin_span(text, cell, pin)
     spans = [s for s in _groups(text, lo, hi, r"timing\s*\(\s*\)\s*\{")
              if f'timing_type : "{timing_type}"' in text[s[0]:s[1]]
-             and (not related or f'related_pin : "{related}"' in text[s[0]:s[1]])]
+             and (not related or f'related_pin : "{related}"' in text[s[0]:s[1]])
+             and "when :" not in text[s[0]:s[1]]]
     return _one(spans, f"{cell} {pin} {timing_type}")
 
 
@@ -92,12 +94,18 @@ def scale_constraint(text: str, cell: str, pin: str, timing_type: str, table: st
 
 
 def scale_mpw(text: str, cell: str, pin: str, sense: str, factor: float) -> str:
-    """The scalar `min_pulse_width_<sense>` of a pin times factor."""
+    """A pin's minimum pulse width of `sense` ('high' / 'low') times factor: every value of the kit-style
+    `min_pulse_width` group's rise_constraint / fall_constraint, or the scalar `min_pulse_width_<sense>`."""
     lo, hi = pin_span(text, cell, pin)
     key = f"min_pulse_width_{sense}"
     m = re.search(rf"{key} : ([-0-9.eE+]+);", text[lo:hi])
     if not m:
-        raise DamageError(f"{cell} {pin} has no {key}")
+        table = "rise_constraint" if sense == "high" else "fall_constraint"
+        try:
+            span = table_span(text, timing_span(text, cell, pin, "min_pulse_width"), table)
+        except DamageError:
+            raise DamageError(f"{cell} {pin} has no {key} and no min_pulse_width {table}") from None
+        return _edit_values(text, span, lambda r, c, v: v * factor)
     a, b = lo + m.start(1), lo + m.end(1)
     return text[:a] + f"{float(m.group(1)) * factor:.5g}" + text[b:]
 

@@ -166,6 +166,12 @@ def test_deck_text_alters_every_point():
     assert "Vx_vpwr x_vpwr 0 DC 1.8" in text and ".temp 25" in text and S.SPICE_OPTIONS in text
     assert "alter cx_l_y = 2f" in text and "alter @vx_i_a[pwl] = [ 0n 0 0.05n 0" in text
     assert "tran 0.081n 4.05n" in text                       # step = run length / STEPS_PER_RUN
+    plain = [l for l in text.splitlines() if l.startswith("alter @vx_i_a")]
+    d.ramp_step_ns = 0.05                                    # a search deck: points along every ramp
+    dense = [l for l in d.text("run").splitlines() if l.startswith("alter @vx_i_a")]
+    assert dense[0] == plain[0] and len(dense[2].split()) == len(plain[2].split()) + 2 * 2 * 3  # 0.167 ns ramps
+    assert D.densify([(0.0, 0.0), (1.0, 0.0), (2.0, 1.0)], 0.3) == [
+        (0.0, 0.0), (1.0, 0.0), (1.25, 0.25), (1.5, 0.5), (1.75, 0.75), (2.0, 1.0)]
     assert ".save v(x_y)" in text and ".save i(vx_vpwr)" in text
     assert ("A0.k1_1.Y.0.end", 0.0) in b.settle_checks and ("A0.k1_1.Y.1.end", 1.8) in b.settle_checks
     assert set(d.keys) >= {"A0.k0_0.Y.0.delay", "A0.k0_0.Y.1.trans", "A0.k0_0.0.Q.vpwr", "A0.k0_0.0.I.vpwr"}

@@ -1,5 +1,6 @@
 """Pure parts of the independent Liberty checker (border_shift.libcheck): reader, benches, deck
 text, judging on hand-made waveforms, damaged copies.  No tool runs here."""
+import re
 from pathlib import Path
 
 import pytest
@@ -40,7 +41,9 @@ def test_reads_a_hold_table_at_its_index():
     hold = [t for t in cpn.pins["D"].timings if t.timing_type == "hold_rising"][0]
     tab = hold.tables["rise_constraint"]
     assert tab.index_1 == (0.01, 0.15, 1.5) and tab.index_2 == (0.01, 0.15, 1.5)
-    assert tab.at(1, 1) == pytest.approx(0.63977)
+    row = re.search(r'"hold_rising";\s*rise_constraint[^{]*\{[^}]*?values \( \\\s*"[^"]*", \\\s*"([^"]*)"',
+                    CORE.read_text().split('cell ("bs_lcff_cpn_1")')[1]).group(1)
+    assert tab.at(1, 1) == float(row.split(",")[1])         # the text's middle row, middle column
 
 
 def test_reads_both_pulse_width_forms_when_groups_and_pin_power():
@@ -156,15 +159,21 @@ def test_entries_of_the_committed_flops():
     kinds = {}
     for e in items:
         kinds[e.kind] = kinds.get(e.kind, 0) + 1
-    # setup 18 + hold 18 + recovery 9; CLK high 3, low 3, RESET_B low 3; clear 2 tables x 3 points
-    assert kinds == {"constraint": 45, "mpw": 9, "clear": 6, "missing": 1}
+    # setup 18 + hold 18 + recovery 9; CLK high 3, low 3, RESET_B low 3; clear 2 tables x 3 points,
+    # unconditional and each of the 4 `when` states; D-pin and RESET_B-pin power: (D 4 states +
+    # RESET_B 2 states) x rise, fall at the middle slew
+    assert kinds == {"constraint": 45, "mpw": 9, "clear": 6 * 5, "power": 12}
     clear = [e for e in items if e.id == "Q:clear:cell_fall@0.15,0.007"][0]
-    assert clear.liberty == pytest.approx(0.41651)
+    q = lib.cells["bs_dfrtp_1"].pins["Q"]
+    table = [t for t in q.timings if t.timing_type == "clear" and not t.when][0].tables["cell_fall"]
+    assert clear.liberty == table.at(3, 3)
     assert sorted(clear.windows) == ["clk0d0", "clk0d1", "clk1d0", "clk1d1"]
     low = [e for e in items if e.id == "CLK:min_pulse_width:low@1.5"][0]
     assert len(low.windows) == 4  # both data values x both loads
-    assert P.select(items, ["D:hold_rising:rise_constraint@0.15,0.15"])[0].liberty == pytest.approx(-0.074205)
-    assert len(P.select(items, ["RESET_B:*"])) == 12
+    hold = [t for t in lib.cells["bs_dfrtp_1"].pins["D"].timings if t.timing_type == "hold_rising"][0]
+    assert P.select(items, ["D:hold_rising:rise_constraint@0.15,0.15"])[0].liberty == \
+        hold.tables["rise_constraint"].at(1, 1)
+    assert len(P.select(items, ["RESET_B:*"])) == 9 + 3 + 4           # recovery, low pulse, pin power
 
 
 def test_kit_style_pulse_widths_and_when_groups_become_entries():
@@ -341,7 +350,7 @@ def test_damage_scales_exactly_one_hold_value():
             for ta, tb in zip(a.cells[name].pins[pin].timings, b.cells[name].pins[pin].timings):
                 for k in ta.tables:
                     if (name, pin, ta.timing_type, k) == ("bs_lcff_cpn_1", "D", "hold_rising", "rise_constraint"):
-                        assert tb.tables[k].at(1, 1) == pytest.approx(0.89 * 0.63977, rel=1e-4)
+                        assert tb.tables[k].at(1, 1) == pytest.approx(0.89 * ta.tables[k].at(1, 1), rel=1e-4)
                         assert tb.tables[k].at(0, 1) == ta.tables[k].at(0, 1)
                     else:
                         assert ta.tables[k] == tb.tables[k]
@@ -350,13 +359,17 @@ def test_damage_scales_exactly_one_hold_value():
 
 def test_damage_mpw_clear_arc_and_swap():
     text = CORE.read_text()
-    half = L.read_library(dmg.scale_mpw(text, "bs_dfrtp_1", "CLK", "low", 0.5))
-    assert half.cells["bs_dfrtp_1"].pins["CLK"].mpw_scalar["low"] == pytest.approx(0.11104)
-    fast = L.read_library(dmg.scale_clear_arc(text, "bs_dfrtp_1", "Q", "RESET_B", "cell_fall", 0.6))
-    clear = [t for t in fast.cells["bs_dfrtp_1"].pins["Q"].timings if t.timing_type == "clear"][0]
-    assert clear.tables["cell_fall"].at(3, 3) == pytest.approx(0.6 * 0.41651, rel=1e-4)
-    swapped = L.read_library(dmg.swap_setup_hold(text, "bs_lcff_cpn_1", "D"))
     orig = L.read_library(text)
+    half = L.read_library(dmg.scale_mpw(text, "bs_dfrtp_1", "CLK", "low", 0.5))
+    widths = lambda lib: [t for t in lib.cells["bs_dfrtp_1"].pins["CLK"].timings
+                          if t.timing_type == "min_pulse_width"][0].tables["fall_constraint"]
+    assert widths(half).values == tuple(tuple(pytest.approx(0.5 * v, rel=1e-4) for v in row)
+                                        for row in widths(orig).values)
+    fast = L.read_library(dmg.scale_clear_arc(text, "bs_dfrtp_1", "Q", "RESET_B", "cell_fall", 0.6))
+    clear = lambda lib: [t for t in lib.cells["bs_dfrtp_1"].pins["Q"].timings
+                         if t.timing_type == "clear" and not t.when][0].tables["cell_fall"]
+    assert clear(fast).at(3, 3) == pytest.approx(0.6 * clear(orig).at(3, 3), rel=1e-4)
+    swapped = L.read_library(dmg.swap_setup_hold(text, "bs_lcff_cpn_1", "D"))
     get = lambda lib, tt: [t for t in lib.cells["bs_lcff_cpn_1"].pins["D"].timings if t.timing_type == tt][0]
     assert get(swapped, "setup_rising").tables == get(orig, "hold_rising").tables
     assert get(swapped, "hold_rising").tables == get(orig, "setup_rising").tables
@@ -365,5 +378,7 @@ def test_damage_mpw_clear_arc_and_swap():
 
 
 def test_netlist_sha_is_read_from_the_cell_comment():
-    assert netlist_sha(CORE.read_text(), "bs_dfrtp_1").startswith("2167c369")
+    text = CORE.read_text()
+    comment = text[text.index('cell ("bs_dfrtp_1")'):].split("*/")[0]
+    assert len(netlist_sha(text, "bs_dfrtp_1")) == 64 and netlist_sha(text, "bs_dfrtp_1") in comment
     assert netlist_sha(MINI.read_text(), "ff_kit") is None

@@ -105,6 +105,7 @@ class Deck:
     includes: Sequence[str]
     temp_c: float
     options: str = S.SPICE_OPTIONS
+    ramp_step_ns: Optional[float] = None        # a breakpoint this often along every input ramp (None: ends only)
     lines: List[str] = field(default_factory=list)
     points: List[Point] = field(default_factory=list)
 
@@ -130,6 +131,7 @@ class Deck:
         control = [".control", "set filetype=binary"]
         for n, p in enumerate(self.points):
             for pin, wave in sorted(p.sources.items()):
+                wave = densify(wave, self.ramp_step_ns) if self.ramp_step_ns else wave
                 control.append(f"alter @{source_name(pin)}[pwl] = [ {pwl_points(wave)} ]")
             for out, c in sorted(p.loads_ff.items()):
                 control.append(f"alter {load_name(out)} = {fmt(c)}f")
@@ -160,9 +162,9 @@ class Env:
     def swing(self, pin: str) -> float:
         return self.corner.vddl if self.spec.input_level.get(pin) == "VDDL" else self.corner.vddh
 
-    def deck(self, title: str, options: str = S.SPICE_OPTIONS) -> Deck:
+    def deck(self, title: str, options: str = S.SPICE_OPTIONS, ramp_step_ns: Optional[float] = None) -> Deck:
         return Deck(f"{self.spec.name} {self.config} {self.corner.name}: {title}", self.model_lines,
-                    [self.netlist], self.corner.temp_c, options)
+                    [self.netlist], self.corner.temp_c, options, ramp_step_ns)
 
     def rails(self) -> List[str]:
         """Measured rails of this cell: vpwr, and vddl if it has a VDDL pin."""
@@ -182,6 +184,18 @@ def source_name(pin: str) -> str:
 
 def load_name(out: str) -> str:
     return f"c{INST}_{node('l', out)}"
+
+
+def densify(wave: Wave, step_ns: float) -> Wave:
+    """The same wave with a point at least every `step_ns` along each ramp (the simulator steps no wider
+    than the points of a PWL source, so a slow ramp is followed closely)."""
+    out = [wave[0]]
+    for (t0, v0), (t1, v1) in zip(wave, wave[1:]):
+        if v1 != v0 and t1 - t0 > step_ns:
+            n = int((t1 - t0) / step_ns) + 1
+            out += [(t0 + (t1 - t0) * k / n, v0 + (v1 - v0) * k / n) for k in range(1, n)]
+        out.append((t1, v1))
+    return out
 
 
 def pwl_points(wave: Wave) -> str:
@@ -258,12 +272,16 @@ def measure_transition(d: Deck, env: Env, key: str, out: str, rise: bool, after_
     d.measure(key, M.Between(M.Cross(v, a, rise, after_ns), M.Cross(v, b, rise, after_ns)))
 
 
-def measure_window(d: Deck, env: Env, key: str, start_ns: float, end_ns: float) -> None:
-    """Charge through each rail's source in [start, end - END_GAP) and its current there (leakage correction)."""
+def measure_window(d: Deck, env: Env, key: str, start_ns: float, end_ns: float, quiet_ns: float = 0.0) -> None:
+    """Charge through each rail's source in [start, end - END_GAP) and its static current (leakage
+    correction): at the window's end, or averaged over its last `quiet_ns` (a sample of one time point
+    of a long, coarsely stepped window is off by more than a few fJ' worth)."""
     for rail in env.rails():
         src = _i(f"v{INST}_{rail}")
         d.measure(f"{key}.Q.{rail}", M.Integral(src, start_ns, end_ns - END_GAP_NS))
-        d.measure(f"{key}.I.{rail}", M.At(src, end_ns - END_GAP_NS))
+        static = (M.Average(src, end_ns - END_GAP_NS - quiet_ns, end_ns - END_GAP_NS) if quiet_ns
+                  else M.At(src, end_ns - END_GAP_NS))
+        d.measure(f"{key}.I.{rail}", static)
 
 
 def measure_level(d: Deck, key: str, pin: str, at_ns: float) -> None:
@@ -625,8 +643,9 @@ class Outcome:
 
 def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, float]], half_ns: float) -> Bench:
     """One point per (search, trial x), Q loaded with the search's load. Active clock edges at H and
-    tc = 4H (inactive at 2H and, for all but the clock-low pulse, at 5H); the run ends at 6H, so Q must
-    also keep its value through the inactive edge after the capture. Keys: `<p>.tcq` (clock edge at tc
+    tc = 4H, inactive at 2H and CAPTURE_CLOCK_HIGH_NS after the ramp of the edge at tc (a high pulse
+    search: x after tc); the run ends at 6H, so Q must also keep its value through the inactive edge
+    after the capture. Keys: `<p>.tcq` (clock edge at tc
     -> Q, setup/hold/recovery), `<p>.end` (Q at 6H) and `<p>.cross` (Q's 50 % crossings from 2H to 6H);
     meta['expected'][p] is the Outcome that means pass."""
     spec, f = env.spec, env.spec.flop
@@ -638,7 +657,8 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
     for n, (s, x) in enumerate(trials):
         p = f"{prefix}t{n}"
         cs, ps = s.clock_slew, s.pin_slew
-        clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (tc + H, off, cs)]
+        after = tc + S.full_ramp_ns(cs) + S.CAPTURE_CLOCK_HIGH_NS[env.config]     # the inactive edge after tc
+        clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (after, off, cs)]
         waves: Dict[str, Wave] = {}
         levels = dict(idle)
         moves = 1
@@ -664,7 +684,7 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
             q_new = s.value
         elif s.kind == "width_clock_off":
             waves[f.next_state] = edges(1 - s.value, [(1.5 * H, s.value, ps)], env.swing(f.next_state))
-            clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs), (tc + H, off, cs)]
+            clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs), (after, off, cs)]
             q_new = s.value
         elif s.kind == "width_async":
             active = 1 - s.value
@@ -831,8 +851,9 @@ def pin_power_bench(d: Deck, env: Env, prefix: str, states: Sequence[PinState], 
             others.update(_other_inputs(spec, {st.pin, *waves_fixed, *others}))
             start_point(d, env, p, {**waves_fixed, st.pin: wave}, others, {o: 0.0 for o in spec.outputs}, stop)
             half = S.full_ramp_ns(slew) / 2
-            measure_window(d, env, f"{p}.first", t1 - half, t2 - half)
-            measure_window(d, env, f"{p}.second", t2 - half, stop - half)
+            quiet = H * S.PIN_POWER_QUIET_FRAC
+            measure_window(d, env, f"{p}.first", t1 - half, t2 - half, quiet)
+            measure_window(d, env, f"{p}.second", t2 - half, stop - half, quiet)
             for o in spec.outputs:
                 measure_level(d, f"{p}.{o}.before", o, t1 - half - END_GAP_NS)
                 measure_level(d, f"{p}.{o}.end", o, stop - END_GAP_NS)

@@ -286,7 +286,7 @@ def bisect_searches(env: D.Env, folder: Path, runner: Ngspice, tag: str, bracket
     ref: Dict[D.Search, Optional[float]] = {}
 
     def run_round(trials, rnd):
-        d = env.deck(f"constraint search {tag}{rnd}")
+        d = env.deck(f"constraint search {tag}{rnd}", ramp_step_ns=S.SEARCH_RAMP_STEP_NS[cfg])
         bench = D.search_bench(d, env, "", trials, half)
         res = simulate(d, runner, folder, f"search_{tag}{rnd}")
         return lambda k, s: D.pushout(s, res, f"t{k}", bench.meta["expected"][f"t{k}"], vddh, ref.get(s)), res

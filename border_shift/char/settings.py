@@ -55,6 +55,20 @@ LEAD_NS = 0.05
 #: of a run with 2 ps steps and reltol 1e-5, at a quarter of the cost of 20 ps steps
 STEPS_PER_RUN = 50
 SPICE_OPTIONS = ".option reltol=1e-4 trtol=1"
+#: how long (ns) the clock stays high after the ramp of the capturing edge in the constraint searches
+#: (a 50 % duty clock of 500 MHz core, 200 MHz io): a pulsed latch's hold depends on it (CPN core at a
+#: 1.5 ns data slew holds D from -0.16 ns with the clock high for 15 ns, from -0.13 ns with it high
+#: for 1 ns, when the falling edge finds the pseudo-NMOS node half discharged)
+CAPTURE_CLOCK_HIGH_NS = {"core-boundary": 1.0, "io-boundary": 2.5}
+#: the constraint and pulse-width searches put a breakpoint this often (ns) along every input ramp: a
+#: slow data ramp that half-opens a pulsed latch is decided by the steps through it (CPN core hold at a
+#: 1.5 ns data slew passed at -0.158 ns with the run's 1.8 ns steps, and loses the data with 0.2 ns
+#: steps, 0.1 ns ramp points or finer, as another bench finds); ramp points cost a tenth of a global cap
+SEARCH_RAMP_STEP_NS = {"core-boundary": 0.1, "io-boundary": 0.1}
+#: input-pin internal power: the static current taken out of each edge's window is the average over
+#: the window's last quarter (an input edge's energy is a few fJ; one sampled point of the io windows
+#: was off by up to 10 fJ)
+PIN_POWER_QUIET_FRAC = 0.25
 #: the settling transient of flip-flop leakage integrates with Gear (see decks.leakage_bench)
 LEAKAGE_OPTIONS = ".option reltol=1e-4 trtol=1 method=gear"
 #: ngspice start-up: the kit's compatibility mode, KLU, and one thread per run (this ngspice evaluates

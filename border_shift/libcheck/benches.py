@@ -109,6 +109,7 @@ class Timing:
     settle: float
     q_settle: float
     hold_margin: float
+    power_settle: float
     max_step: float
     prep_ramp: float
 
@@ -270,7 +271,8 @@ def state_bench(pins: Sequence[str], clk: str, data: str, clear: Optional[str], 
                 q: int, state: Dict[str, int], pin: str, level: int, ramp: float,
                 load_pf: float) -> Window:
     """Q prepared at `q` (clock pulse with D = q), then the clock held and the other pins set to
-    `state` ({pin: 0/1}), then `pin` moves to `level` at T with `ramp`.  Marks: edge (T), before
+    `state` ({pin: 0/1}), then, power_settle later, `pin` moves to `level` at T with `ramp`; the run
+    goes on for power_settle.  Marks: edge (T), before
     (start of the edge), ready (the state is set), quiet (the last quarter of the settle time, where
     the supply currents are static again)."""
     waves = _base(pins, clear)
@@ -295,14 +297,14 @@ def state_bench(pins: Sequence[str], clk: str, data: str, clear: Optional[str], 
             raise BenchError(f"state names pin {p}, not an input of the bench")
         if lvl != waves[p].start:
             waves[p] = waves[p].then(tm.data_ready + rp / 2, rp, lvl)
-    T = ready + tm.state_settle + ramp / 2
+    T = ready + tm.power_settle + ramp / 2
     if pin == data:
         waves[data] = waves[data].then(T, ramp, level)
     else:
         waves[pin] = waves[pin].then(T, ramp, level)
-    tstop = T + ramp / 2 + tm.settle
+    tstop = T + ramp / 2 + tm.power_settle
     return _window(waves, load_pf, tstop, edge=T, before=T - ramp / 2, ready=ready,
-                   quiet=tstop - tm.settle / QUIET_PARTS)
+                   quiet=tstop - tm.power_settle / QUIET_PARTS)
 
 
 # ---- deck text ---------------------------------------------------------------------------------

@@ -43,15 +43,18 @@ CLEAR_POINT_POSITIONS = (0, 3, 6)
 #: relax = extra margin of a relaxed constraint beyond its table value and both ramps; test_high =
 #: clock high time after a tested edge beyond its ramp; settle = time after the last event for Q to
 #: settle; q_settle = time after a capturing clock edge's ramp for the slowest Q at the largest load;
-#: hold_margin = D's return after a pulse-width capture when the cell has no hold table; max_step =
+#: hold_margin = D's return after a pulse-width capture when the cell has no hold table; power_settle =
+#: how long an input-power bench lets the state settle before the measured edge and after it (an io
+#: SLLS D edge at CLK low still draws VPWR current 1 ns later: 44 fJ of one edge were read on the
+#: next); max_step =
 #: ngspice's maximum time step (timing within 1 ps of 2 ps steps on the dfrtp clock-to-Q)
 BENCH: Dict[str, Dict[str, float]] = {
     "core-boundary": {"lead": 0.1, "prep_high": 1.0, "prep_hold": 2.0, "state_settle": 0.5,
                       "relax": 1.0, "test_high": 1.0, "settle": 1.5, "q_settle": 2.5,
-                      "hold_margin": 2.5, "max_step": 0.02},
+                      "hold_margin": 2.5, "power_settle": 5.0, "max_step": 0.02},
     "io-boundary": {"lead": 0.2, "prep_high": 2.0, "prep_hold": 5.0, "state_settle": 1.0,
                     "relax": 2.5, "test_high": 2.5, "settle": 4.0, "q_settle": 7.0,
-                    "hold_margin": 8.0, "max_step": 0.05},
+                    "hold_margin": 8.0, "power_settle": 30.0, "max_step": 0.05},
 }
 #: the first output step of each transient (ns); ngspice refines below it at every edge
 TRAN_STEP_NS = 0.001
