@@ -4,7 +4,7 @@ VENV   := .venv
 BIN    := $(VENV)/bin
 JOBS   ?= $(shell nproc)
 
-.PHONY: build test clean lib corners release char-ci
+.PHONY: build test clean lib corners libcheck release char-ci
 
 LOCK   := requirements.lock
 # pip's cache, and rustup's settings (pip runs `rustc --version` for its user agent), stay out of $HOME
@@ -39,6 +39,19 @@ lib: build
 
 corners: build
 	$(BIN)/border-shift char --corners ff,tt_n40C,tt_100C,tt_lvlow --keep-going
+	$(MAKE) libcheck
+
+# The independent check (border_shift/libcheck) of every flip-flop in every committed Liberty file;
+# per-entry reports in build/libcheck/reports/, the counts in reports/libcheck.md.
+LIBCHECK_OUT := build/libcheck/reports
+libcheck: build
+	@mkdir -p $(LIBCHECK_OUT); status=0; \
+	printf '# libcheck: every flip-flop of every Liberty file\n\n`make libcheck` (run by `make corners`); per-entry reports in $(LIBCHECK_OUT)/.\n\n' > $(LIBCHECK_OUT)/summary.md; \
+	for f in lib/*/*.lib; do \
+	  $(BIN)/border-shift libcheck --lib $$f --report $(LIBCHECK_OUT)/$$(basename $$f .lib).md 2>> $(LIBCHECK_OUT)/summary.md \
+	    > $(LIBCHECK_OUT)/$$(basename $$f .lib).fail || status=1; \
+	done; sed -i -e 's/^libcheck /* /' -e 's/^\[/  - [/' $(LIBCHECK_OUT)/summary.md; cp $(LIBCHECK_OUT)/summary.md reports/libcheck.md; \
+	cat reports/libcheck.md; exit $$status
 
 # Tags v<version> only while reports/unmet.md lists no figure not yet met.
 UNMET   ?= reports/unmet.md

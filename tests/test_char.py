@@ -281,3 +281,49 @@ def test_extraction_is_reproducible(tmp_path):
     first = R.prepare_cell("bs_dcvsl_xor2_1", "core-boundary", tmp_path / "a")
     second = R.prepare_cell("bs_dcvsl_xor2_1", "core-boundary", tmp_path / "b" / "deeper_folder")
     assert first.netlist.read_text() == second.netlist.read_text()
+
+
+def quiet_inputs(cell) -> set:
+    """Input pins of a combinational cell with an edge that moves no output, from the Liberty's own
+    functions (a differential pair's complement takes the true pin's value inverted)."""
+    pin_groups = C.pins(cell)
+    inputs = [p for p, g in pin_groups.items() if g.attr("direction").strip('"') == "input"]
+    functions = {p: g.attr("function").strip('"') for p, g in pin_groups.items() if g.attr("function")}
+    true_pins = [p for p in inputs if not (p.endswith("_N") and p[:-2] in inputs)]
+    quiet = set()
+    for p in true_pins:
+        others = [q for q in true_pins if q != p]
+        for bits in range(2 ** len(others)):
+            vals = {q: (bits >> k) & 1 for k, q in enumerate(others)}
+            outs = [tuple(evaluate(f, {**vals, p: v}) for f in functions.values()) for v in (0, 1)]
+            if outs[0] == outs[1]:
+                quiet |= {p} | ({f"{p}_N"} if f"{p}_N" in inputs else set())
+    return quiet
+
+
+@pytest.mark.parametrize("path", sorted(LIB.glob("*/*.lib")), ids=lambda p: p.name)
+def test_every_quiet_input_edge_carries_power(path):
+    """Every committed Liberty: each flip-flop's data pin and clear pin, and each combinational input
+    with an edge that moves no output (and its complement), has internal_power for every power pg pin
+    of its cell; the check fails on a copy without the D pin's groups."""
+    def missing(lib_text):
+        out = []
+        for name, cell in C.cells(parse_liberty(lib_text)).items():
+            rails = {p for p, g in C.pg_pins(cell).items() if g.attr("pg_type").strip('"') == "primary_power"}
+            ff = cell.find("ff")
+            if ff:
+                wanted = {ff.attr("next_state").strip('"')} | {(ff.attr("clear") or "").strip('"!')} - {""}
+            elif any(g.attr("function") for g in C.pins(cell).values()) and len(C.pins(cell)) > 2:
+                wanted = quiet_inputs(cell)
+            else:
+                wanted = set()
+            for pin in sorted(wanted):
+                have = {g.attr("related_pg_pin").strip('"') for g in C.pins(cell)[pin].all("internal_power")}
+                if have != rails:
+                    out.append(f"{name}/{pin}: internal_power on {sorted(have)}, wants {sorted(rails)}")
+        return out
+    text = path.read_text()
+    assert missing(text) == []
+    start = text.index('pin ("D")', text.index('cell ("bs_dfrtp_1")'))
+    stripped = text[:start] + text[start:].replace("internal_power ()", "internal_power_gone ()", 4)
+    assert any(m.startswith("bs_dfrtp_1/D") for m in missing(stripped))

@@ -615,6 +615,7 @@ class Search:
     pin_slew: float
     load_ff: float
     label: str
+    data_back_ns: Optional[float] = None     # clock pulses: the data pin returns this long after tc
 
     @property
     def is_width(self) -> bool:
@@ -662,13 +663,24 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
         waves: Dict[str, Wave] = {}
         levels = dict(idle)
         moves = 1
-        if s.kind == "setup":
-            waves[s.pin] = edges(1 - s.value, [(tc - x, s.value, ps)], env.swing(s.pin))
-            q_new = s.value
-        elif s.kind == "hold":
-            # D has `value` at the first edge, 1 - value from 3H (captured at tc if held), value again at tc + x
-            waves[s.pin] = edges(s.value, [(3 * H, 1 - s.value, ps), (tc + x, s.value, ps)], env.swing(s.pin))
-            q_new = 1 - s.value
+        count_from = 2 * H
+        if s.kind in ("setup", "hold"):
+            # the old value is captured one short clock period before tc (a pulsed latch's feedback is
+            # then still settling, as in a running block), the data pin then moves to the new value
+            prep = tc - recent_capture_ns(env.config, s, x)
+            settled = prep + S.PREP_HOLD_NS[env.config]
+            clock_changes = [(prep, on, cs), (prep + S.full_ramp_ns(cs) + S.CAPTURE_CLOCK_HIGH_NS[env.config], off, cs),
+                             (tc, on, cs), (after, off, cs)]
+            count_from = settled
+            if s.kind == "setup":
+                waves[s.pin] = edges(1 - s.value, [(tc - x, s.value, ps)], env.swing(s.pin))
+                q_new = s.value
+            else:
+                # D has `value` at the preparing edge, 1 - value from `settled` (captured at tc if held),
+                # `value` again at tc + x
+                waves[s.pin] = edges(s.value, [(settled + S.full_ramp_ns(ps) / 2, 1 - s.value, ps),
+                                               (tc + x, s.value, ps)], env.swing(s.pin))
+                q_new = 1 - s.value
         elif s.kind in ("recovery", "removal"):
             active = 1 - s.value
             data = 1 if s.pin == f.clear else 0      # what the clock edge at tc would capture
@@ -678,13 +690,16 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
             waves[s.pin] = edges(active, [(t_rel, s.value, ps)], env.swing(s.pin))
             q_new = data if s.kind == "recovery" else 1 - data   # removal passes when the edge is still ignored
             moves = 1 if s.kind == "recovery" else 0
-        elif s.kind == "width_clock_on":
-            waves[f.next_state] = edges(1 - s.value, [(2.5 * H, s.value, ps)], env.swing(f.next_state))
-            clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (tc + x, off, cs)]
-            q_new = s.value
-        elif s.kind == "width_clock_off":
-            waves[f.next_state] = edges(1 - s.value, [(1.5 * H, s.value, ps)], env.swing(f.next_state))
-            clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs), (after, off, cs)]
+        elif s.kind in ("width_clock_on", "width_clock_off"):
+            # the data pin moves to `value` while the clock is low (high pulse) or high (low pulse) and
+            # returns one hold time after the capturing edge at tc, as the next cycle's data may
+            back = [(tc + s.data_back_ns, 1 - s.value, ps)] if s.data_back_ns is not None else []
+            if s.kind == "width_clock_on":
+                waves[f.next_state] = edges(1 - s.value, [(2.5 * H, s.value, ps)] + back, env.swing(f.next_state))
+                clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (tc + x, off, cs)]
+            else:
+                waves[f.next_state] = edges(1 - s.value, [(1.5 * H, s.value, ps)] + back, env.swing(f.next_state))
+                clock_changes = [(H, on, cs), (tc - x, off, cs), (tc, on, cs), (after, off, cs)]
             q_new = s.value
         elif s.kind == "width_async":
             active = 1 - s.value
@@ -699,12 +714,23 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
         levels.update({q: 0 for q in spec.independent_inputs if q not in waves and q not in levels})
         start_point(d, env, p, waves, levels, {f.output: s.load_ff}, 6 * H)
         if s.kind in ("setup", "hold", "recovery"):
-            measure_delay(d, env, f"{p}.tcq", f.clock, on == 1, f.output, bool(q_new), tc - H / 2)
+            measure_delay(d, env, f"{p}.tcq", f.clock, on == 1, f.output, bool(q_new), tc - S.full_ramp_ns(cs))
         measure_level(d, f"{p}.end", f.output, 6 * H - END_GAP_NS)
-        d.measure(f"{p}.cross", M.Crossings(_v(f.output), env.corner.vddh * S.DELAY_PCT / 100, 2 * H,
+        d.measure(f"{p}.cross", M.Crossings(_v(f.output), env.corner.vddh * S.DELAY_PCT / 100, count_from,
                                             6 * H - END_GAP_NS))
         expected[p] = Outcome(q_new, moves)
     return Bench(prefix, [], half_ns, {"expected": expected})
+
+
+def recent_capture_ns(config: str, s: Search, x: float) -> float:
+    """How long before tc (ns) a setup/hold trial captures the old value: the shortest clock period
+    that leaves the preparing pulse its high time, the clock its low time, the data pin PREP_HOLD_NS to
+    stay after the preparing edge and then (setup) x before tc or (hold) SETUP_RELAX_NS before tc, and
+    a full ramp before a hold trial's return at x."""
+    clk, pin = S.full_ramp_ns(s.clock_slew), S.full_ramp_ns(s.pin_slew)
+    period = 2 * clk + S.CAPTURE_CLOCK_HIGH_NS[config] + S.CLOCK_LOW_NS[config] + clk / 2
+    before = x if s.kind == "setup" else max(S.SETUP_RELAX_NS[config] + clk / 2, pin - x)
+    return max(period, S.PREP_HOLD_NS[config] + pin + max(before, 0.0))
 
 
 def right_data(results, p: str, expected: Outcome, vddh: float) -> bool:

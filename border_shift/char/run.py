@@ -254,22 +254,33 @@ def sequential_leakage_task(env: D.Env, folder: Path, runner: Ngspice) -> dict:
 
 
 def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, float]:
-    """Every constraint and pulse-width search of a flip-flop, in two stages: each search at Q's smallest
+    """Every constraint and pulse-width search of a flip-flop: the constraints, then the pulse widths with
+    the data pin returning the largest hold (plus guard) after the capturing edge; each at Q's smallest
     load over its whole range, then at the other loads starting from that result, whose trial there
     usually passes at once (the result then stands: the larger of the loads' values is the table's)."""
     cfg = env.config
     first, *others = [S.loads_ff(cfg, env.spec.drive[env.spec.flop.output])[i] for i in S.CONSTRAINT_LOAD_INDEX]
-    primary = [s for s in search_list(env.spec, _slews(cfg)) if s.load_ff == first]
     lo0, hi0 = S.SEARCH_RANGE_NS[cfg]
-    found = bisect_searches(env, folder, runner, "a", {
-        s: D.Bracket(s.narrowest_ns(), S.PULSE_RANGE_NS[cfg]) if s.is_width else D.Bracket(lo0, hi0) for s in primary},
-        lower_end_may_pass=False)
-    for n, load in enumerate(others):
-        start = {replace(s, load_ff=load, label=s.label.replace(f"load{first:g}", f"load{load:g}")): v
-                 for s, v in found.items() if s.load_ff == first}
-        found.update(bisect_searches(env, folder, runner, f"b{n}", {
-            s: D.Bracket(v, S.PULSE_RANGE_NS[cfg] if s.is_width else hi0) for s, v in start.items()},
-            lower_end_may_pass=True))
+    every = search_list(env.spec, _slews(cfg))
+
+    def over_loads(tag: str, primary: List[D.Search]) -> Dict[D.Search, float]:
+        found = bisect_searches(env, folder, runner, f"{tag}a", {
+            s: D.Bracket(s.narrowest_ns(), S.PULSE_RANGE_NS[cfg]) if s.is_width else D.Bracket(lo0, hi0)
+            for s in primary}, lower_end_may_pass=False)
+        for n, load in enumerate(others):
+            start = {replace(s, load_ff=load, label=s.label.replace(f"load{first:g}", f"load{load:g}")): v
+                     for s, v in found.items() if s.load_ff == first}
+            found.update(bisect_searches(env, folder, runner, f"{tag}b{n}", {
+                s: D.Bracket(v, S.PULSE_RANGE_NS[cfg] if s.is_width else hi0) for s, v in start.items()},
+                lower_end_may_pass=True))
+        return found
+
+    found = over_loads("c", [s for s in every if s.load_ff == first and not s.is_width])
+    holds = [v for s, v in found.items() if s.kind == "hold"]
+    back = max(holds) + S.CONSTRAINT_GUARD_NS[cfg] if holds else None
+    widths = [replace(s, data_back_ns=back) if s.kind.startswith("width_clock") else s
+              for s in every if s.load_ff == first and s.is_width]
+    found.update(over_loads("w", widths))
     return found
 
 

@@ -60,11 +60,19 @@ SPICE_OPTIONS = ".option reltol=1e-4 trtol=1"
 #: 1.5 ns data slew holds D from -0.16 ns with the clock high for 15 ns, from -0.13 ns with it high
 #: for 1 ns, when the falling edge finds the pseudo-NMOS node half discharged)
 CAPTURE_CLOCK_HIGH_NS = {"core-boundary": 1.0, "io-boundary": 2.5}
+#: setup and hold trials capture the old value one short clock period before the tested edge (a pulsed
+#: latch's feedback settles for nanoseconds: CPN core holds D at a 1.5 ns slew from -0.153 ns with the
+#: previous capture 45 ns before, from -0.12 ns with it 5.5 ns before): the clock stays low at least
+#: CLOCK_LOW_NS, the data pin stays PREP_HOLD_NS after the preparing edge (beyond every hold), and a
+#: hold trial's new data arrives SETUP_RELAX_NS before the edge (beyond every setup)
+CLOCK_LOW_NS = {"core-boundary": 0.5, "io-boundary": 2.0}
+PREP_HOLD_NS = {"core-boundary": 2.5, "io-boundary": 10.0}
+SETUP_RELAX_NS = {"core-boundary": 2.0, "io-boundary": 8.0}
 #: the constraint and pulse-width searches put a breakpoint this often (ns) along every input ramp: a
 #: slow data ramp that half-opens a pulsed latch is decided by the steps through it (CPN core hold at a
 #: 1.5 ns data slew passed at -0.158 ns with the run's 1.8 ns steps, and loses the data with 0.2 ns
 #: steps, 0.1 ns ramp points or finer, as another bench finds); ramp points cost a tenth of a global cap
-SEARCH_RAMP_STEP_NS = {"core-boundary": 0.1, "io-boundary": 0.1}
+SEARCH_RAMP_STEP_NS = {"core-boundary": 0.1, "io-boundary": 0.25}
 #: input-pin internal power: the static current taken out of each edge's window is the average over
 #: the window's last quarter (an input edge's energy is a few fJ; one sampled point of the io windows
 #: was off by up to 10 fJ)
@@ -83,9 +91,10 @@ PUSHOUT = 0.10
 #: g = 1/(1 + PUSHOUT) - tcq_ref/tcq (0.002: clock-to-Q within 1.1 +- 0.0027 x the reference)
 PUSHOUT_TOL = 0.002
 #: search range of constraint offsets and pulse widths (ns), and the resolution the search stops at (ns)
-#: (the pulsed flip-flops hold D for up to about 2 ns after a slow 1.5 ns clock edge at core tt)
-SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-12.0, 24.0)}
-PULSE_RANGE_NS = {"core-boundary": 6.0, "io-boundary": 24.0}
+#: (the pulsed flip-flops hold D for up to about 2 ns after a slow 1.5 ns clock edge at core tt; io
+#: constraints span -7.5 .. 7.8 ns at ss and pulse widths reach the 10 ns ramp of the slowest slew)
+SEARCH_RANGE_NS = {"core-boundary": (-3.0, 6.0), "io-boundary": (-10.0, 14.0)}
+PULSE_RANGE_NS = {"core-boundary": 6.0, "io-boundary": 16.0}
 SEARCH_RESOLUTION_NS = {"core-boundary": 0.002, "io-boundary": 0.008}
 #: guard band (ns) added to every searched constraint and pulse width in the tables: a search ends
 #: within its resolution of a cliff (dfrtp core hold at a 1.5 ns clock slew goes from 1.10 x push-out to

@@ -294,6 +294,12 @@ def _clear(entry, traces, output, swing, thresholds) -> Verdict:
     return Verdict(ok, f"{text}; worst {worst_role} {worst:.4f}, allowed {low:.4f}..{high:.4f}")
 
 
+def power_floor_pj(volts: float) -> float:
+    """Absolute floor (pJ) of the input-power tolerance on a rail of `volts`: POWER_ABS_PJ at
+    POWER_ABS_VOLTS, scaled with V^2 like the energy of a fixed charge noise."""
+    return S.POWER_ABS_PJ * (volts / S.POWER_ABS_VOLTS) ** 2
+
+
 def _power(entry, traces, rails) -> Verdict:
     from .settings import RAIL_OF
     pg = entry.info["pg_pin"]
@@ -306,7 +312,7 @@ def _power(entry, traces, rails) -> Verdict:
         tr = traces[role]
         t0, quiet = w.mark("before"), w.mark("quiet")
         e = supply_energy(tr.t, tr.col(f"i(v_{rail.lower()})"), rails[rail], t0, quiet, (quiet, tr.t[-1]))
-        good = within(e, entry.liberty, S.POWER_TOL, S.POWER_ABS_PJ)
+        good = within(e, entry.liberty, S.POWER_TOL, power_floor_pj(rails[rail]))
         ok &= good
         notes.append(f"{role} {e * 1e3:.2f} fJ" + ("" if good else " (off)"))
     return Verdict(ok, ", ".join(notes) + f" vs {entry.liberty * 1e3:.2f} fJ")

@@ -80,8 +80,15 @@ within 4 % (lightest loads), supply charge within 2 %.
     of the range (10 % push-out).
 
   Every constraint and pulse width is searched at the smallest and the largest load of Q and the table
-  takes the larger value: the pulsed flip-flops' feedback from Q closes the capture window later under a
-  heavy load (CPN core tt hold at (0.15, 0.15) ns: 0.640 ns at 1.2 fF, 0.70 ns at 75 fF).
+  takes the larger value (the larger load is searched from the smaller one's result, which usually
+  passes at once). The bench is a running clock's, not an idle one's: the old value is captured one
+  short clock period before the tested edge (a pulsed latch's slow feedback, CPN's long-L I4, is then
+  still settling: CPN core holds D at a 1.5 ns slew from -0.15 ns with the previous capture 45 ns
+  before, from -0.12 ns with it 5.5 ns before), the clock falls 1 ns (io 2.5 ns) after the capturing
+  ramp (a half-discharged pseudo-NMOS node decides the data then), and a pulse-width trial's data pin
+  returns one hold time (the largest of the cell's hold table) after the capturing edge. Slow input
+  ramps get a breakpoint every 0.1 ns (io 0.25 ns): the run's own 1.8 ns steps passed a CPN hold
+  30 ps too early.
   Search: bisection until the failing end has a finite push-out, then false position (Illinois), to
   2 ps (io 8 ps) or a clock-to-Q within 0.3 % of the limit. The tables add a guard band of 5 ps
   (io 20 ps) to every searched value: a search ends within its resolution of a cliff, and another
@@ -133,6 +140,32 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 | energy the load adds, smallest to largest table load: 0.5 <= (dE_rise + dE_fall + dC V^2) / dC V^2 <= 1.5 for every arc and slew (a larger load lowers the short-circuit share: 0.65 at 6 ns io slews); the whole cycle at the largest load 0.9 <= (E_rise + E_fall + C V^2) / C V^2 <= 3 (2.3 seen) | internal power x 1000 (a unit error) |
 | Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs | - |
 | expanded model section gives the same delay as `.lib`; Gear-transient leakage equals the operating point | - |
+
+## Independent check of the flip-flops (`border-shift libcheck`, `border_shift/libcheck/`)
+
+A second bench, written apart from `border_shift/char` (it imports nothing from it: its own Liberty
+reader, stimulus, decks and measurement), reads a Liberty file and simulates every sequential cell
+(Magic R+C extraction, the model section, temperature and supplies the file's header and
+`voltage_map` name) at the file's own values:
+
+| entry | passes when |
+|---|---|
+| setup, hold, recovery, removal (rise and fall, 3 x 3 points) | at the Liberty value, at Q's smallest and largest load: the right data is captured and stays through the clock's falling edge; clock-to-Q <= (1.10 + 0.02) x the relaxed clock-to-Q |
+| min_pulse_width (clock high and low pulses, clear pulse; each constraint slew) | a pulse of the Liberty width captures 1 and captures 0 (or clears) at both loads, Q stays |
+| clear arc (cell_fall, fall_transition at 3 table points) | unconditional table within -5 % / +15 % of the worst of the four clock/data states; each `when` table within 8 % of its state (5 ps floor) |
+| D and RESET_B internal power (per pg pin and `when` state, middle slew) | within 30 % (or 2 fJ x (V/1.8 V)^2) of the edge's energy with everything else held |
+
+`make test` runs it on every flip-flop of both configurations at tt (`tests/test_libcheck.py`) with
+damaged copies that must fail: a hold 11 % under its table, a halved clock low pulse, the clear arc at
+the fast state (x 0.6), setup and hold tables swapped. `make corners` runs it on every Liberty file it
+writes and lists the counts in `reports/libcheck.md`.
+
+What it found on the files before issue 12 (149 failing entries at tt), and why the characterization
+changed: pulse widths were one number at the fastest slew for one data value (capturing 0 needs longer;
+at a slow slew the pulse is the ramp); the clear arc held the clock-low state (0.417 ns where clock
+high takes 0.69 ns); the pulsed flip-flops' holds were searched at one light load with the clock high
+for 15 ns and 1.8 ns time steps through slow data ramps (a half-discharged pseudo-NMOS node decides
+the data when the clock falls 1 ns after the edge, and only fine steps see it); no input pin had power.
 
 ## Run time
 
