@@ -114,11 +114,16 @@ class Timing:
     prep_ramp: float
 
     @classmethod
-    def of(cls, config: str, prep_ramp: float) -> "Timing":
+    def of(cls, config: str, prep_ramp: float, slowest_q: float = 0.0) -> "Timing":
+        """The configuration's bench times, with the waits for Q (prep_hold, q_settle) at least
+        Q_WAIT_FACTOR x `slowest_q` (ns, the largest clock-to-Q of the library's own tables: a slow
+        corner's Q at the largest load)."""
         try:
-            table = S.BENCH[config]
+            table = dict(S.BENCH[config])
         except KeyError:
             raise BenchError(f"no bench timing for configuration {config!r}") from None
+        for key in ("prep_hold", "q_settle"):
+            table[key] = max(table[key], S.Q_WAIT_FACTOR * slowest_q)
         return cls(prep_ramp=prep_ramp, **table)
 
     @property

@@ -85,7 +85,8 @@ def context(lib: Library, cell: SeqCell, config: str) -> Context:
         raise LibertyError(f"cell {cell.name}: {out.name}'s cell_rise has no load index")
     if not lib.delay_index:
         raise LibertyError("no 2-D delay template (the slew index of scalar pulse widths)")
-    tm = B.Timing.of(config, lib.full_ramp(lib.delay_index[0]))
+    slowest_q = max(t.maximum() for t in delay[0].tables.values() if t.index_2)
+    tm = B.Timing.of(config, lib.full_ramp(lib.delay_index[0]), slowest_q)
     return Context(cell, inputs, swings, out.name, lib.voltages[q_rail], dict(lib.voltages),
                    dict(lib.thresholds), (min(loads), max(loads)), tm, clk, data, clear)
 

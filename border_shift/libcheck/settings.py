@@ -59,6 +59,9 @@ BENCH: Dict[str, Dict[str, float]] = {
                     "relax": 2.5, "test_high": 2.5, "settle": 4.0, "q_settle": 7.0,
                     "hold_margin": 8.0, "power_settle": 30.0, "max_step": 0.05},
 }
+#: the waits for Q (prep_hold, q_settle) are at least this many times the library's largest
+#: clock-to-Q (bs_lcff_cpn_2 core ss at 150 fF: Q at 90 % only 2.1 ns after the preparing edge)
+Q_WAIT_FACTOR = 2.0
 #: the first output step of each transient (ns); ngspice refines below it at every edge
 TRAN_STEP_NS = 0.001
 #: ngspice options of every bench deck
