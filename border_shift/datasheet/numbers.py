@@ -155,7 +155,7 @@ def cell_numbers(library, cell: str) -> CellNumbers:
                 continue
             key = (related, name, ttype)
             row = arcs.setdefault(key, ArcRow(related, name, ttype, _str(t, "timing_sense"), 0))
-            row.states += 1
+            row.states += 1 if t.attr("when") else 0     # the unconditional group is the worst state, not one more
             for tname in DELAY_TABLES:
                 if tname in tables:
                     value, slew, load = _middle(tables[tname])
@@ -170,6 +170,8 @@ def cell_numbers(library, cell: str) -> CellNumbers:
             for tab in p.groups:
                 if tab.kind in ENERGY_TABLES:
                     row.values[tab.kind] = _worst(row.values.get(tab.kind), _middle(tab)[0])
+    for row in arcs.values():
+        row.states = max(row.states, 1)
     out.arcs = list(arcs.values())
     out.energy = list(energy.values())
     return out

@@ -63,19 +63,25 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 | A0_N -> X (worst of 2 states) | combinational | 0.32475 | 0.40064 | 0.86237 | 1.0329 | 0.12704 | 0.15071 | 0.1038 | 0.11854 |
 | A1 -> X (worst of 2 states) | combinational | 0.32535 | 0.40201 | 0.85292 | 1.0219 | 0.12729 | 0.15113 | 0.10388 | 0.11857 |
 | A1_N -> X (worst of 2 states) | combinational | 0.32535 | 0.40201 | 0.85292 | 1.0219 | 0.12729 | 0.15113 | 0.10388 | 0.11857 |
-| S -> X (worst of 2 states) | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
-| S_N -> X (worst of 2 states) | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
+| S -> X | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
+| S_N -> X | combinational | 0.34185 | 0.42079 | 0.87722 | 1.0522 | 0.11532 | 0.13665 | 0.10379 | 0.11858 |
 | A0 -> X_N (worst of 2 states) | combinational | 0.32452 | 0.40123 | 0.86458 | 1.0357 | 0.12529 | 0.14912 | 0.10402 | 0.11874 |
 | A0_N -> X_N (worst of 2 states) | combinational | 0.32452 | 0.40123 | 0.86458 | 1.0357 | 0.12529 | 0.14912 | 0.10402 | 0.11874 |
 | A1 -> X_N (worst of 2 states) | combinational | 0.31648 | 0.39066 | 0.87007 | 1.0415 | 0.12255 | 0.14583 | 0.10422 | 0.11891 |
 | A1_N -> X_N (worst of 2 states) | combinational | 0.31648 | 0.39066 | 0.87007 | 1.0415 | 0.12255 | 0.14583 | 0.10422 | 0.11891 |
-| S -> X_N (worst of 2 states) | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
-| S_N -> X_N (worst of 2 states) | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
+| S -> X_N | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
+| S_N -> X_N | combinational | 0.33731 | 0.41536 | 0.88934 | 1.0655 | 0.11512 | 0.13654 | 0.10416 | 0.11894 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A0 (input) (worst of 2 states) | VPWR | 0.0011924 | 0.0012011 | 0.0011896 | 0.0011952 |
+| A0_N (input) (worst of 2 states) | VPWR | 0.0011924 | 0.0012011 | 0.0011896 | 0.0011952 |
+| A1 (input) (worst of 2 states) | VPWR | 0.0014287 | 0.0014437 | 0.00075726 | 0.00076461 |
+| A1_N (input) (worst of 2 states) | VPWR | 0.0014287 | 0.0014437 | 0.00075726 | 0.00076461 |
+| S (input) (worst of 2 states) | VPWR | 5.3937e-05 | 5.4767e-05 | -5.3775e-05 | -5.4582e-05 |
+| S_N (input) (worst of 2 states) | VPWR | 5.3937e-05 | 5.4767e-05 | -5.3775e-05 | -5.4582e-05 |
 | A0 -> X (worst of 2 states) | VPWR | 0.025424 | 0.025645 | 0.025416 | 0.025648 |
 | A1 -> X (worst of 2 states) | VPWR | 0.025889 | 0.026118 | 0.024953 | 0.025205 |
 | S -> X (worst of 2 states) | VPWR | 0.02533 | 0.025557 | 0.025071 | 0.02533 |

@@ -66,6 +66,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A (input) | VPWR | 5.9026e-06 | 6.5175e-06 | -7.6178e-06 | -1.2893e-05 |
+| A_N (input) | VPWR | 5.9026e-06 | 6.5175e-06 | -7.6178e-06 | -1.2893e-05 |
+| B (input) | VPWR | 0.00055056 | 0.00058987 | -0.00015272 | -0.00016294 |
+| B_N (input) | VPWR | 0.00055056 | 0.00058987 | -0.00015272 | -0.00016294 |
 | A -> X | VPWR | 0.020393 | 0.020286 | 0.02181 | 0.022146 |
 | B -> X | VPWR | 0.018735 | 0.018617 | 0.022345 | 0.022609 |
 | A -> X_N | VPWR | 0.02181 | 0.022146 | 0.020393 | 0.020286 |

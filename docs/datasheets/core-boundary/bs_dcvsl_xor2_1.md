@@ -53,14 +53,14 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X (worst of 2 states) | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
-| A_N -> X (worst of 2 states) | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
-| B -> X (worst of 2 states) | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
-| B_N -> X (worst of 2 states) | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
-| A -> X_N (worst of 2 states) | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
-| A_N -> X_N (worst of 2 states) | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
-| B -> X_N (worst of 2 states) | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
-| B_N -> X_N (worst of 2 states) | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
+| A -> X | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
+| A_N -> X | combinational | 0.33906 | 0.41798 | 0.87103 | 1.0441 | 0.11472 | 0.13617 | 0.10312 | 0.1178 |
+| B -> X | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
+| B_N -> X | combinational | 0.29338 | 0.3545 | 0.70732 | 0.84335 | 0.10475 | 0.12211 | 0.10328 | 0.11784 |
+| A -> X_N | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
+| A_N -> X_N | combinational | 0.33606 | 0.41357 | 0.88208 | 1.0576 | 0.11483 | 0.13598 | 0.10358 | 0.11827 |
+| B -> X_N | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
+| B_N -> X_N | combinational | 0.29506 | 0.35628 | 0.70585 | 0.84273 | 0.1053 | 0.12283 | 0.1037 | 0.11832 |
 
 ### Internal energy per transition
 

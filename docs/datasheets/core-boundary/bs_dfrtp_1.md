@@ -52,31 +52,33 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.47776 | 0.59797 | 0.42949 | 0.532 | 0.11095 | 0.12917 | 0.098753 | 0.11648 |
-| RESET_B -> Q | clear | - | - | 0.41651 | 0.51202 | - | - | 0.10576 | 0.12436 |
+| RESET_B -> Q (worst of 4 states) | clear | - | - | 0.69102 | 0.86811 | - | - | 0.10576 | 0.12436 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
 | CLK (input) | VPWR | 0.024102 | 0.023513 | 0.030871 | 0.030189 |
+| D (input) (worst of 4 states) | VPWR | 0.022252 | 0.022412 | 0.027966 | 0.028319 |
+| RESET_B (input) (worst of 2 states) | VPWR | -0.0061374 | -0.0059789 | 0.0062395 | 0.0060101 |
 | CLK -> Q | VPWR | 0.027925 | 0.028569 | 0.0306 | 0.031861 |
-| RESET_B -> Q | VPWR | - | - | 0.041803 | 0.041555 |
+| RESET_B -> Q (worst of 4 states) | VPWR | - | - | 0.064505 | 0.064088 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | 0.094385 | 0.12628 | 0.17449 | 0.23276 |
-| hold_rising | D | CLK | -0.074205 | -0.098258 | -0.015095 | -0.023472 |
-| recovery_rising | RESET_B | CLK | -0.29552 | -0.36328 | - | - |
+| setup_rising | D | CLK | 0.099083 | 0.13087 | 0.17903 | 0.23678 |
+| hold_rising | D | CLK | -0.068396 | -0.092528 | -0.0089699 | -0.017175 |
+| recovery_rising | RESET_B | CLK | -0.29141 | -0.35954 | - | - |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.20168 | 0.26141 |
-| CLK | low | 0.22208 | 0.28472 |
-| RESET_B | low | 0.27889 | 0.35464 |
+| CLK | high | 0.25946 | 0.33105 |
+| CLK | low | 0.29596 | 0.36895 |
+| RESET_B | low | 0.35492 | 0.43493 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.0061591 | 0.0063458 | 0.019058 | 0.018936 |
 | CLK (input) | VPWR | -7.7195e-05 | -0.00023645 | 0.0004643 | -9.5639e-06 |
+| CLK (input) | VDDL | 0.0061591 | 0.0063458 | 0.019058 | 0.018936 |
+| D (input) (worst of 4 states) | VPWR | 0.0024572 | 0.002563 | 0.00070914 | 0.00062158 |
+| D (input) (worst of 4 states) | VDDL | -0.00080907 | -0.00076623 | 0.01185 | 0.01175 |
 | CLK -> Q | VDDL | -0.0011493 | -0.0014284 | 0.0013011 | 0.00075004 |
 | CLK -> Q | VPWR | 0.10349 | 0.10506 | 0.057448 | 0.056362 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.07459 | -0.093682 | 0.21482 | 0.2854 |
-| hold_rising | D | CLK | 0.63977 | 0.8562 | 0.48267 | 0.63208 |
+| setup_rising | D | CLK | -0.070203 | -0.087526 | 0.21551 | 0.27776 |
+| hold_rising | D | CLK | 0.64587 | 0.76342 | 0.48767 | 0.60083 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.2818 | 0.37649 |
-| CLK | low | 0.32842 | 0.52653 |
+| CLK | high | 0.43072 | 0.53038 |
+| CLK | low | 0.43774 | 0.62022 |
 
 ### Input capacitance
 

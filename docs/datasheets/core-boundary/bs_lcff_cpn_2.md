@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.014. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.006366 | 0.0062221 | 0.019002 | 0.018882 |
 | CLK (input) | VPWR | 2.9471e-05 | -0.00025752 | 0.00036728 | 6.421e-05 |
+| CLK (input) | VDDL | 0.006366 | 0.0062221 | 0.019002 | 0.018882 |
+| D (input) (worst of 4 states) | VPWR | 0.0024546 | 0.002566 | 0.00069366 | 0.00062659 |
+| D (input) (worst of 4 states) | VDDL | -0.00080932 | -0.00076268 | 0.011882 | 0.011741 |
 | CLK -> Q | VDDL | -0.0012253 | -0.0016524 | 0.00082845 | -0.00012593 |
 | CLK -> Q | VPWR | 0.10975 | 0.11212 | 0.063361 | 0.06348 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.014. A
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.076078 | -0.094948 | 0.21232 | 0.28477 |
-| hold_rising | D | CLK | 0.63757 | 0.854 | 0.48157 | 0.63098 |
+| setup_rising | D | CLK | -0.070384 | -0.088626 | 0.21354 | 0.27584 |
+| hold_rising | D | CLK | 0.64367 | 0.76123 | 0.48767 | 0.60083 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.28326 | 0.37794 |
-| CLK | low | 0.32842 | 0.52798 |
+| CLK | high | 0.43072 | 0.53179 |
+| CLK | low | 0.43774 | 0.62022 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.00048976 | -0.0006426 | 0.0056767 | 0.0056483 |
 | CLK (input) | VPWR | 0.070313 | 0.070073 | 0.043169 | 0.04265 |
+| CLK (input) | VDDL | -0.00048976 | -0.0006426 | 0.0056767 | 0.0056483 |
+| D (input) (worst of 4 states) | VPWR | 0.00069886 | 0.00080514 | -0.00063533 | -0.00078112 |
+| D (input) (worst of 4 states) | VDDL | -0.001332 | -0.0012086 | 0.012833 | 0.012901 |
 | CLK -> Q | VDDL | -0.0001453 | 2.0301e-05 | 0.013 | 0.013383 |
 | CLK -> Q | VPWR | 0.063691 | 0.065045 | 0.043864 | 0.042051 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.22207 | -0.27308 | -0.10967 | -0.11003 |
-| hold_rising | D | CLK | 0.60901 | 0.74634 | 0.51715 | 0.62109 |
+| setup_rising | D | CLK | -0.21658 | -0.26846 | -0.10454 | -0.10393 |
+| hold_rising | D | CLK | 0.61401 | 0.75134 | 0.53205 | 0.63583 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.15798 | 0.19731 |
-| CLK | low | 0.7494 | 0.95043 |
+| CLK | high | 0.32123 | 0.36474 |
+| CLK | low | 0.76762 | 0.96835 |
 
 ### Input capacitance
 

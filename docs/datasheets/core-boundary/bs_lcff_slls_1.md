@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.00089084 | -0.00081668 | 0.0065106 | 0.0056648 |
 | CLK (input) | VPWR | -0.00067262 | -0.00049446 | 0.00081634 | 0.00050148 |
+| CLK (input) | VDDL | -0.00089084 | -0.00081668 | 0.0065106 | 0.0056648 |
+| D (input) (worst of 4 states) | VPWR | 0.0003083 | 9.7894e-05 | 0.010687 | 0.011355 |
+| D (input) (worst of 4 states) | VDDL | 0.0062096 | 0.0064339 | 0.010167 | 0.010051 |
 | CLK -> Q | VDDL | 0.00082855 | 0.0012062 | 0.00087772 | 0.0011126 |
 | CLK -> Q | VPWR | 0.042678 | 0.043903 | 0.0441 | 0.045102 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | 0.50579 | 0.79915 | 0.32068 | 0.49325 |
-| hold_rising | D | CLK | -0.28583 | -0.38491 | -0.042649 | -0.056716 |
+| setup_rising | D | CLK | 0.51347 | 0.80952 | 0.32663 | 0.50372 |
+| hold_rising | D | CLK | -0.28222 | -0.38291 | -0.036812 | -0.055926 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.3357 | 0.4333 |
-| CLK | low | 0.36338 | 0.56294 |
+| CLK | high | 0.48406 | 0.58934 |
+| CLK | low | 0.48125 | 0.70305 |
 
 ### Input capacitance
 

@@ -58,6 +58,10 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A (input) | VPWR | 0.011025 | 0.011185 | 0.02369 | 0.023486 |
+| A (input) | VDDL | -0.0013783 | -0.0013135 | 0.0013738 | 0.0012944 |
+| SLEEP (input) | VPWR | -0.006097 | -0.0059864 | 0.0061585 | 0.0059882 |
+| SLEEP (input) | VDDL | -3.5726e-05 | -3.6945e-05 | 3.5797e-05 | 3.643e-05 |
 | A -> X | VDDL | -0.0016878 | -0.001233 | 0.0014989 | 0.0014823 |
 | A -> X | VPWR | 0.018877 | 0.01808 | 0.028712 | 0.028283 |
 | SLEEP -> X | VDDL | -8.942e-05 | -9.1584e-05 | 9.4089e-05 | 8.6898e-05 |

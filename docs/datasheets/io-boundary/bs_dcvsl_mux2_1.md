@@ -63,19 +63,25 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 | A0_N -> X (worst of 2 states) | combinational | 0.97221 | 1.2146 | 1.4579 | 1.7972 | 0.25584 | 0.31509 | 0.1681 | 0.18732 |
 | A1 -> X (worst of 2 states) | combinational | 0.96962 | 1.2106 | 1.4603 | 1.7996 | 0.25469 | 0.314 | 0.16858 | 0.18772 |
 | A1_N -> X (worst of 2 states) | combinational | 0.96962 | 1.2106 | 1.4603 | 1.7996 | 0.25469 | 0.314 | 0.16858 | 0.18772 |
-| S -> X (worst of 2 states) | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
-| S_N -> X (worst of 2 states) | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
+| S -> X | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
+| S_N -> X | combinational | 1.0027 | 1.2559 | 1.4912 | 1.8411 | 0.2553 | 0.31354 | 0.16377 | 0.18197 |
 | A0 -> X_N (worst of 2 states) | combinational | 0.95039 | 1.1847 | 1.478 | 1.8258 | 0.25228 | 0.31122 | 0.17022 | 0.18977 |
 | A0_N -> X_N (worst of 2 states) | combinational | 0.95039 | 1.1847 | 1.478 | 1.8258 | 0.25228 | 0.31122 | 0.17022 | 0.18977 |
 | A1 -> X_N (worst of 2 states) | combinational | 0.9533 | 1.1874 | 1.4759 | 1.8213 | 0.25324 | 0.31211 | 0.1698 | 0.18947 |
 | A1_N -> X_N (worst of 2 states) | combinational | 0.9533 | 1.1874 | 1.4759 | 1.8213 | 0.25324 | 0.31211 | 0.1698 | 0.18947 |
-| S -> X_N (worst of 2 states) | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
-| S_N -> X_N (worst of 2 states) | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
+| S -> X_N | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
+| S_N -> X_N | combinational | 0.98466 | 1.2319 | 1.5077 | 1.8639 | 0.25273 | 0.31026 | 0.16402 | 0.18252 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A0 (input) (worst of 2 states) | VPWR | 0.0062284 | 0.0058454 | 0.0063466 | 0.005997 |
+| A0_N (input) (worst of 2 states) | VPWR | 0.0062284 | 0.0058454 | 0.0063466 | 0.005997 |
+| A1 (input) (worst of 2 states) | VPWR | 0.006406 | 0.0059823 | 0.0062549 | 0.0058588 |
+| A1_N (input) (worst of 2 states) | VPWR | 0.006406 | 0.0059823 | 0.0062549 | 0.0058588 |
+| S (input) (worst of 2 states) | VPWR | 0.00023672 | 0.0002315 | -0.00022324 | -0.00022161 |
+| S_N (input) (worst of 2 states) | VPWR | 0.00023672 | 0.0002315 | -0.00022324 | -0.00022161 |
 | A0 -> X (worst of 2 states) | VPWR | 0.18762 | 0.19399 | 0.18685 | 0.1942 |
 | A1 -> X (worst of 2 states) | VPWR | 0.18754 | 0.19437 | 0.18698 | 0.19373 |
 | S -> X (worst of 2 states) | VPWR | 0.18478 | 0.19317 | 0.18494 | 0.19087 |

@@ -66,6 +66,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A (input) | VPWR | -0.00046443 | -0.000358 | 0.0004479 | 0.00031908 |
+| A_N (input) | VPWR | -0.00046443 | -0.000358 | 0.0004479 | 0.00031908 |
+| B (input) | VPWR | -0.00033195 | -0.0003331 | 0.002045 | 0.001997 |
+| B_N (input) | VPWR | -0.00033195 | -0.0003331 | 0.002045 | 0.001997 |
 | A -> X | VPWR | 0.11831 | 0.11401 | 0.14099 | 0.14796 |
 | B -> X | VPWR | 0.10781 | 0.1035 | 0.14304 | 0.1483 |
 | A -> X_N | VPWR | 0.14099 | 0.14796 | 0.11831 | 0.11401 |

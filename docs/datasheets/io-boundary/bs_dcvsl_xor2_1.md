@@ -53,14 +53,14 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
-| A -> X (worst of 2 states) | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
-| A_N -> X (worst of 2 states) | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
-| B -> X (worst of 2 states) | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
-| B_N -> X (worst of 2 states) | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
-| A -> X_N (worst of 2 states) | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
-| A_N -> X_N (worst of 2 states) | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
-| B -> X_N (worst of 2 states) | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
-| B_N -> X_N (worst of 2 states) | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
+| A -> X | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
+| A_N -> X | combinational | 0.99066 | 1.2392 | 1.4946 | 1.8463 | 0.25222 | 0.30995 | 0.16342 | 0.18162 |
+| B -> X | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
+| B_N -> X | combinational | 0.82113 | 0.97783 | 1.2037 | 1.4402 | 0.20831 | 0.24755 | 0.16546 | 0.18389 |
+| A -> X_N | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
+| A_N -> X_N | combinational | 0.98912 | 1.2386 | 1.4912 | 1.8417 | 0.254 | 0.31179 | 0.16317 | 0.18173 |
+| B -> X_N | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
+| B_N -> X_N | combinational | 0.81939 | 0.97493 | 1.2 | 1.4366 | 0.21 | 0.24951 | 0.16548 | 0.18408 |
 
 ### Internal energy per transition
 

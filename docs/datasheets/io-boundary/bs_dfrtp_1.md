@@ -52,31 +52,33 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 | arc | type | tt cell_rise | ss cell_rise | tt cell_fall | ss cell_fall | tt rise_transition | ss rise_transition | tt fall_transition | ss fall_transition |
 |---|---|---|---|---|---|---|---|---|---|
 | CLK -> Q | rising_edge | 0.91785 | 1.0434 | 0.81963 | 0.93503 | 0.17377 | 0.19272 | 0.19072 | 0.21208 |
-| RESET_B -> Q | clear | - | - | 0.75077 | 0.85211 | - | - | 0.20201 | 0.22325 |
+| RESET_B -> Q (worst of 4 states) | clear | - | - | 1.204 | 1.3752 | - | - | 0.20201 | 0.22325 |
 
 ### Internal energy per transition
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
 | CLK (input) | VPWR | 0.10561 | 0.10001 | 0.12531 | 0.12588 |
+| D (input) (worst of 4 states) | VPWR | 0.07604 | 0.075078 | 0.11674 | 0.11469 |
+| RESET_B (input) (worst of 2 states) | VPWR | -0.03218 | -0.032906 | 0.03448 | 0.034702 |
 | CLK -> Q | VPWR | 0.12126 | 0.12505 | 0.14722 | 0.13163 |
-| RESET_B -> Q | VPWR | - | - | 0.19407 | 0.19141 |
+| RESET_B -> Q (worst of 4 states) | VPWR | - | - | 0.2881 | 0.27928 |
 
 ### Timing checks
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | 0.16406 | 0.19043 | 0.25275 | 0.28491 |
-| hold_rising | D | CLK | -0.13193 | -0.15642 | 0.030881 | 0.031224 |
-| recovery_rising | RESET_B | CLK | -0.58542 | -0.65035 | - | - |
+| setup_rising | D | CLK | 0.18424 | 0.21117 | 0.27271 | 0.30528 |
+| hold_rising | D | CLK | -0.11112 | -0.12841 | 0.046551 | 0.05125 |
+| recovery_rising | RESET_B | CLK | -0.56387 | -0.63186 | - | - |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.41765 | 0.476 |
-| CLK | low | 0.39431 | 0.45266 |
-| RESET_B | low | 0.49351 | 0.56352 |
+| CLK | high | 0.85417 | 0.85417 |
+| CLK | low | 0.85417 | 0.85417 |
+| RESET_B | low | 0.85417 | 0.85417 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.019265 | 0.018824 | 0.07107 | 0.06979 |
 | CLK (input) | VPWR | 0.0018526 | -0.0019429 | 0.0075821 | 0.0040365 |
+| CLK (input) | VDDL | 0.019265 | 0.018824 | 0.07107 | 0.06979 |
+| D (input) (worst of 4 states) | VPWR | 0.015317 | 0.015466 | 0.0018769 | 0.0015077 |
+| D (input) (worst of 4 states) | VDDL | -0.0050496 | -0.0049286 | 0.051706 | 0.050686 |
 | CLK -> Q | VDDL | -0.0070548 | 0.0011893 | -0.0059565 | 0.0029066 |
 | CLK -> Q | VPWR | 0.45379 | 0.45768 | 0.32818 | 0.32203 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.12474 | -0.16199 | 0.61229 | 0.73174 |
-| hold_rising | D | CLK | 0.79248 | 0.98584 | 0.94073 | 1.0912 |
+| setup_rising | D | CLK | -0.1057 | -0.1406 | 0.62117 | 0.73734 |
+| hold_rising | D | CLK | 0.81883 | 1.0122 | 0.95747 | 1.1066 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.42932 | 0.53435 |
-| CLK | low | 1.007 | 1.3279 |
+| CLK | high | 0.86898 | 0.99487 |
+| CLK | low | 1.1726 | 1.4762 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.014. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | 0.015191 | 0.0088045 | 0.071391 | 0.056587 |
 | CLK (input) | VPWR | 0.0011787 | 0.0025188 | 0.0075008 | 0.0052247 |
+| CLK (input) | VDDL | 0.015191 | 0.0088045 | 0.071391 | 0.056587 |
+| D (input) (worst of 4 states) | VPWR | 0.01554 | 0.01546 | 0.0018826 | 0.001438 |
+| D (input) (worst of 4 states) | VDDL | -0.0053529 | -0.0051786 | 0.053816 | 0.053091 |
 | CLK -> Q | VDDL | -0.0088364 | -0.0072831 | -0.0065387 | -0.005478 |
 | CLK -> Q | VPWR | 0.49474 | 0.49669 | 0.36024 | 0.36987 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.014. Ar
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.12592 | -0.16489 | 0.62396 | 0.76103 |
-| hold_rising | D | CLK | 0.80127 | 0.98145 | 0.94712 | 1.0947 |
+| setup_rising | D | CLK | -0.10732 | -0.14208 | 0.637 | 0.75859 |
+| hold_rising | D | CLK | 0.84227 | 1.0122 | 0.96154 | 1.1098 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.43516 | 0.54018 |
-| CLK | low | 1.0186 | 1.3396 |
+| CLK | high | 0.87638 | 1.0097 |
+| CLK | low | 1.1874 | 1.491 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0057024 | -0.0043032 | 0.017732 | 0.016527 |
 | CLK (input) | VPWR | 0.29829 | 0.28875 | 0.23123 | 0.23307 |
+| CLK (input) | VDDL | -0.0057024 | -0.0043032 | 0.017732 | 0.016527 |
+| D (input) (worst of 4 states) | VPWR | 0.011821 | 0.012601 | -0.011486 | -0.012545 |
+| D (input) (worst of 4 states) | VDDL | -0.010084 | -0.009029 | 0.057129 | 0.05683 |
 | CLK -> Q | VDDL | 0.0021754 | 0.00029131 | 0.036376 | 0.035552 |
 | CLK -> Q | VPWR | 0.30469 | 0.31259 | 0.19547 | 0.19786 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | -0.15965 | -0.17027 | -0.090026 | -0.070952 |
-| hold_rising | D | CLK | 1.0781 | 1.2268 | 1.2548 | 1.4191 |
+| setup_rising | D | CLK | -0.13953 | -0.14902 | -0.069526 | -0.050741 |
+| hold_rising | D | CLK | 1.0987 | 1.2467 | 1.2751 | 1.4424 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.29512 | 0.35347 |
-| CLK | low | 1.1762 | 1.4563 |
+| CLK | high | 0.85417 | 0.85417 |
+| CLK | low | 1.2615 | 1.5206 |
 
 ### Input capacitance
 

@@ -56,8 +56,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| CLK (input) | VDDL | -0.0013703 | -0.008547 | 0.021891 | 0.024814 |
 | CLK (input) | VPWR | -0.0021634 | 0.002552 | -0.0011463 | 6.161e-06 |
+| CLK (input) | VDDL | -0.0013703 | -0.008547 | 0.021891 | 0.024814 |
+| D (input) (worst of 4 states) | VPWR | 0.013215 | 0.012522 | 0.072493 | 0.071476 |
+| D (input) (worst of 4 states) | VDDL | 0.04284 | 0.043337 | 0.066111 | 0.064978 |
 | CLK -> Q | VDDL | 0.0075911 | 0.0038573 | 0.0067107 | 0.0034387 |
 | CLK -> Q | VPWR | 0.24284 | 0.24795 | 0.26641 | 0.267 |
 
@@ -65,15 +67,15 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | check | pin | related | tt rise_constraint | ss rise_constraint | tt fall_constraint | ss fall_constraint |
 |---|---|---|---|---|---|---|
-| setup_rising | D | CLK | 1.389 | 1.7622 | 0.91324 | 1.1688 |
-| hold_rising | D | CLK | -0.71595 | -0.80491 | -0.23747 | -0.24215 |
+| setup_rising | D | CLK | 1.4142 | 1.7876 | 0.93391 | 1.1892 |
+| hold_rising | D | CLK | -0.69972 | -0.78838 | -0.20888 | -0.21626 |
 
 ### Minimum pulse width
 
 | pin | level | tt | ss |
 |---|---|---|---|
-| CLK | high | 0.52851 | 0.66272 |
-| CLK | low | 0.90195 | 1.147 |
+| CLK | high | 0.96524 | 1.1133 |
+| CLK | low | 1.3355 | 1.5651 |
 
 ### Input capacitance
 

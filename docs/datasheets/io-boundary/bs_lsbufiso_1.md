@@ -58,6 +58,10 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
+| A (input) | VPWR | 0.06614 | 0.06717 | 0.14733 | 0.1453 |
+| A (input) | VDDL | -0.0076238 | -0.0076605 | 0.0077866 | 0.0074407 |
+| SLEEP (input) | VPWR | -0.025907 | -0.0253 | 0.025466 | 0.025031 |
+| SLEEP (input) | VDDL | -0.00020166 | -0.00019444 | 0.00018621 | 0.00018529 |
 | A -> X | VDDL | -0.0063793 | -0.0088308 | 0.0084787 | 0.0071306 |
 | A -> X | VPWR | 0.10314 | 0.10131 | 0.21118 | 0.20052 |
 | SLEEP -> X | VDDL | -0.00031997 | -0.00020995 | 0.00010933 | 0.00016629 |
