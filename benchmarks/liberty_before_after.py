@@ -42,25 +42,46 @@ def _entries(cell) -> dict:
                     out[f"min_pulse_width {name} {level}"] = ", ".join(
                         f"{v:.3f} @{s:g}" for s, v in zip(i1, values))
                 elif ttype.split("_")[0] in ("setup", "hold", "recovery", "removal"):
-                    mid = rows[len(i1) // 2][len(i2) // 2]
-                    top = max(max(r) for r in rows)
-                    out[f"{ttype} {name} {g.kind.split('_')[0]}"] = f"{mid:.3f} (max {top:.3f})"
+                    out[f"{ttype} {name} {g.kind.split('_')[0]}"] = (i1, i2, rows)
                 elif ttype in ("clear", "preset") and g.kind.startswith("cell_"):
                     mid = rows[len(i1) // 2][len(i2) // 2]
                     out[f"{ttype} {related}->{name} {g.kind}{' when ' + when if when else ''}"] = f"{mid:.3f}"
     return out
 
 
+def _text(entry) -> str:
+    """A constraint table as its middle value (and maximum); anything else as it is."""
+    if entry is None:
+        return "-"
+    if isinstance(entry, tuple):
+        i1, i2, rows = entry
+        return f"{rows[len(i1) // 2][len(i2) // 2]:.3f} (max {max(max(r) for r in rows):.3f})"
+    return entry
+
+
+def _change(old, new) -> str:
+    """Largest change of a constraint table between two files, with its (related, constrained) slews."""
+    if not (isinstance(old, tuple) and isinstance(new, tuple)) or old[:2] != new[:2]:
+        return ""
+    i1, i2, _ = new
+    diffs = [(b - a, (i1[i], i2[j])) for i, (ra, rb) in enumerate(zip(old[2], new[2]))
+             for j, (a, b) in enumerate(zip(ra, rb))]
+    d, at = max(diffs, key=lambda x: abs(x[0]))
+    return f"{d:+.3f} at ({at[0]:g}, {at[1]:g})"
+
+
 def report(old_text: str, new_text: str, title: str) -> str:
     old, new = _flops(parse_liberty(old_text)), _flops(parse_liberty(new_text))
     lines = [f"## {title}", "",
-             "Constraints: value at the middle index point (max over the table); pulse widths per slew;",
-             "asynchronous arcs at the middle (slew, load) point. ns.", ""]
+             "Constraints: value at the middle index point (max over the table) and the largest change of any",
+             "entry with its (clock, data) slews; pulse widths per slew; asynchronous arcs at the middle",
+             "(slew, load) point. ns.", ""]
     for cell in sorted(set(old) | set(new)):
         a = _entries(old[cell]) if cell in old else {}
         b = _entries(new[cell]) if cell in new else {}
-        lines += [f"### {cell}", "", "| entry | before | after |", "|---|---|---|"]
-        lines += [f"| {k} | {a.get(k, '-')} | {b.get(k, '-')} |" for k in sorted(set(a) | set(b))]
+        lines += [f"### {cell}", "", "| entry | before | after | largest change |", "|---|---|---|---|"]
+        lines += [f"| {k} | {_text(a.get(k))} | {_text(b.get(k))} | {_change(a.get(k), b.get(k))} |"
+                  for k in sorted(set(a) | set(b))]
         lines.append("")
     return "\n".join(lines)
 
