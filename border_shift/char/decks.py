@@ -636,19 +636,20 @@ def search_window(config: str, slews: Sequence[float]) -> float:
 
 @dataclass(frozen=True)
 class Outcome:
-    """What a search trial must end with: Q's final value and how often Q crosses 50 % from 2H to the end
-    (1: Q moved once to its new value and stayed; 0: Q never moved)."""
+    """What a search trial must end with: Q's final value and how often Q crosses 50 % from the settled
+    old value to the end (1: Q moved once to its new value and stayed; 0: Q never moved)."""
     q: int
     crossings: int
 
 
 def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, float]], half_ns: float) -> Bench:
-    """One point per (search, trial x), Q loaded with the search's load. Active clock edges at H and
-    tc = 4H, inactive at 2H and CAPTURE_CLOCK_HIGH_NS after the ramp of the edge at tc (a high pulse
-    search: x after tc); the run ends at 6H, so Q must also keep its value through the inactive edge
-    after the capture. Keys: `<p>.tcq` (clock edge at tc
-    -> Q, setup/hold/recovery), `<p>.end` (Q at 6H) and `<p>.cross` (Q's 50 % crossings from 2H to 6H);
-    meta['expected'][p] is the Outcome that means pass."""
+    """One point per (search, trial x), Q loaded with the search's load. The tested active edge is at
+    tc = 4H and the clock goes inactive CAPTURE_CLOCK_HIGH_NS after its ramp (a high-pulse search: x
+    after tc); the old value is captured recent_capture_ns before tc (setup, hold) or at H, inactive at
+    2H (the others). The run ends at 6H, so Q must also keep its value through the inactive edge after
+    the capture. Keys: `<p>.tcq` (clock edge at tc -> Q, setup/hold/recovery), `<p>.end` (Q at 6H) and
+    `<p>.cross` (Q's 50 % crossings from the settled old value to 6H); meta['expected'][p] is the
+    Outcome that means pass."""
     spec, f = env.spec, env.spec.flop
     H = half_ns
     tc = 4 * H

@@ -17,8 +17,10 @@ PUSHOUT_TOL = 0.02
 PUSHOUT_ABS_NS = 0.001
 #: a level counts as settled at a rail if within this fraction of the swing
 SETTLED_FRAC = 0.10
-#: clear arc: the unconditional table must be >= (1 - CLEAR_LOW_TOL) x the worst simulated state
-CLEAR_LOW_TOL = 0.05
+#: clear arc: the unconditional table must be >= (1 - CLEAR_LOW_TOL) x the worst simulated state; the
+#: characterization's transitions at the lightest load are within 4-6 % (io dfrtp fall_transition at
+#: 0.5 fF, ff: 0.1228 ns in the table, 0.1299 ns here), and the fast state is 40 % under
+CLEAR_LOW_TOL = 0.08
 #: ... and <= (1 + CLEAR_HIGH_TOL) x it
 CLEAR_HIGH_TOL = 0.15
 #: a `when` table must match its own state within this fraction: the characterization states 4 % for

@@ -152,7 +152,7 @@ reader, stimulus, decks and measurement), reads a Liberty file and simulates eve
 |---|---|
 | setup, hold, recovery, removal (rise and fall, 3 x 3 points) | at the Liberty value, at Q's smallest and largest load: the right data is captured and stays through the clock's falling edge; clock-to-Q <= (1.10 + 0.02) x the relaxed clock-to-Q |
 | min_pulse_width (clock high and low pulses, clear pulse; each constraint slew) | a pulse of the Liberty width captures 1 and captures 0 (or clears) at both loads, Q stays |
-| clear arc (cell_fall, fall_transition at 3 table points) | unconditional table within -5 % / +15 % of the worst of the four clock/data states; each `when` table within 8 % of its state (5 ps floor) |
+| clear arc (cell_fall, fall_transition at 3 table points) | unconditional table within -8 % / +15 % of the worst of the four clock/data states; each `when` table within 8 % of its state (5 ps floor; the tables' transitions at the lightest load are within 4-6 %) |
 | D and RESET_B internal power (per pg pin and `when` state, middle slew) | within 30 % (or 2 fJ x (V/1.8 V)^2) of the edge's energy with everything else held |
 
 `make test` runs it on every flip-flop of both configurations at tt (`tests/test_libcheck.py`) with
