@@ -46,12 +46,14 @@ corners: build
 LIBCHECK_OUT := build/libcheck/reports
 libcheck: build
 	@mkdir -p $(LIBCHECK_OUT); status=0; \
-	printf '# libcheck: every flip-flop of every Liberty file\n\n`make libcheck` (run by `make corners`); per-entry reports in $(LIBCHECK_OUT)/.\n\n' > $(LIBCHECK_OUT)/summary.md; \
+	printf '# libcheck: every flip-flop of every Liberty file\n\n`make libcheck` (run by `make corners`); one line per file, per-entry reports in $(LIBCHECK_OUT)/.\n\n' > $(LIBCHECK_OUT)/summary.md; \
 	for f in lib/*/*.lib; do \
-	  $(BIN)/border-shift libcheck --lib $$f --report $(LIBCHECK_OUT)/$$(basename $$f .lib).md 2>> $(LIBCHECK_OUT)/summary.md \
-	    > $(LIBCHECK_OUT)/$$(basename $$f .lib).fail || status=1; \
-	done; sed -i -e 's/^libcheck /* /' -e 's/^\[/  - [/' $(LIBCHECK_OUT)/summary.md; cp $(LIBCHECK_OUT)/summary.md reports/libcheck.md; \
-	cat reports/libcheck.md; exit $$status
+	  name=$$(basename $$f .lib); \
+	  $(BIN)/border-shift libcheck --lib $$f --report $(LIBCHECK_OUT)/$$name.md > $(LIBCHECK_OUT)/$$name.fail \
+	    2> $(LIBCHECK_OUT)/$$name.progress || status=1; \
+	  sed -n 's/^libcheck /* /p' $(LIBCHECK_OUT)/$$name.progress >> $(LIBCHECK_OUT)/summary.md; \
+	  cat $(LIBCHECK_OUT)/$$name.fail; \
+	done; cp $(LIBCHECK_OUT)/summary.md reports/libcheck.md; cat reports/libcheck.md; exit $$status
 
 # Tags v<version> only while reports/unmet.md lists no figure not yet met.
 UNMET   ?= reports/unmet.md
