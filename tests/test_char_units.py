@@ -263,17 +263,16 @@ def test_search_bench_expectations():
     assert s_w.narrowest_ns() == pytest.approx(S.full_ramp_ns(0.01) * 1.001)
 
 
-def test_search_list_covers_loads_polarities_and_slews():
+def test_search_list_covers_polarities_and_slews():
     spec = flop_spec()
     spec.specify = Specify((), (Check("setup", "D", None, "CLK", "posedge"), Check("hold", "D", None, "CLK", "posedge"),
                                 Check("recovery", "RN", "posedge", "CLK", "posedge")))
     slews = S.SLEWS_NS["core-boundary"]
-    found = search_list(spec, slews)
-    loads = {s.load_ff for s in found}
-    assert loads == {S.loads_ff("core-boundary", 1)[0], S.loads_ff("core-boundary", 1)[-1]}
-    per_load = len(found) // 2
+    found = search_list(spec, slews, 75.0)
+    assert {s.load_ff for s in found} == {75.0} and all(s.label.endswith("load75") for s in found)
     # setup, hold: 2 values x 9; recovery: 9; clock pulses: 3 slews x 2 levels x 2 data; clear pulse: 3 slews
-    assert per_load == 18 + 18 + 9 + 12 + 3
+    assert len(found) == 18 + 18 + 9 + 12 + 3
+    assert {(s.kind, s.value) for s in found if s.kind == "width_async"} == {("width_async", 1)}   # RN idles high
     widths = [s for s in found if s.kind == "width_clock_off"]
     assert {s.value for s in widths} == {0, 1} and {s.clock_slew for s in widths} == {0.01, 0.15, 1.5}
 

@@ -261,7 +261,7 @@ def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, fl
     cfg = env.config
     first, *others = [S.loads_ff(cfg, env.spec.drive[env.spec.flop.output])[i] for i in S.CONSTRAINT_LOAD_INDEX]
     lo0, hi0 = S.SEARCH_RANGE_NS[cfg]
-    every = search_list(env.spec, _slews(cfg))
+    every = search_list(env.spec, _slews(cfg), first)
 
     def over_loads(tag: str, primary: List[D.Search]) -> Dict[D.Search, float]:
         found = bisect_searches(env, folder, runner, f"{tag}a", {
@@ -275,11 +275,11 @@ def run_searches(env: D.Env, folder: Path, runner: Ngspice) -> Dict[D.Search, fl
                 lower_end_may_pass=True))
         return found
 
-    found = over_loads("c", [s for s in every if s.load_ff == first and not s.is_width])
+    found = over_loads("c", [s for s in every if not s.is_width])
     holds = [v for s, v in found.items() if s.kind == "hold"]
     back = max(holds) + S.CONSTRAINT_GUARD_NS[cfg] if holds else None
     widths = [replace(s, data_back_ns=back) if s.kind.startswith("width_clock") else s
-              for s in every if s.load_ff == first and s.is_width]
+              for s in every if s.is_width]
     found.update(over_loads("w", widths))
     return found
 
@@ -332,37 +332,34 @@ def bisect_searches(env: D.Env, folder: Path, runner: Ngspice, tag: str, bracket
     return {s: bracket[s].hi for s in searches}
 
 
-def search_list(spec: CellSpec, slews: Sequence[float]) -> List[D.Search]:
-    """Searches of a flip-flop, each at the smallest and the largest load of Q: setup/hold (rise and
-    fall) and recovery/removal on the 3 x 3 slew grid; clock high and low pulse widths capturing 1 and
-    0, and asynchronous-control pulse widths, at each constraint slew of the pulsed pin."""
+def search_list(spec: CellSpec, slews: Sequence[float], load_ff: float) -> List[D.Search]:
+    """Searches of a flip-flop at one load of Q (fF): setup/hold (rise and fall) and recovery/removal on
+    the 3 x 3 slew grid; clock high and low pulse widths capturing 1 and 0, and asynchronous-control
+    pulse widths, at each constraint slew of the pulsed pin."""
     f = spec.flop
     idx = S.CONSTRAINT_SLEW_INDEX
-    table_loads = S.loads_ff(spec.config, spec.drive[f.output])
-    loads = [table_loads[i] for i in S.CONSTRAINT_LOAD_INDEX]
+    tag = f"load{load_ff:g}"
     out = []
-    for load in loads:
-        tag = f"load{load:g}"
-        for chk in spec.specify.checks:
-            if chk.kind in ("setup", "hold"):
-                values = (1, 0)
-            else:
-                active = f.clear_level if chk.pin == f.clear else f.preset_level
-                values = (1 - active,)
-            for v in values:
-                for i in idx:
-                    for j in idx:
-                        out.append(D.Search(chk.kind, chk.pin, v, slews[i], slews[j], load,
-                                            f"{chk.kind} {chk.pin} {'rise' if v else 'fall'} clk{i} pin{j} {tag}"))
-        for i in idx:
-            for kind, level in (("width_clock_on", "active"), ("width_clock_off", "inactive")):
-                for v in (1, 0):
-                    out.append(D.Search(kind, f.clock, v, slews[i], slews[0], load,
-                                        f"{f.clock} {level} pulse capturing {v} slew{i} {tag}"))
-            for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
-                if control:
-                    out.append(D.Search("width_async", control, 1 - level, slews[0], slews[i], load,
-                                        f"{control} pulse width slew{i} {tag}"))
+    for chk in spec.specify.checks:
+        if chk.kind in ("setup", "hold"):
+            values = (1, 0)
+        else:
+            active = f.clear_level if chk.pin == f.clear else f.preset_level
+            values = (1 - active,)
+        for v in values:
+            for i in idx:
+                for j in idx:
+                    out.append(D.Search(chk.kind, chk.pin, v, slews[i], slews[j], load_ff,
+                                        f"{chk.kind} {chk.pin} {'rise' if v else 'fall'} clk{i} pin{j} {tag}"))
+    for i in idx:
+        for kind, level in (("width_clock_on", "active"), ("width_clock_off", "inactive")):
+            for v in (1, 0):
+                out.append(D.Search(kind, f.clock, v, slews[i], slews[0], load_ff,
+                                    f"{f.clock} {level} pulse capturing {v} slew{i} {tag}"))
+        for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
+            if control:
+                out.append(D.Search("width_async", control, 1 - level, slews[0], slews[i], load_ff,
+                                    f"{control} pulse width slew{i} {tag}"))
     return out
 
 
