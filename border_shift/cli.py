@@ -82,7 +82,8 @@ def cmd_char(args) -> int:
 
 
 def cmd_libcheck(args) -> int:
-    """Check the flip-flops of a Liberty file against our own simulation (border_shift.libcheck)."""
+    """Check the flip-flops and the combinational input-pin power of a Liberty file against our own
+    simulation (border_shift.libcheck)."""
     from .libcheck.cli import run
     return run(args)
 
@@ -114,7 +115,7 @@ def parser() -> argparse.ArgumentParser:
     from .char.cli import add_arguments
     add_arguments(sub.add_parser("char", help="characterize cells into Liberty (lib/<config>/)"), cmd_char)
     from .libcheck.cli import add_arguments as libcheck_arguments
-    libcheck_arguments(sub.add_parser("libcheck", help="check the flip-flops of a Liberty file by simulation"),
+    libcheck_arguments(sub.add_parser("libcheck", help="check the flip-flops and input-pin power of a Liberty file by simulation"),
                        cmd_libcheck)
     from .block.cli import add_arguments as block_arguments
     block_arguments(sub.add_parser("block", help="place and route a design with OpenROAD and sign it off"), cmd_block)

@@ -126,3 +126,33 @@ def swap_setup_hold(text: str, cell: str, pin: str) -> str:
     first, second = sorted([(s, new_setup), (h, new_hold)])
     return (text[:first[0][0]] + first[1] + text[first[0][1]:second[0][0]] + second[1]
             + text[second[0][1]:])
+
+
+def pin_power_span(text: str, cell: str, pin: str, pg_pin: str, when: str) -> Tuple[int, int]:
+    """The pin's own internal_power group (no related_pin) of this pg pin and `when`."""
+    lo, hi = pin_span(text, cell, pin)
+    spans = [s for s in _groups(text, lo, hi, r"internal_power\s*\(\s*\)\s*\{")
+             if f'related_pg_pin : "{pg_pin}"' in text[s[0]:s[1]]
+             and f'when : "{when}";' in text[s[0]:s[1]]
+             and "related_pin :" not in text[s[0]:s[1]]]
+    return _one(spans, f"{cell} {pin} internal_power {pg_pin} when {when}")
+
+
+def scale_pin_power(text: str, cell: str, pin: str, pg_pin: str, when: str, table: str, factor: float) -> str:
+    """Every value of one input-pin power table (rise_power / fall_power) times factor."""
+    span = table_span(text, pin_power_span(text, cell, pin, pg_pin, when), table)
+    return _edit_values(text, span, lambda r, c, v: v * factor)
+
+
+def swap_pin_power(text: str, cell: str, pin: str, pg_pin: str, when: str) -> str:
+    """An input-pin power group's rise_power and fall_power exchange their values (same index)."""
+    group = pin_power_span(text, cell, pin, pg_pin, when)
+    spans = [table_span(text, group, t) for t in ("rise_power", "fall_power")]
+    found = []
+    for lo, hi in spans:
+        m = re.search(r"values\s*\((.*?)\);", text[lo:hi], re.S)
+        if not m:
+            raise DamageError("no values")
+        found.append((lo + m.start(1), lo + m.end(1)))
+    (a0, a1), (b0, b1) = sorted(found)
+    return text[:a0] + text[b0:b1] + text[a1:b0] + text[a0:a1] + text[b1:]

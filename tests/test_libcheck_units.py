@@ -11,6 +11,7 @@ from border_shift.libcheck import judge as J
 from border_shift.libcheck import liberty as L
 from border_shift.libcheck import plan as P
 from border_shift.libcheck import settings as S
+from border_shift.libcheck import run
 from border_shift.libcheck.run import config_of, failure_lines, netlist_sha
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -382,3 +383,186 @@ def test_netlist_sha_is_read_from_the_cell_comment():
     comment = text[text.index('cell ("bs_dfrtp_1")'):].split("*/")[0]
     assert len(netlist_sha(text, "bs_dfrtp_1")) == 64 and netlist_sha(text, "bs_dfrtp_1") in comment
     assert netlist_sha(MINI.read_text(), "ff_kit") is None
+
+
+# ---- combinational cells: input-pin internal power ---------------------------------------------------
+COMB = ("bs_dcvsl_maj3_1", "bs_dcvsl_mux2_1", "bs_dcvsl_nand2_1", "bs_lsbufiso_1")
+
+
+def _mini_comb():
+    lib = L.load(MINI)
+    return lib, P.comb_context(lib, lib.comb_cells["and_kit"], "core-boundary")
+
+
+def test_liberty_functions_evaluate_like_python():
+    cases = {"A&B": lambda a, b: a and b, "!(A B)": lambda a, b: not (a and b), "A|!B": lambda a, b: a or not b,
+             "A^B": lambda a, b: a != b, "A'+B*0": lambda a, b: not a, "(A+B)'": lambda a, b: not (a or b)}
+    for expr, ref in cases.items():
+        for a in (0, 1):
+            for b in (0, 1):
+                assert L.eval_function(expr, {"A": a, "B": b}) == int(bool(ref(a, b))), (expr, a, b)
+    for bad in ("A&", "A&(B", "A%B", "C"):
+        with pytest.raises(L.LibertyError):
+            L.eval_function(bad, {"A": 1, "B": 0})
+
+
+def test_reads_combinational_cells_functions_and_pin_power():
+    lib, ctx = _mini_comb()
+    assert list(lib.comb_cells) == ["and_kit"] and "and_kit" in lib.other_cells   # bs_inv_1 has no output
+    cell = lib.comb_cells["and_kit"]
+    assert cell.inputs() == ("A", "A_N", "B") and cell.outputs() == ("X", "X_N")
+    assert cell.pins["X"].function == "A&B" and cell.has_pin_power()
+    vpwr, vddl = cell.pins["A"].powers
+    assert (vpwr.pg_pin, vpwr.when, vddl.pg_pin) == ("VPWR", "!B", "VDDL")
+    assert vpwr.tables["fall_power"].index_1 == (0.01, 0.15, 1.5)      # from the template
+    assert ctx.complement == {"A": "A_N", "A_N": "A"}
+    assert ctx.swings == {"A": 1.25, "A_N": 1.25, "B": 1.8} and ctx.out_swings == {"X": 1.8, "X_N": 1.8}
+    assert ctx.load == 0.001                                            # X's lightest delay load
+    assert P.complement_pairs(["A_N", "B", "C", "C_N"]) == {"C": "C_N", "C_N": "C"}
+
+
+def test_combinational_power_entries_share_a_pairs_edge():
+    lib, ctx = _mini_comb()
+    ids = {e.id: e for e in P.entries(lib, ctx)}
+    rise = ids["A:internal_power:VPWR[!B]:rise_power@0.15"]
+    fall = ids["A:internal_power:VPWR[!B]:fall_power@0.15"]
+    a_n = ids["A_N:internal_power:VPWR[!B]:fall_power@0.15"]
+    assert (rise.liberty, fall.liberty, a_n.liberty) == (0.005, 0.008, 0.0051)   # middle of the index
+    assert rise.info["share"] == a_n.info["share"] == 0.5 and "no_bench" not in rise.info
+    assert list(rise.windows) == ["B0"] and rise.info["expect"] == {"B0": {"X": 0, "X_N": 1}}
+    w = rise.windows["B0"]
+    # A rises and A_N falls at the edge; A_N falling is the same edge, the same window
+    assert w.wave("A").level_at(w.tstop) == 1 and w.wave("A_N").level_at(w.tstop) == 0
+    assert w.wave("A").level_at(w.mark("before")) == 0 and w.wave("B").edges == ()
+    assert a_n.windows["B0"].key == w.key and fall.windows["B0"].key != w.key
+    assert len(P.unique_windows(list(ids.values()))) == 3       # A rise, A fall, B rise at A = 0
+    assert ids["A:internal_power:VDDL[!B]:rise_power@0.15"].info["pg_pin"] == "VDDL"
+
+
+def test_a_sensitizing_state_or_a_when_on_the_moving_pin_fails_the_entry():
+    lib, ctx = _mini_comb()
+    ids = {e.id: e for e in P.entries(lib, ctx)}
+    bad = ids["B:internal_power:VPWR[A]:rise_power@0.15"]          # B moves X when A is high
+    assert not bad.windows and "X = A&B moves from 0 to 1" in bad.info["no_bench"]
+    assert not J.verdict(bad, {}, "X", 1.8, {}, {"VPWR": 1.8}).passed
+    both = ids["B:internal_power:VPWR:rise_power@0.15"]            # no when: A low (benched) and A high
+    assert list(both.windows) == ["A0"] and "state A1" in both.info["no_bench"]
+    text = MINI.read_text().replace('when : "A";', 'when : "B";')
+    lib2 = L.read_library(text)
+    ctx2 = P.comb_context(lib2, lib2.comb_cells["and_kit"], "core-boundary")
+    own = [e for e in P.entries(lib2, ctx2) if e.id.startswith("B:internal_power:VPWR[B]")]
+    assert own and "sets the moving pin B" in own[0].info["no_bench"]
+    with pytest.raises(L.LibertyError, match="not an input"):
+        P.comb_side_states(ctx, "B", "nocell_pin")
+
+
+def test_comb_power_bench_prepares_the_state_with_the_opposite_edge():
+    lib, ctx = _mini_comb()
+    tm = ctx.timing
+    ramps = {"A": 0.3, "A_N": 0.5}
+    w = B.comb_power_bench(ctx.inputs, tm, {"A": 1, "A_N": 0, "B": 0}, {"A": 0, "A_N": 1}, ramps, 0.002)
+    T = w.mark("edge")
+    half = 0.25                                                     # the longer ramp's half
+    assert w.mark("before") == pytest.approx(T - half)
+    assert T == pytest.approx(tm.lead + half + 2 * half + tm.power_settle)
+    assert w.mark("ready") == pytest.approx(tm.lead + 2 * half)
+    assert w.tstop == pytest.approx(T + half + tm.power_settle)
+    assert w.mark("quiet") == pytest.approx(w.tstop - tm.power_settle / B.QUIET_PARTS)
+    (xs,) = _cross50(w.wave("A"))
+    assert [(round(t, 9), d) for t, d in xs] == [(round(tm.lead + half, 9), 1), (round(T, 9), -1)]
+    assert w.wave("A").start == 0 and w.wave("A_N").start == 1 and w.wave("A_N").edges[-1][1] == 0.5
+    assert w.load_pf == 0.002
+    with pytest.raises(B.BenchError, match="no level"):
+        B.comb_power_bench(ctx.inputs, tm, {"A": 1, "A_N": 0}, {"A": 0}, ramps, 0.0)
+    with pytest.raises(B.BenchError, match="equals its new level"):
+        B.comb_power_bench(ctx.inputs, tm, {"A": 0, "A_N": 1, "B": 0}, {"A": 0}, ramps, 0.0)
+    with pytest.raises(B.BenchError, match="not an input"):
+        B.comb_power_bench(ctx.inputs, tm, {"A": 1, "A_N": 0, "B": 0, "nocell": 0}, {"A": 0}, ramps, 0.0)
+
+
+def test_deck_text_loads_and_writes_every_output():
+    lib, ctx = _mini_comb()
+    spec = B.DeckSpec("/x/and_kit.spice", "and_kit", ["A", "A_N", "B", "VGND", "VPWR", "VDDL", "X", "X_N"],
+                      ctx.swings, "X", {"VGND": 0.0, "VPWR": 1.8, "VDDL": 1.25}, ".lib /pdk/sky130.lib.spice tt",
+                      25, 0.02, more_outputs=("X_N",))
+    wins = P.unique_windows(P.entries(lib, ctx))
+    text = B.deck_text(spec, wins)
+    assert "xdut a a_n b vgnd vpwr vddl x x_n and_kit" in text
+    assert "\nc_load x 0 1f" in text and "\nc_load_x_n x_n 0 1f" in text
+    assert text.count("alter c_load =") == text.count("alter c_load_x_n =") == len(wins) == 3
+    assert "wrdata w0.txt v(a) v(a_n) v(b) v(x) v(x_n) i(v_vddl) i(v_vpwr)" in text
+    assert "1.25" in text.split("alter @v_a[pwl]")[1].split("\n")[0]     # A swings to VDDL
+
+
+def _comb_trace(w: B.Window, pulse_pc: float, static_a: float, x=None, x_n=None):
+    """A trace of window w: VPWR delivers `static_a` A plus `pulse_pc` pC in 0.1 ns at the edge; X low,
+    X_N at 1.8 V unless given as (time, volts) points."""
+    T = w.mark("edge")
+    amp = pulse_pc * 1e-12 / 0.1e-9
+    pulse = [(0.0, 0.0), (T - 0.05, 0.0), (T - 0.049, amp), (T + 0.05, amp), (T + 0.051, 0.0), (w.tstop, 0.0)]
+    waves = {"v(x)": x or [(0.0, 0.0), (w.tstop, 0.0)], "v(x_n)": x_n or [(0.0, 1.8), (w.tstop, 1.8)]}
+    t = sorted({p[0] for pts in [pulse] + list(waves.values()) for p in pts})
+    at = lambda pts, tt: J.value_at([p[0] for p in pts], [p[1] for p in pts], tt)
+    cols = {name: [at(pts, tt) for tt in t] for name, pts in waves.items()}
+    cols["i(v_vpwr)"] = [-static_a - at(pulse, tt) for tt in t]
+    cols["i(v_vddl)"] = [0.0] * len(t)
+    return J.Trace(t, cols)
+
+
+def test_comb_power_judge_halves_a_pairs_energy_and_checks_the_outputs():
+    lib, ctx = _mini_comb()
+    e = {x.id: x for x in P.entries(lib, ctx)}["A:internal_power:VPWR[!B]:rise_power@0.15"]
+    w = e.windows["B0"]
+    rails = {"VPWR": 1.8, "VDDL": 1.25}
+    # the pair's edge: 0.005 pJ / 1.8 V x 2 (shared by A and A_N) on top of 1 uA static
+    pc = e.liberty / 1.8 * 2                                            # pJ / V = pC
+    good = J.verdict(e, {"B0": _comb_trace(w, pc, 1e-6)}, "X", 1.8, {}, rails)
+    assert good.passed and f"{e.liberty * 1e3:.3f} fJ" in good.found.split(" vs ")[0]
+    off = J.verdict(e, {"B0": _comb_trace(w, 3 * pc, 1e-6)}, "X", 1.8, {}, rails)
+    assert not off.passed and "(off)" in off.found
+    # within the floor: 2 fJ at 1.8 V
+    tiny = P.Entry(e.cell, e.id, e.kind, e.index, 0.0015, e.windows, e.info)
+    assert J.verdict(tiny, {"B0": _comb_trace(w, 0.0, 1e-6)}, "X", 1.8, {}, rails).passed
+    T = w.mark("edge")
+    glitch = _comb_trace(w, pc, 1e-6, x=[(0.0, 0.0), (T, 0.0), (T + 0.02, 1.0), (T + 0.04, 0.0), (w.tstop, 0.0)])
+    v = J.verdict(e, {"B0": glitch}, "X", 1.8, {}, rails)
+    assert not v.passed and "output X crosses 50 %" in v.found
+    wrong = _comb_trace(w, pc, 1e-6, x_n=[(0.0, 0.5), (w.tstop, 0.5)])
+    v = J.verdict(e, {"B0": wrong}, "X", 1.8, {}, rails)
+    assert not v.passed and "output X_N is 0.500 V before the edge" in v.found
+    clean = _comb_trace(w, pc, 1e-6)
+    gone = J.Trace(clean.t, {k: c for k, c in clean.cols.items() if k != "i(v_vpwr)"})
+    assert "no column i(v_vpwr)" in J.verdict(e, {"B0": gone}, "X", 1.8, {}, {"VPWR": 1.8}).found
+
+
+def test_checked_cells_of_the_committed_files():
+    for path in (CORE, IO):
+        lib = L.load(path)
+        assert run.checkable_cells(lib) == list(FLOPS) + list(COMB)
+        for name in COMB:
+            ctx = P.comb_context(lib, lib.comb_cells[name], config_of(lib))
+            items = P.entries(lib, ctx)
+            groups = [pw for p in ctx.inputs for pw in ctx.cell.pins[p].powers]
+            assert len(items) == 2 * len(groups)                      # rise and fall per group
+            assert all(len(e.windows) == 1 and "no_bench" not in e.info for e in items)
+            # a pin and its complement share every window: one per (true pin, state, sense)
+            assert len(P.unique_windows(items)) == len({(e.id.split(":")[0].removesuffix("_N"),
+                                                         e.id.split("[")[1].split("]")[0]) for e in items}) * 2
+        iso = lib.comb_cells["bs_lsbufiso_1"]
+        assert lib.swing(iso.pins["A"]) == lib.voltages["VDDL"] and lib.swing(iso.pins["SLEEP"]) == lib.voltages["VPWR"]
+
+
+def test_damage_scales_and_swaps_one_pin_power_group():
+    text = CORE.read_text()
+    orig = L.read_library(text)
+    get = lambda lib, pg: [p for p in lib.comb_cells["bs_lsbufiso_1"].pins["A"].powers if p.pg_pin == pg][0]
+    doubled = L.read_library(dmg.scale_pin_power(text, "bs_lsbufiso_1", "A", "VPWR", "SLEEP", "fall_power", 2.0))
+    assert get(doubled, "VPWR").tables["fall_power"].values == tuple(
+        (pytest.approx(2 * v, rel=1e-4),) for (v,) in get(orig, "VPWR").tables["fall_power"].values)
+    assert get(doubled, "VPWR").tables["rise_power"] == get(orig, "VPWR").tables["rise_power"]
+    assert get(doubled, "VDDL").tables == get(orig, "VDDL").tables
+    swapped = L.read_library(dmg.swap_pin_power(text, "bs_lsbufiso_1", "A", "VPWR", "SLEEP"))
+    assert get(swapped, "VPWR").tables["rise_power"] == get(orig, "VPWR").tables["fall_power"]
+    assert get(swapped, "VPWR").tables["fall_power"] == get(orig, "VPWR").tables["rise_power"]
+    with pytest.raises(dmg.DamageError):
+        dmg.swap_pin_power(text, "bs_lsbufiso_1", "A", "VPWR", "!SLEEP")

@@ -1,12 +1,15 @@
 """Bench windows and deck text (pure): each window is one ngspice transient of the same deck.
 
 A window drives every input pin with a piecewise-linear wave (`Wave`: initial level and linear edges
-given by their 50 % time and full 0-100 % ramp, ns), loads Q with one capacitance (pF) and runs to
-`tstop` (ns).  Every window starts with a preparing capture (fast edges) that stores a known Q, so
-the data before the tested event is long settled.  `marks` are the times (ns) the judge needs.
+given by their 50 % time and full 0-100 % ramp, ns), loads every output with one capacitance (pF)
+and runs to `tstop` (ns).  Every flip-flop window starts with a preparing capture (fast edges) that
+stores a known Q, so the data before the tested event is long settled.  `marks` are the times (ns)
+the judge needs.
 
 `deck_text` writes one deck per cell: the circuit once (models load once), then per window `alter`
-of every input PWL and of the load, `tran`, `wrdata` of the pins and supply currents.
+of every input PWL and of the loads, `tran`, `wrdata` of the pins and supply currents.  A
+combinational cell's power window (`comb_power_bench`) has a preparing edge and the measured edge
+of one pin (with its complement).
 """
 from __future__ import annotations
 
@@ -312,6 +315,39 @@ def state_bench(pins: Sequence[str], clk: str, data: str, clear: Optional[str], 
                    quiet=tstop - tm.power_settle / QUIET_PARTS)
 
 
+def comb_power_bench(pins: Sequence[str], tm: Timing, levels: Dict[str, int], moving: Dict[str, int],
+                     ramps: Dict[str, float], load_pf: float) -> Window:
+    """Combinational input-pin power: every input at `levels` ({pin: 0/1}, the state before the
+    measured edge) except the pins of `moving` ({pin: new level}, a pin and its complement), which
+    start at their new level (the operating point), take the state's levels in a preparing edge
+    half a ramp after `lead`, and after power_settle move to the new level together (50 % points at
+    T, full ramps `ramps` ns); the run goes on for power_settle.  The preparing edge gives internal
+    nodes the charge they keep between edges in operation (io bs_dcvsl_maj3_1 A falling at B = C = 1:
+    0.1 fJ after a rising edge 30 ns to 100 us before, 13.7 fJ from the operating point, where a
+    node isolated by A_N has leaked empty).  Every output is loaded with `load_pf`.  Marks: edge (T),
+    before (start of the measured ramps), ready (end of the preparing ramps), quiet (the last
+    1/QUIET_PARTS of the settle time)."""
+    for p in list(levels) + list(moving):
+        if p not in pins:
+            raise BenchError(f"state names pin {p}, not an input of the bench")
+    missing = [p for p in pins if p not in levels]
+    if missing:
+        raise BenchError(f"no level for input(s) {', '.join(missing)}")
+    if not moving:
+        raise BenchError("no pin moves")
+    if any(levels[p] == new for p, new in moving.items()):
+        raise BenchError("a moving pin's level before the edge equals its new level")
+    half = max(ramps[p] for p in moving) / 2
+    t_prep = tm.lead + half
+    T = t_prep + 2 * half + tm.power_settle
+    waves = {p: Wave(levels[p]) for p in pins}
+    for p, new in moving.items():
+        waves[p] = Wave(new).then(t_prep, ramps[p], 1 - new).then(T, ramps[p], new)
+    tstop = T + half + tm.power_settle
+    return _window(waves, load_pf, tstop, edge=T, before=T - half, ready=t_prep + half,
+                   quiet=tstop - tm.power_settle / QUIET_PARTS)
+
+
 # ---- deck text ---------------------------------------------------------------------------------
 def node(pin: str) -> str:
     """Deck node of a pin."""
@@ -347,10 +383,15 @@ class DeckSpec:
     max_step: float
     options: str = S.SPICE_OPTIONS
     supplies: Tuple[str, ...] = field(default=())
+    more_outputs: Tuple[str, ...] = field(default=())
+
+    def outputs(self) -> List[str]:
+        """The output pins: `output` first, then `more_outputs` (each loaded like `output`)."""
+        return [self.output] + [o for o in self.more_outputs if o != self.output]
 
     def columns(self) -> List[str]:
         """Vectors written per window, in order after the time column."""
-        cols = [f"v({node(p)})" for p in sorted(self.swings)] + [f"v({node(self.output)})"]
+        cols = [f"v({node(p)})" for p in sorted(self.swings)] + [f"v({node(o)})" for o in self.outputs()]
         return cols + [f"i({source(r)})" for r in self.supply_rails()]
 
     def supply_rails(self) -> List[str]:
@@ -372,24 +413,27 @@ def deck_text(spec: DeckSpec, windows: Sequence[Window], data_name=lambda i: f"w
     for p in spec.pins_order:
         if p in S.RAIL_OF:
             nodes.append(node(S.RAIL_OF[p]))
-        elif p in spec.swings or p == spec.output:
+        elif p in spec.swings or p in spec.outputs():
             nodes.append(node(p))
         else:
             raise BenchError(f"{spec.cell}: subckt pin {p} is neither an input, the output nor a supply")
-    for p in inputs + [spec.output]:
+    for p in inputs + spec.outputs():
         if p not in spec.pins_order:
             raise BenchError(f"{spec.cell}: pin {p} is not a port of the extracted netlist {list(spec.pins_order)}")
     lines.append(f"xdut {' '.join(nodes)} {spec.cell}")
     first = windows[0]
     for p in inputs:
         lines.append(f"{source(p)} {node(p)} 0 PWL({pwl_text(first.wave(p), spec.swings[p])})")
-    lines.append(f"c_load {node(spec.output)} 0 {_fmt(first.load_pf * 1e3)}f")
+    loads = {o: "c_load" if o == spec.output else f"c_load_{node(o)}" for o in spec.outputs()}
+    for o, name in loads.items():
+        lines.append(f"{name} {node(o)} 0 {_fmt(first.load_pf * 1e3)}f")
     lines.append(".save " + " ".join(spec.columns()))
     lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for i, w in enumerate(windows):
         for p in inputs:
             lines.append(f"alter @{source(p)}[pwl] = [ {pwl_text(w.wave(p), spec.swings[p])} ]")
-        lines.append(f"alter c_load = {_fmt(w.load_pf * 1e3)}f")
+        for name in loads.values():
+            lines.append(f"alter {name} = {_fmt(w.load_pf * 1e3)}f")
         lines.append(f"tran {_fmt(S.TRAN_STEP_NS)}n {_fmt(w.tstop)}n 0 {_fmt(spec.max_step)}n")
         lines.append(f"wrdata {data_name(i)} " + " ".join(spec.columns()))
         lines.append("destroy all")

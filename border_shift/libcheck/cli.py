@@ -1,5 +1,5 @@
-"""`border-shift libcheck`: check the flip-flops of a Liberty file against simulation (exit 1 on a
-failing entry, one line each; 2 on bad input)."""
+"""`border-shift libcheck`: check the flip-flops and the combinational cells' input-pin power of a
+Liberty file against simulation (exit 1 on a failing entry, one line each; 2 on bad input)."""
 from __future__ import annotations
 
 import sys
@@ -11,7 +11,8 @@ DEFAULT_WORK = "build/libcheck"
 
 def add_arguments(sp, func) -> None:
     sp.add_argument("--lib", required=True, help="Liberty file, e.g. lib/core-boundary/<file>.lib")
-    sp.add_argument("--cells", default="", help="comma-separated sequential cells (default: every one)")
+    sp.add_argument("--cells", default="", help="comma-separated cells: sequential, or combinational with input-pin "
+                                               "internal_power (default: every such cell)")
     sp.add_argument("--entry", action="append", default=[],
                     help="check only entries whose id starts with / matches this pattern, e.g. "
                          "'D:hold_rising:rise_constraint@0.15,0.15' (repeatable)")

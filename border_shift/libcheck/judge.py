@@ -216,6 +216,8 @@ def verdict(entry, traces: Dict[str, object], output: str, q_swing: float,
         return _clear(entry, traces, output, q_swing, thresholds)
     if kind == "power":
         return _power(entry, traces, rails)
+    if kind == "comb_power":
+        return _comb_power(entry, traces, rails)
     return Verdict(False, f"unknown entry kind {kind}")
 
 
@@ -316,3 +318,52 @@ def _power(entry, traces, rails) -> Verdict:
         ok &= good
         notes.append(f"{role} {e * 1e3:.2f} fJ" + ("" if good else " (off)"))
     return Verdict(ok, ", ".join(notes) + f" vs {entry.liberty * 1e3:.2f} fJ")
+
+
+def output_stays(t: Sequence[float], v: Sequence[float], swing: float, start: float, before: float,
+                 edge: float, level: int) -> Tuple[bool, str]:
+    """An output that must not move: never across 50 % of `swing` (V) from `start` (ns) on, settled
+    at `level` at `before` (ns) and at the end of the run.  (ok, reason; times from `edge`)."""
+    xs = crossings(t, v, 0.5 * swing, after=start)
+    if xs:
+        return False, f"crosses 50 % at {xs[0][0] - edge:+.3f} ns from the edge, must stay {level}"
+    v0 = value_at(t, v, before)
+    if level_of(v0, swing) != level:
+        return False, f"is {v0:.3f} V before the edge, not settled at {level}"
+    if level_of(v[-1], swing) != level:
+        return False, f"ends at {v[-1]:.3f} V, not settled at {level}"
+    return True, ""
+
+
+def _comb_power(entry, traces, rails) -> Verdict:
+    """A combinational input-pin power entry: in every side state (role) each output stays at its
+    expected level (never across 50 % from the preparing edge on, settled before the measured edge
+    and at the end), and `share` x the
+    rail's energy over [before, quiet] less its static current is within POWER_TOL / the floor."""
+    from .settings import RAIL_OF
+    pg = entry.info["pg_pin"]
+    rail = RAIL_OF.get(pg)
+    if rail is None or rail == "VGND" or rail not in rails:
+        return Verdict(False, f"related_pg_pin {pg!r} is not a benched supply")
+    share = entry.info["share"]
+    floor = power_floor_pj(rails[rail])
+    notes, ok = [], True
+    for role in sorted(entry.windows):
+        w = entry.windows[role]
+        tr = traces[role]
+        try:
+            for o, lvl in sorted(entry.info["expect"][role].items()):
+                good, why = output_stays(tr.t, tr.col(f"v({o.lower()})"), entry.info["out_swings"][o],
+                                         w.mark("ready"), w.mark("before"), w.mark("edge"), lvl)
+                if not good:
+                    return Verdict(False, f"state {role}: output {o} {why}")
+            t0, quiet = w.mark("before"), w.mark("quiet")
+            e = share * supply_energy(tr.t, tr.col(f"i(v_{rail.lower()})"), rails[rail], t0, quiet,
+                                      (quiet, tr.t[-1]))
+        except TraceError as exc:
+            return Verdict(False, f"state {role}: {exc}")
+        good = within(e, entry.liberty, S.POWER_TOL, floor)
+        ok &= good
+        notes.append(f"{role} {e * 1e3:.3f} fJ" + ("" if good else " (off)"))
+    half = " (half the pair's edge)" if share < 1 else ""
+    return Verdict(ok, ", ".join(notes) + f"{half} vs {entry.liberty * 1e3:.3f} fJ, floor {floor * 1e3:.2f} fJ")

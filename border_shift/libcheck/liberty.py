@@ -1,5 +1,6 @@
 """Liberty reader of the checker (its own, apart from border_shift.char): text -> groups -> the
-sequential cells' pins, timing groups, pulse widths and pin power, with the library's corner.
+sequential cells' pins, timing groups, pulse widths and pin power, the combinational cells' pins,
+output functions and input-pin power, with the library's corner.
 
 Pure: `parse_groups(text)` gives the group tree, `read_library(text)` the model; every problem is a
 `LibertyError` with a one-line message naming the line.  Times in ns, capacitances in pF and
@@ -195,6 +196,7 @@ class Pin:
     mpw_scalar: Dict[str, float]
     timings: List[Timing]
     powers: List[PinPower]
+    function: Optional[str] = None
 
 
 @dataclass
@@ -216,8 +218,27 @@ class SeqCell:
 
 
 @dataclass
+class CombCell:
+    """A cell without `ff` / `latch` whose outputs all have a `function`: its pins in file order."""
+    name: str
+    pins: Dict[str, Pin]
+    line: int
+
+    def inputs(self) -> Tuple[str, ...]:
+        return tuple(p.name for p in self.pins.values() if p.direction == "input")
+
+    def outputs(self) -> Tuple[str, ...]:
+        return tuple(p.name for p in self.pins.values() if p.direction == "output")
+
+    def has_pin_power(self) -> bool:
+        """Whether some input pin has an internal_power group of its own (no related_pin)."""
+        return any(self.pins[p].powers for p in self.inputs())
+
+
+@dataclass
 class Library:
-    """What the checker needs of a Liberty file: corner, thresholds, the sequential cells."""
+    """What the checker needs of a Liberty file: corner, thresholds, the sequential and the
+    combinational cells (`other_cells`: every cell without `ff`, combinational or not)."""
     name: str
     section: str
     temperature: float
@@ -227,6 +248,7 @@ class Library:
     delay_index: Tuple[float, ...]
     cells: Dict[str, SeqCell]
     other_cells: Tuple[str, ...]
+    comb_cells: Dict[str, CombCell] = field(default_factory=dict)
 
     def full_ramp(self, slew: float, rise: bool = True) -> float:
         """0-100 % ramp time (ns) of a linear edge whose Liberty transition is `slew` (ns)."""
@@ -318,7 +340,7 @@ def _pin(g: Group, templates) -> Pin:
         powers.append(PinPower(name, p.attrs.get("related_pg_pin", ""), p.attrs.get("when"),
                                _tables(p, templates), p.line))
     return Pin(name, g.attrs.get("direction", ""), g.attrs.get("input_signal_level"),
-               g.attrs.get("related_power_pin"), mpw, timings, powers)
+               g.attrs.get("related_power_pin"), mpw, timings, powers, g.attrs.get("function"))
 
 
 def read_library(text: str) -> Library:
@@ -353,11 +375,15 @@ def read_library(text: str) -> Library:
         if i1 and i2 and len(i1) > len(delay_index) and name.startswith("delay"):
             delay_index = i1
     cells: Dict[str, SeqCell] = {}
+    combs: Dict[str, CombCell] = {}
     others = []
     for c in top.sub("cell"):
         ffs = c.sub("ff")
         if not ffs:
             others.append(c.name)
+            outs = [p for p in c.sub("pin") if p.attrs.get("direction") == "output"]
+            if outs and all("function" in p.attrs for p in outs) and not c.sub("latch"):
+                combs[c.name] = CombCell(c.name, {p.name: _pin(p, templates) for p in c.sub("pin")}, c.line)
             continue
         ff = ffs[0]
         if "clocked_on" not in ff.attrs or "next_state" not in ff.attrs:
@@ -370,7 +396,7 @@ def read_library(text: str) -> Library:
     return Library(top.name, m.group(1), _number(top.attrs["nom_temperature"], "nom_temperature"),
                    voltages, thresholds, _number(top.attrs.get("slew_derate_from_library", "1"),
                                                  "slew_derate_from_library"),
-                   delay_index, cells, tuple(others))
+                   delay_index, cells, tuple(others), combs)
 
 
 def load(path) -> Library:
@@ -394,4 +420,82 @@ def when_state(when: Optional[str]) -> Dict[str, int]:
         if not m:
             raise LibertyError(f"when {when!r}: only conjunctions of pins are read")
         out[m.group(2)] = 0 if m.group(1) else 1
+    return out
+
+
+# ---- boolean functions ---------------------------------------------------------------------------
+_FUNC_TOKEN = re.compile(r"\s*(?:([A-Za-z_][A-Za-z0-9_]*)|([01])|(.))")
+
+
+def eval_function(expr: str, levels: Dict[str, int]) -> int:
+    """Value (0/1) of a Liberty `function` ("(A1&S)|(A0&!S)") at pin levels {pin: 0/1}.
+
+    Operators: `!` and postfix `'` (not), `&`, `*` or a blank between operands (and), `^` (xor),
+    `|` and `+` (or), in that order of precedence; constants 0 and 1.  Anything else, or a pin
+    without a level, is a LibertyError."""
+    toks: List[str] = []
+    for m in _FUNC_TOKEN.finditer(expr.strip()):
+        if m.group(3) is not None and m.group(3) not in "!'&*^|+()":
+            raise LibertyError(f"function {expr!r}: cannot read {m.group(3)!r}")
+        toks.append(m.group(0).strip())
+    pos = 0
+
+    def peek() -> str:
+        return toks[pos] if pos < len(toks) else ""
+
+    def atom() -> int:
+        nonlocal pos
+        tok = peek()
+        if tok == "!":
+            pos += 1
+            val = 1 - atom()
+        elif tok == "(":
+            pos += 1
+            val = either()
+            if peek() != ")":
+                raise LibertyError(f"function {expr!r}: ')' missing")
+            pos += 1
+        elif tok in ("0", "1"):
+            pos += 1
+            val = int(tok)
+        elif tok and (tok[0].isalpha() or tok[0] == "_"):
+            pos += 1
+            if tok not in levels:
+                raise LibertyError(f"function {expr!r}: no level for pin {tok}")
+            val = levels[tok]
+        else:
+            raise LibertyError(f"function {expr!r}: unexpected {tok or 'end'!r}")
+        while peek() == "'":
+            pos += 1
+            val = 1 - val
+        return val
+
+    def both() -> int:
+        nonlocal pos
+        val = atom()
+        while peek() in ("&", "*") or (peek() and peek() not in ("|", "+", "^", ")")):
+            if peek() in ("&", "*"):
+                pos += 1
+            val &= atom()
+        return val
+
+    def one_of() -> int:
+        nonlocal pos
+        val = both()
+        while peek() == "^":
+            pos += 1
+            val ^= both()
+        return val
+
+    def either() -> int:
+        nonlocal pos
+        val = one_of()
+        while peek() in ("|", "+"):
+            pos += 1
+            val |= one_of()
+        return val
+
+    out = either()
+    if pos != len(toks):
+        raise LibertyError(f"function {expr!r}: unexpected {peek()!r}")
     return out

@@ -1,4 +1,5 @@
-"""What to check (pure): the entries of a sequential cell's Liberty and the bench windows of each.
+"""What to check (pure): the entries of a sequential cell's Liberty and of a combinational cell's
+input-pin power, and the bench windows of each.
 
 An `Entry` is one table value or attribute at one index point (or a missing group); its `windows`
 map roles ("test@<load>", "ref@<load>", "clk0d1" ...) to bench windows.  Windows with the same
@@ -7,12 +8,13 @@ stimulus are the same window (a relaxed reference shared by setup and hold runs 
 from __future__ import annotations
 
 import fnmatch
+import itertools
 from dataclasses import dataclass, field
 from typing import Dict, List, Optional, Sequence, Tuple
 
 from . import benches as B
 from . import settings as S
-from .liberty import LibertyError, Library, Pin, SeqCell, Table, when_state
+from .liberty import CombCell, LibertyError, Library, Pin, SeqCell, Table, eval_function, when_state
 
 #: constraint timing types the checker simulates, by constrained pin role
 CONSTRAINT_TYPES = ("setup_rising", "hold_rising", "recovery_rising", "removal_rising")
@@ -46,6 +48,10 @@ class Context:
     clk: str
     data: str
     clear: Optional[str]
+
+    @property
+    def outputs(self) -> Tuple[str, ...]:
+        return (self.output,)
 
 
 def _fmt(x: float) -> str:
@@ -312,9 +318,157 @@ def power_entries(lib: Library, ctx: Context) -> List[Entry]:
     return out
 
 
-def entries(lib: Library, ctx: Context) -> List[Entry]:
-    """Every checked entry of one cell."""
+def entries(lib: Library, ctx) -> List[Entry]:
+    """Every checked entry of one cell (a Context or a CombContext)."""
+    if isinstance(ctx, CombContext):
+        return comb_power_entries(lib, ctx)
     return constraint_entries(lib, ctx) + pulse_entries(lib, ctx) + clear_arc_entries(lib, ctx) + power_entries(lib, ctx)
+
+
+# ---- combinational cells: input-pin internal power ------------------------------------------------
+@dataclass
+class CombContext:
+    """A combinational cell's facts: inputs (file order), swings (V), outputs and their swings (V),
+    complement pairs, rails (V), thresholds (%), the outputs' load (pF) and the bench timing."""
+    cell: CombCell
+    inputs: Tuple[str, ...]
+    swings: Dict[str, float]
+    outputs: Tuple[str, ...]
+    out_swings: Dict[str, float]
+    complement: Dict[str, str]
+    rails: Dict[str, float]
+    thresholds: Dict[str, float]
+    load: float
+    timing: B.Timing
+
+    @property
+    def output(self) -> str:
+        return self.outputs[0]
+
+    @property
+    def q_swing(self) -> float:
+        return self.out_swings[self.output]
+
+
+def complement_pairs(inputs: Sequence[str]) -> Dict[str, str]:
+    """{P: P_N, P_N: P} for every input P_N whose true pin P is an input too."""
+    out: Dict[str, str] = {}
+    for p in inputs:
+        if p.endswith("_N") and p[:-2] in inputs:
+            out[p[:-2]], out[p] = p, p[:-2]
+    return out
+
+
+def comb_context(lib: Library, cell: CombCell, config: str) -> CombContext:
+    """Pins and levels of a combinational cell; the outputs' load is the smallest load index of its
+    output timing tables (0 if it has none)."""
+    inputs = cell.inputs()
+    outputs = cell.outputs()
+    if not inputs or not outputs:
+        raise LibertyError(f"cell {cell.name}: no input or no output pin")
+    swings = {p: lib.swing(cell.pins[p]) for p in inputs}
+    out_swings = {}
+    for o in outputs:
+        rail = cell.pins[o].related_power or "VPWR"
+        if rail not in lib.voltages:
+            raise LibertyError(f"cell {cell.name}: output {o}'s related_power_pin {rail} has no voltage_map")
+        out_swings[o] = lib.voltages[rail]
+    loads = [min(t.index_2) for o in outputs for tm in cell.pins[o].timings for t in tm.tables.values()
+             if t.index_2]
+    if not lib.delay_index:
+        raise LibertyError("no 2-D delay template (the slew index of the benches' timing)")
+    tm = B.Timing.of(config, lib.full_ramp(lib.delay_index[0]))
+    return CombContext(cell, inputs, swings, outputs, out_swings, complement_pairs(inputs), dict(lib.voltages),
+                       dict(lib.thresholds), min(loads) if loads else 0.0, tm)
+
+
+def _state_name(levels: Dict[str, int], complement: Dict[str, str]) -> str:
+    """Role name of a side state: its true pins and levels, e.g. 'A0B1' (complement pins left out)."""
+    shown = [p for p in sorted(levels) if not (p in complement and p.endswith("_N"))]
+    return "".join(f"{p}{levels[p]}" for p in shown) or "none"
+
+
+def comb_side_states(ctx: CombContext, pin: str, when: Optional[str]) -> List[Dict[str, int]]:
+    """Levels of every input but `pin` and its complement for a group's `when`: its literals, the
+    complements opposite, and every combination of the inputs it leaves open (a LibertyError if the
+    `when` names the moving pair, a pin that is no input, or a pin and its complement alike)."""
+    moving = {pin} | ({ctx.complement[pin]} if pin in ctx.complement else set())
+    fixed: Dict[str, int] = {}
+    for p, v in when_state(when).items():
+        if p in moving:
+            raise LibertyError(f"when {when!r} sets the moving pin {p}")
+        if p not in ctx.inputs:
+            raise LibertyError(f"when {when!r} names {p}, not an input of {ctx.cell.name}")
+        for q, lvl in ((p, v),) + (((ctx.complement[p], 1 - v),) if p in ctx.complement else ()):
+            if fixed.get(q, lvl) != lvl:
+                raise LibertyError(f"when {when!r} sets {q} and its complement alike")
+            fixed[q] = lvl
+    open_ = [p for p in ctx.inputs if p not in fixed and p not in moving
+             and not (p in ctx.complement and p.endswith("_N"))]
+    out = []
+    for combo in itertools.product((0, 1), repeat=len(open_)):
+        st = dict(fixed)
+        for p, v in zip(open_, combo):
+            st[p] = v
+            if p in ctx.complement:
+                st[ctx.complement[p]] = 1 - v
+        out.append(st)
+    return out
+
+
+def comb_power_entries(lib: Library, ctx: CombContext) -> List[Entry]:
+    """Every input-pin internal_power group of a combinational cell, rise_power and fall_power at the
+    middle slew of its index: the pin (and its complement, the other way) moves once with the other
+    inputs at each side state of the `when`; the Liberty value is the edge's rail energy shared by
+    the pair (half of it on a pin with a complement).  A state in which the cell's own function moves
+    an output is a failing entry (not a non-sensitizing state)."""
+    out: List[Entry] = []
+    for pin_name in ctx.inputs:
+        pin = ctx.cell.pins[pin_name]
+        comp = ctx.complement.get(pin_name)
+        for pw in pin.powers:
+            try:
+                states = comb_side_states(ctx, pin_name, pw.when)
+                problem = ""
+            except LibertyError as exc:
+                states, problem = [], str(exc)
+            for tname in ("rise_power", "fall_power"):
+                if tname not in pw.tables:
+                    continue
+                tab = pw.tables[tname]
+                k = len(tab.index_1) // 2
+                slew = tab.index_1[k]
+                rise = tname == "rise_power"
+                new = 1 if rise else 0
+                when = f"[{pw.when}]" if pw.when else ""
+                e = Entry(ctx.cell.name, f"{pin_name}:internal_power:{pw.pg_pin}{when}:{tname}@{_fmt(slew)}",
+                          "comb_power", f"({_fmt(slew)})", tab.at(k, 0))
+                moving = {pin_name: new}
+                ramps = {pin_name: lib.full_ramp(slew, rise)}
+                if comp:
+                    moving[comp] = 1 - new
+                    ramps[comp] = lib.full_ramp(slew, not rise)
+                e.info.update(pg_pin=pw.pg_pin, share=1.0 / len(moving), expect={}, out_swings=dict(ctx.out_swings))
+                if problem:
+                    e.info["no_bench"] = problem
+                for st in states:
+                    role = _state_name(st, ctx.complement)
+                    before = {**st, **{p: 1 - v for p, v in moving.items()}}
+                    after = {**st, **moving}
+                    levels, moved = {}, []
+                    for o in ctx.outputs:
+                        f = ctx.cell.pins[o].function
+                        levels[o], b = eval_function(f, before), eval_function(f, after)
+                        if levels[o] != b:
+                            moved.append(f"{o} = {f} moves from {levels[o]} to {b}")
+                    if moved:
+                        e.info.setdefault("no_bench", f"state {role}: {', '.join(moved)} on the edge "
+                                                      f"(a sensitizing state, not the pin's own power)")
+                        continue
+                    e.info["expect"][role] = levels
+                    e.windows[role] = B.comb_power_bench(ctx.inputs, ctx.timing, before, moving, ramps, ctx.load)
+                out.append(e)
+    return out
 
 
 def select(items: Sequence[Entry], patterns: Optional[Sequence[str]]) -> List[Entry]:

@@ -79,7 +79,7 @@ def prepare(cell: str, config: str, folder: Path) -> Path:
     return extract_rc(Path(gds), cell, folder)
 
 
-def deck_spec(lib: Library, ctx: P.Context, netlist: Path) -> B.DeckSpec:
+def deck_spec(lib: Library, ctx, netlist: Path) -> B.DeckSpec:
     """The deck of one cell at the library's corner: its model section, temperature and rails."""
     pins = sim.subckt_pins(netlist.read_text(), ctx.cell.name)
     rails = {"VGND": 0.0}
@@ -90,7 +90,8 @@ def deck_spec(lib: Library, ctx: P.Context, netlist: Path) -> B.DeckSpec:
                 raise LibertyError(f"no voltage_map for {rail} (supply {p} of {ctx.cell.name})")
             rails[rail] = lib.voltages[rail]
     return B.DeckSpec(str(netlist.resolve()), ctx.cell.name, pins, ctx.swings, ctx.output, rails,
-                      sim.lib_line(lib.section, str(tools.pdk_root())), lib.temperature, ctx.timing.max_step)
+                      sim.lib_line(lib.section, str(tools.pdk_root())), lib.temperature, ctx.timing.max_step,
+                      more_outputs=tuple(ctx.outputs[1:]))
 
 
 def simulate(spec: B.DeckSpec, windows: Sequence[B.Window], folder: Path) -> Dict[str, object]:
@@ -117,9 +118,12 @@ def simulate(spec: B.DeckSpec, windows: Sequence[B.Window], folder: Path) -> Dic
 
 def check_cell(lib: Library, lib_text: str, cell: str, config: str, folder: Path,
                patterns: Optional[Sequence[str]] = None) -> CellResult:
-    """Plan, simulate and judge one sequential cell."""
+    """Plan, simulate and judge one sequential cell, or a combinational cell's input-pin power."""
     t0 = time.monotonic()
-    ctx = P.context(lib, lib.cells[cell], config)
+    if cell in lib.cells:
+        ctx = P.context(lib, lib.cells[cell], config)
+    else:
+        ctx = P.comb_context(lib, lib.comb_cells[cell], config)
     items = P.select(P.entries(lib, ctx), patterns)
     windows = P.unique_windows(items)
     notes = []
@@ -141,19 +145,23 @@ def check_cell(lib: Library, lib_text: str, cell: str, config: str, folder: Path
 def check(lib_path, cells: Optional[Sequence[str]] = None, patterns: Optional[Sequence[str]] = None,
           jobs: Optional[int] = None, work: Path = Path("build/libcheck"),
           progress: Callable[[str], None] = lambda s: print(s, file=sys.stderr)) -> Report:
-    """Check the sequential cells of a Liberty file (all, or `cells`), entries filtered by `patterns`."""
+    """Check a Liberty file's sequential cells and its combinational cells with input-pin internal
+    power (all, or `cells`), entries filtered by `patterns`."""
     lib_path = Path(lib_path)
     lib = load(lib_path)
     text = lib_path.read_text()
     config = config_of(lib)
-    names = list(cells) if cells else sorted(lib.cells)
-    unknown = [n for n in names if n not in lib.cells]
+    checkable = checkable_cells(lib)
+    names = list(cells) if cells else checkable
+    unknown = [n for n in names if n not in checkable]
     if unknown:
-        what = ["not a sequential cell" if n in lib.other_cells else "not in the library" for n in unknown]
+        what = [("a combinational cell without input-pin internal_power" if n in lib.comb_cells
+                 else "neither sequential nor combinational") if n in lib.other_cells else "not in the library"
+                for n in unknown]
         raise CheckError("; ".join(f"{n}: {w}" for n, w in zip(unknown, what)) +
-                         f" (sequential cells: {', '.join(sorted(lib.cells))})")
+                         f" (checked cells: {', '.join(checkable)})")
     if not names:
-        raise CheckError(f"{lib_path}: no sequential cell")
+        raise CheckError(f"{lib_path}: no sequential cell and no input-pin power")
     jobs = max(1, jobs or tools.allowed_cores())
     work = Path(work) / config
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
@@ -172,6 +180,12 @@ def check(lib_path, cells: Optional[Sequence[str]] = None, patterns: Optional[Se
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     return Report(lib_path, lib, config, results, cpu)
+
+
+def checkable_cells(lib: Library) -> List[str]:
+    """The cells the checker benches: every sequential cell, then every combinational cell with an
+    input-pin internal_power group (each sorted by name)."""
+    return sorted(lib.cells) + sorted(n for n, c in lib.comb_cells.items() if c.has_pin_power())
 
 
 def failure_lines(report: Report) -> List[str]:

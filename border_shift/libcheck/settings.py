@@ -49,9 +49,9 @@ CLEAR_POINT_POSITIONS = (0, 3, 6)
 #: clock high time after a tested edge beyond its ramp; settle = time after the last event for Q to
 #: settle; q_settle = time after a capturing clock edge's ramp for the slowest Q at the largest load;
 #: hold_margin = D's return after a pulse-width capture when the cell has no hold table; power_settle =
-#: how long an input-power bench lets the state settle before the measured edge and after it (an io
-#: SLLS D edge at CLK low still draws VPWR current 1 ns later: 44 fJ of one edge were read on the
-#: next); max_step =
+#: how long an input-power bench (flip-flop or combinational) lets the state settle before the
+#: measured edge and after it (an io SLLS D edge at CLK low still draws VPWR current 1 ns later: 44 fJ
+#: of one edge were read on the next); max_step =
 #: ngspice's maximum time step (timing within 1 ps of 2 ps steps on the dfrtp clock-to-Q)
 BENCH: Dict[str, Dict[str, float]] = {
     "core-boundary": {"lead": 0.1, "prep_high": 1.0, "prep_hold": 2.0, "state_settle": 0.5,

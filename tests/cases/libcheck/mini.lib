@@ -31,8 +31,77 @@ library ("bs_core_boundary__tt_025C_1v80_lv1v25") {
   lu_table_template ("mpw_3") {
     index_1 ("0.01, 0.15, 1.5");
   }
+  power_lut_template ("energy_3") {
+    variable_1 : input_transition_time;
+    index_1 ("0.01, 0.15, 1.5");
+  }
   cell ("bs_inv_1") {
     pin ("A") { direction : "input"; }
+  }
+  cell ("and_kit") {
+    pin ("A") {
+      direction : "input";
+      input_signal_level : "VDDL";
+      internal_power () {
+        related_pg_pin : "VPWR";
+        when : "!B";
+        rise_power ("energy_3") {
+          values ("0.004, 0.005, 0.006");
+        }
+        fall_power ("energy_3") {
+          values ("0.007, 0.008, 0.009");
+        }
+      }
+      internal_power () {
+        related_pg_pin : "VDDL";
+        when : "!B";
+        rise_power ("energy_3") {
+          values ("-0.001, -0.0011, -0.0012");
+        }
+      }
+    }
+    pin ("A_N") {
+      direction : "input";
+      input_signal_level : "VDDL";
+      internal_power () {
+        related_pg_pin : "VPWR";
+        when : "!B";
+        fall_power ("energy_3") {
+          values ("0.0041, 0.0051, 0.0061");
+        }
+      }
+    }
+    pin ("B") {
+      direction : "input";
+      internal_power () {
+        related_pg_pin : "VPWR";
+        when : "A";
+        rise_power ("energy_3") {
+          values ("0.01, 0.02, 0.03");
+        }
+      }
+      internal_power () {
+        related_pg_pin : "VPWR";
+        rise_power ("energy_3") {
+          values ("0.011, 0.021, 0.031");
+        }
+      }
+    }
+    pin ("X") {
+      direction : "output";
+      function : "A&B";
+      timing () {
+        related_pin : "B";
+        timing_type : "combinational";
+        cell_rise ("delay_3x2") {
+          values ("0.3, 0.5", "0.35, 0.55", "0.6, 0.8");
+        }
+      }
+    }
+    pin ("X_N") {
+      direction : "output";
+      function : "!(A B)";
+    }
   }
   cell ("ff_kit") {
     ff ("IQ", "IQN") {
