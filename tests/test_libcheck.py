@@ -1,5 +1,6 @@
 """The independent Liberty checker (border_shift.libcheck) on the committed tt Liberty of both
-configurations, and on damaged copies that must fail on the damaged entry.
+configurations (flip-flops, and the combinational cells' input-pin power), and on damaged copies that
+must fail on the damaged entry.
 
 Runs ngspice: one deck per test (a pool of one), in a run folder of its own per xdist worker.
 Per-entry results of the committed files go to build/libcheck/results/<worker>/<config>__<cell>.md.
@@ -18,6 +19,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBS = {"core-boundary": ROOT / "lib" / "core-boundary" / "bs_core_boundary__tt_025C_1v80_lv1v25.lib",
         "io-boundary": ROOT / "lib" / "io-boundary" / "bs_io_boundary__tt_025C_3v30_lv1v80.lib"}
 FLOPS = ("bs_dfrtp_1", "bs_lcff_cpn_1", "bs_lcff_cpn_2", "bs_lcff_phl_1", "bs_lcff_slls_1")
+#: combinational cells with input-pin internal_power (an input edge that moves no output)
+COMB = ("bs_dcvsl_maj3_1", "bs_dcvsl_mux2_1", "bs_dcvsl_nand2_1", "bs_lsbufiso_1")
 WORK = ROOT / "build" / "libcheck" / "tests"
 RESULTS = ROOT / "build" / "libcheck" / "results"
 
@@ -28,7 +31,7 @@ def _check(lib: Path, cell: str, tag: str, patterns=None) -> run.Report:
 
 
 @pytest.mark.parametrize("config", sorted(LIBS))
-@pytest.mark.parametrize("cell", FLOPS)
+@pytest.mark.parametrize("cell", FLOPS + COMB)
 def test_committed_liberty_matches_simulation(cell, config):
     report = _check(LIBS[config], cell, "committed")
     out = worker_folder(RESULTS)
@@ -86,5 +89,30 @@ def test_setup_and_hold_swapped_fail(tmp_path):
     lib = _damaged(tmp_path, "core-boundary", lambda t: dmg.swap_setup_hold(t, "bs_dfrtp_1", "D"))
     entries = ["D:setup_rising:rise_constraint@0.15,0.15", "D:setup_rising:fall_constraint@0.15,0.15"]
     report = _check(lib, "bs_dfrtp_1", "swap", entries)
+    for entry in entries:
+        assert _fails(report, entry), run.markdown(report)
+
+
+#: bs_lsbufiso_1 A's VPWR power with SLEEP high: tens of fJ, far above the floor (2 fJ at 1.8 V), where
+#: every DCVSL gate's value is within about a floor of zero (core mux2 A0 rise 1.2 fJ)
+ISO_POWER = ("bs_lsbufiso_1", "A", "VPWR", "SLEEP")
+
+
+def test_doubled_combinational_pin_power_fails(tmp_path):
+    cell, pin, pg, when = ISO_POWER
+    lib = _damaged(tmp_path, "core-boundary", lambda t: dmg.scale_pin_power(t, cell, pin, pg, when, "fall_power", 2.0))
+    entry = f"{pin}:internal_power:{pg}[{when}]:fall_power@0.15"
+    report = _check(lib, cell, "pinpower2", [entry])
+    assert [e.id for e in report.cells[0].entries] == [entry]
+    assert _fails(report, entry), run.markdown(report)
+
+
+def test_combinational_pin_power_rise_and_fall_swapped_fail(tmp_path):
+    """The falling edge of A (SLEEP high) draws about twice the rising edge's VPWR energy: swapped
+    tables are off by about half on both entries."""
+    cell, pin, pg, when = ISO_POWER
+    lib = _damaged(tmp_path, "core-boundary", lambda t: dmg.swap_pin_power(t, cell, pin, pg, when))
+    entries = [f"{pin}:internal_power:{pg}[{when}]:{t}@0.15" for t in ("rise_power", "fall_power")]
+    report = _check(lib, cell, "pinswap", entries)
     for entry in entries:
         assert _fails(report, entry), run.markdown(report)

@@ -61,7 +61,7 @@ border-shift lef bs_inv_1 --config core-boundary > lef/core-boundary/bs_inv_1.le
 border-shift dq bs_lcff_cpn_1 bs_dfrtp_1 --config core-boundary   # paper's D-to-Q/power/PDP table + build/dq/*.png (reports/dq.md)
 border-shift char --corners tt,ss                         # Liberty of every cell, lib/<config>/ (make lib)
 make corners                                              # ff, -40 C, 100 C, low VDDL beside them, then make libcheck
-border-shift libcheck --lib lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib   # flip-flops' Liberty vs an independent bench
+border-shift libcheck --lib lib/core-boundary/bs_core_boundary__tt_025C_1v80_lv1v25.lib   # flip-flops' and input-pin power Liberty vs an independent bench
 make libcheck                                             # that check on every Liberty file (reports/libcheck.md)
 border-shift datasheet --all --config core-boundary      # docs/datasheets/core-boundary/<cell>.md (+ .png)
 ```

@@ -24,10 +24,11 @@ border_shift/
   datasheet/     one-page datasheets: numbers.py (Liberty -> key numbers), function.py (truth / state
                  table from the Verilog model), proofs.py (level-shifting proof summary), page.py (facts ->
                  Markdown, pure), collect.py (runs KLayout and Icarus, writes docs/datasheets/<config>/)
-  libcheck/      `border-shift libcheck`: independent check of the flip-flops' Liberty by simulation, importing
-                 nothing from char/: liberty.py (own reader), plan.py (entries and bench windows), benches.py
-                 (windows, deck text, pure), judge.py (own crossings, delays, energies, verdicts), run.py
-                 (GDS, extraction, one ngspice deck per cell, report), settings.py, cli.py
+  libcheck/      `border-shift libcheck`: independent check of the flip-flops' Liberty and the
+                 combinational cells' input-pin power by simulation, importing nothing from char/:
+                 liberty.py (own reader), plan.py (entries and bench windows), benches.py (windows,
+                 deck text, pure), judge.py (own crossings, delays, energies, verdicts), run.py (GDS,
+                 extraction, one ngspice deck per cell, report), settings.py, cli.py
   block/         `border-shift block`: platform.py (tap plan, Liberty, make variables), flow.py (ORFS
                  stages), checks.py (routed-block sign-off), sweep.py (utilisation sweep), cli.py
   cli.py         `border-shift` command (build, lef, dq, char, libcheck, datasheet, block)

@@ -141,12 +141,12 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 | Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs | - |
 | expanded model section gives the same delay as `.lib`; Gear-transient leakage equals the operating point | - |
 
-## Independent check of the flip-flops (`border-shift libcheck`, `border_shift/libcheck/`)
+## Independent check (`border-shift libcheck`, `border_shift/libcheck/`)
 
 A second bench, written apart from `border_shift/char` (it imports nothing from it: its own Liberty
-reader, stimulus, decks and measurement), reads a Liberty file and simulates every sequential cell
-(Magic R+C extraction, the model section, temperature and supplies the file's header and
-`voltage_map` name) at the file's own values:
+reader, stimulus, decks and measurement), reads a Liberty file and simulates every sequential cell,
+and every combinational cell with input-pin internal power (Magic R+C extraction, the model section,
+temperature and supplies the file's header and `voltage_map` name), at the file's own values:
 
 | entry | passes when |
 |---|---|
@@ -154,10 +154,13 @@ reader, stimulus, decks and measurement), reads a Liberty file and simulates eve
 | min_pulse_width (clock high and low pulses, clear pulse; each constraint slew) | a pulse of the Liberty width captures 1 and captures 0 (or clears) at both loads, Q stays |
 | clear arc (cell_fall, fall_transition at 3 table points) | unconditional table within -8 % / +15 % of the worst of the four clock/data states; each `when` table within 8 % of its state (5 ps floor; the tables' transitions at the lightest load are within 4-6 %) |
 | D and RESET_B internal power (per pg pin and `when` state, middle slew) | within 30 % (or 2 fJ x (V/1.8 V)^2) of the edge's energy with everything else held |
+| combinational input-pin internal power (per pg pin and `when` state, rise and fall, middle slew) | the other inputs at the state (a complement `P_N` opposite its `P`), the pin (with its complement, the other way) takes the state's level in a preparing edge, then after the settle time (5 ns, io 30 ns) makes the measured edge; no output crosses 50 % and the function says none moves; within 30 % (or 2 fJ x (V/1.8 V)^2) of the edge's energy, half of it on a pin with a complement |
 
-`make test` runs it on every flip-flop of both configurations at tt (`tests/test_libcheck.py`) with
-damaged copies that must fail: a hold 11 % under its table, a halved clock low pulse, the clear arc at
-the fast state (x 0.6), setup and hold tables swapped. `make corners` runs it on every Liberty file it
+`make test` runs it on every flip-flop and every combinational cell with input-pin power of both
+configurations at tt (`tests/test_libcheck.py`) with damaged copies that must fail: a hold 11 % under
+its table, a halved clock low pulse, the clear arc at the fast state (x 0.6), setup and hold tables
+swapped, bs_lsbufiso_1 A's VPWR fall power doubled, its rise and fall power swapped (the DCVSL gates'
+values are within about one floor of zero, so a factor of 2 there is not a failure). `make corners` runs it on every Liberty file it
 writes and lists the counts in `reports/libcheck.md`.
 
 What it found on the files before issue 12 (149 failing entries at tt), and why the characterization
@@ -166,6 +169,17 @@ at a slow slew the pulse is the ramp); the clear arc held the clock-low state (0
 high takes 0.69 ns); the pulsed flip-flops' holds were searched at one light load with the clock high
 for 15 ns and 1.8 ns time steps through slow data ramps (a half-discharged pseudo-NMOS node decides
 the data when the clock falls 1 ns after the edge, and only fine steps see it); no input pin had power.
+
+What it finds on the combinational input-pin power at tt (2 of 128 entries failing, io
+bs_dcvsl_maj3_1 A / A_N at B = C = 0): the characterization's rising edge is the first edge after the
+operating point, where a DCVSL internal node sits at a level it never has again once the pin has
+toggled (it keeps its charge for more than 100 us): io maj3 A rising at B = C = 0 takes 3.11 fJ for
+the pair from the operating point (the table's 1.531 fJ x 2) and -10.4 to -10.5 fJ on every later
+rise, the falls +10.6 fJ each time; a whole cycle costs 0.1 fJ, not the table's 13.7 fJ. The bench
+here prepares each state with the pin's opposite edge. And a complement pin's rise_power holds its
+true pin's rise share, which is the complement's fall (core mux2 A0_N at !A1&S: 1.192 fJ in the
+table, 0.227 fJ when A0_N rises); the DCVSL values are within a floor of zero, so only the io maj3
+entries above fail.
 
 ## Run time
 
