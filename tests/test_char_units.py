@@ -365,11 +365,18 @@ def test_pin_power_states_of_a_differential_gate():
     assert [(s.pin, s.when(None)) for s in states] == [("A", "!B"), ("B", "!A")]
     env = env_of(spec)
     b = D.pin_power_bench(env.deck("t"), env, "I.", states, [0.01], 2.0)
-    res = {f"I.s{n}_0.{k}.{q}.vpwr": v for n in range(2) for k in ("first", "second") for q, v in (("Q", -1e-14), ("I", 0.0))}
+    res = {f"I.s{n}_0.{k}.I.vpwr": 0.0 for n in range(2) for k in ("first", "second")}
+    res.update({f"I.s{n}_0.first.Q.vpwr": -1e-14 for n in range(2)})      # the pin's rise
+    res.update({f"I.s{n}_0.second.Q.vpwr": -3e-14 for n in range(2)})     # the pin's fall
     res.update({f"I.s{n}_0.X.{w}": 1.8 for n in range(2) for w in ("before", "end")})
     power = D.reduce_pin_power(b, env, res)
     assert set(power) == {"A", "A_N", "B", "B_N"}
-    assert power["A_N"][0][2]["rise"] == [pytest.approx(0.9e-14)]     # the pair's energy shared equally
+    a, a_n = power["A"][0][2], power["A_N"][0][2]
+    assert a["rise"] == [pytest.approx(0.9e-14)] and a["fall"] == [pytest.approx(2.7e-14)]   # shared equally
+    assert a_n["rise"] == a["fall"] and a_n["fall"] == a["rise"]          # A_N rises when A falls
+    d = env.deck("t")
+    D.pin_power_bench(d, env, "I.", states[:1], [0.01], 2.0)
+    assert [v for _, v in d.points[0].sources["A"]][1:] == [0.0, 1.25, 1.25, 0.0, 0.0, 1.25, 1.25, 0.0]  # warm-up toggle
 
 
 # ---- measurements --------------------------------------------------------------------------------------------

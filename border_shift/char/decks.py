@@ -843,10 +843,10 @@ def pin_power_states(spec: CellSpec) -> List[PinState]:
 
 def pin_power_bench(d: Deck, env: Env, prefix: str, states: Sequence[PinState], slews: Sequence[float],
                     window_ns: float) -> Bench:
-    """Each state's pin edges at every slew, energy per rail over each edge's window (H = window):
-    combinational, the pin rises at H and falls at 2H; flip-flops, Q is clocked in at H (the clock then
-    goes inactive at 2H or stays, as the state wants), the pin leaves its idle level at 3H and returns
-    at 4H. Outputs must not move (checked at the end)."""
+    """Each state's pin edges at every slew, energy per rail over each edge's window (H = window): the
+    pin leaves its resting level at 3H and returns at 4H; before that a combinational pin toggles once
+    (H, 2H), and a flip-flop clocks Q in at H (the clock then goes inactive at 2H or stays, as the state
+    wants). Outputs must not move (checked at the end)."""
     spec = env.spec
     H = window_ns
     vddh = env.corner.vddh
@@ -867,13 +867,18 @@ def pin_power_bench(d: Deck, env: Env, prefix: str, states: Sequence[PinState], 
             expect = {f.output: st.q}
         else:
             start_level = 0
-            t1, t2, stop = H, 2 * H, 3 * H
+            t1, t2, stop = 3 * H, 4 * H, 5 * H
             waves_fixed = {}
             held = levels
             expect = None
         for i, slew in enumerate(slews):
             p = f"{prefix}s{k}_{i}"
-            wave = edges(start_level, [(t1, 1 - start_level, slew), (t2, start_level, slew)], env.swing(st.pin))
+            # a combinational pin toggles once (H, 2H) before its measured edges: a DCVSL node keeps the
+            # operating point's charge only until the first edge (io maj3 A at !B&!C: +3.1 fJ on the
+            # first rise, -10.5 fJ on every later one)
+            warm = [] if spec.kind == "sequential" else [(H, 1 - start_level, slew), (2 * H, start_level, slew)]
+            wave = edges(start_level, warm + [(t1, 1 - start_level, slew), (t2, start_level, slew)],
+                         env.swing(st.pin))
             others = {q: v for q, v in held.items() if q not in waves_fixed and q != st.pin}
             others.update(_other_inputs(spec, {st.pin, *waves_fixed, *others}))
             start_point(d, env, p, {**waves_fixed, st.pin: wave}, others, {o: 0.0 for o in spec.outputs}, stop)
@@ -922,8 +927,10 @@ def reduce_pin_power(b: Bench, env: Env, results) -> Dict[str, List[Tuple[Option
                 tabs[rail]["fall"].append(fall)
         pins = [st.pin] + ([spec.complement[st.pin]] if st.pin in spec.complement else [])
         for pin in pins:
+            # the complement pin rises when the true pin falls
+            mine = {"rise": "rise", "fall": "fall"} if pin == st.pin else {"rise": "fall", "fall": "rise"}
             for rail in env.rails():
-                share = {dr: [e / len(pins) for e in tabs[rail][dr]] for dr in ("rise", "fall")}
+                share = {dr: [e / len(pins) for e in tabs[rail][mine[dr]]] for dr in ("rise", "fall")}
                 out.setdefault(pin, []).append((st.when(q_pin) or None, RAILS[rail], share))
     return out
 

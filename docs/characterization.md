@@ -106,8 +106,11 @@ within 4 % (lightest loads), supply charge within 2 %.
 * **Input-pin internal power** per pg pin, under `when`, for every input edge that moves no output: a
   flip-flop's D at either clock level and stored Q, a clear pin at either clock level with Q already
   cleared (assert and release), a combinational input under each side state that does not sensitize it
-  (a differential pair's energy shared equally by its true and complement pins). Inputs whose every edge
-  moves an output (an inverter's A) carry their energy on the arcs only, as in the kit.
+  (a differential pair's energy shared equally by its true and complement pins; the complement's rise
+  is the true pin's fall). A combinational pin toggles once before its measured edges: a DCVSL node
+  holds the operating point's charge only until the first edge (io maj3 A: +3.1 fJ on the first rise,
+  -10.5 fJ on every later one). Inputs whose every edge moves an output (an inverter's A) carry their
+  energy on the arcs only, as in the kit.
 * **Leakage** per input state (flip-flops: and per stored Q) and pg pin: an operating point; for
   flip-flops a transient clocks the state in, then runs to 100 us with Gear integration and takes
   the current at the end (checked against the operating point on bs_inv_1 in the tests).
