@@ -173,16 +173,17 @@ high takes 0.69 ns); the pulsed flip-flops' holds were searched at one light loa
 for 15 ns and 1.8 ns time steps through slow data ramps (a half-discharged pseudo-NMOS node decides
 the data when the clock falls 1 ns after the edge, and only fine steps see it); no input pin had power.
 
-What it finds on the combinational input-pin power at tt (2 of 128 entries failing, io
-bs_dcvsl_maj3_1 A / A_N at B = C = 0): the characterization's rising edge is the first edge after the
-operating point, where a DCVSL internal node sits at a level it never has again once the pin has
-toggled (it keeps its charge for more than 100 us): io maj3 A rising at B = C = 0 takes 3.11 fJ for
-the pair from the operating point (the table's 1.531 fJ x 2) and -10.4 to -10.5 fJ on every later
-rise, the falls +10.6 fJ each time; a whole cycle costs 0.1 fJ, not the table's 13.7 fJ. The bench
-here prepares each state with the pin's opposite edge. And a complement pin's rise_power holds its
-true pin's rise share, which is the complement's fall (core mux2 A0_N at !A1&S: 1.192 fJ in the
-table, 0.227 fJ when A0_N rises); the DCVSL values are within a floor of zero, so only the io maj3
-entries above fail.
+What it found on the combinational input-pin power at tt (2 of 128 entries failing, io
+bs_dcvsl_maj3_1 A / A_N at B = C = 0), fixed in the characterization since: the rising edge was the
+first edge after the operating point, where a DCVSL internal node sits at a level it never has again
+once the pin has toggled (it keeps its charge for more than 100 us): io maj3 A rising at B = C = 0
+took 3.11 fJ for the pair from the operating point (the table's 1.531 fJ x 2) and -10.4 to -10.5 fJ on
+every later rise; and a complement pin's rise_power held its true pin's rise share, which is the
+complement's fall (core mux2 A0_N at !A1&S: 1.192 fJ in the table, 0.227 fJ when A0_N rises). Now the
+characterization toggles the pin once first and swaps the complement's edges; the two benches agree
+within 2 % on every DCVSL entry above 1 fJ (io maj3 A rise -5.20 / -5.20 fJ, io mux2 A0 rise 6.23 /
+6.14 fJ). The DCVSL entries are all within about one floor of zero (2 fJ core, 6.7 fJ io), so this
+check would not see them doubled; bs_lsbufiso_1's are well above it (its damaged copies).
 
 ## Run time
 

@@ -76,12 +76,12 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A (input) (worst of 2 states) | VPWR | 0.00068333 | 0.00074227 | 0.00020727 | 0.00019806 |
-| A_N (input) (worst of 2 states) | VPWR | 0.00068333 | 0.00074227 | 0.00020727 | 0.00019806 |
-| B (input) (worst of 2 states) | VPWR | 0.0003272 | 0.00042372 | 0.0009663 | 0.00094934 |
-| B_N (input) (worst of 2 states) | VPWR | 0.0003272 | 0.00042372 | 0.0009663 | 0.00094934 |
-| C (input) (worst of 2 states) | VPWR | 3.1222e-06 | 2.5117e-06 | -2.0816e-06 | -2.4971e-06 |
-| C_N (input) (worst of 2 states) | VPWR | 3.1222e-06 | 2.5117e-06 | -2.0816e-06 | -2.4971e-06 |
+| A (input) (worst of 2 states) | VPWR | 0.00024492 | 0.00024444 | 0.00021365 | 0.00020772 |
+| A_N (input) (worst of 2 states) | VPWR | 0.00021365 | 0.00020772 | 0.00024492 | 0.00024444 |
+| B (input) (worst of 2 states) | VPWR | -6.1381e-05 | -8.6639e-05 | 0.00095802 | 0.00093065 |
+| B_N (input) (worst of 2 states) | VPWR | 0.00095802 | 0.00093065 | -6.1381e-05 | -8.6639e-05 |
+| C (input) (worst of 2 states) | VPWR | 2.0329e-06 | 5.6753e-06 | -1.7259e-06 | -2.3565e-06 |
+| C_N (input) (worst of 2 states) | VPWR | -1.7259e-06 | -2.3565e-06 | 2.0329e-06 | 5.6753e-06 |
 | A -> X (worst of 2 states) | VPWR | 0.032002 | 0.032444 | 0.031855 | 0.032328 |
 | B -> X (worst of 2 states) | VPWR | 0.029963 | 0.030555 | 0.031683 | 0.03233 |
 | C -> X (worst of 2 states) | VPWR | 0.029414 | 0.029789 | 0.029483 | 0.029852 |

@@ -76,12 +76,12 @@ Tables are read at their middle point: tt and ss: input slew 0.15, load 0.007. A
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A0 (input) (worst of 2 states) | VPWR | 0.0011924 | 0.0012011 | 0.0011896 | 0.0011952 |
-| A0_N (input) (worst of 2 states) | VPWR | 0.0011924 | 0.0012011 | 0.0011896 | 0.0011952 |
-| A1 (input) (worst of 2 states) | VPWR | 0.0014287 | 0.0014437 | 0.00075726 | 0.00076461 |
-| A1_N (input) (worst of 2 states) | VPWR | 0.0014287 | 0.0014437 | 0.00075726 | 0.00076461 |
-| S (input) (worst of 2 states) | VPWR | 5.3937e-05 | 5.4767e-05 | -5.3775e-05 | -5.4582e-05 |
-| S_N (input) (worst of 2 states) | VPWR | 5.3937e-05 | 5.4767e-05 | -5.3775e-05 | -5.4582e-05 |
+| A0 (input) (worst of 2 states) | VPWR | 0.0011962 | 0.001205 | 0.0011829 | 0.0011989 |
+| A0_N (input) (worst of 2 states) | VPWR | 0.0011829 | 0.0011989 | 0.0011962 | 0.001205 |
+| A1 (input) (worst of 2 states) | VPWR | 0.0014368 | 0.0014482 | 0.00076137 | 0.0007668 |
+| A1_N (input) (worst of 2 states) | VPWR | 0.00076137 | 0.0007668 | 0.0014368 | 0.0014482 |
+| S (input) (worst of 2 states) | VPWR | 5.4364e-05 | 5.4735e-05 | -5.4249e-05 | -5.3098e-05 |
+| S_N (input) (worst of 2 states) | VPWR | -5.4249e-05 | -5.3098e-05 | 5.4364e-05 | 5.4735e-05 |
 | A0 -> X (worst of 2 states) | VPWR | 0.025424 | 0.025645 | 0.025416 | 0.025648 |
 | A1 -> X (worst of 2 states) | VPWR | 0.025889 | 0.026118 | 0.024953 | 0.025205 |
 | S -> X (worst of 2 states) | VPWR | 0.02533 | 0.025557 | 0.025071 | 0.02533 |

@@ -76,12 +76,12 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A (input) (worst of 2 states) | VPWR | 0.0015314 | 0.0016257 | 0.0053225 | 0.0052056 |
-| A_N (input) (worst of 2 states) | VPWR | 0.0015314 | 0.0016257 | 0.0053225 | 0.0052056 |
-| B (input) (worst of 2 states) | VPWR | 0.0021266 | 0.0021024 | 0.0023518 | 0.0023173 |
-| B_N (input) (worst of 2 states) | VPWR | 0.0021266 | 0.0021024 | 0.0023518 | 0.0023173 |
-| C (input) (worst of 2 states) | VPWR | 3.891e-05 | 2.5826e-05 | 6.422e-06 | -2.4672e-06 |
-| C_N (input) (worst of 2 states) | VPWR | 3.891e-05 | 2.5826e-05 | 6.422e-06 | -2.4672e-06 |
+| A (input) (worst of 2 states) | VPWR | -7.5128e-05 | -7.8983e-05 | 0.0053205 | 0.0051347 |
+| A_N (input) (worst of 2 states) | VPWR | 0.0053205 | 0.0051347 | -7.5128e-05 | -7.8983e-05 |
+| B (input) (worst of 2 states) | VPWR | 0.00018796 | 0.00022909 | 0.002374 | 0.0023465 |
+| B_N (input) (worst of 2 states) | VPWR | 0.002374 | 0.0023465 | 0.00018796 | 0.00022909 |
+| C (input) (worst of 2 states) | VPWR | 9.1837e-05 | 8.1341e-05 | 4.6371e-06 | 1.1114e-06 |
+| C_N (input) (worst of 2 states) | VPWR | 4.6371e-06 | 1.1114e-06 | 9.1837e-05 | 8.1341e-05 |
 | A -> X (worst of 2 states) | VPWR | 0.20741 | 0.22096 | 0.21395 | 0.22643 |
 | B -> X (worst of 2 states) | VPWR | 0.21951 | 0.22534 | 0.22307 | 0.2283 |
 | C -> X (worst of 2 states) | VPWR | 0.20509 | 0.21005 | 0.20718 | 0.21184 |

@@ -76,12 +76,12 @@ Tables are read at their middle point: tt and ss: input slew 0.5, load 0.007. Ar
 
 | arc | supply | tt rise_power | ss rise_power | tt fall_power | ss fall_power |
 |---|---|---|---|---|---|
-| A0 (input) (worst of 2 states) | VPWR | 0.0062284 | 0.0058454 | 0.0063466 | 0.005997 |
-| A0_N (input) (worst of 2 states) | VPWR | 0.0062284 | 0.0058454 | 0.0063466 | 0.005997 |
-| A1 (input) (worst of 2 states) | VPWR | 0.006406 | 0.0059823 | 0.0062549 | 0.0058588 |
-| A1_N (input) (worst of 2 states) | VPWR | 0.006406 | 0.0059823 | 0.0062549 | 0.0058588 |
-| S (input) (worst of 2 states) | VPWR | 0.00023672 | 0.0002315 | -0.00022324 | -0.00022161 |
-| S_N (input) (worst of 2 states) | VPWR | 0.00023672 | 0.0002315 | -0.00022324 | -0.00022161 |
+| A0 (input) (worst of 2 states) | VPWR | 0.0062323 | 0.0058256 | 0.0064166 | 0.0059557 |
+| A0_N (input) (worst of 2 states) | VPWR | 0.0064166 | 0.0059557 | 0.0062323 | 0.0058256 |
+| A1 (input) (worst of 2 states) | VPWR | 0.00642 | 0.0059505 | 0.0061972 | 0.0058788 |
+| A1_N (input) (worst of 2 states) | VPWR | 0.0061972 | 0.0058788 | 0.00642 | 0.0059505 |
+| S (input) (worst of 2 states) | VPWR | 0.00024306 | 0.00023316 | -0.00019112 | -0.00018972 |
+| S_N (input) (worst of 2 states) | VPWR | -0.00019112 | -0.00018972 | 0.00024306 | 0.00023316 |
 | A0 -> X (worst of 2 states) | VPWR | 0.18762 | 0.19399 | 0.18685 | 0.1942 |
 | A1 -> X (worst of 2 states) | VPWR | 0.18754 | 0.19437 | 0.18698 | 0.19373 |
 | S -> X (worst of 2 states) | VPWR | 0.18478 | 0.19317 | 0.18494 | 0.19087 |
