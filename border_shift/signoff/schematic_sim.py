@@ -137,7 +137,7 @@ def bench_point(spec: CellSpec) -> Tuple[float, Dict[str, float]]:
 
 def delay_deck(env: D.Env, window_ns: float) -> Tuple[D.Deck, Dict[object, D.Bench]]:
     """One deck with every delay arc of the cell at the bench point: each combinational arc group, or a
-    flip-flop's clock-to-Q and its asynchronous controls."""
+    flip-flop's clock-to-Q and its asynchronous controls in every clock/data state."""
     spec = env.spec
     if spec.kind not in ("combinational", "sequential"):
         raise SchematicSimError(f"{spec.name}: a {spec.kind} cell has no delay")
@@ -153,8 +153,9 @@ def delay_deck(env: D.Env, window_ns: float) -> Tuple[D.Deck, Dict[object, D.Ben
         benches["clock"] = D.clock_bench(d, env, "C.", [slew], [loads[f.output]], window_ns)
         for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
             if control:
-                benches[("async", control)] = D.async_bench(d, env, f"R{control}.", control, level, [slew],
-                                                            [loads[f.output]], window_ns)
+                for k, side in enumerate(D.async_states(spec)):
+                    benches[("async", control, side)] = D.async_bench(d, env, f"R{control}{k}.", control, level,
+                                                                      [slew], [loads[f.output]], window_ns, side)
     return d, benches
 
 
@@ -182,7 +183,7 @@ def delays(env: D.Env, benches: Dict[object, D.Bench], results) -> Dict[str, flo
     for key, bench in benches.items():
         if isinstance(key, tuple) and key[0] == "async":
             t = D.reduce_async_bench(bench, env, 1, [loads[f.output]], results)
-            arc = f"{key[1]}->{f.output} {'rise' if t.q_rise else 'fall'}"
+            arc = f"{key[1]}->{f.output} {'rise' if t.q_rise else 'fall'} when {when_condition(key[2])}"
             out[arc] = t.delay[0][0]
             out[f"{arc} transition"] = t.transition[0][0]
     return out
