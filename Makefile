@@ -46,7 +46,7 @@ corners: build
 LIBCHECK_OUT := build/libcheck/reports
 libcheck: build
 	@mkdir -p $(LIBCHECK_OUT); status=0; \
-	printf '# libcheck: every flip-flop of every Liberty file\n\n`make libcheck` (run by `make corners`); one line per file, per-entry reports in $(LIBCHECK_OUT)/.\n\n' > $(LIBCHECK_OUT)/summary.md; \
+	printf '# libcheck: the flip-flops and the combinational input power of every Liberty file\n\n`make libcheck` (run by `make corners`); one line per file, per-entry reports in $(LIBCHECK_OUT)/.\n\n' > $(LIBCHECK_OUT)/summary.md; \
 	for f in lib/*/*.lib; do \
 	  name=$$(basename $$f .lib); \
 	  $(BIN)/border-shift libcheck --lib $$f --report $(LIBCHECK_OUT)/$$name.md > $(LIBCHECK_OUT)/$$name.fail \
