@@ -116,6 +116,18 @@ def _loads(ctx: Context) -> Tuple[Tuple[str, float], ...]:
     return ((f"{_fmt(lo)}pF", lo), (f"{_fmt(hi)}pF", hi))
 
 
+def _middle_power_points(pin_name: str, pw):
+    """(middle slew ns, rising, entry id, Liberty value pJ) of each rise/fall table of an input-pin
+    internal_power group."""
+    for tname in ("rise_power", "fall_power"):
+        if tname in pw.tables:
+            tab = pw.tables[tname]
+            k = len(tab.index_1) // 2
+            when = f"[{pw.when}]" if pw.when else ""
+            yield (tab.index_1[k], tname == "rise_power",
+                   f"{pin_name}:internal_power:{pw.pg_pin}{when}:{tname}@{_fmt(tab.index_1[k])}", tab.at(k, 0))
+
+
 def constraint_entries(lib: Library, ctx: Context) -> List[Entry]:
     """Setup / hold on D, recovery / removal on the clear pin: 3 x 3 points, both loads, test + relaxed."""
     out: List[Entry] = []
@@ -289,16 +301,8 @@ def power_entries(lib: Library, ctx: Context) -> List[Entry]:
             st.pop(pin_name, None)
             q = st.pop(ctx.output, 0)
             levels = [st[ctx.clk]] if ctx.clk in st else [0, 1]
-            for tname in ("rise_power", "fall_power"):
-                if tname not in pw.tables:
-                    continue
-                tab = pw.tables[tname]
-                k = len(tab.index_1) // 2
-                slew = tab.index_1[k]
-                rise = tname == "rise_power"
-                when = f"[{pw.when}]" if pw.when else ""
-                e = Entry(ctx.cell.name, f"{pin_name}:internal_power:{pw.pg_pin}{when}:{tname}@{_fmt(slew)}",
-                          "power", f"({_fmt(slew)})", tab.at(k, 0))
+            for slew, rise, entry_id, value in _middle_power_points(pin_name, pw):
+                e = Entry(ctx.cell.name, entry_id, "power", f"({_fmt(slew)})", value)
                 e.info.update(pg_pin=pw.pg_pin)
                 if pin_name == ctx.clear and q:
                     e.info["no_bench"] = "clear-pin power with Q = 1 is the clear arc's, not the pin's"
@@ -432,17 +436,9 @@ def comb_power_entries(lib: Library, ctx: CombContext) -> List[Entry]:
                 problem = ""
             except LibertyError as exc:
                 states, problem = [], str(exc)
-            for tname in ("rise_power", "fall_power"):
-                if tname not in pw.tables:
-                    continue
-                tab = pw.tables[tname]
-                k = len(tab.index_1) // 2
-                slew = tab.index_1[k]
-                rise = tname == "rise_power"
+            for slew, rise, entry_id, value in _middle_power_points(pin_name, pw):
                 new = 1 if rise else 0
-                when = f"[{pw.when}]" if pw.when else ""
-                e = Entry(ctx.cell.name, f"{pin_name}:internal_power:{pw.pg_pin}{when}:{tname}@{_fmt(slew)}",
-                          "comb_power", f"({_fmt(slew)})", tab.at(k, 0))
+                e = Entry(ctx.cell.name, entry_id, "comb_power", f"({_fmt(slew)})", value)
                 moving = {pin_name: new}
                 ramps = {pin_name: lib.full_ramp(slew, rise)}
                 if comp:
