@@ -37,9 +37,6 @@ REPORT = ROOT / "reports" / "cdl_vs_extraction.md"
 #: the damage sweep: one device at half strength, one at double width in the CDL
 DAMAGE = ("half", "double")
 #: what ngspice says of a width outside every model bin (half of a 0.42 um device)
-NO_MODEL = "could not find a valid modelname"
-
-
 def scaled_device(cdl_text: str, device: str, param: str, factor: float) -> str:
     """The CDL text with `param` (w or l) of `device` multiplied by `factor` (every other line unchanged)."""
     def scale(m):
@@ -63,9 +60,10 @@ def damaged_values(bench, runner, cdl_text: str, dev: str, damage: str):
         path.write_text(scaled_device(cdl_text, dev, param, factor))
         try:
             return bench.run(runner, f"damaged_{dev}_{param}x{factor:g}", path)
-        except CharError as exc:
-            if NO_MODEL not in str(exc):
-                return None
+        except X.SchematicSimError:
+            continue                  # no model bin at this size (schematic_sim names the device): next try
+        except CharError:
+            return None
     raise CharError(f"{bench.spec.name}: no model bin for {dev} at half strength")
 
 

@@ -14,7 +14,7 @@ Per figure (delay and output transition of every arc at the middle table slew an
 | core-boundary | bs_dcvsl_nand2_1 | 16 | 1.246-1.453 | 1.197-1.338 | 1.038-1.094 | 10/10 | 7/10 |
 | core-boundary | bs_dcvsl_xor2_1 | 32 | 1.316-1.500 | 1.263-1.379 | 1.042-1.098 | 12/12 | 8/12 |
 | core-boundary | bs_decap_4 | 1 | 1.177-1.177 | 1.177-1.177 | 1.000-1.000 | 2/2 | 2/2 |
-| core-boundary | bs_dfrtp_1 | 6 | 1.598-2.024 | 1.408-1.728 | 1.134-1.210 | 7/30 | 4/30 |
+| core-boundary | bs_dfrtp_1 | 12 | 1.598-2.024 | 1.408-1.728 | 1.134-1.297 | 7/30 | 6/30 |
 | core-boundary | bs_fill_1 | - | no devices | | | | |
 | core-boundary | bs_fill_2 | - | no devices | | | | |
 | core-boundary | bs_inv_1 | 4 | 1.113-1.159 | 1.083-1.125 | 1.028-1.034 | 2/2 | 2/2 |
@@ -35,7 +35,7 @@ Per figure (delay and output transition of every arc at the middle table slew an
 | io-boundary | bs_dcvsl_nand2_1 | 16 | 1.184-1.404 | 1.140-1.289 | 1.031-1.089 | 14/14 | 6/14 |
 | io-boundary | bs_dcvsl_xor2_1 | 32 | 1.365-1.536 | 1.323-1.428 | 1.031-1.107 | 18/18 | 10/18 |
 | io-boundary | bs_decap_4 | 1 | 1.490-1.490 | 1.490-1.490 | 1.000-1.000 | 2/2 | 2/2 |
-| io-boundary | bs_dfrtp_1 | 6 | 1.445-1.814 | 1.291-1.617 | 1.112-1.123 | 9/30 | 2/30 |
+| io-boundary | bs_dfrtp_1 | 12 | 1.445-1.814 | 1.291-1.617 | 1.112-1.160 | 10/30 | 3/30 |
 | io-boundary | bs_fill_1 | - | no devices | | | | |
 | io-boundary | bs_fill_2 | - | no devices | | | | |
 | io-boundary | bs_inv_1 | 4 | 1.097-1.171 | 1.061-1.109 | 1.034-1.056 | 2/2 | 2/2 |
@@ -58,7 +58,7 @@ Devices whose damage the check does not see (every figure stays within the margi
 - core-boundary bs_dcvsl_nand2_1, double: XMN1, XMN2, XMN4
 - core-boundary bs_dcvsl_xor2_1, double: XMN1, XMN2, XMN4, XMN5
 - core-boundary bs_dfrtp_1, half: XCKN_MN, XCKN_MP, XCKP_MN, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPR, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MN2, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MNC, XSFB_MNB, XSFB_MNR
-- core-boundary bs_dfrtp_1, double: XCKN_MN, XCKN_MP, XCKP_MN, XCKP_MP, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPR, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MP2, XSIN_MN2, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MPC, XSFB_MNC, XSFB_MNB, XSFB_MNR
+- core-boundary bs_dfrtp_1, double: XCKN_MN, XCKN_MP, XCKP_MN, XCKP_MP, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MN2, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MPC, XSFB_MNC, XSFB_MNB, XSFB_MNR
 - core-boundary bs_lcff_cpn_1, half: XP1, XN1, XN3, XN7, XN5, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XI1_MN, XI1_MP, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI2_MN, XI3_MN, XI3_MP, XI4_MN, XI4_MP
 - core-boundary bs_lcff_cpn_1, double: XP1, XN1, XN3, XN5, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XI1_MN, XI1_MP, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI2_MN, XI2_MP, XI3_MN, XI3_MP, XI4_MN, XI4_MP
 - core-boundary bs_lcff_cpn_2, half: XP1, XN1, XN3, XN7, XN5, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XI1_MN, XI1_MP, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI2_MN, XI3_MP, XI4_MN, XI4_MP
@@ -77,8 +77,8 @@ Devices whose damage the check does not see (every figure stays within the margi
 - io-boundary bs_dcvsl_mux2_1, double: XMN3a, XMN3b, XMN4a, XMN4b, XMN5a, XMN5b, XMN6a, XMN6b
 - io-boundary bs_dcvsl_nand2_1, double: XMN1a, XMN1b, XMN2a, XMN2b, XMN3a, XMN3b, XMN4a, XMN4b
 - io-boundary bs_dcvsl_xor2_1, double: XMN3a, XMN3b, XMN4a, XMN4b, XMN5a, XMN5b, XMN6a, XMN6b
-- io-boundary bs_dfrtp_1, half: XCKN_MP, XCKP_MN, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPR, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MNC, XSFB_MNB, XSFB_MNR
-- io-boundary bs_dfrtp_1, double: XCKN_MN, XCKN_MP, XCKP_MN, XCKP_MP, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPR, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MP1, XSIN_MP2, XSIN_MN2, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MPC, XSFB_MNC, XSFB_MNB, XSFB_MNR, XOUT_MN
+- io-boundary bs_dfrtp_1, half: XCKN_MP, XCKP_MN, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MNC, XSFB_MNB, XSFB_MNR
+- io-boundary bs_dfrtp_1, double: XCKN_MN, XCKN_MP, XCKP_MN, XCKP_MP, XMIN_MP1, XMIN_MP2, XMIN_MN2, XMIN_MN1, XMFW_MN, XMFW_MP, XMFB_MPY, XMFB_MPR, XMFB_MPC, XMFB_MNC, XMFB_MNY, XMFB_MNR, XSIN_MP1, XSIN_MP2, XSIN_MN2, XSIN_MN1, XSFW_MN, XSFW_MP, XSFB_MPB, XSFB_MPC, XSFB_MNC, XSFB_MNB, XSFB_MNR
 - io-boundary bs_lcff_cpn_1, half: XP1, XN1a, XN3a, XN7a, XN5a, XN1b, XN3b, XN7b, XN5b, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XN4c, XN6c, XN2c, XI1_MN, XI1_MPa, XI1_MPb, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI3_MP, XI4_MN, XI4_MP
 - io-boundary bs_lcff_cpn_1, double: XP1, XN1a, XN3a, XN7a, XN5a, XN1b, XN3b, XN7b, XN5b, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XN4c, XN6c, XN2c, XI1_MN, XI1_MPa, XI1_MPb, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI2_MN, XI2_MP, XI4_MN, XI4_MP
 - io-boundary bs_lcff_cpn_2, half: XP1, XN1a, XN3a, XN7a, XN5a, XN1b, XN3b, XN7b, XN5b, XP2, XN4a, XN6a, XN2a, XN4b, XN6b, XN2b, XN4c, XN6c, XN2c, XI1_MN, XI1_MPa, XI1_MPb, XCK1_MN, XCK1_MP, XCK2_MN, XCK2_MP, XCK3_MN, XCK3_MP, XI3_MP, XI4_MN, XI4_MP
@@ -94,5 +94,5 @@ Devices whose damage the check does not see (every figure stays within the margi
 - io-boundary bs_lsbufiso_1, half: XMN2a, XMN2b
 - io-boundary bs_lsbufiso_1, double: XMN1a, XMN1b, XMN2a, XMN2b
 
-In all: half 248/502 caught, double 154/502 caught.
-Run: 112 s with 6 jobs.
+In all: half 249/502 caught, double 157/502 caught.
+Run: 96 s with 6 jobs.
