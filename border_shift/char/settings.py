@@ -23,8 +23,8 @@ LOADS_FF_PER_DRIVE: Dict[str, Tuple[float, ...]] = {
 #: slew indices of the 3 x 3 constraint tables
 CONSTRAINT_SLEW_INDEX = (0, 3, 6)
 #: load indices (of Q's table) at which every constraint and pulse width is searched; the table takes
-#: the larger value (the pulsed flip-flops' Q feedback closes later under a large load: CPN core hold
-#: 0.640 ns at 1.2 fF, 0.70 ns at 75 fF)
+#: the larger value (a pulsed flip-flop's capture window closes later under a large load: CPN core hold
+#: at (0.15, 0.15) ns of 0.640 ns holds D at 1.2 fF and loses it at 75 fF)
 CONSTRAINT_LOAD_INDEX = (0, 6)
 #: slew index used for pin capacitance, clock-pin power of flops and the fixed data slew of the clock bench
 MID_SLEW_INDEX = 3
