@@ -141,8 +141,10 @@ Fill, tap and decap cells: area, pg pins, leakage, `dont_use`, `dont_touch`, `is
 | OpenSTA reports a path through every output of every timed cell (one instance each) | - (tie/physical cells have no arcs) |
 | one arc per cell re-simulated at 1/4 of the way between table points (3,3) and (4,4): within 10 % | that table with the (3,3) delay halved |
 | energy the load adds, smallest to largest table load: 0.5 <= (dE_rise + dE_fall + dC V^2) / dC V^2 <= 1.5 for every arc and slew (a larger load lowers the short-circuit share: 0.65 at 6 ns io slews); the whole cycle at the largest load 0.9 <= (E_rise + E_fall + C V^2) / C V^2 <= 3 (2.3 seen) | internal power x 1000 (a unit error) |
-| Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs | - |
+| Verilog model and Liberty agree on pins, supplies, function (truth table, ff on a clocked sequence), arcs; every flip-flop has min_pulse_width on its clock (high, low) and clear pin | - |
+| every committed file (all corners): each flip-flop's D and clear pin, and each combinational input with an edge that moves no output (from the file's own functions) and its complement, has internal_power on every power pg pin of its cell | the D pin's groups removed |
 | expanded model section gives the same delay as `.lib`; Gear-transient leakage equals the operating point | - |
+| the independent check below (`tests/test_libcheck.py`) | its six damaged copies |
 
 ## Independent check (`border-shift libcheck`, `border_shift/libcheck/`)
 
