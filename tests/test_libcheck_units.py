@@ -235,28 +235,21 @@ def test_capture_switching_once_gives_clock_to_q():
     assert cap.ok and cap.c2q == pytest.approx(0.3)
 
 
-def test_capture_q_that_returns_fails():
-    t, q = _ramp_wave([(0, 0.0), (2.0, 0.0), (2.2, 1.8), (3.0, 1.8), (3.2, 0.0), (5.0, 0.0)])
-    cap = J.judge_capture(t, q, 1.8, before=1.0, edge=1.8, old=0, expect=1)
-    assert not cap.ok and "returns to 0" in cap.reason
-
-
-def test_capture_q_that_returns_late_but_ends_high_still_fails():
-    t, q = _ramp_wave([(0, 0.0), (2.0, 0.0), (2.2, 1.8), (3.0, 1.8), (3.2, 0.0), (4.0, 0.0), (4.2, 1.8), (5.0, 1.8)])
-    cap = J.judge_capture(t, q, 1.8, before=1.0, edge=1.8, old=0, expect=1)
-    assert not cap.ok and "returns to 0" in cap.reason
-
-
-def test_capture_q_that_never_switches_fails():
-    t, q = _ramp_wave([(0, 1.8), (2.0, 1.8), (2.1, 1.5), (2.3, 1.8), (5.0, 1.8)])
-    cap = J.judge_capture(t, q, 1.8, before=1.0, edge=1.8, old=1, expect=0)
-    assert not cap.ok and "never switches" in cap.reason
-
-
-def test_capture_without_the_prepared_state_fails():
-    t, q = _ramp_wave([(0, 0.9), (5.0, 0.9)])
-    cap = J.judge_capture(t, q, 1.8, before=1.0, edge=1.8, old=1, expect=0)
-    assert not cap.ok and "preparing capture failed" in cap.reason
+@pytest.mark.parametrize("points, old, expect, reason", [
+    # Q switches, then returns
+    ([(0, 0.0), (2.0, 0.0), (2.2, 1.8), (3.0, 1.8), (3.2, 0.0), (5.0, 0.0)], 0, 1, "returns to 0"),
+    # Q returns late but ends high: still a failure
+    ([(0, 0.0), (2.0, 0.0), (2.2, 1.8), (3.0, 1.8), (3.2, 0.0), (4.0, 0.0), (4.2, 1.8), (5.0, 1.8)], 0, 1,
+     "returns to 0"),
+    # a glitch that never crosses 50 %: Q never switches
+    ([(0, 1.8), (2.0, 1.8), (2.1, 1.5), (2.3, 1.8), (5.0, 1.8)], 1, 0, "never switches"),
+    # Q was never at its prepared value
+    ([(0, 0.9), (5.0, 0.9)], 1, 0, "preparing capture failed"),
+])
+def test_capture_that_fails(points, old, expect, reason):
+    t, q = _ramp_wave(points)
+    cap = J.judge_capture(t, q, 1.8, before=1.0, edge=1.8, old=old, expect=expect)
+    assert not cap.ok and reason in cap.reason
 
 
 def test_q_that_must_stay_and_does_not():

@@ -27,7 +27,7 @@ from typing import Dict, List, Optional, Sequence, Tuple
 from . import measure as M
 from . import settings as S
 from .corners import Corner
-from .spec import CellSpec, CombArc, Flop
+from .spec import CellSpec, CombArc, Flop, when_text
 
 #: supply pins -> the instance rail they connect to (VPB follows VPWR, VNB and VGND are ground)
 RAIL_OF = {"VPWR": "vpwr", "VPB": "vpwr", "VDDL": "vddl", "VGND": "0", "VNB": "0"}
@@ -531,6 +531,14 @@ def reduce_clock_bench(b: Bench, env: Env, nslew: int, loads: Sequence[float], r
     return t
 
 
+def captured_then_held_clock(env: Env, H: float, level: int, slew: float) -> Wave:
+    """The clock of a state bench: an active edge at H (Q takes D), then the clock rests at `level`
+    (going inactive again at 2H when that is the level asked for)."""
+    f = env.spec.flop
+    on, off = clock_edge_value(f, True), clock_edge_value(f, False)
+    return edges(off, [(H, on, slew)] + ([(2 * H, off, slew)] if level == off else []), env.swing(f.clock))
+
+
 def async_states(spec: CellSpec) -> List[Tuple[Tuple[str, int], ...]]:
     """Side states of an asynchronous arc: every level of the clock and of the data pin while the control
     acts, as ((clock, level), (data, level)) with levels as on the pins."""
@@ -550,9 +558,7 @@ def async_bench(d: Deck, env: Env, prefix: str, control: str, active: int, slews
     q_after = 0 if control == f.clear else 1
     state = dict(side)
     idle = flop_idle_levels(spec)
-    on, off = clock_edge_value(f, True), clock_edge_value(f, False)
-    clock_changes = [(H, on, slews[0])] + ([(2 * H, off, slews[0])] if state[f.clock] == off else [])
-    clk = edges(off, clock_changes, env.swing(f.clock))
+    clk = captured_then_held_clock(env, H, state[f.clock], slews[0])
     data_changes = [(2.5 * H, state[f.next_state], slews[0])] if state[f.next_state] != 1 - q_after else []
     data = edges(1 - q_after, data_changes, env.swing(f.next_state))
     checks = []
@@ -572,6 +578,20 @@ def async_bench(d: Deck, env: Env, prefix: str, control: str, active: int, slews
             checks += [(f"{p}.set", vddh * (1 - q_after)), (f"{p}.end", vddh * q_after)]
             measure_window(d, env, f"{p}.w", 3 * H - half, 4 * H - half)
     return Bench(prefix, checks, window_ns, {"q_after": q_after, "side": side})
+
+
+def async_benches(d: Deck, env: Env, slews: Sequence[float], loads: Sequence[float],
+                  window_ns: float) -> Dict[tuple, Bench]:
+    """{('async', control, side): Bench} for every asynchronous control of a flip-flop in every side
+    state (async_states)."""
+    f = env.spec.flop
+    out = {}
+    for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
+        if control:
+            for k, side in enumerate(async_states(env.spec)):
+                out[("async", control, side)] = async_bench(d, env, f"R{control}{k}.", control, level, slews,
+                                                            loads, window_ns, side)
+    return out
 
 
 @dataclass
@@ -659,7 +679,8 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
     for n, (s, x) in enumerate(trials):
         p = f"{prefix}t{n}"
         cs, ps = s.clock_slew, s.pin_slew
-        after = tc + S.full_ramp_ns(cs) + S.CAPTURE_CLOCK_HIGH_NS[env.config]     # the inactive edge after tc
+        high = S.full_ramp_ns(cs) + S.CAPTURE_CLOCK_HIGH_NS[env.config]     # a capturing edge to the next one
+        after = tc + high
         clock_changes = [(H, on, cs), (2 * H, off, cs), (tc, on, cs), (after, off, cs)]
         waves: Dict[str, Wave] = {}
         levels = dict(idle)
@@ -670,8 +691,7 @@ def search_bench(d: Deck, env: Env, prefix: str, trials: Sequence[Tuple[Search, 
             # then still settling, as in a running block), the data pin then moves to the new value
             prep = tc - recent_capture_ns(env.config, s, x)
             settled = prep + S.PREP_HOLD_NS[env.config]
-            clock_changes = [(prep, on, cs), (prep + S.full_ramp_ns(cs) + S.CAPTURE_CLOCK_HIGH_NS[env.config], off, cs),
-                             (tc, on, cs), (after, off, cs)]
+            clock_changes = [(prep, on, cs), (prep + high, off, cs), (tc, on, cs), (after, off, cs)]
             count_from = settled
             if s.kind == "setup":
                 waves[s.pin] = edges(1 - s.value, [(tc - x, s.value, ps)], env.swing(s.pin))
@@ -810,10 +830,7 @@ class PinState:
     q: Optional[int] = None
 
     def when(self, q_pin: Optional[str]) -> str:
-        terms = [p if v else f"!{p}" for p, v in self.side]
-        if self.q is not None:
-            terms.append(q_pin if self.q else f"!{q_pin}")
-        return "&".join(terms)
+        return when_text(self.side, self.q, q_pin)
 
 
 def pin_power_states(spec: CellSpec) -> List[PinState]:
@@ -849,28 +866,20 @@ def pin_power_bench(d: Deck, env: Env, prefix: str, states: Sequence[PinState], 
     wants). Outputs must not move (checked at the end)."""
     spec = env.spec
     H = window_ns
+    t1, t2, stop = 3 * H, 4 * H, 5 * H
     vddh = env.corner.vddh
     checks = []
     for k, st in enumerate(states):
-        levels = dict(st.side)
+        side = dict(st.side)
+        start_level = pin_start_level(spec, st)
         if spec.kind == "sequential":
             f = spec.flop
-            idle = flop_idle_levels(spec)
-            on, off = clock_edge_value(f, True), clock_edge_value(f, False)
-            clk = edges(off, [(H, on, slews[0])] + ([(2 * H, off, slews[0])] if levels[f.clock] == off else []),
-                        env.swing(f.clock))
-            start_level = pin_start_level(spec, st)
-            t1, t2, stop = 3 * H, 4 * H, 5 * H
-            waves_fixed = {f.clock: clk}
-            held = {**{c: v for c, v in idle.items() if c != st.pin}, f.next_state: st.q}
+            waves_fixed = {f.clock: captured_then_held_clock(env, H, side[f.clock], slews[0])}
+            held = {**{c: v for c, v in flop_idle_levels(spec).items() if c != st.pin}, f.next_state: st.q}
             held.pop(st.pin, None)
             expect = {f.output: st.q}
         else:
-            start_level = 0
-            t1, t2, stop = 3 * H, 4 * H, 5 * H
-            waves_fixed = {}
-            held = levels
-            expect = None
+            waves_fixed, held, expect = {}, side, None
         for i, slew in enumerate(slews):
             p = f"{prefix}s{k}_{i}"
             # a combinational pin toggles once (H, 2H) before its measured edges: a DCVSL node keeps the

@@ -12,7 +12,7 @@ from typing import Dict, List, Optional, Sequence, Tuple
 
 from . import settings as S
 from .corners import Corner, lib_name
-from .spec import CellSpec
+from .spec import CellSpec, when_text
 
 NS, PF, PJ, NW = 1e9, 1e12, 1e12, 1e9
 TOOL = "border-shift char"
@@ -89,13 +89,6 @@ def _table(name: str, template: str, index1: Sequence[float], index2: Optional[S
         lines.append(f'{ind}  values ("{_row(values, scale)}");')
     lines.append(f"{ind}}}")
     return lines
-
-
-def _when_state(state, q_pin: Optional[str]) -> str:
-    terms = [p if v else f"!{p}" for p, v in state.inputs]
-    if state.q is not None:
-        terms.append(q_pin if state.q else f"!{q_pin}")
-    return "&".join(terms)
 
 
 def _pg_pins(spec: CellSpec, corner: Corner) -> List[str]:
@@ -244,7 +237,7 @@ def cell_text(r: CellResult, config: str, corner: Corner) -> List[str]:
     for state, watts in r.leakage:
         for pg, w in sorted(watts.items()):
             lines += ["    leakage_power () {", f'      related_pg_pin : "{pg}";']
-            when = _when_state(state, spec.flop.output if spec.flop else None)
+            when = when_text(state.inputs, state.q, spec.flop.output if spec.flop else None)
             if when:
                 lines.append(f'      when : "{when}";')
             lines += [f"      value : {num(w * NW)};", "    }"]

@@ -33,7 +33,7 @@ from . import settings as S
 from .measure import read_raw_file
 from .corners import COMBINED_LIB, Corner, corner, lib_path, model_lines
 from .liberty import CellResult, Constraint, PinPower, TimingArc, library_text
-from .spec import CellSpec, cell_spec
+from .spec import CellSpec, cell_spec, when_text
 
 
 class CharError(SignoffError):
@@ -200,11 +200,7 @@ def main_deck(env: D.Env, window_ns: float):
         f = spec.flop
         loads = S.loads_ff(env.config, spec.drive[f.output])
         benches["clock"] = D.clock_bench(d, env, "C.", slews, loads, window_ns)
-        for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
-            if control:
-                for k, side in enumerate(D.async_states(spec)):
-                    benches[("async", control, side)] = D.async_bench(d, env, f"R{control}{k}.", control, level,
-                                                                      slews, loads, window_ns, side)
+        benches.update(D.async_benches(d, env, slews, loads, window_ns))
     return d, benches
 
 
@@ -492,7 +488,7 @@ def state_arcs(pin: str, related: str, timing_type: str, sense: str, states: Seq
 
 def when_condition(side) -> str:
     """Liberty `when` of a side-input state, e.g. 'A&!B'."""
-    return "&".join(p if v else f"!{p}" for p, v in side)
+    return when_text(side)
 
 
 # ---- re-simulation of one arc -------------------------------------------------------------------------------

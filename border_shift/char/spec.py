@@ -333,6 +333,15 @@ def evaluate(expr: str, values: Dict[str, int]) -> int:
     return int(bool(eval(py, {"__builtins__": {}}, names)))  # noqa: S307 - names and operators only
 
 
+def when_text(side: Sequence[Tuple[str, int]], q: Optional[int] = None, q_pin: Optional[str] = None) -> str:
+    """Liberty `when` of input levels `side` ((pin, 0/1), ...) and, if given, a stored Q on `q_pin`:
+    e.g. 'A&!B', 'CLK&!Q'."""
+    terms = [p if v else f"!{p}" for p, v in side]
+    if q is not None:
+        terms.append(q_pin if q else f"!{q_pin}")
+    return "&".join(terms)
+
+
 # ---- flip-flops ------------------------------------------------------------------------------------
 def flop_from_specify(spec: Specify, outputs: Sequence[str]) -> Flop:
     """The ff description of a sequential cell: clock and next state from its edge path with data, clear

@@ -151,11 +151,7 @@ def delay_deck(env: D.Env, window_ns: float) -> Tuple[D.Deck, Dict[object, D.Ben
     else:
         f = spec.flop
         benches["clock"] = D.clock_bench(d, env, "C.", [slew], [loads[f.output]], window_ns)
-        for control, level in ((f.clear, f.clear_level), (f.preset, f.preset_level)):
-            if control:
-                for k, side in enumerate(D.async_states(spec)):
-                    benches[("async", control, side)] = D.async_bench(d, env, f"R{control}{k}.", control, level,
-                                                                      [slew], [loads[f.output]], window_ns, side)
+        benches.update(D.async_benches(d, env, [slew], [loads[f.output]], window_ns))
     return d, benches
 
 
